@@ -4,10 +4,12 @@ PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 SETUP := $(filter $(VENV)/bin/python,$(PYTHON))
 CELLS := boost_inv_1 boost_inv_1_r
+JOBS ?= 2
+TYPICAL_LIB := ibel_boost_typ_1p20V_25C.lib
 
-.PHONY: all cells views signoff test check study route-probe clean
+.PHONY: all cells extract char crosscheck views signoff test check study route-probe clean
 
-all: cells signoff
+all: cells char crosscheck signoff
 
 # PYTHON
 # A venv over the interpreter that carries the klayout module, so that a clean
@@ -18,19 +20,35 @@ $(VENV)/bin/python: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 
 # CELLS
-# Schematics and LEF are rebuilt under build/ and compared with the committed
-# copies by signoff's rebuilt check, so a stale view fails CI.
+# Schematics, LEF, Liberty and Verilog are rebuilt under build/ and compared
+# with the committed copies by signoff's rebuilt check, so a stale view fails CI.
 cells: $(SETUP)
 	$(PYTHON) -m ibel.schematic --out build/cells $(CELLS)
 	$(PYTHON) -m ibel.layout.build --out build $(CELLS)
 
+extract: cells
+	$(SIGNOFF) extract signoff/boost.toml $(CELLS)
+
+# TIMING VIEWS
+# One ngspice process per master and corner on signoff's extracted netlists.
+char: extract
+	$(PYTHON) -m ibel.char.characterise --jobs $(JOBS) $(CELLS)
+	$(PYTHON) -m ibel.char.liberty --out build/lib
+	$(PYTHON) -m ibel.char.verilog --lib build/lib/$(TYPICAL_LIB) --out build/cells
+
+# signoff's arcs check cannot simulate the boost edge of these cells (see
+# signoff/pending), so a second simulation of the committed Liberty stands in.
+crosscheck: extract
+	$(PYTHON) -m ibel.char.crosscheck --jobs $(JOBS)
+
 # Refresh the committed views from a build.
-views: cells
-	mkdir -p lef
+views: cells char
+	mkdir -p lef lib
 	for cell in $(CELLS); do \
-	  cp build/cells/$$cell/$$cell.spice cells/$$cell/ ; \
+	  cp build/cells/$$cell/$$cell.spice build/cells/$$cell/$$cell.v cells/$$cell/ ; \
 	  cp build/lef/$$cell.lef lef/ ; \
 	done
+	cp build/lib/*.lib lib/
 
 signoff:
 	$(SIGNOFF) run signoff/boost.toml

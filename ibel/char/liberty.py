@@ -1,0 +1,192 @@
+"""Liberty for each corner from the characteriser's results: each Boost gate a flip-flop on the falling edge of PHI."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from ibel.char import corners as corner_table
+from ibel.char.characterise import MASTERS
+from ibel.char.waveform import INPUT, OUTPUT, SLEW
+from ibel.circuits import ROOT
+
+LIBRARY = "ibel_boost"
+COMMAND = "python3 -m ibel.char.liberty"
+
+# LIBRARY UNITS
+NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
+
+
+def number(value, scale):
+    return f"{value / scale:.6g}"
+
+
+def row(values, scale):
+    return ", ".join(number(value, scale) for value in values)
+
+
+def table(kind, rows, scale, indent):
+    body = ", \\\n".join(f'{indent}  "{row(values, scale)}"' for values in rows)
+    return [f"{indent}{kind} (boost_edge_load) {{", f"{indent}  values ( \\", f"{body} \\", f"{indent}  );", f"{indent}}}"]
+
+
+def scalar(kind, value, scale, indent):
+    return [f'{indent}{kind} (scalar) {{ values ("{number(value, scale)}"); }}']
+
+
+def area(lef):
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text(), re.MULTILINE)
+    if not match:
+        raise ValueError(f"{lef} has no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def half(rows):
+    return [[value / 2 for value in values] for values in rows]
+
+
+def output_pin(name, function, data_rise, result):
+    """Y rises when A was 0 at the edge, Y_N when A was 1."""
+    node = name.lower()
+    rise, fall = f"a{data_rise}", f"a{1 - data_rise}"
+    lines = [f"    pin ({name}) {{", "      direction : output;", f'      function : "{function}";',
+             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+             f"      max_capacitance : {number(result['loads'][-1], PF)};",
+             "      timing () {", '        related_pin : "PHI";', "        timing_type : falling_edge;"]
+    lines += table("cell_rise", result["arcs"][rise][node]["delay"], NS, "        ")
+    lines += table("rise_transition", result["arcs"][rise][node]["slew"], NS, "        ")
+    lines += table("cell_fall", result["arcs"][fall][node]["delay"], NS, "        ")
+    lines += table("fall_transition", result["arcs"][fall][node]["slew"], NS, "        ")
+    lines += ["      }", "      internal_power () {", '        related_pin : "PHI";']
+    # Both outputs switch at every boost edge, so each carries half of its energy.
+    lines += table("rise_power", half(result["edge_energy"][rise]), PJ, "        ")
+    lines += table("fall_power", half(result["edge_energy"][fall]), PJ, "        ")
+    return lines + ["      }", "    }"]
+
+
+def input_pin(name, result):
+    """A or A_N: charge over swing while the cell evaluates, and its setup and hold to the boost edge."""
+    vdd, key = result["vdd"], name.lower()
+    charges = {edge: abs(result["input_charge"][edge][key]) / vdd for edge in ("rise", "fall")}
+    # A_N rises when A falls, so its constraints are A's with the edges exchanged.
+    rising = "a1" if name == "A" else "a0"
+    falling = "a0" if name == "A" else "a1"
+    lines = [f"    pin ({name}) {{", "      direction : input;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+             f"      capacitance : {number((charges['rise'] + charges['fall']) / 2, PF)};",
+             f"      rise_capacitance : {number(charges['rise'], PF)};", f"      fall_capacitance : {number(charges['fall'], PF)};"]
+    for kind in ("setup", "hold"):
+        lines += ["      timing () {", '        related_pin : "PHI";', f"        timing_type : {kind}_falling;"]
+        lines += scalar("rise_constraint", result["constraints"][f"{kind}_{rising}"], NS, "        ")
+        lines += scalar("fall_constraint", result["constraints"][f"{kind}_{falling}"], NS, "        ")
+        lines += ["      }"]
+    # A and A_N switch together, so each carries half of the energy, taken
+    # while the cell evaluates and while it stands in boost.
+    for when, key in (("PHI & !PHIB", "input_charge"), ("!PHI & PHIB", "boost_input_charge")):
+        energies = {edge: result[key][edge]["energy"] / 2 for edge in ("rise", "fall")}
+        if name == "A_N":
+            energies = {"rise": energies["fall"], "fall": energies["rise"]}
+        lines += ["      internal_power () {", f'        when : "{when}";']
+        lines += scalar("rise_power", energies["rise"], PJ, "        ") + scalar("fall_power", energies["fall"], PJ, "        ")
+        lines += ["      }"]
+    return lines + ["    }"]
+
+
+def clock_pin(name, result):
+    """Charge over swing on the recovery edge (PHI rising) and on the boost edge, and PHI's energy at a boost with no change."""
+    vdd, key = result["vdd"], name.lower()
+    charges = result["clock_charge"]
+    recovery = sum(abs(charges[data][f"{key}_recovery"]) for data in charges) / len(charges) / vdd
+    boosted = sum(abs(charges[data][f"{key}_boost"]) for data in charges) / len(charges) / vdd
+    rise, fall = (recovery, boosted) if name == "PHI" else (boosted, recovery)
+    lines = [f"    pin ({name}) {{", "      direction : input;", "      clock : true;", "      related_power_pin : VDD;",
+             "      related_ground_pin : VSS;", f"      capacitance : {number((rise + fall) / 2, PF)};",
+             f"      rise_capacitance : {number(rise, PF)};", f"      fall_capacitance : {number(fall, PF)};"]
+    if name == "PHI":
+        repeat = sum(result["repeat_energy"].values()) / len(result["repeat_energy"])
+        recovered = sum(result["recovery_energy"].values()) / len(result["recovery_energy"])
+        lines += ["      internal_power () {"]
+        lines += scalar("rise_power", recovered, PJ, "        ") + scalar("fall_power", repeat, PJ, "        ")
+        lines += ["      }"]
+    return lines + ["    }"]
+
+
+def cell(result, lef):
+    name = result["cell"]
+    leakage = result["leakage"]
+    lines = [f"  cell ({name}) {{", f"    area : {area(lef):.6g};",
+             f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage), NW)};"]
+    for state, watts in sorted(leakage.items()):
+        a, y = int(state[1]), int(state[3])
+        when = f"!PHI & PHIB & {'' if a else '!'}A & {'!' if a else ''}A_N & {'' if y else '!'}Y & {'!' if y else ''}Y_N"
+        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(watts, NW)};", "    }"]
+    lines += ['    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }',
+              '    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }',
+              '    pg_pin (VDDP) { voltage_name : VDDP; pg_type : primary_power; }',
+              '    pg_pin (VSSP) { voltage_name : VSSP; pg_type : primary_ground; }',
+              '    ff (IQ, IQN) {', '      clocked_on : "!PHI";', '      next_state : "!A";', '    }']
+    lines += input_pin("A", result) + input_pin("A_N", result)
+    lines += clock_pin("PHI", result) + clock_pin("PHIB", result)
+    lines += output_pin("Y", "IQ", 0, result) + output_pin("Y_N", "IQN", 1, result)
+    return lines + ["  }"]
+
+
+def library(corner, results, lefs):
+    first = results[0]
+    for result in results[1:]:
+        if (result["slews"], result["loads"]) != (first["slews"], first["loads"]):
+            raise ValueError(f"{result['cell']} at {corner.name} has other table axes than {first['cell']}")
+    slews, loads = ", ".join(number(value, NS) for value in first["slews"]), ", ".join(number(value, PF) for value in first["loads"])
+    lines = [f"/* Generated by {COMMAND} from the characteriser's ngspice runs on signoff's extracted netlists; do not edit. */",
+             f"library ({LIBRARY}_{corner.name}) {{", "  delay_model : table_lookup;",
+             '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1uA";', '  pulling_resistance_unit : "1kohm";',
+             '  leakage_power_unit : "1nW";', "  capacitive_load_unit (1, pf);",
+             "  nom_process : 1;", f"  nom_voltage : {corner.vdd:g};", f"  nom_temperature : {corner.temp:g};",
+             f"  operating_conditions ({corner.name}) {{", "    process : 1;", f"    voltage : {corner.vdd:g};",
+             f"    temperature : {corner.temp:g};", "  }", f"  default_operating_conditions : {corner.name};",
+             f"  input_threshold_pct_rise : {INPUT * 100:g};", f"  input_threshold_pct_fall : {INPUT * 100:g};",
+             f"  output_threshold_pct_rise : {OUTPUT[True] * 100:g};", f"  output_threshold_pct_fall : {OUTPUT[False] * 100:g};",
+             f"  slew_lower_threshold_pct_rise : {SLEW[True][0] * 100:g};", f"  slew_upper_threshold_pct_rise : {SLEW[True][1] * 100:g};",
+             f"  slew_lower_threshold_pct_fall : {SLEW[False][1] * 100:g};", f"  slew_upper_threshold_pct_fall : {SLEW[False][0] * 100:g};",
+             "  slew_derate_from_library : 1;",
+             f"  voltage_map (VDD, {corner.vdd:g});", "  voltage_map (VSS, 0);",
+             f"  voltage_map (VDDP, {corner.vddp:.6g});", f"  voltage_map (VSSP, {corner.vssp:.6g});",
+             "  lu_table_template (boost_edge_load) {", "    variable_1 : input_net_transition;",
+             "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");', f'    index_2 ("{loads}");', "  }",
+             "  power_lut_template (boost_edge_load) {", "    variable_1 : input_transition_time;",
+             "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");', f'    index_2 ("{loads}");', "  }"]
+    for result in results:
+        lines += cell(result, lefs[result["cell"]])
+    return "\n".join(lines + ["}", ""])
+
+
+def file_name(corner_name):
+    return f"{LIBRARY}_{corner_name}.lib"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("--results", default=str(ROOT / "build" / "char"))
+    parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
+    parser.add_argument("--corners", nargs="*")
+    args = parser.parse_args(argv)
+    table = corner_table.load()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in args.corners or table:
+        if name not in table:
+            parser.exit(2, f"error: unknown corner '{name}'\n")
+        try:
+            results = [json.loads((Path(args.results) / name / f"{cell}.json").read_text()) for cell in MASTERS]
+            lefs = {cell: Path(args.lef) / f"{cell}.lef" for cell in MASTERS}
+            text = library(table[name], results, lefs)
+        except (OSError, KeyError, ValueError) as error:
+            parser.exit(1, f"error: {name}: {error}\n")
+        (out / file_name(name)).write_text(text)
+        print(f"wrote {out / file_name(name)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
