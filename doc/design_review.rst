@@ -33,7 +33,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - A boosted output starts from VDDP or VSSP, so it never crosses 20 and 80 percent slew thresholds and the arcs find no edge.
      - serious
      - Delay thresholds of 80 and 20 percent on outputs, slew thresholds 80 to 90 and 20 to 10 percent.
-     - The logic-stage study judges every boost half-cycle at 90 and 10 percent of VDD. The bench rows boost_high and boost_low and signoff's arcs are not built yet (inverter benches, timing views).
+     - The Liberty files use these thresholds (doc/timing_views.rst). signoff's arcs check cannot simulate the boost edge of these cells and stands on signoff/pending as a tool row, and make crosscheck compares the delays and slews at one grid point per master and corner with a second simulation. The logic-stage study judges every boost half-cycle at 90 and 10 percent of VDD. The bench rows boost_high and boost_low are not built yet (inverter benches).
    * - 5
      - Above about V_C = 0.40 V the boost pair conducts during evaluate (about 15 uA per um of NMOS at 0.60 V), and that charge never returns to the tank.
      - moderate
@@ -48,7 +48,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - A boost device at half width slows the boost by 9 to 22 percent and still passes a bench held to the specification. With evaluate-phase levels judged, the logic check can pass a cell whose clocks are swapped.
      - moderate
      - The width fault names arcs and rebuilt, with a build that does not re-characterise. The bench miss is listed, not hidden by a tighter limit. Logic judges the boost half-cycle only, at full rail.
-     - Not built yet (inverter benches and faults): the three cell-level fault entries.
+     - signoff's logic check runs the vectors of signoff/boost.toml, which judge only the boost half-cycle at full rail, and passes for both masters at both corners. The three cell-level fault entries are not built yet (inverter benches and faults).
    * - 8
      - CI on 2 cores: the first plan added up to 90 to 144 minutes.
      - serious
@@ -78,7 +78,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - Two gates of the same phase in series pass the flip-flop views and gate-level simulation, but in silicon both evaluate together and the second sees only about V_C across its inputs.
      - serious
      - A Boost gate is driven only from the other phase or from a static signal held around its evaluate half-cycle (doc/block.rst, Phase rule). The Verilog model is to make Y and Y_N unknown while PHI is high, and a netlist check is to reject a gate driven from its own phase.
-     - tests/cases/same_phase_series.sp, run by tests/test_cases.py at schematic level (typical corner, 350 MHz, V_C = 0.40 V). The second gate does carry the bit there, but in the first gate's own half-cycle, one cycle ahead of what the flip-flop view predicts, so the views are still wrong for such a chain. The test that expects no bit stays in as an expected failure. The Verilog change and the netlist check are not built yet (timing views, PRBS7 block). Listed as release:case:same_phase_series.
+     - tests/cases/same_phase_series.sp, run by tests/test_cases.py at schematic level (typical corner, 350 MHz, V_C = 0.40 V). The second gate does carry the bit there, but in the first gate's own half-cycle, one cycle ahead of what the flip-flop view predicts, so the views are still wrong for such a chain. The test that expects no bit stays in as an expected failure. The Verilog models are now generated from the typical Liberty and are still the flip-flop view only, so the Verilog change and the netlist check are not built yet (PRBS7 block). Listed as release:case:same_phase_series.
    * - 14
      - The line driver shares the core's VDD rail and N-well, so the 1 to 2 pJ per bit that the line takes is counted as core energy in the extracted block.
      - moderate

@@ -33,7 +33,7 @@ MAX_STEP = {"arc": 2e-12, "repeat": 2e-12, "input": 2e-12, "input_boost": 2e-12,
 # gate inputs plus 2 fF of wire, the study's estimate for 10 um of Metal2.
 TANK_MULTIPLES = (2.0, 4 / 3, 1.0)
 WIRE = 2.0e-15
-GATE_INPUT = 1.0e-15  # A measured 0.87 fF at the typical corner (doc/timing_views.rst)
+GATE_INPUT = 1.0e-15  # A measured 0.87 fF at the typical corner
 FANOUTS = (1, 2, 4)
 PUSH_OUT = 0.10  # setup and hold: clock-to-output delay grows by at most this share
 

@@ -1,0 +1,170 @@
+Timing views of the Boost masters
+=================================
+
+Each Boost gate is described to Liberty and OpenSTA as a flip-flop clocked on the falling edge of PHI (the boost edge), with next_state its function. Y and Y_N are the flip-flop's outputs and PHIB is a second clock pin that carries no arc. A pipeline of gates on alternating masters then times as a two-phase register chain with half a period per stage. Every figure in the Liberty files comes from our own ngspice runs on the netlist that ``signoff extract`` writes, so the views follow the layout as it is now drawn.
+
+.. list-table:: Views and the commands that write them
+   :header-rows: 1
+
+   * - view
+     - file
+     - written by
+   * - Liberty, one file per corner
+     - lib/ibel_boost_typ_1p20V_25C.lib, lib/ibel_boost_slow_1p08V_125C.lib, lib/ibel_boost_fast_1p32V_m40C.lib
+     - ``python3 -m ibel.char.characterise``, then ``python3 -m ibel.char.liberty``
+   * - Verilog with specify delays
+     - cells/boost_inv_1/boost_inv_1.v, cells/boost_inv_1_r/boost_inv_1_r.v
+     - ``python3 -m ibel.char.verilog``, from the typical Liberty file
+
+``make char`` runs all three on a fresh extraction, and ``make views`` copies the results over the committed files. The Liberty and Verilog files say in their first lines that they are generated. signoff's rebuilt check compares the committed files with the ones that CI has just built, so a view that no longer matches the layout fails CI. The fast corner is written and rebuilt too, but signoff does not judge it yet.
+
+Characterisation
+----------------
+
+One ngspice process runs each master at each corner, on one thread, with the kit's model sections for the corner (mos, res, cap) and the corner's VDD, temperature and V_C from signoff/boost.limits.toml. VDDP and VSSP are ideal sources at VDD/2 plus and minus V_C/2. Every measurement is a separate transient in the same process, with the sources altered between runs, and the outputs of each are read back from ``wrdata`` files and measured in Python (ibel/char/measure.py).
+
+Every run follows the same sequence, with PHIB and A_N the exact complements of PHI and A:
+
+- 0 to 2 ns: evaluate (PHI high) with A at the opposite of the data to be measured;
+- 2 ns: a boost edge that stores that opposite value, so that the measured edge switches both outputs;
+- 4 ns: PHI rises and A moves to the measured data, and the cell evaluates for a whole 2 ns step;
+- 6 ns: the measured boost edge, with the table's clock edge;
+- 8 ns: end of run.
+
+Edges follow a half-cosine, the shape of the power-clock. ibel/char/waveform.py holds the 21 points of the shape, and the same list is given to signoff as ``models.waveform`` in signoff/boost.toml (a unit test keeps the two equal). An edge is scaled so that its slew, measured between the library's slew thresholds, is the table's index. Edges that only lead up to a measurement have a slew of 50 ps, as signoff's own lead-in edges do.
+
+.. list-table:: Library thresholds (percent of VDD)
+   :header-rows: 1
+
+   * - threshold
+     - rise
+     - fall
+   * - input delay
+     - 50
+     - 50
+   * - output delay
+     - 80
+     - 20
+   * - slew
+     - 80 to 90
+     - 20 to 10
+
+A boosted output starts from VDDP or VSSP, so the 50 percent point and a 20 to 80 percent slew would describe nothing that a load gate uses.
+
+Tables
+~~~~~~
+
+The delay and transition tables (template boost_edge_load) are indexed by the clock's slew and the load on each output. The three slews are the edges of tanks at 2, 4/3 and 1 times f_PC (45.2, 67.8 and 90.5 ps at f_PC = 0.5 GHz). The three loads are one, two and four gate inputs plus 2 fF of wire (3, 4 and 6 fF), taking a gate input as 1.0 fF against the 0.87 fF measured on A. Y and Y_N carry the same load in every run. max_capacitance is the heaviest load, which is the most that a rated output may drive.
+
+Delays run from PHI's 50 percent crossing to the output's 80 or 20 percent crossing. Each output's table holds one arc, because the only side state is the data.
+
+Constraints
+~~~~~~~~~~~
+
+Setup and hold of A and A_N to the falling edge of PHI are scalars, taken at the rated clock edge and the lightest load. The data edge is moved in steps of 20 ps (setup from -0.1 to 1.3 ns before the clock's 50 percent point, hold from -0.3 to 0.5 ns after it), and a step passes when the cell stores !A at full rail with at most 10 percent more clock-to-output delay than with settled data. The constraint is the least offset from which every larger offset passes, so it is pessimistic by at most one step. A search that fails at its largest offset or passes at its smallest stops the build. These runs take a 10 ps maximum time step, against 2 ps for the tables. A_N's constraints are A's with the edges exchanged.
+
+Capacitance, energy and leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These follow the definitions that signoff compares.
+
+- Pin capacitance is the charge that the pin's source delivers over an edge, less the current that it still draws after it, divided by VDD. A and A_N are taken while the cell evaluates, when their driver's boost edge charges them. PHI and PHIB are taken on the recovery edge (PHI rising) and on the boost edge (PHI falling) at the rated clock edge and the lightest load, and the two are rise_capacitance and fall_capacitance. The clock pins' figure includes the charge that the boost pair moves between the outputs and the clocks, so it is the clock load per gate, not a gate capacitance.
+- Internal energy is the energy from VDD, VDDP and VSSP over an edge, less their standing draw. The clocks are inputs here, so their energy is not in it. At a boost edge the supplies take back more than they give, because the clock edges couple charge into VDDP and VSSP through the header and footer gates, and the tables are negative. Each output carries half of the edge's energy, because both switch at every boost edge. PHI carries the energy of edges at which the stored value does not change, and A and A_N carry theirs in two groups, one while the cell evaluates and one while it stands in boost.
+- Leakage is the power from every source at a DC operating point with the clocks stopped in boost, in all four pairings of A with the stored value. A boosted pair is bistable, so a nodeset on the outputs picks the state. The cell's figure is the mean of the four.
+
+The energy that matters for a charge-recovery library, drawn from and returned to the tank, is not a Liberty figure. The block benches measure it.
+
+Results
+-------
+
+The figures below are read from the committed Liberty files, which ``make char`` writes on this commit's layout. The delays are at the rated clock edge (90.5 ps) and 4 fF.
+
+.. list-table:: boost_inv_1 and boost_inv_1_r
+   :header-rows: 1
+
+   * - figure
+     - typical, boost_inv_1
+     - typical, _r
+     - slow, boost_inv_1
+     - slow, _r
+   * - PHI to Y rise / fall (ps)
+     - 373 / 380
+     - 382 / 391
+     - 435 / 449
+     - 447 / 466
+   * - PHI to Y_N rise / fall (ps)
+     - 391 / 363
+     - 401 / 372
+     - 462 / 423
+     - 477 / 437
+   * - setup of A rising / falling (ps)
+     - 420 / 380
+     - 440 / 400
+     - 480 / 440
+     - 520 / 460
+   * - hold of A rising / falling (ps)
+     - 0 / -20
+     - -80 / -100
+     - 20 / 0
+     - -60 / -100
+   * - capacitance of A (fF)
+     - 0.87
+     - 0.87
+     - 0.86
+     - 0.86
+   * - PHI, boost edge / recovery edge (fF)
+     - 9.3 / 7.5
+     - 9.7 / 7.6
+     - 9.4 / 7.2
+     - 9.9 / 7.3
+   * - leakage, mean of four states (pW)
+     - 124
+     - 124
+     - 704
+     - 704
+
+The _r master is about 10 ps slower than the plain one and its hold is earlier, from the different clock coupling of its wiring. At the slow corner the delay at the rated edge plus the setup time is close to the 1 ns half-period at f_PC, which the stage_budget bench row is to judge. That bench is not written yet.
+
+Sign-off of the views
+---------------------
+
+signoff's logic check runs the extracted netlists through a vector sequence in signoff/boost.toml that judges only the boost half-cycle, at full rail. Every evaluate step (PHI high) is marked as not judged, since the outputs then sit near VDDP and VSSP. The sequence stores both values, repeats a value, and moves A while the cell stands in boost, where the stored value must hold. A gate whose clocks are swapped is evaluating when it is judged and fails. logic and liberty pass for both masters at the typical and slow corners.
+
+signoff's arcs check cannot simulate the boost edge of these cells. With vectors set, it takes its changes only between two judged steps at which the outputs sit at a rail, and every boost edge follows an evaluate step. It compares the leakage states it can reach and the capacitance and energy of A and A_N moving in boost, all of which pass, and then stops with "no delay could be simulated". The item stands on signoff/pending with a reason that starts with 'tool:'.
+
+A second simulation stands in for it. ``make crosscheck`` (``python3 -m ibel.char.crosscheck``) runs benches/char/boost_edge.sp and benches/char/boost_standing.sp for both masters at both corners against the committed Liberty, and fails the main job on a miss. The deck is written apart from the characteriser: its edges are B-sources on the analytic cosine rather than PWL points, and ngspice's own ``.meas`` does the measuring.
+
+.. list-table:: What the second simulation holds
+   :header-rows: 1
+
+   * - entry
+     - run
+     - bound
+   * - delay and transition of Y and Y_N, both edges
+     - rated clock edge, 4 fF
+     - 5 percent or 2 ps
+   * - internal energy of a boost edge, both data values
+     - the same runs, ``.meas integ`` of the supplies' power
+     - factor 1.35
+   * - PHI fall_capacitance and PHIB rise_capacitance
+     - the same runs
+     - factor 1.35
+   * - setup and hold of A rising
+     - the cell stores just past the stated value and is disturbed 30 percent, a tenth of the delay or one search step short of it
+     - both outcomes
+   * - leakage with A = 1 and Y = 0
+     - a 100 us transient standing in boost
+     - factor 1.35
+   * - capacitance of A
+     - hand sum of the model's gate capacitance (cgg, cgsol, cgdol) of every device on A at A low and A high, plus the extracted wiring on A
+     - factor 1.5
+
+The last row is the hand calculation. Its sum takes each device at two bias points only, so its bound is looser, but it still refuses a figure off by a factor of two. In the run on this commit all 64 comparisons pass. At the typical corner boost_inv_1's Y rise is 373.2 ps in Liberty and 372.8 ps in the second simulation, and A is 0.875 fF in Liberty against 0.892 fF by the hand sum. A transient of 100 us with a 1 us step let the latch drift by 50 mV and read 58 uW, so the standing bench holds a 10 ns step and a tight tolerance.
+
+Not done
+--------
+
+- Setup and hold are scalars at one clock edge and load, and the search step is 20 ps.
+- The Verilog model is the flip-flop view only. Y and Y_N are not made unknown while PHI is high, so two gates of one phase in series still pass a gate-level simulation (release:case:same_phase_series).
+- The fast corner is characterised and rebuilt in CI, but no signoff check judges it.
+- No mismatch and no skewed (sf, fs) corners.

@@ -8,28 +8,29 @@ The first cell is the Boost inverter in its two masters, boost_inv_1 (PHI on clo
 
 | command | what it does |
 |---|---|
-| `make` | the main job: writes every cell's schematic and layout from source (Magic in batch), writes the LEF views, then runs `signoff run signoff/boost.toml` |
+| `make` | the main job: writes every cell's schematic and layout from source (Magic in batch) and the LEF views, extracts the cells with `signoff extract`, characterises them in ngspice into Liberty and Verilog, runs the second-simulation cross-check of the committed Liberty, then runs `signoff run signoff/boost.toml` |
 | `make check` | the unit tests (`pytest`), then the main job; this is the test command that `.ci/run` calls |
 
 Both set up what they need: the first run makes a venv in build/venv over `$PYTHON_EXE` (or python3) with the pinned packages of requirements.txt. `bash .ci/run` adds the Debian packages it uses, runs `make check` and prints signoff/pending.
 
-Other targets: `make views` copies freshly built schematics and LEF over the committed ones, `make study` reruns the logic-stage study of doc/logic_stage_study.rst, and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout and its rules for later cells are in doc/cell_layout.rst.
+Other targets: `make char` and `make crosscheck` run those steps alone (doc/timing_views.rst), `make views` copies freshly built schematics, LEF, Liberty and Verilog over the committed ones, `make study` reruns the logic-stage study of doc/logic_stage_study.rst, and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout and its rules for later cells are in doc/cell_layout.rst.
 
 ## Tools
 
 The project needs these on PATH, with `PDK_ROOT` pointing at a tree that holds ihp-sg13g2:
 
 - `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
-- Magic, Netgen, ngspice (with the kit's OSDI models), KLayout and its Python module (`$PYTHON_EXE`), and Python 3.11 or newer.
+- Magic, Netgen, ngspice (with the kit's OSDI models), Icarus Verilog, KLayout and its Python module (`$PYTHON_EXE`), and Python 3.11 or newer.
 
 ## Layout of the tree
 
 | folder | contents |
 |---|---|
-| cells/ | sizes.toml (every device size) and one folder per cell with its schematic and Verilog model |
-| ibel/ | topology of each cell, the schematic writer and the layout generator (ibel/layout) |
+| cells/ | sizes.toml (every device size) and one folder per cell with its schematic and its Verilog model, generated from the typical Liberty |
+| ibel/ | topology of each cell, the schematic writer, the layout generator (ibel/layout) and the characteriser (ibel/char) |
 | lef/ | committed LEF views, equal to a rebuild |
-| benches/ | SPICE testbenches |
+| lib/ | committed Liberty, one file per corner, equal to a rebuild |
+| benches/ | SPICE testbenches (benches/char holds the second simulation of the Liberty files) |
 | flow/ | OpenROAD scripts (for now the route probe of `make route-probe`) |
 | study/ | study drivers and their committed results |
 | signoff/ | the specification's limits, the sign-off configuration and the pending list |
