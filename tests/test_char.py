@@ -367,3 +367,25 @@ def test_wiring_and_gate_devices_are_read_from_the_netlist():
     netlist = CASES / "extracted_inv.spice"
     assert crosscheck.wiring(netlist, "A") == pytest.approx(1.23e-16)
     assert crosscheck.gate_devices(netlist, "A") == [("x3", "sg13_lv_nmos")]
+
+
+# COMMAND LINES
+@pytest.mark.parametrize("module", ["ibel.char.characterise", "ibel.char.crosscheck"])
+def test_unknown_corner_fails_with_its_name(module):
+    done = subprocess.run([sys.executable, "-m", module, "--corners", "nokit"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "unknown corner 'nokit'" in done.stderr
+
+
+@pytest.mark.parametrize("module", ["ibel.char.characterise", "ibel.char.crosscheck"])
+def test_unset_pdk_root_fails(module):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    done = subprocess.run([sys.executable, "-m", module], cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert done.returncode == 2
+    assert "PDK_ROOT is not set" in done.stderr
+
+
+def test_unknown_cell_fails_with_its_name():
+    done = subprocess.run([sys.executable, "-m", "ibel.char.characterise", "boost_nand9_1"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "unknown cell 'boost_nand9_1'" in done.stderr

@@ -2,14 +2,12 @@
 
 import argparse
 import json
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from ibel.char import corners as corner_table
 from ibel.char import measure, ngspice
@@ -364,17 +362,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ibel.char.characterise", description=__doc__)
     parser.add_argument("cells", nargs="*", default=list(MASTERS))
     parser.add_argument("--corners", nargs="*", help="corner names (default: all)")
-    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(ROOT / "build" / "char"))
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
+    corner_table.add_arguments(parser)
     args = parser.parse_args(argv)
-    if not args.pdk_root:
-        parser.exit(2, "error: PDK_ROOT is not set and --pdk-root was not given\n")
-    table = corner_table.load()
-    unknown = [name for name in args.corners or [] if name not in table]
-    if unknown:
-        parser.exit(2, f"error: unknown corner '{unknown[0]}'; known corners: {', '.join(table)}\n")
+    table = corner_table.chosen(parser, args, args.corners or [])
     for cell in args.cells:
         try:
             circuit(cell)

@@ -1,5 +1,6 @@
 """The characterisation corners: typical and slow from the specification's limits, fast from its note."""
 
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -61,3 +62,22 @@ def load(path=LIMITS):
     typical = next(corner for corner in found.values() if corner.process == "tt")
     found[FAST["name"]] = Corner(**FAST, vc_floor=typical.vc_floor, fpc=typical.fpc)
     return found
+
+
+# COMMAND LINES
+def add_arguments(parser):
+    """The options that every characterisation command shares."""
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
+
+
+def chosen(parser, args, names):
+    """The corners named on the command line, after the kit path is known; any other stops the command."""
+    if not args.pdk_root:
+        parser.exit(2, "error: PDK_ROOT is not set and --pdk-root was not given\n")
+    table = load()
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        parser.exit(2, f"error: unknown corner '{unknown[0]}'; known corners: {', '.join(table)}\n")
+    return table

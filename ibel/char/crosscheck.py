@@ -1,7 +1,6 @@
 """A second simulation of the committed Liberty, standing in for signoff's arcs check on the Boost masters."""
 
 import argparse
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -240,18 +239,11 @@ def check_cell(cell, corner, library, netlist, folder, pdk_root):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("--lib", default=str(ROOT / "lib"), help="folder of the Liberty files")
-    parser.add_argument("--netlists", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(ROOT / "build" / "crosscheck"))
     parser.add_argument("--corners", nargs="*", default=list(CORNERS))
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
+    corner_table.add_arguments(parser)
     args = parser.parse_args(argv)
-    if not args.pdk_root:
-        parser.exit(2, "error: PDK_ROOT is not set and --pdk-root was not given\n")
-    table = corner_table.load()
-    unknown = [name for name in args.corners if name not in table]
-    if unknown:
-        parser.exit(2, f"error: unknown corner '{unknown[0]}'\n")
+    table = corner_table.chosen(parser, args, args.corners)
     findings = []
     try:
         libraries = {name: parse((Path(args.lib) / file_name(name)).read_text()) for name in args.corners}
