@@ -7,9 +7,9 @@ CELLS := boost_inv_1 boost_inv_1_r
 JOBS ?= 2
 TYPICAL_LIB := ibel_boost_typ_1p20V_25C.lib
 
-.PHONY: all cells extract char crosscheck views signoff test check study route-probe clean
+.PHONY: all cells extract char crosscheck views signoff benchcheck test check study route-probe clean
 
-all: cells char crosscheck signoff
+all: cells extract char crosscheck signoff benchcheck
 
 # PYTHON
 # A venv over the interpreter that carries the klayout module, so that a clean
@@ -20,38 +20,48 @@ $(VENV)/bin/python: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 
 # CELLS
-# Schematics, LEF, Liberty and Verilog are rebuilt under build/ and compared
-# with the committed copies by signoff's rebuilt check, so a stale view fails CI.
+# The steps of the main job run in the order that all gives, each on what the
+# one before it built.
+# Schematics, LEF, Liberty, Verilog and the generated benches are rebuilt
+# under build/ and compared with the committed copies by signoff's rebuilt
+# check, so a stale view fails CI.
 cells: $(SETUP)
 	$(PYTHON) -m ibel.schematic --out build/cells $(CELLS)
 	$(PYTHON) -m ibel.layout.build --out build $(CELLS)
+	$(PYTHON) -m ibel.benches --out build/benches
 
-extract: cells
+extract:
 	$(SIGNOFF) extract signoff/boost.toml $(CELLS)
 
 # TIMING VIEWS
 # One ngspice process per master and corner on signoff's extracted netlists.
-char: extract
+char: $(SETUP)
 	$(PYTHON) -m ibel.char.characterise --jobs $(JOBS) $(CELLS)
 	$(PYTHON) -m ibel.char.liberty --out build/lib
 	$(PYTHON) -m ibel.char.verilog --lib build/lib/$(TYPICAL_LIB) --out build/cells
 
 # signoff's arcs check cannot simulate the boost edge of these cells (see
 # signoff/pending), so a second simulation of the committed Liberty stands in.
-crosscheck: extract
+crosscheck: $(SETUP)
 	$(PYTHON) -m ibel.char.crosscheck --jobs $(JOBS)
 
 # Refresh the committed views from a build.
-views: cells char
+views: cells extract char
 	mkdir -p lef lib
 	for cell in $(CELLS); do \
 	  cp build/cells/$$cell/$$cell.spice build/cells/$$cell/$$cell.v cells/$$cell/ ; \
 	  cp build/lef/$$cell.lef lef/ ; \
 	done
 	cp build/lib/*.lib lib/
+	cp build/benches/inv_*.sp benches/
 
 signoff:
 	$(SIGNOFF) run signoff/boost.toml
+
+# The setup, hold and evaluate-current figures of signoff's last run against a
+# second simulation.
+benchcheck: $(SETUP)
+	$(PYTHON) -m ibel.benchcheck
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
