@@ -15,6 +15,6 @@ for step in build/venv/bin/python test cells extract char crosscheck signoff ben
   status=0
   HOME=$home make "$step" > "build.$(basename "$step").log" 2>&1 || status=$?
   stop=$(date +%s.%N)
-  printf '%s,%.1f,%s\n' "$step" "$(echo "$stop - $start" | bc)" "$status" >> "$result"
+  awk -v step="$step" -v start="$start" -v stop="$stop" -v status="$status" 'BEGIN { printf "%s,%.1f,%s\n", step, stop - start, status }' >> "$result"
 done
 grep -E '^(PASS|FAIL|OPEN|ERROR|N/A) ' build.signoff.log | awk '{print "signoff " $2 "," $(NF-1) ",0"}' >> "$result"
