@@ -32,11 +32,11 @@ def test_even_stages_follow_the_data_and_odd_stages_invert_it():
 
 # BENCH LOGS
 def test_printed_figures_are_read():
-    found = benchcheck.printed(CASES / "setup_hold.log", ("delay_ps", "setup_ps", "hold_ps"))
+    found = benchcheck.printed(CASES / "setup_hold.txt", ("delay_ps", "setup_ps", "hold_ps"))
     assert found == {"delay_ps": 390.062, "setup_ps": 424.219, "hold_ps": -15.0391}
 
 
-@pytest.mark.parametrize("name", ["twice.log", "garbled.log", "absent.log"])
+@pytest.mark.parametrize("name", ["twice.txt", "garbled.txt", "absent.txt"])
 def test_missing_twice_printed_or_garbled_figures_fail(name):
     with pytest.raises(benchcheck.CheckError):
         benchcheck.printed(CASES / name, ("setup_ps",))
