@@ -33,12 +33,12 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - A boosted output starts from VDDP or VSSP, so it never crosses 20 and 80 percent slew thresholds and the arcs find no edge.
      - serious
      - Delay thresholds of 80 and 20 percent on outputs, slew thresholds 80 to 90 and 20 to 10 percent.
-     - The Liberty files use these thresholds (doc/timing_views.rst). signoff's arcs check cannot simulate the boost edge of these cells and stands on signoff/pending as a tool row, and make crosscheck compares the delays and slews at one grid point per master and corner with a second simulation. The logic-stage study judges every boost half-cycle at 90 and 10 percent of VDD. The bench rows boost_high and boost_low are not built yet (inverter benches).
+     - The Liberty files use these thresholds (doc/timing_views.rst). signoff's arcs check cannot simulate the boost edge of these cells and stands on signoff/pending as a tool row, and make crosscheck compares the delays and slews at one grid point per master and corner with a second simulation. The logic-stage study judges every boost half-cycle at 90 and 10 percent of VDD. The bench inv_swing judges boost_high and boost_low at fpc with a 90 percent clock swing on extracted cells. Both fail at both corners (55.4 and 44.1 percent at typical) and stand on signoff/pending (doc/inverter_benches.rst).
    * - 5
      - Above about V_C = 0.40 V the boost pair conducts during evaluate (about 15 uA per um of NMOS at 0.60 V), and that charge never returns to the tank.
      - moderate
-     - V_C held between 0.30 V and 0.40 V.
-     - The logic-stage study chose V_C = 0.40 V, the fastest in the window. The evaluate_current row is not built yet (inverter benches).
+     - V_C held between 0.30 V and 0.40 V. The specification has since set the source to 0.38 V within 10 mV, with a floor of 0.35 V.
+     - The bench inv_evaluate_current meets both rows at both corners (0.86 and 0.58 uA per um at slow), and make benchcheck compares it with a second simulation. At V_C = 0.60 V the bench gives 0.72 uA per um at typical, far below the 15 uA per um of this row, because the clocked headers keep the outputs within about 0.1 V of each other (doc/inverter_benches.rst). The specification now sets V_C at 0.38 V within 10 mV.
    * - 6
      - A 50 ohm termination cannot be driven by the kit's largest buffer (0.18 V into 50 ohm to VSS). With T on VDDP or VSSP the line current moves V_C, and the driver's energy would hide the core's.
      - serious
@@ -48,12 +48,12 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - A boost device at half width slows the boost by 9 to 22 percent and still passes a bench held to the specification. With evaluate-phase levels judged, the logic check can pass a cell whose clocks are swapped.
      - moderate
      - The width fault names arcs and rebuilt, with a build that does not re-characterise. The bench miss is listed, not hidden by a tighter limit. Logic judges the boost half-cycle only, at full rail.
-     - signoff's logic check runs the vectors of signoff/boost.toml, which judge only the boost half-cycle at full rail, and passes for both masters at both corners. The three cell-level fault entries are not built yet (inverter benches and faults).
+     - signoff's logic check runs the vectors of signoff/boost.toml, which judge only the boost half-cycle at full rail, and passes for both masters at both corners. The fault entries inv_phi_swapped (caught by logic), inv_vc_contact (lvs) and inv_half_width (arcs, on leakage, and make crosscheck on the delays) are built and caught. The halved width cannot be caught by the swing bench, which fails without it, and that miss is listed as release:case:half_width_bench.
    * - 8
      - CI on 2 cores: the first plan added up to 90 to 144 minutes.
      - serious
      - Plan 45 minutes on 2 cores from measured costs. One ngspice process per master and corner, scalar constraints, tank from settled initial conditions, block fault at one corner, fast corner out of CI until it fits.
-     - Not built yet (measured CI budget).
+     - Every step of CI is timed on this machine, alone and with two runs at once (doc/ci_budget.rst).
    * - 9
      - A standalone tank needs 60 to 238 nH, and the loss share charged to the block depends only on an unstated Q.
      - serious
@@ -118,7 +118,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - The reset-release sweep (eight release points at two corners) takes about 10 minutes on 2 cores by the plan's own simulation rate, more than all block benches were given.
      - moderate
      - The sweep runs on the ring and generator netlist only, with its own line in the measured budget.
-     - Not built yet (measured CI budget). Part of release:budget:ci.
+     - Every step of CI is timed on this machine, alone and with two runs at once (doc/ci_budget.rst). Part of release:budget:ci.
    * - 22
      - With a phase-assignment script that rejects a wrong master, the block fault of one swapped master fails at build time and never reaches the bit-error row it names.
      - minor
@@ -132,5 +132,5 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
    * - 24
      - The V_C window of the droop rows (0.30 V to 0.40 V) does not keep the gates working at the rated frequency. At 350 MHz the slow corner fails at V_C = 0.30 V and passes at 0.35 V, and the chosen 0.40 V sits on the upper bound.
      - serious
-     - None yet. The droop budget has to hold V_C at the gates at 0.35 V or above at the slow corner, and the vc_low bound is the specification's to change, not ours.
-     - Logic-stage study runs inv4-ss-vc300-f0350 (fail) and inv4-ss-vc350-f0350 (pass). Listed as release:case:vc_window.
+     - The specification now holds V_C at the gates at 0.35 V or above (vc_low and vc_floor) with the source at 0.38 V, and the rows boost_high_floor and boost_low_floor judge the gates at vc_floor.
+     - Logic-stage study runs inv4-ss-vc300-f0350 (fail) and inv4-ss-vc350-f0350 (pass). The bench inv_swing at vc_floor fails at both corners with wrong bits at 0.5 GHz on extracted cells. Listed as release:case:vc_window.

@@ -123,7 +123,7 @@ The figures below are read from the committed Liberty files, which ``make char``
      - 704
      - 704
 
-The _r master is about 10 ps slower than the plain one and its hold is earlier, from the different clock coupling of its wiring. At the slow corner the delay at the rated edge plus the setup time is close to the 1 ns half-period at f_PC, which the stage_budget bench row is to judge. That bench is not written yet.
+The _r master is about 10 ps slower than the plain one and its hold is earlier, from the different clock coupling of its wiring. At the slow corner the delay at the rated edge plus the setup time is close to the 1 ns half-period at f_PC, which the stage_budget row judges (doc/inverter_benches.rst).
 
 Sign-off of the views
 ---------------------

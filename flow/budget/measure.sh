@@ -17,4 +17,4 @@ for step in build/venv/bin/python test cells extract char crosscheck signoff ben
   stop=$(date +%s.%N)
   awk -v step="$step" -v start="$start" -v stop="$stop" -v status="$status" 'BEGIN { printf "%s,%.1f,%s\n", step, stop - start, status }' >> "$result"
 done
-grep -E '^(PASS|FAIL|OPEN|ERROR|N/A) ' build.signoff.log | awk '{print "signoff " $2 "," $(NF-1) ",0"}' >> "$result"
+grep -E '^(PASS|FAIL|OPEN|ERROR) ' build.signoff.log | awk '{print "signoff " $2 "," $(NF-1) ",0"}' >> "$result"

@@ -8,12 +8,12 @@ The first cell is the Boost inverter in its two masters, boost_inv_1 (PHI on clo
 
 | command | what it does |
 |---|---|
-| `make` | the main job: writes every cell's schematic and layout from source (Magic in batch) and the LEF views, extracts the cells with `signoff extract`, characterises them in ngspice into Liberty and Verilog, runs the second-simulation cross-check of the committed Liberty, then runs `signoff run signoff/boost.toml` |
+| `make` | the main job: writes every cell's schematic and layout from source (Magic in batch) and the LEF views, extracts the cells with `signoff extract`, characterises them in ngspice into Liberty and Verilog, runs the second-simulation cross-check of the committed Liberty, runs `signoff run signoff/boost.toml`, then compares the bench figures of that run with a second simulation (`make benchcheck`) |
 | `make check` | the unit tests (`pytest`), then the main job; this is the test command that `.ci/run` calls |
 
 Both set up what they need: the first run makes a venv in build/venv over `$PYTHON_EXE` (or python3) with the pinned packages of requirements.txt. `bash .ci/run` adds the Debian packages it uses, runs `make check` and prints signoff/pending.
 
-Other targets: `make char` and `make crosscheck` run those steps alone (doc/timing_views.rst), `make views` copies freshly built schematics, LEF, Liberty and Verilog over the committed ones, `make study` reruns the logic-stage study of doc/logic_stage_study.rst, and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout and its rules for later cells are in doc/cell_layout.rst.
+Other targets: `make cells`, `make extract`, `make char`, `make crosscheck`, `make signoff` and `make benchcheck` run the steps of the main job one at a time, each on what the step before it built (doc/timing_views.rst, doc/inverter_benches.rst), `make views` copies freshly built schematics, LEF, Liberty and Verilog over the committed ones, `make study` reruns the logic-stage study of doc/logic_stage_study.rst, and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout and its rules for later cells are in doc/cell_layout.rst.
 
 ## Tools
 
@@ -30,11 +30,11 @@ The project needs these on PATH, with `PDK_ROOT` pointing at a tree that holds i
 | ibel/ | topology of each cell, the schematic writer, the layout generator (ibel/layout) and the characteriser (ibel/char) |
 | lef/ | committed LEF views, equal to a rebuild |
 | lib/ | committed Liberty, one file per corner, equal to a rebuild |
-| benches/ | SPICE testbenches (benches/char holds the second simulation of the Liberty files) |
-| flow/ | OpenROAD scripts (for now the route probe of `make route-probe`) |
+| benches/ | SPICE testbenches: inv_*.sp are written by `python3 -m ibel.benches` from cells/sizes.toml and signoff runs them; benches/char holds the second simulations |
+| flow/ | OpenROAD scripts (for now the route probe of `make route-probe`) and flow/budget, which times the steps of CI |
 | study/ | study drivers and their committed results |
 | signoff/ | the specification's limits, the sign-off configuration and the pending list |
 | doc/ | engineering notes and the design review table |
-| tests/ | unit tests, with cases/ (inputs written here), fixtures/ (files from elsewhere) and faults/ (planted faults) |
+| tests/ | unit tests, with cases/ (inputs written here), fixtures/ (files from elsewhere) and faults/ (the planted faults that signoff's faults check applies) |
 
 Generated files say so in their first lines and are committed with their generator. GDS, extraction output and waveforms are never committed.
