@@ -35,7 +35,7 @@ def swing_sample(prefix, stage, suffix):
   end"""
 
 
-def inv_swing():
+def inv_swing(sizes):
     first, stop = JUDGED_CYCLES
     starts = "\n".join(f"let worst_high{suffix} = rail\nlet worst_low{suffix} = 0\nlet wrong_bits{suffix} = 0" for _, suffix in CHAINS)
     samples = "\n".join(swing_sample(prefix, stage, suffix) for prefix, suffix in CHAINS for stage in STAGES)
@@ -223,7 +223,7 @@ end
 set {kind}_a{data} = $upper"""
 
 
-def inv_setup_hold():
+def inv_setup_hold(sizes):
     searches = "\n".join(search_block(kind, data) for kind in ("setup", "hold") for data in (0, 1))
     return f"""* Setup and hold of A to the boost edge, and the stage budget that the setup and the clock-to-output delay leave at fpc
 {HEADER}
@@ -361,7 +361,7 @@ if $beyond
 end"""
 
 
-def inv_hold_race():
+def inv_hold_race(sizes):
     first, stop = RACE_CYCLES
     return f"""* Hold race between each gate of the inverter chain and its load, with phb skewed against phi
 {HEADER}
@@ -433,8 +433,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     sizes = load_sizes()
     for name, write in DECKS.items():
-        text = write(sizes) if write.__code__.co_argcount else write()
-        (out / name).write_text(text)
+        (out / name).write_text(write(sizes))
     return 0
 
 

@@ -19,7 +19,7 @@ def test_evaluate_current_deck_takes_the_boost_widths_from_the_sizes():
 @pytest.mark.parametrize("name", sorted(benches.DECKS))
 def test_decks_begin_with_a_title_and_say_they_are_generated(name):
     write = benches.DECKS[name]
-    text = write(load_sizes()) if write.__code__.co_argcount else write()
+    text = write(load_sizes())
     lines = text.splitlines()
     assert lines[0].startswith("* ") and "Generated" not in lines[0]
     assert lines[1] == benches.HEADER
@@ -69,7 +69,7 @@ def swing_judge(levels, tmp_path):
     import re
 
     from ibel.char import ngspice
-    text = benches.inv_swing()
+    text = benches.inv_swing(load_sizes())
     text = re.sub(r"(?m)^(\.include inv_chain\.inc|xvc .*|xfloor .*)$", "", text)
     sources = []
     for prefix in ("c", "f"):
@@ -99,3 +99,26 @@ def test_swing_counts_a_wrong_bit(tmp_path):
     found = swing_judge({("c", 3): (0.0, 1.2)}, tmp_path)
     assert found["wrong_bits"] == 1
     assert found["y_high_pct"] == pytest.approx(0.0)
+
+
+# WORST PICKS OF THE LIBERTY ENTRIES
+def library(swap):
+    from ibel.char import characterise, liberty, verilog
+    from tests.test_char import CORNER, result
+
+    results = [result(cell) for cell in characterise.MASTERS]
+    for entry in results if swap else []:
+        entry["arcs"]["a0"], entry["arcs"]["a1"] = entry["arcs"]["a1"], entry["arcs"]["a0"]
+        entry["constraints"]["setup_a0"], entry["constraints"]["setup_a1"] = entry["constraints"]["setup_a1"], entry["constraints"]["setup_a0"]
+    lefs = {cell: ROOT / "lef" / f"{cell}.lef" for cell in characterise.MASTERS}
+    return verilog.parse(liberty.library(CORNER, results, lefs))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_delay_is_the_slowest_entry_in_either_order(swap):
+    assert benchcheck.worst_delay(library(swap)) == pytest.approx(540 * PS)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_setup_is_the_larger_of_both_edges_in_either_order(swap):
+    assert benchcheck.constraint(library(swap), "setup") == pytest.approx(420 * PS)

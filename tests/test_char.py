@@ -115,18 +115,7 @@ def test_charge_window_outside_the_run_fails():
         measure.charge(time, np.zeros(11), 1e-9, 3e-9)
 
 
-# WORST AND LEAST PICKS
-@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
-def test_worst_is_the_largest_in_either_order(order):
-    values = {f"state{k}": k * 1e-10 for k in order}
-    assert measure.worst(values) == ("state2", 2e-10)
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(MeasureError):
-        measure.worst({})
-
-
+# LEAST PASSING OFFSET
 @pytest.mark.parametrize("reverse", [False, True])
 def test_first_passing_is_the_least_offset_from_which_all_pass(reverse):
     offsets = [0.0, 20 * PS, 40 * PS, 60 * PS, 80 * PS]

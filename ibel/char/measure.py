@@ -54,25 +54,8 @@ def charge(time, current, start, stop):
     return float(np.trapezoid(amperes - standing, times))
 
 
-def standing(time, current, start, stop):
-    """Mean current between start and stop."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise MeasureError(f"fewer than two points between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
-    return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
 def level(time, volts, at):
     return float(np.interp(at, time, volts))
-
-
-def worst(values):
-    """The largest of {key: value}, with its key; the slowest side state sets a delay."""
-    if not values:
-        raise MeasureError("nothing to pick the worst of")
-    key = max(values, key=lambda name: values[name])
-    return key, values[key]
 
 
 def first_passing(offsets, passed):
