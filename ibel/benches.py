@@ -15,13 +15,34 @@ STAGES = (1, 2, 3, 4)
 CHAINS = (("c", ""), ("f", "_floor"))
 
 
-def swing_sample(prefix, stage, suffix):
-    """Control lines that judge one stage of one chain at the trough of its own PHI."""
+def stage_sample(prefix, stage, shift=""):
+    """Control lines that read one stage's outputs at the trough of its own PHI and the sense that Y must have."""
     sense = "data_sense" if stage % 2 == 0 else "-data_sense"
-    return f"""  let at = (cycle + 0.5 + {stage / 2:g}) * period
+    return f"""  let at = (cycle + 0.5 + {stage / 2:g}) * period{shift}
   meas tran y find v({prefix}{stage}) at = $&at
   meas tran y_n find v({prefix}{stage}n) at = $&at
-  let sense = {sense}
+  let sense = {sense}"""
+
+
+def cycle_loop(first, stop, body):
+    """Control lines that walk the judged cycles. Stage 0 stores !A from the crest before, and every stage inverts again."""
+    return f"""let cycle = {first}
+while cycle < {stop}
+  let crest = cycle * period
+  meas tran data find v(a) at = $&crest
+  let data_sense = (rail / 2 - data) / abs(rail / 2 - data)
+{body}
+  let cycle = cycle + 1
+end"""
+
+
+def indent(text, spaces=2):
+    return "\n".join(" " * spaces + line if line else line for line in text.split("\n"))
+
+
+def swing_sample(prefix, stage, suffix):
+    """Control lines that judge one stage of one chain."""
+    return stage_sample(prefix, stage) + f"""
   let level_high = (1 + sense) / 2 * y + (1 - sense) / 2 * y_n
   let level_low = (1 - sense) / 2 * y + (1 + sense) / 2 * y_n
   if level_high < worst_high{suffix}
@@ -79,19 +100,21 @@ xfloor a a_n pha phb vddp_floor vssp_floor vdd 0 f1 f1n f2 f2n f3 f3n f4 f4n inv
 .control
 run
 {starts}
-let cycle = {first}
-while cycle < {stop}
-  let crest = cycle * period
-  meas tran data find v(a) at = $&crest
-  let data_sense = (rail / 2 - data) / abs(rail / 2 - data)
-{samples}
-  let cycle = cycle + 1
-end
+{cycle_loop(first, stop, samples)}
 {figures}
 print y_high_pct y_low_pct wrong_bits y_high_floor_pct y_low_floor_pct wrong_bits_floor
 .endc
 .end
 """
+
+
+# ONE LOADED CELL
+ONE_CELL = """vvdd vdd 0 {vdd}
+vvddp vddp 0 {vdd / 2 + vc / 2}
+vvssp vssp 0 {vdd / 2 - vc / 2}
+xdut a a_n y y_n phi phib vddp vssp vdd 0 boost_inv_1
+cy y 0 4f
+cy_n y_n 0 4f"""
 
 
 # EVALUATE CURRENT
@@ -124,12 +147,7 @@ vphi phi 0 sin({{vdd / 2}} {{vdd / 2}} {{fpc}} 0 0 90)
 vphib phib 0 sin({{vdd / 2}} {{vdd / 2}} {{fpc}} 0 0 -90)
 va a 0 pulse(0 {{vdd}} {{0.5 / fpc}} 50p 50p {{2 / fpc - 50p}} {{4 / fpc}})
 va_n a_n 0 pulse({{vdd}} 0 {{0.5 / fpc}} 50p 50p {{2 / fpc - 50p}} {{4 / fpc}})
-vvdd vdd 0 {{vdd}}
-vvddp vddp 0 {{vdd / 2 + vc / 2}}
-vvssp vssp 0 {{vdd / 2 - vc / 2}}
-xdut a a_n y y_n phi phib vddp vssp vdd 0 boost_inv_1
-cy y 0 4f
-cy_n y_n 0 4f
+{ONE_CELL}
 
 .option method=gear
 .tran {{0.005 / fpc}} {{{stop} / fpc}} 0 {{0.005 / fpc}}
@@ -247,12 +265,7 @@ ba a 0 v = {{vdd}} * ((1 - data) + (2 * data - 1) * (down(treturn, quick) - down
 ba_n a_n 0 v = {{vdd}} - v(a)
 
 * SUPPLIES AND THE RATED LOAD
-vvdd vdd 0 {{vdd}}
-vvddp vddp 0 {{vdd / 2 + vc / 2}}
-vvssp vssp 0 {{vdd / 2 - vc / 2}}
-xdut a a_n y y_n phi phib vddp vssp vdd 0 boost_inv_1
-cy y 0 4f
-cy_n y_n 0 4f
+{ONE_CELL}
 
 .option method=gear reltol=1e-4
 .tran 0.5p {STOP:g} 0 2p
@@ -305,17 +318,10 @@ RACE_STEPS = 7
 def race_block(direction):
     """Control lines that bisect the skew of phb, late (+1) or early (-1), at which the chain first carries a wrong bit."""
     first, stop = RACE_CYCLES
-    samples = []
-    for stage in STAGES:
-        sense = "data_sense" if stage % 2 == 0 else "-data_sense"
-        shift = " + $skew_now" if stage % 2 else ""
-        samples.append(f"""    let at = (cycle + 0.5 + {stage / 2:g}) * period{shift}
-    meas tran y find v(c{stage}) at = $&at
-    meas tran y_n find v(c{stage}n) at = $&at
-    if (y - y_n) * {sense} <= 0
-      let wrong = wrong + 1
-    end""")
-    judge = "\n".join(samples)
+    judge = "\n".join(stage_sample("c", stage, " + $skew_now" if stage % 2 else "") + """
+  if (y - y_n) * sense <= 0
+    let wrong = wrong + 1
+  end""" for stage in STAGES)
 
     def trial(skew):
         return f"""  set skew_now = {skew}
@@ -324,14 +330,7 @@ def race_block(direction):
   reset
   run
   let wrong = 0
-  let cycle = {first}
-  while cycle < {stop}
-    let crest = cycle * period
-    meas tran data find v(a) at = $&crest
-    let data_sense = (rail / 2 - data) / abs(rail / 2 - data)
-{judge}
-    let cycle = cycle + 1
-  end
+{indent(cycle_loop(first, stop, judge))}
   let passed = wrong = 0"""
 
     sign, name = ("", "late") if direction > 0 else ("-", "early")
