@@ -378,3 +378,24 @@ def test_unknown_cell_fails_with_its_name():
     done = subprocess.run([sys.executable, "-m", "ibel.char.characterise", "boost_nand9_1"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2
     assert "unknown cell 'boost_nand9_1'" in done.stderr
+
+
+@pytest.mark.parametrize("slower", ["y", "y_n"])
+def test_stored_takes_the_slower_output(slower):
+    time = np.linspace(0, 8e-9, 8001)
+    phi = np.interp(time, [0, 5.95e-9, 6.05e-9, 8e-9], [VDD, VDD, 0.0, 0.0])
+    late, early = np.interp(time, [0, 6.3e-9, 6.5e-9, 8e-9], [0.6, 0.6, 1.2, 1.2]), np.interp(time, [0, 6.2e-9, 6.3e-9, 8e-9], [0.6, 0.6, 1.2, 1.2])
+    rising = {"y": late if slower == "y" else early, "y_n": late if slower == "y_n" else early}
+    wave = {"time": time, "phi": phi, "y": rising["y"], "y_n": VDD - rising["y_n"]}
+    trial = characterise.Trial("setup", 0, 90 * PS, 3e-15, 100 * PS)
+    good, delay = characterise.stored(wave, trial, CORNER)
+    # The late output passes its threshold at 6.42 ns and the early one at 6.26 ns; the clock crosses half at 6.0 ns.
+    assert good
+    assert delay == pytest.approx(0.42e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("slower", ["delay_y", "delay_n"])
+def test_crosscheck_stored_takes_the_slower_output(slower):
+    reference = 400 * PS
+    run = {"y_end": 0.0, "n_end": VDD, "delay_y": reference, "delay_n": reference, slower: 1.11 * reference}
+    assert not crosscheck.stored(run, 1, VDD, reference)

@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-
 from ibel.char import corners as corner_table
 from ibel.char import measure, ngspice
 from ibel.char.measure import MeasureError
@@ -23,7 +22,6 @@ MASTERS = ("boost_inv_1", "boost_inv_1_r")
 # new data for a whole step and then makes the measured boost edge.
 STEP = 2e-9
 QUICK = 50e-12  # slew of the edges that only lead up to a measurement
-TAIL = 0.4e-9  # end of a run over which standing currents are read
 MAX_STEP = {"arc": 2e-12, "repeat": 2e-12, "input": 2e-12, "input_boost": 2e-12, "setup": 10e-12, "hold": 10e-12}
 
 # TABLE AXES
