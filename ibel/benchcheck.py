@@ -1,7 +1,6 @@
 """Figures of the inverter benches that signoff judges but does not simulate twice, against a second simulation."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -10,10 +9,9 @@ from ibel.char import corners as corner_table
 from ibel.char import crosscheck
 from ibel.char.crosscheck import CORNERS, near_arc, near_factor
 from ibel.char.ngspice import SpiceError
-from ibel.char.liberty import file_name
-from ibel.char.verilog import LibertyError, parse, values
+from ibel.char.liberty import LibertyError, file_name, parse, values
 from ibel.circuits import ROOT, load_sizes
-from study.judge import MeasureError
+from study.judge import MeasureError, parse_measures
 
 COMMAND = "python3 -m ibel.benchcheck"
 RUNS = ROOT / "build" / "signoff" / "boost" / "spec"
@@ -27,7 +25,6 @@ SETUP_SHARE, SETUP_PS = 0.15, 20e-12
 HOLD_PS = 30e-12
 CURRENT_FACTOR = 1.2
 CYCLES = 16
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class CheckError(RuntimeError):
@@ -35,18 +32,14 @@ class CheckError(RuntimeError):
 
 
 def printed(log, names):
-    """{name: value} of lines 'name = number' in a bench's log; each must be there, with one value."""
+    """{name: value} of lines 'name = number' in a bench's log; each must be there, once, as a number."""
     path = Path(log)
     if not path.is_file():
         raise CheckError(f"no bench log {path}; run signoff first")
-    text = path.read_text(errors="replace")
-    found = {}
-    for name in names:
-        values_found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        if len(values_found) != 1 or not re.fullmatch(NUMBER, values_found[0]):
-            raise CheckError(f"{path}: {name} is printed {len(values_found)} times or not as a number")
-        found[name] = float(values_found[0])
-    return found
+    try:
+        return parse_measures(path.read_text(errors="replace"), names)
+    except MeasureError as error:
+        raise CheckError(f"{path}: {error}") from None
 
 
 def constraint(library, kind):

@@ -103,7 +103,7 @@ def test_swing_counts_a_wrong_bit(tmp_path):
 
 # WORST PICKS OF THE LIBERTY ENTRIES
 def library(swap):
-    from ibel.char import characterise, liberty, verilog
+    from ibel.char import characterise, liberty
     from tests.test_char import CORNER, result
 
     results = [result(cell) for cell in characterise.MASTERS]
@@ -111,7 +111,7 @@ def library(swap):
         entry["arcs"]["a0"], entry["arcs"]["a1"] = entry["arcs"]["a1"], entry["arcs"]["a0"]
         entry["constraints"]["setup_a0"], entry["constraints"]["setup_a1"] = entry["constraints"]["setup_a1"], entry["constraints"]["setup_a0"]
     lefs = {cell: ROOT / "lef" / f"{cell}.lef" for cell in characterise.MASTERS}
-    return verilog.parse(liberty.library(CORNER, results, lefs))
+    return liberty.parse(liberty.library(CORNER, results, lefs))
 
 
 @pytest.mark.parametrize("swap", [False, True])

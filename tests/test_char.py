@@ -234,7 +234,7 @@ def result(cell="boost_inv_1"):
 def written(tmp_path):
     lefs = {cell: ROOT / "lef" / f"{cell}.lef" for cell in characterise.MASTERS}
     text = liberty.library(CORNER, [result(cell) for cell in characterise.MASTERS], lefs)
-    return verilog.parse(text)
+    return liberty.parse(text)
 
 
 def test_y_rises_from_a_low_and_y_n_from_a_high(written):
@@ -247,15 +247,15 @@ def test_liberty_units_are_ns_and_pf(written):
     pin = written.one("cell", "boost_inv_1").one("pin", "A")
     assert float(pin.attributes["rise_capacitance"]) == pytest.approx(0.001)
     assert float(pin.attributes["fall_capacitance"]) == pytest.approx(0.001)
-    assert verilog.index(written, "boost_edge_load", 1) == [0.045, 0.09]
+    assert liberty.index(written, "boost_edge_load", 1) == [0.045, 0.09]
 
 
 def test_a_n_takes_the_constraints_of_a_with_edges_exchanged(written):
     cell = written.one("cell", "boost_inv_1")
     for name, rise, fall in (("A", 0.42, 0.38), ("A_N", 0.38, 0.42)):
         setup = next(group for group in cell.one("pin", name).all("timing") if group.attributes["timing_type"] == "setup_falling")
-        assert verilog.values(setup.one("rise_constraint"))[0][0] == pytest.approx(rise)
-        assert verilog.values(setup.one("fall_constraint"))[0][0] == pytest.approx(fall)
+        assert liberty.values(setup.one("rise_constraint"))[0][0] == pytest.approx(rise)
+        assert liberty.values(setup.one("fall_constraint"))[0][0] == pytest.approx(fall)
 
 
 def test_phi_capacitance_is_recovery_on_rise_and_boost_on_fall(written):
@@ -287,15 +287,15 @@ def test_verilog_models_compile(tmp_path):
 
 
 def test_liberty_without_the_arc_fails():
-    library = verilog.parse((CASES / "missing_arc.lib").read_text())
-    with pytest.raises(verilog.LibertyError, match="falling_edge"):
+    library = liberty.parse((CASES / "missing_arc.lib").read_text())
+    with pytest.raises(liberty.LibertyError, match="falling_edge"):
         verilog.delays(library, "boost_inv_1", "Y")
 
 
 @pytest.mark.parametrize("text", ["", "cell (x) { }", "library (x) { area : 1"])
 def test_garbled_liberty_fails(text):
-    with pytest.raises(verilog.LibertyError):
-        verilog.parse(text)
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse(text)
 
 
 def test_verilog_command_fails_on_a_missing_file(tmp_path):

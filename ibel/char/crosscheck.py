@@ -10,9 +10,8 @@ from pathlib import Path
 from ibel.char import corners as corner_table
 from ibel.char import ngspice
 from ibel.char.characterise import MASTERS, NODES, ports_of
-from ibel.char.liberty import file_name
 from ibel.char.ngspice import SpiceError
-from ibel.char.verilog import LibertyError, index, parse, values
+from ibel.char.liberty import LibertyError, file_name, index, parse, values
 from ibel.circuits import ROOT
 from study.judge import MeasureError, parse_measures
 

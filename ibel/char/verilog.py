@@ -1,124 +1,15 @@
 """Verilog models of the Boost masters with specify delays and timing checks read from the typical Liberty file."""
 
 import argparse
-import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 from ibel.char.characterise import MASTERS
+from ibel.char.liberty import LibertyError, parse, values
 from ibel.circuits import ROOT
 
 COMMAND = "python3 -m ibel.char.verilog"
 TYPICAL = ROOT / "lib" / "ibel_boost_typ_1p20V_25C.lib"
-
-
-class LibertyError(ValueError):
-    pass
-
-
-# LIBERTY READER
-# Enough of the format for the files that ibel.char.liberty writes.
-@dataclass
-class Group:
-    kind: str
-    name: str
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def all(self, kind):
-        return [group for group in self.groups if group.kind == kind]
-
-    def one(self, kind, name=None):
-        found = [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
-        if len(found) != 1:
-            raise LibertyError(f"{self.kind} {self.name} has {len(found)} {kind} groups{f' named {name}' if name else ''}")
-        return found[0]
-
-
-TOKEN = re.compile(r'\s*(?:"((?:[^"\\]|\\.)*)"|([^\s(){};:,"]+)|(.))', re.DOTALL)
-
-
-def tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL).replace("\\\n", " ")
-    at = 0
-    while at < len(text):
-        match = TOKEN.match(text, at)
-        if not match or match.end() == at:
-            break
-        at = match.end()
-        if match.group(1) is not None:
-            yield "string", match.group(1)
-        elif match.group(2) is not None:
-            yield "word", match.group(2)
-        elif match.group(3):
-            yield "mark", match.group(3)
-
-
-def parse(text):
-    stream = list(tokens(text))
-    if not stream:
-        raise LibertyError("the file is empty")
-    position = 0
-
-    def take(kind=None, value=None):
-        nonlocal position
-        if position >= len(stream):
-            raise LibertyError("the file ends inside a group")
-        token = stream[position]
-        if (kind and token[0] != kind) or (value and token[1] != value):
-            raise LibertyError(f"expected {value or kind} at token {position}, found {token[1]!r}")
-        position += 1
-        return token
-
-    def group(kind):
-        take("mark", "(")
-        words = []
-        while stream[position][1] != ")" or stream[position][0] != "mark":
-            token = take()
-            if token[1] != ",":
-                words.append(token[1])
-        take("mark", ")")
-        if position < len(stream) and stream[position] == ("mark", "{"):
-            take("mark", "{")
-            found = Group(kind, words[0] if words else "")
-            while stream[position] != ("mark", "}"):
-                name = take("word")[1]
-                if stream[position] == ("mark", ":"):
-                    take("mark", ":")
-                    value = take()[1]
-                    take("mark", ";")
-                    found.attributes[name] = value
-                else:
-                    child = group(name)
-                    if isinstance(child, Group):
-                        found.groups.append(child)
-                    else:
-                        found.attributes[name] = child
-            take("mark", "}")
-            return found
-        if position < len(stream) and stream[position] == ("mark", ";"):
-            take("mark", ";")
-        return words
-
-    name = take("word")[1]
-    if name != "library":
-        raise LibertyError(f"the file starts with {name!r}, not library")
-    return group("library")
-
-
-def values(group):
-    found = group.attributes.get("values")
-    if not found:
-        raise LibertyError(f"{group.kind} has no values")
-    return [[float(value) for value in row.split(",")] for row in found]
-
-
-def index(library, template, at):
-    text = library.one("lu_table_template", template).attributes.get(f"index_{at}")
-    if not text:
-        raise LibertyError(f"template {template} has no index_{at}")
-    return [float(value) for value in text[0].split(",")]
 
 
 # CHOSEN ENTRIES
