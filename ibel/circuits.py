@@ -31,16 +31,19 @@ class Circuit:
 
 # BOOST INVERTER
 # Y = !A at the boost edge. Clocked PMOS headers pull each output towards
-# VDDP and the NMOS tree with its clocked footer pulls one towards VSSP while
-# PHI is high; the cross-coupled pair on PHI and PHIB boosts them to full rail.
+# VDDP and the NMOS trees, each over a clocked footer of its own, pull one
+# towards VSSP while PHI is high; the cross-coupled pair on PHI and PHIB
+# boosts them to full rail. A footer shared by both trees would join the
+# outputs through the trees while the cell boosts and its driver evaluates.
 INV_PORTS = ("A", "A_N", "Y", "Y_N", "PHI", "PHIB", "VDDP", "VSSP", "VDD", "VSS")
 
 INV_DEVICES = (
     Device("MH0", PMOS, "Y", "PHIB", "VDDP", "VDD", "header"),
     Device("MH1", PMOS, "Y_N", "PHIB", "VDDP", "VDD", "header"),
-    Device("MT0", NMOS, "Y", "A", "foot", "VSS", "tree"),
-    Device("MT1", NMOS, "Y_N", "A_N", "foot", "VSS", "tree"),
-    Device("MF0", NMOS, "foot", "PHI", "VSSP", "VSS", "footer"),
+    Device("MT0", NMOS, "Y", "A", "foot0", "VSS", "tree"),
+    Device("MT1", NMOS, "Y_N", "A_N", "foot1", "VSS", "tree"),
+    Device("MF0", NMOS, "foot0", "PHI", "VSSP", "VSS", "footer"),
+    Device("MF1", NMOS, "foot1", "PHI", "VSSP", "VSS", "footer"),
     Device("MBN0", NMOS, "Y", "Y_N", "PHI", "VSS", "boost_n"),
     Device("MBN1", NMOS, "Y_N", "Y", "PHI", "VSS", "boost_n"),
     Device("MBP0", PMOS, "Y", "Y_N", "PHIB", "VDD", "boost_p"),

@@ -55,44 +55,94 @@ def test_same_cell_twice_gives_identical_tcl(tmp_path):
 
 
 # SIZES
-def wide_sizes(**widths):
+def sized(**groups):
+    """The committed sizes with some groups replaced by (fingers, finger width in um)."""
     sizes = load_sizes()
-    for device, width in widths.items():
-        sizes["boost_inv_1"][device] = {"w": width, "l": 0.13, "fingers": 1}
+    for group, (fingers, width) in groups.items():
+        sizes["boost_inv_1"][group] = {"w": round(fingers * width, 3), "l": 0.13, "fingers": fingers}
     return sizes
 
 
-def test_sizes_that_overfill_the_row_fail_plainly():
+def single(**widths):
+    return sized(**{group: (1, width) for group, width in widths.items()})
+
+
+SMALL = {"tree": 0.30, "footer": 0.30, "boost_n": 0.30, "header": 0.30, "boost_p": 0.30}
+
+
+@pytest.mark.parametrize("group", ["header", "tree", "footer", "boost"])
+@pytest.mark.parametrize("fingers", range(1, inverter.MAX_FINGERS + 1))
+def test_every_finger_count_of_every_group_draws(group, fingers):
+    table = load_sizes()["boost_inv_1"]
+    groups = ("boost_n", "boost_p") if group == "boost" else (group,)
+    sizes = sized(**{name: (fingers, table[name]["w"] / table[name]["fingers"]) for name in groups})
+    drawing = inverter.draw("boost_inv_1", sizes)
+    gates = sum(1 for rect in drawing.rects if rect.layer == "poly" and rect.x1 - rect.x0 == 130
+                and rect.y0 < inverter.NMOS_BOTTOM)
+    counts = {name: sizes["boost_inv_1"][name]["fingers"] for name in ("tree", "footer", "boost_n")}
+    assert gates == 2 * (counts["tree"] + counts["footer"] + counts["boost_n"])
+    assert drawing.width % 480 == 0
+
+
+def test_more_fingers_widen_the_cell_by_whole_sites():
+    narrow = inverter.draw("boost_inv_1", sized(boost_n=(1, 0.8), boost_p=(1, 0.8)))
+    wide = inverter.draw("boost_inv_1", sized(boost_n=(3, 0.8), boost_p=(3, 0.8)))
+    assert wide.width > narrow.width and wide.width % 480 == 0 and narrow.width % 480 == 0
+    assert inverter.cell_sites(sized(boost_n=(3, 0.8), boost_p=(3, 0.8))["boost_inv_1"]) == wide.width // 480
+
+
+@pytest.mark.parametrize("fingers", [0, inverter.MAX_FINGERS + 1])
+def test_finger_count_past_the_limit_fails_naming_it(fingers):
+    sizes = load_sizes()
+    sizes["boost_inv_1"]["header"] = {"w": 0.8, "l": 0.13, "fingers": fingers}
+    with pytest.raises(GeometryError, match="MAX_FINGERS"):
+        inverter.draw("boost_inv_1", sizes)
+
+
+def test_unequal_boost_finger_counts_fail_naming_the_pair():
+    with pytest.raises(GeometryError, match="same count"):
+        inverter.draw("boost_inv_1", sized(boost_n=(3, 0.8), boost_p=(2, 0.8)))
+    with pytest.raises(GeometryError, match="same count"):
+        inverter.draw("boost_inv_1", sized(boost_n=(2, 0.8), boost_p=(3, 0.8)))
+
+
+def test_width_that_does_not_split_on_the_grid_fails():
+    sizes = load_sizes()
+    sizes["boost_inv_1"]["header"] = {"w": 0.805, "l": 0.13, "fingers": 2}
+    with pytest.raises(GeometryError, match="does not split into 2 fingers"):
+        inverter.draw("boost_inv_1", sizes)
+
+
+# Each limit of the row, per finger: the largest that draws and 5 nm past it
+def test_nmos_and_pmos_fingers_just_fit_the_row():
+    inverter.draw("boost_inv_1", single(**dict(SMALL, boost_n=0.96, boost_p=0.645)))
+    inverter.draw("boost_inv_1", single(**dict(SMALL, boost_n=0.675, boost_p=0.93)))
+    inverter.draw("boost_inv_1", single(**dict(SMALL, tree=0.34, header=0.93)))
+
+
+def test_nmos_and_pmos_fingers_just_past_the_row_fail():
     with pytest.raises(GeometryError, match="sizes do not fit the 3.78 um row"):
-        inverter.draw("boost_inv_1", wide_sizes(tree=0.80, header=0.80))
+        inverter.draw("boost_inv_1", single(**dict(SMALL, boost_n=0.96, boost_p=0.65)))
+    with pytest.raises(GeometryError, match="sizes do not fit the 3.78 um row"):
+        inverter.draw("boost_inv_1", single(**dict(SMALL, footer=0.96, header=0.65)))
+    with pytest.raises(GeometryError, match="sizes do not fit the 3.78 um row"):
+        inverter.draw("boost_inv_1", single(**dict(SMALL, tree=0.345, header=0.93)))
 
 
 def test_nmos_past_the_well_spacing_fails():
     with pytest.raises(GeometryError, match="NW.d"):
-        inverter.draw("boost_inv_1", wide_sizes(tree=0.30, footer=0.97, boost_n=0.30, header=0.30, boost_p=0.30))
+        inverter.draw("boost_inv_1", single(**dict(SMALL, footer=0.965)))
 
 
 def test_pmos_past_the_well_enclosure_fails():
     with pytest.raises(GeometryError, match="NW.c"):
-        inverter.draw("boost_inv_1", wide_sizes(tree=0.30, footer=0.30, boost_n=0.30, header=0.30, boost_p=0.94))
-
-
-def test_largest_sizes_inside_the_envelope_draw():
-    inverter.draw("boost_inv_1", wide_sizes(tree=0.30, footer=0.30, boost_n=0.30, header=0.30, boost_p=0.93))
-    inverter.draw("boost_inv_1", wide_sizes(tree=0.30, footer=0.96, boost_n=0.30, header=0.30, boost_p=0.30))
-    inverter.draw("boost_inv_1", wide_sizes(tree=0.40, footer=0.80, boost_n=0.80, header=0.80, boost_p=0.80))
-
-
-def test_two_fingers_fail_plainly():
-    sizes = load_sizes()
-    sizes["boost_inv_1"]["boost_p"] = dict(sizes["boost_inv_1"]["boost_p"], fingers=2)
-    with pytest.raises(GeometryError, match="fingers"):
-        inverter.draw("boost_inv_1", sizes)
+        inverter.draw("boost_inv_1", single(**dict(SMALL, boost_p=0.935)))
 
 
 def test_diffusion_too_narrow_for_a_contact_fails():
+    inverter.draw("boost_inv_1", single(tree=0.30))
     with pytest.raises(GeometryError, match="too narrow"):
-        inverter.draw("boost_inv_1", wide_sizes(tree=0.25))
+        inverter.draw("boost_inv_1", single(tree=0.295))
 
 
 # DRAWING
@@ -148,7 +198,7 @@ def test_lef_pins_follow_the_ports_and_cover_every_metal():
     assert pins == list(circuit("boost_inv_1").ports)
     rects = sum(1 for rect in drawing.rects if rect.layer in lef.LEF_LAYERS)
     assert sum(1 for line in text.splitlines() if line.split()[:1] == ["RECT"]) == rects
-    assert "SITE CoreSite ;" in text and "SIZE 4.32 BY 3.78 ;" in text
+    assert "SITE CoreSite ;" in text and f"SIZE {lef.microns(drawing.width)} BY 3.78 ;" in text
 
 
 def test_pin_without_metal_fails():

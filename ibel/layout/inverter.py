@@ -1,21 +1,30 @@
 """Floorplan of boost_inv_1 and boost_inv_1_r on the kit's CoreSite row.
 
 Both masters share every shape except the Via2 cuts that tie PHI and PHIB to
-clock tracks 1 and 2. Columns are 0.52 um apart: a gate and a contact between
-gates, with 10 nm to spare so that the A and A_N gate contacts can sit just
-above the tree beside taller neighbours. NMOS is bottom-aligned over the VSS tap and PMOS top-aligned under the
-VDD tap, so the cross-coupled gates run as straight poly from one to the other.
+clock tracks 1 and 2. The cell is drawn about a centre column that holds the
+boost sources (PHI below, PHIB above). The boost pair, the trees and their
+footers go outwards on each side, Y on the left and Y_N on the right, so that
+both outputs see the same wiring next to them:
 
-    NMOS  foot |MT0 A| Y |MBN0 Y_N| PHI  |MBN1 Y| Y_N |MT1 A_N| foot |MF0 PHI| VSSP
-    PMOS  VDDP |MH0 PHIB| Y |MBP0 Y_N| PHIB |MBP1 Y| Y_N |MH1 PHIB| VDDP
+    NMOS  VSSP |MF0 PHI| foot0 |MT0 A| Y |MBN0 Y_N| PHI |MBN1 Y| Y_N |MT1 A_N| foot1 |MF1 PHI| VSSP
+    PMOS                VDDP |MH0 PHIB| Y |MBP0 Y_N| PHIB |MBP1 Y| Y_N |MH1 PHIB| VDDP
+
+A device of several fingers alternates its two nets along the chain, and a
+diffusion break takes the place of a gate wherever the next device cannot
+share the last contact column. Columns are 0.52 um apart: a gate and a
+contact between gates, with 10 nm to spare so that the A and A_N gate
+contacts can sit just above the tree beside taller neighbours.
 """
+
+import itertools
+from dataclasses import dataclass
 
 from ibel import circuits
 from ibel.layout.rules import (
     ACTIV_EXTENSION, CONT, CONT_ACTIV_ENCLOSE, CONT_GATE_SPACE, CONT_SPACE, GATE_ENDCAP, GRID, M1_CONT_ENDCAP,
-    M1_MIN_AREA, M1_SPACE, M1_WIDE_SPACE, M3_WIDE_SPACE, MAGIC_VIA_BORDER, NWELL_BOTTOM, NWELL_ENCLOSE_PDIFF, NWELL_OVERHANG,
-    NWELL_SPACE_NDIFF, NWELL_TOP, POLY_ACTIV_SPACE, POLY_SPACE, PSD_NFET_GATE_SPACE, RAIL_HALF, ROW_HEIGHT,
-    SITE_WIDTH, TAP_FIRST, TAP_HALF, TAP_PITCH, TAP_PSD_GROWTH, VIA,
+    M1_MIN_AREA, M1_SPACE, M2_SPACE, MAGIC_VIA_BORDER, MN_MIN_AREA, NWELL_BOTTOM, NWELL_ENCLOSE_PDIFF,
+    NWELL_OVERHANG, NWELL_SPACE_NDIFF, NWELL_TOP, POLY_SPACE, PSD_NFET_GATE_SPACE, RAIL_HALF,
+    ROW_HEIGHT, SITE_WIDTH, TAP_FIRST, TAP_HALF, TAP_PITCH, TAP_PSD_GROWTH, VIA,
 )
 from ibel.layout.shapes import Drawing, GeometryError, Pin, snap_down
 
@@ -35,6 +44,8 @@ PINS = (
     Pin("VSS", "INOUT", "GROUND", "ABUTMENT"),
 )
 
+MAX_FINGERS = 3
+
 # VERTICAL PLAN (nm from the VSS edge)
 NMOS_BOTTOM = TAP_HALF + TAP_PSD_GROWTH + PSD_NFET_GATE_SPACE  # NMOS gates clear the tap's pSD
 PMOS_TOP = 2990
@@ -42,6 +53,11 @@ PMOS_TOP = 2990
 # the VSS edge), so that each blocks only its own routing track in a block.
 TRACKS = {1: 1260, 2: 2520}
 TRACK_HALF = 110
+# Each foot runs on Metal3 between the clock tracks, so that it couples to
+# both clocks alike in either master. The wire sits 40 nm above half way
+# because the foot's Metal2 risers cross track 1 only; extraction of both
+# masters puts the balance there.
+FOOT_Y = 1930
 # Metal2 keeps half a spacing inside the row edges, because the next row is
 # a mirror image and its Metal2 and Via2 meet ours there. The Metal3 rails are
 # wide enough to take a Via2 inside that margin.
@@ -49,12 +65,11 @@ EDGE_M2_GAP = 105
 M3_RAIL_HALF = 310
 VSSP_VIA2_Y = EDGE_M2_GAP + 100
 VDDP_VIA2_Y = ROW_HEIGHT - VSSP_VIA2_Y
-STACK_Y = M3_RAIL_HALF + M3_WIDE_SPACE + 100  # Via1 and Via2 stacks of foot and VSSP
 
 # Contact rows between the NMOS and PMOS, above the tallest NMOS, and the
 # A and A_N contacts just above the tree
-ROW_B = 240
-ROW_C = 630
+ROW_B = 270  # via pads on row B clear the tallest NMOS contact pads
+ROW_C = 640
 ROW_INPUT = 240
 ROW_TOP = 240  # above PMOS_TOP
 
@@ -66,22 +81,104 @@ VIA_M2_END = 145
 POLY_PAD_HALF = 150
 GATE_M1_HALF = (130, 80)
 WIRE_HALF = 80
-FOOT_M2_HALF = (145, 250)  # wide enough for the Metal2 area rule
 CONT_HALF = CONT // 2
 VIA_HALF = VIA // 2 + MAGIC_VIA_BORDER
+
+# Columns outside the chains on each side: the PHI riser one gate pitch out,
+# the A or A_N pin column a pitch beyond it, and the PHIB riser outermost.
+PIN_STEP = 520
+PHIB_STEP = 420
+SIDE_MARGIN = 375  # Metal2 0.275 um from the cell sides
+# The boost sources' contacts stay in the outer part of the diffusion, away
+# from the output rows, so that row B (Y_N) does not see more PHI than row C
+# (Y) sees PHIB.
+CLOCK_CONTACT_SPAN = 500
+
+# DEVICE GROUPS
+GROUPS = ("header", "tree", "footer", "boost_n", "boost_p")
+NMOS_GROUPS = ("tree", "footer", "boost_n")
+PMOS_GROUPS = ("header", "boost_p")
 
 
 def nm(value_um):
     return int(round(value_um * 1000))
 
 
+@dataclass(frozen=True)
+class Device:
+    name: str
+    group: str
+    nets: tuple  # the two diffusion nets
+    gate: str
+    fingers: int
+    width: int  # of one finger, nm
+
+
+@dataclass(frozen=True)
+class Chain:
+    """One side of a diffusion chain, from the centre column outwards."""
+    nets: tuple  # net of each contact column
+    slots: tuple  # Device of each gate between two columns, or None for a diffusion break
+
+
+def group_sizes(cell, sizes=None):
+    """Finger count, finger width and length of each device group."""
+    table = circuits.sizes_of(cell, sizes)
+    groups = {}
+    for device in circuits.circuit(cell).devices:
+        size = table[device.name]
+        fingers = size.get("fingers", 1)
+        if not isinstance(fingers, int) or not 1 <= fingers <= MAX_FINGERS:
+            raise GeometryError(
+                f"{cell}: {device.size} has {fingers} fingers; the generator draws 1 to {MAX_FINGERS} (MAX_FINGERS)")
+        total = nm(size["w"])
+        if total % fingers or (total // fingers) % GRID:
+            raise GeometryError(
+                f"{cell}: {device.size} width {size['w']} um does not split into {fingers} fingers "
+                f"on the {GRID} nm grid")
+        groups[device.size] = (fingers, total // fingers, nm(size["l"]))
+    return groups
+
+
 def device_sizes(cell, sizes=None):
-    result = {}
-    for name, size in circuits.sizes_of(cell, sizes).items():
-        if size.get("fingers", 1) != 1:
-            raise GeometryError(f"{cell}: {name} has {size['fingers']} fingers; the generator draws one")
-        result[name] = (nm(size["w"]), nm(size["l"]))
-    return result
+    """Finger width and length of each device, keyed by device name."""
+    groups = group_sizes(cell, sizes)
+    return {device.name: groups[device.size][1:] for device in circuits.circuit(cell).devices}
+
+
+def chain_options(devices, start):
+    """Every way to lay a side's devices out from the centre net `start`.
+
+    A device whose nets include the last column's net continues the
+    diffusion; any other starts after a break, from either of its nets. A
+    break may also be put in on purpose before the tree, the header or the
+    footer, to move it one column out.
+    """
+    results = []
+
+    def walk(index, nets, slots):
+        if index == len(devices):
+            results.append(Chain(tuple(nets), tuple(slots)))
+            return
+        device = devices[index]
+        current = nets[-1]
+        starts = [(False, current)] if current in device.nets else []
+        if index > 0:
+            starts += [(True, net) for net in device.nets]
+        for broken, first in starts:
+            new_nets, new_slots = list(nets), list(slots)
+            if broken:
+                new_slots.append(None)
+                new_nets.append(first)
+            net = first
+            for _ in range(device.fingers):
+                net = device.nets[1] if net == device.nets[0] else device.nets[0]
+                new_slots.append(device)
+                new_nets.append(net)
+            walk(index + 1, new_nets, new_slots)
+
+    walk(0, [start], [])
+    return results
 
 
 def cut_centres(low, high, what):
@@ -102,70 +199,181 @@ class Floorplan:
         self.cell = cell
         self.phi_track = TRACKS[MASTERS[cell]]
         self.phib_track = TRACKS[3 - MASTERS[cell]]
-        self.size = device_sizes(cell, sizes)
+        self.groups = group_sizes(cell, sizes)
 
-        lengths = {length for _, length in self.size.values()}
+        lengths = {length for _, _, length in self.groups.values()}
         if len(lengths) != 1:
             raise GeometryError(f"{cell}: every gate must have one length, got {sorted(lengths)}")
         self.length = lengths.pop()
         self.pitch = 2 * CONT_GATE_SPACE + CONT + self.length + 10
         if self.pitch % 10:
             raise GeometryError(f"{cell}: gate length {self.length} nm puts the columns off the grid")
+        if self.groups["boost_n"][0] != self.groups["boost_p"][0]:
+            raise GeometryError(
+                f"{cell}: boost_n has {self.groups['boost_n'][0]} fingers and boost_p {self.groups['boost_p'][0]}; "
+                f"the boost pair's gates run as straight poly from NMOS to PMOS, so both need the same count")
 
-        # COLUMNS
-        self.width = -(-(2 * 340 + 7 * self.pitch) // SITE_WIDTH) * SITE_WIDTH
-        self.x_left = snap_down((self.width - 7 * self.pitch) // 2)
-        self.x_right = self.x_left + 7 * self.pitch
-        self.column = [self.x_left + (k + 1) * self.pitch for k in range(6)]
-        self.gate_x = [x + self.pitch // 2 for x in self.column[:5]]
-
-        self.nmos = ["MT0", "MBN0", "MBN1", "MT1", "MF0"]
-        self.pmos = ["MH0", "MBP0", "MBP1", "MH1"]
-        self.nmos_top = NMOS_BOTTOM + max(self.size[name][0] for name in self.nmos)
-        self.row_input = NMOS_BOTTOM + self.size["MT0"][0] + ROW_INPUT
-        # The Y_N wire of row B ends over column 3, beside the A_N contact, so
-        # row B keeps a Metal1 space above it.
+        self.width_of = {group: self.groups[group][1] for group in GROUPS}
+        self.nmos_top = NMOS_BOTTOM + max(self.width_of[group] for group in NMOS_GROUPS)
+        self.tree_top = NMOS_BOTTOM + self.width_of["tree"]
+        self.row_input = self.tree_top + ROW_INPUT
+        # Row B runs over the right-hand tree, above the A_N contacts
         self.row_b = max(self.nmos_top + ROW_B, self.row_input + WIRE_HALF + M1_SPACE + VIA_M1_HALF[1])
         self.row_c = self.row_b + ROW_C - ROW_B
         self.row_top = PMOS_TOP + ROW_TOP
+        self.check_heights()
 
-    # DIFFUSION CHAINS
-    def spans(self, devices, pmos):
-        """Common diffusion span of every contact column of a chain."""
-        result = []
-        for k in range(len(devices) + 1):
-            widths = [self.size[devices[j]][0] for j in (k - 1, k) if 0 <= j < len(devices)]
-            width = min(widths)
-            result.append((PMOS_TOP - width, PMOS_TOP) if pmos else (NMOS_BOTTOM, NMOS_BOTTOM + width))
-        return result
+        # CHAINS
+        self.sides = {}
+        for side in (-1, 1):
+            self.sides[side] = self.choose(side)
+        reach = max(max(len(chain.nets) for chain in pair) - 1 for pair in self.sides.values())
+        self.reach = reach
+        half = reach * self.pitch + self.pitch + PIN_STEP + PHIB_STEP + SIDE_MARGIN
+        self.width = -(-(2 * half) // SITE_WIDTH) * SITE_WIDTH
+        self.centre = self.width // 2
+        self.phi_riser = {side: self.centre + side * (reach + 1) * self.pitch for side in (-1, 1)}
+        self.pin_column = {side: self.phi_riser[side] + side * PIN_STEP for side in (-1, 1)}
+        self.phib_riser = {side: self.pin_column[side] + side * PHIB_STEP for side in (-1, 1)}
 
-    def draw_chain(self, drawing, devices, nets, pmos):
-        diffusion, contact = ("pdiff", "pdc") if pmos else ("ndiff", "ndc")
-        end = CONT_HALF + CONT_ACTIV_ENCLOSE
-        # Where two widths meet, the wider diffusion runs on past the shared
-        # contact far enough for its own drain/source extension.
-        past = ACTIV_EXTENSION - (self.pitch - self.length) // 2
-        last = len(devices) - 1
-        widths = [self.size[name][0] for name in devices]
-        for k, name in enumerate(devices):
-            width = widths[k]
-            x0 = self.column[k] - (end if k == 0 else past if width > widths[k - 1] else 0)
-            x1 = self.column[k + 1] + (end if k == last else past if width > widths[k + 1] else 0)
-            y0, y1 = (PMOS_TOP - width, PMOS_TOP) if pmos else (NMOS_BOTTOM, NMOS_BOTTOM + width)
-            drawing.add(diffusion, x0, y0, x1, y1)
+    # SIDES
+    def side_devices(self, side):
+        output, other = ("Y", "Y_N") if side < 0 else ("Y_N", "Y")
+        number = "0" if side < 0 else "1"
+        foot = f"foot{number}"
 
-        pads = []
-        for k, (low, high) in enumerate(self.spans(devices, pmos)):
-            x = self.column[k]
-            centres = cut_centres(low, high, f"{self.cell} {'PMOS' if pmos else 'NMOS'} column {k}")
-            for y in centres:
-                drawing.box(contact, x, y, CONT_HALF, CONT_HALF, nets[k])
-            pad = (low + CONT_ACTIV_ENCLOSE - M1_CONT_ENDCAP, high - CONT_ACTIV_ENCLOSE + M1_CONT_ENDCAP)
-            # a one-contact pad on narrow diffusion grows downwards to the area rule
-            pad = (min(pad[0], pad[1] - M1_MIN_AREA // (2 * PAD_HALF) - GRID), pad[1])
-            drawing.add("m1", x - PAD_HALF, pad[0], x + PAD_HALF, pad[1], nets[k])
-            pads.append((pad, centres))
-        return pads
+        def device(name, group, nets, gate):
+            return Device(name, group, nets, gate, self.groups[group][0], self.width_of[group])
+
+        nmos = [
+            device(f"MBN{number}", "boost_n", ("PHI", output), other),
+            device(f"MT{number}", "tree", (output, foot), "A" if side < 0 else "A_N"),
+            device(f"MF{number}", "footer", (foot, "VSSP"), "PHI"),
+        ]
+        pmos = [
+            device(f"MBP{number}", "boost_p", ("PHIB", output), other),
+            device(f"MH{number}", "header", (output, "VDDP"), "PHIB"),
+        ]
+        return nmos, pmos
+
+    def choose(self, side):
+        """The narrowest pair of NMOS and PMOS chains whose wiring does not collide."""
+        nmos, pmos = self.side_devices(side)
+        problems = []
+        candidates = []
+        for order, (n_chain, p_chain) in enumerate(itertools.product(chain_options(nmos, "PHI"),
+                                                                     chain_options(pmos, "PHIB"))):
+            problem = self.collision(n_chain, p_chain)
+            if problem:
+                problems.append(problem)
+                continue
+            candidates.append((max(len(n_chain.nets), len(p_chain.nets)), order, (n_chain, p_chain)))
+        if not candidates:
+            raise GeometryError(f"{self.cell}: no arrangement of the fingers can be wired; {problems[0]}")
+        return min(candidates)[2]
+
+    # VERTICAL USE OF EACH COLUMN
+    def nmos_span(self, chain, index):
+        """Diffusion span that a column's contacts may use."""
+        widths = [slot.width for slot in self.adjacent(chain, index)]
+        width = min(widths)
+        groups = {slot.group for slot in self.adjacent(chain, index)}
+        if "boost_n" not in groups:
+            # The A and A_N wires cross the tree and footer columns just above the tree
+            width = min(width, self.width_of["tree"])
+        if chain.nets[index] == "PHI":
+            width = min(width, CLOCK_CONTACT_SPAN)
+        return NMOS_BOTTOM, NMOS_BOTTOM + width
+
+    def pmos_span(self, chain, index):
+        width = min(slot.width for slot in self.adjacent(chain, index))
+        if chain.nets[index] == "PHIB":
+            width = min(width, CLOCK_CONTACT_SPAN)
+        return PMOS_TOP - width, PMOS_TOP
+
+    @staticmethod
+    def adjacent(chain, index):
+        return [chain.slots[k] for k in (index - 1, index) if 0 <= k < len(chain.slots) and chain.slots[k]]
+
+    def nmos_metal2(self, chain, index):
+        """Metal2 that a NMOS column needs, as (bottom, top), or None."""
+        net = chain.nets[index]
+        low, high = self.nmos_span(chain, index)
+        cuts = cut_centres(low, high, f"{self.cell} NMOS {net}")
+        top_cut, low_cut = cuts[-1], cuts[0]
+        if net == "VSSP":
+            return EDGE_M2_GAP, low_cut + VIA_M2_END
+        tops = {"PHI": max(TRACKS.values()) + VIA_M2_END, "foot0": FOOT_Y + VIA_M2_END,
+                "foot1": FOOT_Y + VIA_M2_END, "Y": self.row_c + VIA_M2_END, "Y_N": self.row_c + VIA_M2_END}
+        return top_cut - VIA_M2_END, tops[net]
+
+    def pmos_metal2(self, chain, index):
+        net = chain.nets[index]
+        low, high = self.pmos_span(chain, index)
+        cuts = cut_centres(low, high, f"{self.cell} PMOS {net}")
+        if net == "VDDP":
+            return cuts[-1] - VIA_M2_END, ROW_HEIGHT - EDGE_M2_GAP
+        if net == "PHIB":
+            return None  # reaches the PHIB wire above on Metal1
+        return self.row_b - VIA_M2_END, cuts[0] + VIA_M2_END
+
+    def nmos_poly_top(self, device):
+        if device.group == "tree":
+            return self.row_input + POLY_PAD_HALF
+        if device.group == "footer":
+            return self.row_c + POLY_PAD_HALF
+        return PMOS_TOP + GATE_ENDCAP  # boost gates run straight up
+
+    def collision(self, n_chain, p_chain):
+        # Metal2 in the same column
+        for index in range(min(len(n_chain.nets), len(p_chain.nets))):
+            if index == 0:
+                continue
+            lower = self.nmos_metal2(n_chain, index)
+            upper = self.pmos_metal2(p_chain, index)
+            if upper is None or n_chain.nets[index] == p_chain.nets[index]:
+                continue
+            if upper[0] - lower[1] < M2_SPACE:
+                return (f"column {index} needs Metal2 for {n_chain.nets[index]} below and "
+                        f"{p_chain.nets[index]} above")
+        # poly in the same gate position
+        for index in range(min(len(n_chain.slots), len(p_chain.slots))):
+            below, above = n_chain.slots[index], p_chain.slots[index]
+            if below is None or above is None:
+                continue
+            if below.group == "boost_n" and above.group == "boost_p":
+                continue
+            if below.group == "boost_n" or above.group == "boost_p":
+                return f"gate {index} has a boost gate over or under another gate"
+            if PMOS_TOP - above.width - GATE_ENDCAP - self.nmos_poly_top(below) < POLY_SPACE:
+                return f"gate {index} has {below.name} poly under {above.name} poly"
+        # the boost gates must line up
+        boost_n = [k for k, slot in enumerate(n_chain.slots) if slot and slot.group == "boost_n"]
+        boost_p = [k for k, slot in enumerate(p_chain.slots) if slot and slot.group == "boost_p"]
+        if boost_n != boost_p:
+            return "the boost gates do not line up"
+        return None
+
+    # LIMITS
+    def check_heights(self):
+        pmos_bottom = PMOS_TOP - max(self.width_of[group] for group in PMOS_GROUPS)
+        lowest_pmos_pad = pmos_bottom + CONT_ACTIV_ENCLOSE - M1_CONT_ENDCAP
+        need = self.row_c + VIA_M1_HALF[1] + M1_SPACE
+        if lowest_pmos_pad < need:
+            raise GeometryError(
+                f"{self.cell}: sizes do not fit the 3.78 um row: PMOS contacts start at {lowest_pmos_pad / 1000:.3f} um, "
+                f"the gate-contact rows need them above {need / 1000:.3f} um; narrow the NMOS, tree or PMOS fingers")
+        if pmos_bottom < NWELL_BOTTOM + NWELL_ENCLOSE_PDIFF:
+            raise GeometryError(f"{self.cell}: PMOS finger wider than the N-well allows (NW.c)")
+        if self.nmos_top > NWELL_BOTTOM - NWELL_SPACE_NDIFF:
+            raise GeometryError(f"{self.cell}: NMOS finger wider than the space below the N-well allows (NW.d)")
+
+    # DRAWING HELPERS
+    def x(self, side, index):
+        return self.centre + side * index * self.pitch
+
+    def gate_x(self, side, index):
+        return self.centre + side * (2 * index + 1) * self.pitch // 2
 
     def via1(self, drawing, x, y, net):
         drawing.box("m1", x, y, *VIA_M1_HALF, net)
@@ -179,39 +387,61 @@ class Floorplan:
         drawing.box("m1", x, y, *GATE_M1_HALF, net)
         drawing.box("pc", x, y, CONT_HALF, CONT_HALF, net)
 
-    def check_room(self, nmos_pads, pmos_pads):
-        lowest_pmos = min(pad[0] for pad, _ in pmos_pads)
-        need = self.row_c + VIA_M1_HALF[1] + M1_SPACE
-        if lowest_pmos < need:
-            raise GeometryError(
-                f"{self.cell}: sizes do not fit the 3.78 um row: PMOS contacts start at {lowest_pmos / 1000:.3f} um, "
-                f"the gate-contact rows need them above {need / 1000:.3f} um; narrow the NMOS or PMOS devices")
-        header_bottom = PMOS_TOP - self.size["MH0"][0] - GATE_ENDCAP
-        need = self.row_input + POLY_PAD_HALF + POLY_SPACE
-        if header_bottom < need:
-            raise GeometryError(
-                f"{self.cell}: sizes do not fit the 3.78 um row: header poly starts at {header_bottom / 1000:.3f} um, "
-                f"above the A and A_N contacts it must start at {need / 1000:.3f} um or higher; "
-                f"narrow the header or the tree")
-        header_diffusion = PMOS_TOP - self.size["MH1"][0]
-        need = self.row_c + POLY_PAD_HALF + POLY_ACTIV_SPACE
-        if header_diffusion < need:
-            raise GeometryError(
-                f"{self.cell}: sizes do not fit the 3.78 um row: the footer's gate contact needs the header diffusion "
-                f"above {need / 1000:.3f} um, it starts at {header_diffusion / 1000:.3f} um; narrow the header or the NMOS")
-        pmos_bottom = PMOS_TOP - max(self.size[name][0] for name in self.pmos)
-        if pmos_bottom < NWELL_BOTTOM + NWELL_ENCLOSE_PDIFF:
-            raise GeometryError(f"{self.cell}: PMOS wider than the N-well allows (NW.c)")
-        if self.nmos_top > NWELL_BOTTOM - NWELL_SPACE_NDIFF:
-            raise GeometryError(f"{self.cell}: NMOS wider than the space below the N-well allows (NW.d)")
-        if self.row_top + VIA_M1_HALF[1] > ROW_HEIGHT - RAIL_HALF - M1_WIDE_SPACE:
-            raise GeometryError(f"{self.cell}: PHIB wire too close to the VDD rail")
-        if STACK_Y - VIA_M1_HALF[1] < RAIL_HALF + M1_WIDE_SPACE or nmos_pads[0][0][0] > STACK_Y + VIA_M1_HALF[1]:
-            raise GeometryError(f"{self.cell}: foot via stack does not land on its contacts")
+    def diffusion(self, drawing, side, chain, pmos):
+        layer = "pdiff" if pmos else "ndiff"
+        end = CONT_HALF + CONT_ACTIV_ENCLOSE
+        # Where two widths meet, the wider diffusion runs on past the shared
+        # contact far enough for its own drain/source extension.
+        past = ACTIV_EXTENSION - (self.pitch - self.length) // 2
+        slots = chain.slots
+        for index, slot in enumerate(slots):
+            if slot is None:
+                continue
+            inner = slots[index - 1] if index > 0 else (slot if slot.group.startswith("boost") else None)
+            outer = slots[index + 1] if index + 1 < len(slots) else None
+            start = 0 if inner and inner.width >= slot.width else (past if inner else end)
+            stop = 0 if outer and outer.width >= slot.width else (past if outer else end)
+            a = self.x(side, index) - side * start
+            b = self.x(side, index + 1) + side * stop
+            y0, y1 = (PMOS_TOP - slot.width, PMOS_TOP) if pmos else (NMOS_BOTTOM, NMOS_BOTTOM + slot.width)
+            drawing.add(layer, min(a, b), y0, max(a, b), y1)
+
+    def contacts(self, drawing, side, chain, pmos):
+        """Contacts and Metal1 pads of every column but the centre; returns (low cut, top cut, pad) by column."""
+        contact = "pdc" if pmos else "ndc"
+        found = {}
+        for index, net in enumerate(chain.nets):
+            if index == 0 and side > 0:
+                found[index] = self.centre_cuts(pmos)
+                continue
+            low, high = self.pmos_span(chain, index) if pmos else self.nmos_span(chain, index)
+            if index == 0:
+                low, high = self.centre_span(pmos)
+            x = self.x(side, index)
+            centres = cut_centres(low, high, f"{self.cell} {'PMOS' if pmos else 'NMOS'} {net}")
+            for y in centres:
+                drawing.box(contact, x, y, CONT_HALF, CONT_HALF, net)
+            pad = (low + CONT_ACTIV_ENCLOSE - M1_CONT_ENDCAP, high - CONT_ACTIV_ENCLOSE + M1_CONT_ENDCAP)
+            # a one-contact pad on narrow diffusion grows downwards to the area rule
+            pad = (min(pad[0], pad[1] - M1_MIN_AREA // (2 * PAD_HALF) - GRID), pad[1])
+            drawing.add("m1", x - PAD_HALF, pad[0], x + PAD_HALF, pad[1], net)
+            found[index] = (centres[0], centres[-1], pad)
+        return found
+
+    def centre_span(self, pmos):
+        if pmos:
+            return PMOS_TOP - min(self.width_of["boost_p"], CLOCK_CONTACT_SPAN), PMOS_TOP
+        return NMOS_BOTTOM, NMOS_BOTTOM + min(self.width_of["boost_n"], CLOCK_CONTACT_SPAN)
+
+    def centre_cuts(self, pmos):
+        low, high = self.centre_span(pmos)
+        centres = cut_centres(low, high, f"{self.cell} centre")
+        pad = (low + CONT_ACTIV_ENCLOSE - M1_CONT_ENDCAP, high - CONT_ACTIV_ENCLOSE + M1_CONT_ENDCAP)
+        return centres[0], centres[-1], pad
 
     # DRAWING
     def draw(self):
-        width, column, gate_x = self.width, self.column, self.gate_x
+        width = self.width
         drawing = Drawing(self.cell, width, ROW_HEIGHT, list(PINS))
         half = self.length // 2
 
@@ -227,114 +457,192 @@ class Floorplan:
         drawing.add("m1", 0, -RAIL_HALF, width, RAIL_HALF, "VSS")
         drawing.add("m1", 0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF, "VDD")
 
-        # transistors
-        nmos_nets = ["foot", "Y", "PHI", "Y_N", "foot", "VSSP"]
-        pmos_nets = ["VDDP", "Y", "PHIB", "Y_N", "VDDP"]
-        nmos_pads = self.draw_chain(drawing, self.nmos, nmos_nets, pmos=False)
-        pmos_pads = self.draw_chain(drawing, self.pmos, pmos_nets, pmos=True)
-        self.check_room(nmos_pads, pmos_pads)
-        nmos_top_cut = [centres[-1] for _, centres in nmos_pads]
-        pmos_top_cut = [centres[-1] for _, centres in pmos_pads]
-        pmos_low_cut = [centres[0] for _, centres in pmos_pads]
-        pmos_pad_bottom = [pad[0] for pad, _ in pmos_pads]
+        # diffusion, contacts and their Metal1
+        cuts = {}
+        for side, (n_chain, p_chain) in self.sides.items():
+            self.diffusion(drawing, side, n_chain, pmos=False)
+            self.diffusion(drawing, side, p_chain, pmos=True)
+            cuts[side] = (self.contacts(drawing, side, n_chain, pmos=False),
+                          self.contacts(drawing, side, p_chain, pmos=True))
 
         # gates
         poly_bottom = NMOS_BOTTOM - GATE_ENDCAP
-        pad_top_input = self.row_input + POLY_PAD_HALF
-        pad_top_c = self.row_c + POLY_PAD_HALF
-        for x, top in ((gate_x[0], pad_top_input), (gate_x[3], pad_top_input), (gate_x[4], pad_top_c)):
-            drawing.add("poly", x - half, poly_bottom, x + half, top)
-        for x in gate_x[1:3]:
-            drawing.add("poly", x - half, poly_bottom, x + half, PMOS_TOP + GATE_ENDCAP)
-        header_bottom = PMOS_TOP - self.size["MH0"][0] - GATE_ENDCAP
-        for x in (gate_x[0], gate_x[3]):
-            drawing.add("poly", x - half, header_bottom, x + half, self.row_top + POLY_PAD_HALF)
-        self.poly_contact(drawing, gate_x[0], self.row_input, "A")
-        self.poly_contact(drawing, gate_x[3], self.row_input, "A_N")
-        self.poly_contact(drawing, gate_x[1], self.row_b, "Y_N")
-        self.poly_contact(drawing, gate_x[2], self.row_c, "Y")
-        self.poly_contact(drawing, gate_x[4], self.row_c, "PHI")
-        self.poly_contact(drawing, gate_x[0], self.row_top, "PHIB")
-        self.poly_contact(drawing, gate_x[3], self.row_top, "PHIB")
+        footer_contacts = {-1: [], 1: []}
+        tree_contact = {}
+        for side, (n_chain, p_chain) in self.sides.items():
+            tree_gates = []
+            for index, slot in enumerate(n_chain.slots):
+                if slot is None:
+                    continue
+                x = self.gate_x(side, index)
+                top = self.nmos_poly_top(slot)
+                drawing.add("poly", x - half, poly_bottom, x + half, top)
+                if slot.group == "boost_n":
+                    self.poly_contact(drawing, x, self.row_b if side < 0 else self.row_c, slot.gate)
+                elif slot.group == "tree":
+                    tree_gates.append(x)
+                else:
+                    self.poly_contact(drawing, x, self.row_c, "PHI")
+                    footer_contacts[side].append(x)
+            # the tree's fingers share a poly bar with one contact at the outer end
+            net = "A" if side < 0 else "A_N"
+            inner, outer = min(tree_gates, key=abs_from(self.centre)), max(tree_gates, key=abs_from(self.centre))
+            drawing.add("poly", min(inner, outer) - POLY_PAD_HALF, self.row_input - POLY_PAD_HALF,
+                        max(inner, outer) + POLY_PAD_HALF, self.row_input + POLY_PAD_HALF)
+            self.poly_contact(drawing, outer, self.row_input, net)
+            tree_contact[side] = outer
+            for index, slot in enumerate(p_chain.slots):
+                if slot is None or slot.group == "boost_p":
+                    continue
+                x = self.gate_x(side, index)
+                drawing.add("poly", x - half, PMOS_TOP - slot.width - GATE_ENDCAP, x + half,
+                            self.row_top + POLY_PAD_HALF)
+                self.poly_contact(drawing, x, self.row_top, "PHIB")
 
-        # A and A_N, each with a column of Metal1 where Metal2 can land
-        low, high = self.row_input - WIRE_HALF, self.row_input + WIRE_HALF
-        drawing.add("m1", column[0] - PAD_HALF, low, gate_x[0] + GATE_M1_HALF[0], high, "A")
-        top = pmos_pad_bottom[0] - M1_SPACE
-        if top > high:
-            drawing.add("m1", column[0] - PAD_HALF, low, column[0] + PAD_HALF, top, "A")
-        drawing.label("A", "m1", column[0] - PAD_HALF, low, gate_x[0], high)
-        drawing.add("m1", gate_x[3] - GATE_M1_HALF[0], low, column[4] + PAD_HALF, high, "A_N")
-        top = min(pmos_pad_bottom[4], self.row_c - WIRE_HALF) - M1_SPACE
-        if top > high:
-            drawing.add("m1", column[4] - PAD_HALF, low, column[4] + PAD_HALF, top, "A_N")
-        drawing.label("A_N", "m1", gate_x[3], low, column[4] + PAD_HALF, high)
+        # A and A_N: along the top of the tree out to a pin column
+        for side in (-1, 1):
+            net = "A" if side < 0 else "A_N"
+            low, high = self.row_input - WIRE_HALF, self.row_input + WIRE_HALF
+            x0, x1 = sorted((tree_contact[side], self.pin_column[side] + side * PAD_HALF))
+            drawing.add("m1", x0, low, x1, high, net)
+            top = self.row_top - WIRE_HALF - M1_SPACE
+            column = (self.pin_column[side] - PAD_HALF, low, self.pin_column[side] + PAD_HALF, top)
+            drawing.add("m1", *column, net)
+            drawing.label(net, "m1", *column)
 
-        # outputs: drains joined on Metal2, each fed back to the other boost pair's gate
-        for net, k, row, wire in (("Y", 1, self.row_c, (column[1] - VIA_M1_HALF[0], gate_x[2] + GATE_M1_HALF[0])),
-                                  ("Y_N", 3, self.row_b, (gate_x[1] - GATE_M1_HALF[0], column[3] + VIA_M1_HALF[0]))):
-            drawing.add("m1", wire[0], row - WIRE_HALF, wire[1], row + WIRE_HALF, net)
-            for y in (nmos_top_cut[k], row, pmos_low_cut[k]):
-                self.via1(drawing, column[k], y, net)
-            drawing.add("m2", column[k] - VIA_M2_HALF, nmos_top_cut[k] - VIA_M2_END, column[k] + VIA_M2_HALF,
-                        pmos_low_cut[k] + VIA_M2_END, net)
-            drawing.label(net, "m1", gate_x[1], row - WIRE_HALF, gate_x[2], row + WIRE_HALF)
+        # outputs: a Metal1 row each, Y on row C and Y_N on row B, joined to
+        # every drain column by Metal2
+        rows = {"Y": self.row_c, "Y_N": self.row_b}
+        spans = {"Y": [], "Y_N": []}
+        for side, (n_chain, p_chain) in self.sides.items():
+            n_cuts, p_cuts = cuts[side]
+            net = "Y" if side < 0 else "Y_N"
+            for index in range(max(len(n_chain.nets), len(p_chain.nets))):
+                below = n_chain.nets[index] if index < len(n_chain.nets) else None
+                above = p_chain.nets[index] if index < len(p_chain.nets) else None
+                if net not in (below, above):
+                    continue
+                x = self.x(side, index)
+                bottom, top = self.row_b - VIA_M2_END, self.row_c + VIA_M2_END
+                if below == net:
+                    self.via1(drawing, x, n_cuts[index][1], net)
+                    bottom = n_cuts[index][1] - VIA_M2_END
+                if above == net:
+                    self.via1(drawing, x, p_cuts[index][0], net)
+                    top = p_cuts[index][0] + VIA_M2_END
+                drawing.add("m2", x - VIA_M2_HALF, bottom, x + VIA_M2_HALF, top, net)
+                self.via1(drawing, x, rows[net], net)
+                spans[net].append(x)
+        # each row also reaches the boost gates on the far side
+        for side, net in ((-1, "Y_N"), (1, "Y")):
+            n_chain = self.sides[side][0]
+            gates = [self.gate_x(side, index) for index, slot in enumerate(n_chain.slots)
+                     if slot and slot.group == "boost_n"]
+            spans[net] += gates
+        for net, xs in spans.items():
+            row = rows[net]
+            drawing.add("m1", min(xs) - VIA_M1_HALF[0], row - WIRE_HALF, max(xs) + VIA_M1_HALF[0],
+                        row + WIRE_HALF, net)
+            drawing.label(net, "m1", self.centre - self.pitch // 2, row - WIRE_HALF, self.centre + self.pitch // 2,
+                          row + WIRE_HALF)
 
-        # foot: the two tree sources joined on Metal3 under track 1
-        for k in (0, 4):
-            self.via1(drawing, column[k], STACK_Y, "foot")
-            self.via2(drawing, column[k], STACK_Y, "foot")
-            drawing.box("m2", column[k], STACK_Y, *FOOT_M2_HALF, "foot")
-        drawing.add("m3", column[0] - VIA_M2_END, STACK_Y - VIA_M2_HALF, column[4] + VIA_M2_END,
-                    STACK_Y + VIA_M2_HALF, "foot")
+        # feet: every foot column of a side up to its own Metal3 wire between the clock tracks
+        for side, (n_chain, _) in self.sides.items():
+            n_cuts = cuts[side][0]
+            net = "foot0" if side < 0 else "foot1"
+            feet = []
+            for index, column_net in enumerate(n_chain.nets):
+                if column_net != net:
+                    continue
+                x = self.x(side, index)
+                self.via1(drawing, x, n_cuts[index][1], net)
+                drawing.add("m2", x - VIA_M2_HALF, n_cuts[index][1] - VIA_M2_END, x + VIA_M2_HALF,
+                            FOOT_Y + VIA_M2_END, net)
+                self.via2(drawing, x, FOOT_Y, net)
+                feet.append(x)
+            # a foot of one column still gets a wire long enough for the area rule
+            inner, outer = sorted(feet, key=abs_from(self.centre))[0], sorted(feet, key=abs_from(self.centre))[-1]
+            length = max(abs(outer - inner) + 2 * VIA_M2_END, -(-MN_MIN_AREA // (2 * VIA_M2_HALF * GRID)) * GRID)
+            x0 = inner - side * VIA_M2_END
+            drawing.add("m3", min(x0, x0 + side * length), FOOT_Y - VIA_M2_HALF, max(x0, x0 + side * length),
+                        FOOT_Y + VIA_M2_HALF, net)
 
-        # VSSP: footer source down to the Metal3 rail
-        self.via1(drawing, column[5], STACK_Y, "VSSP")
-        drawing.add("m2", column[5] - VIA_M2_HALF, EDGE_M2_GAP, column[5] + VIA_M2_HALF, STACK_Y + VIA_M2_END, "VSSP")
-        drawing.add("m2", column[5] - VIA_M2_END, EDGE_M2_GAP, column[5] + VIA_M2_END, EDGE_M2_GAP + 2 * VIA_M2_HALF,
-                    "VSSP")
-        self.via2(drawing, column[5], VSSP_VIA2_Y, "VSSP")
+        # VSSP: footer sources down to the Metal3 rail
+        for side, (n_chain, _) in self.sides.items():
+            n_cuts = cuts[side][0]
+            for index, net in enumerate(n_chain.nets):
+                if net != "VSSP":
+                    continue
+                x = self.x(side, index)
+                self.via1(drawing, x, n_cuts[index][0], "VSSP")
+                drawing.add("m2", x - VIA_M2_HALF, EDGE_M2_GAP, x + VIA_M2_HALF, n_cuts[index][0] + VIA_M2_END,
+                            "VSSP")
+                drawing.add("m2", x - VIA_M2_END, EDGE_M2_GAP, x + VIA_M2_END, EDGE_M2_GAP + 2 * VIA_M2_HALF,
+                            "VSSP")
+                self.via2(drawing, x, VSSP_VIA2_Y, "VSSP")
 
         # VDDP: header sources up to the Metal3 rail
-        for k in (0, 4):
-            self.via1(drawing, column[k], pmos_top_cut[k], "VDDP")
-            drawing.add("m2", column[k] - VIA_M2_HALF, pmos_top_cut[k] - VIA_M2_END, column[k] + VIA_M2_HALF,
-                        ROW_HEIGHT - EDGE_M2_GAP, "VDDP")
-            drawing.add("m2", column[k] - VIA_M2_END, ROW_HEIGHT - EDGE_M2_GAP - 2 * VIA_M2_HALF,
-                        column[k] + VIA_M2_END, ROW_HEIGHT - EDGE_M2_GAP, "VDDP")
-            self.via2(drawing, column[k], VDDP_VIA2_Y, "VDDP")
+        for side, (_, p_chain) in self.sides.items():
+            p_cuts = cuts[side][1]
+            for index, net in enumerate(p_chain.nets):
+                if net != "VDDP":
+                    continue
+                x = self.x(side, index)
+                self.via1(drawing, x, p_cuts[index][1], "VDDP")
+                drawing.add("m2", x - VIA_M2_HALF, p_cuts[index][1] - VIA_M2_END, x + VIA_M2_HALF,
+                            ROW_HEIGHT - EDGE_M2_GAP, "VDDP")
+                drawing.add("m2", x - VIA_M2_END, ROW_HEIGHT - EDGE_M2_GAP - 2 * VIA_M2_HALF,
+                            x + VIA_M2_END, ROW_HEIGHT - EDGE_M2_GAP, "VDDP")
+                self.via2(drawing, x, VDDP_VIA2_Y, "VDDP")
 
-        # PHI: boost sources at column 2 and footer gate at the right end, each
-        # on a Metal2 riser that spans both clock tracks
+        # PHI: every NMOS PHI column and a riser at each end, all spanning both clock tracks
         top = max(TRACKS.values()) + VIA_M2_END
-        self.via1(drawing, column[2], nmos_top_cut[2], "PHI")
-        drawing.add("m2", column[2] - VIA_M2_HALF, nmos_top_cut[2] - VIA_M2_END, column[2] + VIA_M2_HALF, top, "PHI")
-        drawing.add("m1", gate_x[4] - GATE_M1_HALF[0], self.row_c - WIRE_HALF, self.x_right + VIA_M1_HALF[0],
-                    self.row_c + WIRE_HALF, "PHI")
-        self.via1(drawing, self.x_right, self.row_c, "PHI")
+        phi_columns = []
+        for side, (n_chain, _) in self.sides.items():
+            n_cuts = cuts[side][0]
+            for index, net in enumerate(n_chain.nets):
+                if net != "PHI" or (index == 0 and side > 0):
+                    continue
+                x = self.x(side, index)
+                self.via1(drawing, x, n_cuts[index][1], "PHI")
+                drawing.add("m2", x - VIA_M2_HALF, n_cuts[index][1] - VIA_M2_END, x + VIA_M2_HALF, top, "PHI")
+                phi_columns.append(x)
         bottom = min(self.row_c, min(TRACKS.values())) - VIA_M2_END
-        drawing.add("m2", self.x_right - VIA_M2_HALF, bottom, self.x_right + VIA_M2_HALF, top, "PHI")
-        for x in (column[2], self.x_right):
+        for side in (-1, 1):
+            x = self.phi_riser[side]
+            drawing.add("m2", x - VIA_M2_HALF, bottom, x + VIA_M2_HALF, top, "PHI")
+            phi_columns.append(x)
+            if footer_contacts[side]:
+                inner = min(footer_contacts[side], key=abs_from(self.centre))
+                x0, x1 = sorted((inner - side * GATE_M1_HALF[0], x + side * VIA_M1_HALF[0]))
+                drawing.add("m1", x0, self.row_c - WIRE_HALF, x1, self.row_c + WIRE_HALF, "PHI")
+                self.via1(drawing, x, self.row_c, "PHI")
+        for x in phi_columns:
             self.via2(drawing, x, self.phi_track, "PHI")
 
-        # PHIB: header gates and boost source joined above the PMOS, riser at the left end
-        drawing.add("m1", column[2] - PAD_HALF, pmos_pads[2][0][0], column[2] + PAD_HALF, self.row_top, "PHIB")
-        drawing.add("m1", self.x_left - VIA_M1_HALF[0], self.row_top - WIRE_HALF, gate_x[3] + GATE_M1_HALF[0],
-                    self.row_top + WIRE_HALF, "PHIB")
-        self.via1(drawing, self.x_left, self.row_top, "PHIB")
-        drawing.add("m2", self.x_left - VIA_M2_HALF, min(TRACKS.values()) - VIA_M2_END, self.x_left + VIA_M2_HALF,
-                    self.row_top + VIA_M2_END, "PHIB")
-        self.via2(drawing, self.x_left, self.phib_track, "PHIB")
+        # PHIB: boost sources up to a Metal1 wire over the PMOS that joins the
+        # header gates, with a riser at each end
+        for side, (_, p_chain) in self.sides.items():
+            p_cuts = cuts[side][1]
+            for index, net in enumerate(p_chain.nets):
+                if net != "PHIB" or (index == 0 and side > 0):
+                    continue
+                x = self.x(side, index)
+                drawing.add("m1", x - PAD_HALF, p_cuts[index][2][0], x + PAD_HALF, self.row_top, "PHIB")
+        drawing.add("m1", self.phib_riser[-1] - VIA_M1_HALF[0], self.row_top - WIRE_HALF,
+                    self.phib_riser[1] + VIA_M1_HALF[0], self.row_top + WIRE_HALF, "PHIB")
+        for side in (-1, 1):
+            x = self.phib_riser[side]
+            self.via1(drawing, x, self.row_top, "PHIB")
+            drawing.add("m2", x - VIA_M2_HALF, min(TRACKS.values()) - VIA_M2_END, x + VIA_M2_HALF,
+                        self.row_top + VIA_M2_END, "PHIB")
+            self.via2(drawing, x, self.phib_track, "PHIB")
 
         # Metal3 rails and clock tracks
         drawing.add("m3", 0, -M3_RAIL_HALF, width, M3_RAIL_HALF, "VSSP")
         drawing.add("m3", 0, ROW_HEIGHT - M3_RAIL_HALF, width, ROW_HEIGHT + M3_RAIL_HALF, "VDDP")
         drawing.add("m3", 0, self.phi_track - TRACK_HALF, width, self.phi_track + TRACK_HALF, "PHI")
         drawing.add("m3", 0, self.phib_track - TRACK_HALF, width, self.phib_track + TRACK_HALF, "PHIB")
-        foot_gap = STACK_Y - VIA_M2_HALF - M3_RAIL_HALF
-        track_gap = min(TRACKS.values()) - TRACK_HALF - (STACK_Y + VIA_M2_HALF)
-        if min(foot_gap, track_gap) < M3_WIDE_SPACE:
-            raise GeometryError(f"{self.cell}: Metal3 foot wire too close to a rail")
 
         # port labels, in the schematic's order
         drawing.label("PHI", "m3", 0, self.phi_track - TRACK_HALF, width, self.phi_track + TRACK_HALF)
@@ -348,5 +656,14 @@ class Floorplan:
         return drawing
 
 
+def abs_from(centre):
+    return lambda x: abs(x - centre)
+
+
 def draw(cell, sizes=None):
     return Floorplan(cell, sizes).draw()
+
+
+def cell_sites(table):
+    """Width of boost_inv_1 in sites for one [boost_inv_1] sizes table."""
+    return Floorplan("boost_inv_1", {"boost_inv_1": table}).width // SITE_WIDTH

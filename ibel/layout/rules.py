@@ -19,7 +19,6 @@ ACTIV_EXTENSION = 230  # Act.c
 PSD_NFET_GATE_SPACE = 300  # pSD.j
 TAP_PSD_GROWTH = 30  # Magic grows pSD this far around substrate taps
 POLY_SPACE = 180  # Gat.b
-POLY_ACTIV_SPACE = 70  # Gat.d
 NWELL_ENCLOSE_PDIFF = 310  # NW.c
 NWELL_SPACE_NDIFF = 310  # NW.d
 
@@ -35,5 +34,5 @@ VIA = 190  # V1.a, V2.a
 MAGIC_VIA_BORDER = 5  # Magic draws a via area this much larger than its cut
 M1_SPACE = 180  # M1.b
 M1_MIN_AREA = 90000  # M1.d, in nm2
-M1_WIDE_SPACE = 220  # M1.e, beside a rail
-M3_WIDE_SPACE = 240  # Mn.e
+M2_SPACE = 210  # M2.b
+MN_MIN_AREA = 144000  # Mn.d, in nm2
