@@ -94,3 +94,48 @@ def judge(samples, vdd):
         logic_errors=logic_errors,
         samples=len(samples),
     )
+
+
+# FREQUENCY LIMIT
+class LimitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Limit:
+    f_max: float | None  # None when the lowest grid point fails
+    strays: tuple  # passes above the lowest failure
+
+
+def slow_limit(points, grid):
+    """Highest grid frequency below the lowest failure, proven by a failure at the next grid step.
+
+    points maps frequency to "pass" or "fail" for the runs made, which need not
+    cover the grid. A bisection runs only some points, so the limit assumes that
+    a set passing one frequency passes every lower one, and passes found above
+    the lowest failure are returned for the report.
+    """
+    grid = sorted(grid)
+    verdicts = {}
+    for freq, verdict in points.items():
+        if freq not in grid:
+            raise LimitError(f"{freq:g} MHz is not on the grid")
+        if verdict not in ("pass", "fail"):
+            raise LimitError(f"verdict at {freq:g} MHz is '{verdict}', not pass or fail")
+        verdicts[freq] = verdict == "pass"
+    if not verdicts:
+        raise LimitError("no runs")
+
+    fails = sorted(freq for freq, passed in verdicts.items() if not passed)
+    if not fails:
+        if max(verdicts) != grid[-1]:
+            raise LimitError(f"no failure, and the top of the grid ({grid[-1]:g} MHz) was not run")
+        return Limit(grid[-1], ())
+    lowest_fail = fails[0]
+    strays = tuple(sorted(freq for freq, passed in verdicts.items() if passed and freq > lowest_fail))
+    below = grid.index(lowest_fail) - 1
+    if below < 0:
+        return Limit(None, strays)
+    if verdicts.get(grid[below]) is not True:
+        raise LimitError(f"{grid[below]:g} MHz, the grid step below the lowest failure, has no passing run")
+    return Limit(grid[below], strays)

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from study import logic_stage
-from study.judge import MeasureError, Sample, judge, parse_measures
+from study import energy, logic_stage
+from study.judge import LimitError, MeasureError, Sample, judge, parse_measures, slow_limit
 from study.logic_stage import Run, RunError
 
 VDD = 1.2
@@ -128,11 +128,13 @@ def ideal_values(run, high, low, evaluate_charge=0.0):
             values[f"qp{tag}"] = -10e-15 * VDD
             values[f"qb{tag}"] = -12e-15 * VDD
             values[f"qe{tag}"] = evaluate_charge
+    values["qvddp"] = -2e-15 * logic_stage.GATES_IN_DECK * logic_stage.JUDGED_CYCLES
+    values["qvssp"] = 2e-15 * logic_stage.GATES_IN_DECK * logic_stage.JUDGED_CYCLES
     return values
 
 
 def chosen_run(freq_mhz=1000):
-    return Run("grid", "inv", "tt", 0.35, freq_mhz, logic_stage.load_sizes())
+    return Run("grid", "inv", "tt", 0.35, freq_mhz, logic_stage.FIRST_SIZES)
 
 
 def test_run_id_names_topology_corner_vc_and_frequency():
@@ -144,10 +146,14 @@ def test_measure_plan_matches_what_evaluate_reads():
     run = chosen_run()
     names = logic_stage.measure_names(logic_stage.measures(run.period))
     row = logic_stage.evaluate(run, ideal_values(run, VDD, 0.0))
-    assert len(names) == len(set(names)) == 7 * len(logic_stage.JUDGED_STAGES) * logic_stage.JUDGED_CYCLES
+    assert len(names) == len(set(names)) == 7 * len(logic_stage.JUDGED_STAGES) * logic_stage.JUDGED_CYCLES + 2
     assert set(names) == set(ideal_values(run, VDD, 0.0))
     assert row["passed"] == "pass" and row["level_margin_pct"] == "10.0"
     assert row["c_phi_ff"] == "10.00" and row["c_phib_ff"] == "12.00"
+    assert row["q_phi_fc"] == "12.00" and row["q_phib_fc"] == "14.40"
+
+    # 2 fC per gate per cycle out of VDDP and into VSSP is 2 fC times V_C
+    assert row["e_vc_fj"] == "0.700"
 
 
 def test_weak_boost_fails_the_run():
@@ -223,7 +229,7 @@ def test_rated_candidates_keep_the_margin():
 
 
 def test_sizes_outside_the_study_box_are_refused():
-    sizes = logic_stage.load_sizes()
+    sizes = logic_stage.FIRST_SIZES
     for device, change in (("header", {"w": 0.85}), ("tree", {"w": 0.35}), ("boost_p", {"fingers": 2})):
         wrong = dict(sizes, **{device: dict(sizes[device], **change)})
         with pytest.raises(ValueError, match=device):
@@ -231,7 +237,7 @@ def test_sizes_outside_the_study_box_are_refused():
 
 
 def test_size_sweep_holds_the_box_ends_and_the_chosen_set():
-    chosen = logic_stage.load_sizes()
+    chosen = logic_stage.FIRST_SIZES
     sets = logic_stage.sweep_sets(chosen)
     assert len(sets) == 2 ** len(logic_stage.DEVICES) + sum(
         1 for device in logic_stage.DEVICES if chosen[device]["w"] != logic_stage.MIDDLE_WIDTH)
@@ -295,19 +301,466 @@ def test_ngspice_deck_that_breaks_fails_loudly(tmp_path, monkeypatch):
 
 
 # BENCH CELLS
-def test_study_cell_is_the_topology_of_boost_inv_1():
-    from ibel.circuits import INV_DEVICES, INV_PORTS
-
-    text = (logic_stage.BENCHES / logic_stage.CELL_FILES["inv"]).read_text()
+def cell_devices(topology):
+    """Devices of a study cell: terminals and model, and the size parameters."""
+    text = (logic_stage.BENCHES / logic_stage.CELL_FILES[topology]).read_text()
     subcircuit = next(line for line in text.splitlines() if line.startswith(".subckt"))
-    assert tuple(subcircuit.split()[2:]) == INV_PORTS
     devices = {}
     for line in text.splitlines():
         if line.startswith("X"):
             words = line.split()
-            devices[words[0][1:]] = (tuple(words[1:6]), words[6])
+            devices[words[0][1:]] = (tuple(words[1:6]), tuple(words[6:]))
+    return tuple(subcircuit.split()[2:]), devices
+
+
+def test_drawn_study_cell_is_the_topology_of_boost_inv_1():
+    from ibel.circuits import INV_DEVICES, INV_PORTS
+
+    ports, devices = cell_devices(logic_stage.drawn_topology())
+    assert ports == INV_PORTS
     expected = {
-        device.name: ((device.drain, device.gate, device.source, device.bulk, device.model), f"w={{w_{device.size}}}")
+        device.name: (
+            (device.drain, device.gate, device.source, device.bulk, device.model),
+            (f"w={{w_{device.size}}}", f"l={{l_{device.size}}}", f"ng={{ng_{device.size}}}"),
+        )
         for device in INV_DEVICES
     }
     assert devices == expected
+
+
+def test_drawn_topology_fails_when_no_study_cell_matches(monkeypatch):
+    from ibel import circuits
+
+    monkeypatch.setattr(circuits, "INV_DEVICES", circuits.INV_DEVICES[:-1])
+    with pytest.raises(RunError, match="circuits"):
+        logic_stage.drawn_topology()
+
+
+def test_split_cell_differs_from_the_shared_foot_by_the_second_footer_alone():
+    shared_ports, shared = cell_devices("inv")
+    split_ports, split = cell_devices("split")
+    assert split_ports == shared_ports
+
+    def merged(terminals):
+        return tuple("foot" if net in ("foot0", "foot1") else net for net in terminals)
+
+    second = split.pop("MF1")
+    assert second == ((("foot1", "PHI", "VSSP", "VSS", "sg13_lv_nmos")), shared["MF0"][1])
+    assert split["MT0"][0][2] == "foot0" and split["MT1"][0][2] == "foot1" and split["MF0"][0][0] == "foot0"
+    assert {name: (merged(terminals), parameters) for name, (terminals, parameters) in split.items()} == shared
+
+
+# FINGER SETS
+def test_finger_sets_cover_every_count_of_every_group():
+    shared = logic_stage.finger_sets("inv")
+    split = logic_stage.finger_sets("split")
+    assert len(shared) == 3 ** 4 * 2 and len(split) == 3 ** 5
+    for sizes in shared + split:
+        logic_stage.check_fingers(sizes)
+    assert {sizes["tree"]["fingers"] for sizes in shared} == {1, 2}
+    assert {sizes["tree"]["fingers"] for sizes in split} == {1, 2, 3}
+    tags = [logic_stage.finger_tag(sizes) for sizes in split]
+    assert len(set(tags)) == len(tags)
+
+
+def test_finger_set_widths_are_totals_over_the_fingers():
+    sizes = logic_stage.finger_sizes(logic_stage.counts_of("n31323"))
+    assert sizes["header"] == {"w": 2.4, "l": 0.13, "fingers": 3}
+    assert sizes["tree"] == {"w": 0.4, "l": 0.13, "fingers": 1}
+    assert sizes["boost_n"] == {"w": 1.6, "l": 0.13, "fingers": 2}
+    assert logic_stage.finger_tag(sizes) == "n31323"
+
+
+@pytest.mark.parametrize("tag", ["31333", "n3133", "n313333", "n31x33", ""])
+def test_garbled_finger_tag_is_refused(tag):
+    with pytest.raises(ValueError):
+        logic_stage.counts_of(tag)
+
+
+@pytest.mark.parametrize("change", [
+    {"fingers": 4, "w": 3.2},
+    {"fingers": 0, "w": 0.8},
+    {"fingers": 2, "w": 1.62},
+    {"fingers": 2, "w": 0.78},
+    {"l": 0.15},
+])
+def test_finger_sizes_just_past_the_box_are_refused(change):
+    sizes = logic_stage.finger_sizes(logic_stage.counts_of("n21222"))
+    wrong = dict(sizes, boost_p=dict(sizes["boost_p"], **change))
+    with pytest.raises(ValueError, match="boost_p"):
+        logic_stage.check_fingers(wrong)
+
+
+def test_finger_sizes_at_the_box_edges_are_taken():
+    sizes = logic_stage.finger_sizes(logic_stage.counts_of("n21222"))
+    for width in (1.6, 0.8):
+        logic_stage.check_fingers(dict(sizes, boost_p=dict(sizes["boost_p"], w=width)))
+
+
+# RATING POINTS
+def test_rating_points_come_from_the_locked_limits():
+    rating = logic_stage.load_rating()
+    assert rating.corner_mhz == 600 and rating.fpc_mhz == 500
+    assert (rating.vc, rating.vc_floor, rating.vc_typical, rating.skew_ps) == (0.37, 0.35, 0.38, 20)
+
+
+@pytest.mark.parametrize("high, verdict", [(0.901, "pass"), (0.899, "fail")])
+def test_corner_point_needs_the_high_level_above_90_percent(high, verdict):
+    run = Run("screen", "inv", "ss", 0.37, 600, logic_stage.finger_sizes(logic_stage.counts_of("n31333")), "n31333")
+    vdd = logic_stage.CORNERS["ss"].vdd
+    assert logic_stage.evaluate(run, ideal_values(run, high * vdd, 0.0))["passed"] == verdict
+
+
+@pytest.mark.parametrize("low, verdict", [(0.099, "pass"), (0.101, "fail")])
+def test_floor_point_needs_the_low_level_below_10_percent(low, verdict):
+    run = Run("screen", "inv", "ss", 0.35, 500, logic_stage.finger_sizes(logic_stage.counts_of("n31333")), "n31333")
+    vdd = logic_stage.CORNERS["ss"].vdd
+    assert logic_stage.evaluate(run, ideal_values(run, vdd, low * vdd))["passed"] == verdict
+
+
+def test_late_phase_shifts_the_phib_net_by_the_skew():
+    run = Run("extracted", "inv", "ss", 0.37, 500, logic_stage.FIRST_SIZES, "n11111", mode="extracted",
+              skew_ps=20)
+    assert ".param phase_b=86.4000" in logic_stage.params(run)
+    assert run.run_id == "ext4-ss-vc370-f0500-n11111"
+
+
+def test_schematic_chain_refuses_a_skew(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    run = Run("screen", "inv", "ss", 0.37, 500, logic_stage.FIRST_SIZES, "n11111", skew_ps=20)
+    with pytest.raises(RunError, match="skew"):
+        logic_stage.write_deck(run, tmp_path / "run")
+
+
+# F_SLOW_MAX
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slow_limit_is_the_pass_below_the_lowest_failure(reverse):
+    points = [(600, "pass"), (800, "fail"), (700, "pass"), (750, "fail")]
+    limit = slow_limit(dict(points[::-1] if reverse else points), logic_stage.GRID_MHZ)
+    assert limit.f_max == 700 and limit.strays == ()
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slow_limit_reports_a_pass_above_a_failure(reverse):
+    points = [(600, "fail"), (550, "pass"), (700, "pass")]
+    limit = slow_limit(dict(points[::-1] if reverse else points), logic_stage.GRID_MHZ)
+    assert limit.f_max == 550 and limit.strays == (700,)
+
+
+def test_slow_limit_is_none_when_the_lowest_point_fails():
+    assert slow_limit({250: "fail", 600: "fail"}, logic_stage.GRID_MHZ).f_max is None
+
+
+def test_slow_limit_at_the_top_of_the_grid():
+    assert slow_limit({2000: "pass", 600: "pass"}, logic_stage.GRID_MHZ).f_max == 2000
+
+
+@pytest.mark.parametrize("points", [
+    {600: "pass", 800: "fail"},  # 750 MHz not run
+    {600: "pass"},  # no failure and the top not run
+    {600: "fail"},  # 550 MHz not run
+    {},
+    {600: "pass", 650: "maybe"},
+    {600: "pass", 625: "fail"},
+])
+def test_slow_limit_with_a_missing_or_garbled_point_fails(points):
+    with pytest.raises(LimitError):
+        slow_limit(points, logic_stage.GRID_MHZ)
+
+
+def test_probes_bracket_the_limit_and_stop():
+    def limit_of(true_limit):
+        points = {}
+        while (probe := logic_stage.next_probe(points)) is not None:
+            assert probe not in points
+            points[probe] = "pass" if probe <= true_limit else "fail"
+        return slow_limit(points, logic_stage.GRID_MHZ).f_max, len(points)
+
+    for true_limit in (200, 250, 450, 550, 600, 650, 950, 1950, 2000):
+        found, runs = limit_of(true_limit)
+        assert found == (None if true_limit < 250 else true_limit)
+        assert runs <= 9
+
+
+# RESULTS FILE
+def result_row(run_id, part):
+    return {"run_id": run_id, "part": part}
+
+
+def test_merge_replaces_only_the_part_run_and_keeps_the_part_order():
+    old = [result_row("a", "screen"), result_row("b", "grid"), result_row("c", "limit")]
+    rows = logic_stage.merge(old, [result_row("d", "screen")], ["screen"])
+    assert [row["run_id"] for row in rows] == ["b", "d", "c"]
+
+
+@pytest.mark.parametrize("new", [[result_row("b", "screen")], [result_row("d", "guess")]])
+def test_merge_refuses_a_repeated_run_or_an_unknown_part(new):
+    with pytest.raises(RunError):
+        logic_stage.merge([result_row("b", "grid")], new, ["screen"])
+
+
+def test_results_without_the_generator_line_are_refused(tmp_path):
+    path = tmp_path / "results.csv"
+    path.write_text("run_id,part\na,grid\n")
+    with pytest.raises(RunError, match="generator"):
+        logic_stage.read_results(path)
+
+
+def test_results_round_trip(tmp_path):
+    path = tmp_path / "results.csv"
+    run = chosen_run()
+    row = logic_stage.evaluate(run, ideal_values(run, VDD, 0.0))
+    logic_stage.write_results([row], path, "test")
+    assert logic_stage.read_results(path) == [{name: str(value) for name, value in row.items()}]
+
+
+# EXTRACTED MASTERS
+def write_master(folder, master, ports):
+    (folder / f"{master}.spice").write_text(
+        f"* {master}\n.subckt {master} {' '.join(ports)}\nC0 Y VSS 1f\n.ends {master}\n")
+
+
+def test_extracted_masters_with_the_schematic_ports_are_read(tmp_path):
+    from ibel.circuits import INV_PORTS
+
+    for master in logic_stage.MASTERS:
+        write_master(tmp_path, master, INV_PORTS)
+    text = logic_stage.extracted_cells(tmp_path)
+    assert ".subckt boost_inv_1 " in text and ".subckt boost_inv_1_r " in text
+
+
+@pytest.mark.parametrize("master", logic_stage.MASTERS)
+def test_extracted_master_with_swapped_ports_fails(tmp_path, master):
+    from ibel.circuits import INV_PORTS
+
+    for name in logic_stage.MASTERS:
+        ports = list(INV_PORTS)
+        if name == master:
+            ports[4], ports[5] = ports[5], ports[4]
+        write_master(tmp_path, name, ports)
+    with pytest.raises(RunError, match="ports"):
+        logic_stage.extracted_cells(tmp_path)
+
+
+def test_missing_extracted_master_fails(tmp_path):
+    from ibel.circuits import INV_PORTS
+
+    write_master(tmp_path, "boost_inv_1", INV_PORTS)
+    with pytest.raises(RunError, match="boost_inv_1_r"):
+        logic_stage.extracted_cells(tmp_path)
+
+
+def test_scratch_sizes_table_reads_back():
+    import tomllib
+
+    sizes = logic_stage.finger_sizes(logic_stage.counts_of("n31323"))
+    text = logic_stage.sizes_text({"boost_inv_1": {}, "other": {"x": {"w": 0.5}}}, sizes)
+    table = tomllib.loads(text)
+    assert table["boost_inv_1"] == sizes and table["other"] == {"x": {"w": 0.5}}
+
+
+# ENERGY
+def test_plan_budget_is_reproduced_at_1v2_and_one_bit_a_cycle():
+    c_ph = energy.GATES * energy.PLAN_GATE_FF / 1000
+    assert c_ph == pytest.approx(0.765)
+    at_q4 = energy.budget(c_ph, 4, recovery=0.0)
+    assert at_q4.cycled_pj == pytest.approx(1.10, abs=0.01)
+    assert at_q4.tank_pj == pytest.approx(0.43, abs=0.005)
+    assert energy.budget(c_ph, 10).tank_pj == pytest.approx(0.17, abs=0.005)
+    assert energy.break_even(c_ph, 4) == pytest.approx(0.85, abs=0.01)
+    assert energy.break_even(c_ph, 10) == pytest.approx(0.61, abs=0.01)
+    assert energy.largest_phase_load_pf(4) == pytest.approx(1.06, abs=0.005)
+
+
+def test_break_even_just_past_the_largest_load_is_none():
+    largest = energy.largest_phase_load_pf(4)
+    assert energy.break_even(largest * 1.001, 4) is None
+    assert energy.break_even(largest * 0.999, 4) == pytest.approx(1.0, abs=0.01)
+
+
+def test_phase_load_is_half_of_both_pins_per_gate():
+    assert energy.phase_load_pf(10.0, 12.0, gates=45) == pytest.approx(0.495)
+
+
+def test_budget_terms_add_up():
+    result = energy.budget(0.5, 4, recovery=0.6, vdd=1.2, evaluate_fc=2.0, vc_fj=3.0, gates=45)
+    assert result.unrecovered_pj == pytest.approx(0.4 * 0.5 * 1.44)
+    assert result.evaluate_pj == pytest.approx(45 * 2.0 * 1.2 / 1000)
+    assert result.vc_pj == pytest.approx(0.135)
+    assert result.total_pj == pytest.approx(result.unrecovered_pj + result.tank_pj + result.evaluate_pj + 0.135)
+    assert energy.budget(0.5, 4).evaluate_pj is None
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 4), (0.5, 0), (0.5, float("nan")), (0.5, 4, 1.01), (0.5, 4, -0.01)])
+def test_budget_with_a_wrong_input_fails(arguments):
+    with pytest.raises(energy.RankError):
+        energy.budget(*arguments)
+
+
+# CHOICE OF THE CHEAPEST PASSING SET
+def record(tag, energy_q4, corner="pass", floor="pass", f_slow_max=650, corner_margin=1.0, floor_margin=5.0):
+    return {"tag": tag, "corner_pass": corner, "corner_margin": f"{corner_margin}", "floor_pass": floor,
+            "floor_margin": f"{floor_margin}" if floor != "not run" else "", "f_slow_max": f"{f_slow_max}",
+            "energy_q4": f"{energy_q4}", "energy_q10": f"{energy_q4 * 0.75}"}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cheaper_of_two_passing_sets_is_chosen(reverse):
+    records = [record("inv-n31333", 0.80), record("inv-n21322", 0.60)]
+    choice = energy.choose(records[::-1] if reverse else records)
+    assert choice.passed and choice.result.tag == "inv-n21322"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("failing", [{"corner": "fail"}, {"floor": "fail"}, {"corner": "fail", "floor": "not run"}])
+def test_a_set_failing_either_point_is_never_chosen(reverse, failing):
+    records = [record("inv-n11111", 0.30, f_slow_max=800, corner_margin=5.0, **failing), record("inv-n31333", 0.80)]
+    choice = energy.choose(records[::-1] if reverse else records)
+    assert choice.passed and choice.result.tag == "inv-n31333"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_equal_energy_at_q4_goes_to_the_lower_q10_then_the_tag(reverse):
+    first, second = record("inv-n21322", 0.60), record("inv-n22322", 0.60)
+    second["energy_q10"] = "0.40"
+    records = [first, second]
+    assert energy.choose(records[::-1] if reverse else records).result.tag == "inv-n22322"
+    records = [record("inv-n21322", 0.60), record("inv-n22322", 0.60)]
+    assert energy.choose(records[::-1] if reverse else records).result.tag == "inv-n21322"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_without_a_passing_set_the_fastest_is_kept_and_marked(reverse):
+    records = [record("inv-n11111", 0.30, corner="fail", floor="not run", f_slow_max=450, corner_margin=-20),
+               record("inv-n31333", 0.80, floor="fail", f_slow_max=650, corner_margin=0.2)]
+    choice = energy.choose(records[::-1] if reverse else records)
+    assert not choice.passed and choice.result.tag == "inv-n31333"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_without_a_passing_set_a_tie_on_f_slow_max_goes_to_the_margin(reverse):
+    records = [record("inv-n21222", 0.5, corner="fail", floor="not run", corner_margin=-1.5),
+               record("inv-n21322", 0.6, corner="fail", floor="not run", corner_margin=-0.5)]
+    choice = energy.choose(records[::-1] if reverse else records)
+    assert not choice.passed and choice.result.tag == "inv-n21322"
+
+
+@pytest.mark.parametrize("field", energy.RECORD_FIELDS)
+def test_a_record_missing_a_field_fails(field):
+    broken = record("inv-n21322", 0.60)
+    del broken[field]
+    with pytest.raises(energy.RankError):
+        energy.choose([record("inv-n31333", 0.80), broken])
+
+
+@pytest.mark.parametrize("field, value", [
+    ("corner_pass", "passed"), ("floor_pass", ""), ("corner_pass", "not run"), ("corner_margin", "x"),
+    ("floor_margin", ""), ("f_slow_max", "nan"), ("energy_q4", "0.6 pJ"), ("energy_q10", "-0.1"), ("tag", " "),
+])
+def test_a_garbled_record_fails(field, value):
+    broken = dict(record("inv-n21322", 0.60), **{field: value})
+    with pytest.raises(energy.RankError):
+        energy.choose([record("inv-n31333", 0.80), broken])
+
+
+def test_no_records_or_a_repeated_set_fails():
+    with pytest.raises(energy.RankError):
+        energy.choose([])
+    with pytest.raises(energy.RankError, match="twice"):
+        energy.choose([record("inv-n21322", 0.60), record("inv-n21322", 0.70)])
+
+
+# SET RECORDS FROM RESULT ROWS
+def study_row(topology, tag, vc, freq, passed, margin="1.0", part="screen", mode="schematic"):
+    return {"run_id": f"{topology}-{tag}-{vc}-{freq}-{mode}", "part": part, "topology": topology, "variant": tag,
+            "mode": mode, "corner": "ss", "vc_v": f"{vc:.2f}", "freq_mhz": f"{freq}", "passed": passed,
+            "level_margin_pct": margin, "c_phi_ff": "8.60", "c_phib_ff": "11.12", "e_vc_fj": "2.0"}
+
+
+def set_rows(tag, corner="pass", floor="pass", limit=650):
+    rows = [study_row("inv", tag, 0.37, 600, corner)]
+    if floor:
+        rows.append(study_row("inv", tag, 0.35, 500, floor))
+    for freq in range(limit - 50, limit + 100, 50):
+        if freq != 600:
+            rows.append(study_row("inv", tag, 0.37, freq, "pass" if freq <= limit else "fail", part="limit"))
+    return rows
+
+
+def test_records_carry_both_points_the_limit_and_the_energy():
+    rating = logic_stage.load_rating()
+    rows = set_rows("n21322") + set_rows("n11111", corner="fail", floor=None, limit=450)
+    records = {item["tag"]: item for item in logic_stage.set_records(rows, rating)}
+    assert records["inv-n21322"]["f_slow_max"] == "650" and records["inv-n21322"]["floor_pass"] == "pass"
+    assert records["inv-n11111"]["floor_pass"] == "not run" and records["inv-n11111"]["f_slow_max"] == "450"
+    assert energy.choose(list(records.values())).result.tag == "inv-n21322"
+
+
+def test_a_passing_corner_point_without_its_floor_row_fails():
+    with pytest.raises(RunError, match="floor"):
+        logic_stage.set_records(set_rows("n21322", floor=None), logic_stage.load_rating())
+
+
+def test_a_set_without_the_run_above_its_limit_fails():
+    rows = [row for row in set_rows("n21322") if row["freq_mhz"] != "700"]
+    with pytest.raises(RunError, match="n21322"):
+        logic_stage.set_records(rows, logic_stage.load_rating())
+
+
+def test_a_garbled_verdict_in_a_row_fails():
+    rows = set_rows("n21322", corner="PASS")
+    with pytest.raises((RunError, energy.RankError)):
+        energy.choose(logic_stage.set_records(rows, logic_stage.load_rating()))
+
+
+def test_extracted_records_need_both_schematic_and_extracted_passes():
+    rating = logic_stage.load_rating()
+    rows = set_rows("n21322") + [
+        study_row("inv", "n21322", 0.37, 600, "pass", "0.5", part="extracted", mode="extracted"),
+        study_row("inv", "n21322", 0.35, 500, "fail", "-2.0", part="extracted", mode="extracted"),
+        study_row("inv", "n21322", 0.37, 650, "fail", "-3.0", part="extracted", mode="extracted"),
+    ]
+    (item,) = logic_stage.set_records(rows, rating, "extracted")
+    assert item["f_slow_max"] == "600"
+    assert item["corner_pass"] == "pass" and item["corner_margin"] == "0.5"
+    assert item["floor_pass"] == "fail" and item["floor_margin"] == "-2.0"
+    assert not energy.choose([item]).passed
+
+
+# RATED FREQUENCY
+@pytest.mark.parametrize("corner, floor, rated", [
+    (600, 500, 500), (599, 500, 450), (600, 499, 450), (650, 450, 450), (300, 500, 250), (250, 500, None),
+    (None, 500, None), (600, None, None),
+])
+def test_rated_frequency_keeps_both_conditions(corner, floor, rated):
+    assert logic_stage.rated_mhz(corner, floor) == rated
+
+
+def test_skewed_runs_cover_both_points_of_each_passing_set():
+    rating = logic_stage.load_rating()
+    rows = set_rows("n21322") + set_rows("n11111", corner="fail", floor=None, limit=450)
+    runs = logic_stage.skewed_runs(rows, rating)
+    assert [(run.variant, run.vc, run.freq_mhz, run.skew_ps) for run in runs] == [
+        ("n21322", 0.37, 600, 20), ("n21322", 0.35, 500, 20), ("n21322", 0.37, 600, 0)]
+    assert [run.run_id for run in runs] == [
+        "inv4-ss-vc370-f0600-n21322-skew20", "inv4-ss-vc350-f0500-n21322-skew20", "inv4-ss-vc370-f0600-n21322-skew0"]
+
+
+def test_schematic_masters_are_the_study_cell_under_both_names():
+    text = logic_stage.schematic_masters("split")
+    assert ".subckt boost_inv_1 A A_N" in text and ".subckt boost_inv_1_r A A_N" in text
+    assert "study_inv" not in text and text.count("XMF1 ") == 2
+
+
+def test_two_runs_with_one_folder_are_refused(tmp_path):
+    with pytest.raises(RunError, match="folder"):
+        logic_stage.run_all([chosen_run(), chosen_run()], 1, tmp_path)
+
+
+def test_extracted_record_without_its_limit_bracketed_fails():
+    rows = set_rows("n21322") + [
+        study_row("inv", "n21322", 0.37, 600, "pass", "0.5", part="extracted", mode="extracted"),
+        study_row("inv", "n21322", 0.35, 500, "pass", "2.0", part="extracted", mode="extracted"),
+    ]
+    with pytest.raises(RunError, match="extracted n21322"):
+        logic_stage.set_records(rows, logic_stage.load_rating(), "extracted")

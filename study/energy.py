@@ -1,0 +1,178 @@
+"""Block core energy per bit from the clock charge of a size set, and the choice of the cheapest passing set."""
+
+import math
+from dataclasses import dataclass
+
+# BLOCK ESTIMATE
+GATES = 45  # Boost stages of the PRBS7 block after balancing
+VDD = 1.20  # typical corner, where the block benches report energy
+Q_VALUES = (4, 10)
+BITS_PER_CYCLE = 1  # SOUT carries one bit per PHI cycle
+KIT_BLOCK_PJ = 0.6  # kit-cell block of 13 flip-flops with its clock tree
+RECOVERY = 0.60  # the recovered row's stretch figure, used for the ranking
+PLAN_GATE_FF = 17.0  # clock load per gate per phase in the plan's budget
+
+
+class RankError(ValueError):
+    pass
+
+
+def phase_load_pf(c_phi_ff, c_phib_ff, gates=GATES):
+    """Load on each phase net with half the gates on either phase.
+
+    A gate on phase a loads phi with its PHI pin and phib with its PHIB pin,
+    and a gate on phase b the other way round, so each net carries on average
+    half of one gate's PHI and PHIB loads per gate.
+    """
+    return gates * (c_phi_ff + c_phib_ff) / 2 / 1000
+
+
+@dataclass(frozen=True)
+class Budget:
+    c_ph_pf: float
+    q: float
+    recovery: float
+    cycled_pj: float  # C_ph VDD^2 per cycle, both phases
+    unrecovered_pj: float
+    tank_pj: float
+    evaluate_pj: float | None  # None while the evaluate charge is not measured
+    vc_pj: float
+
+    @property
+    def total_pj(self):
+        return self.unrecovered_pj + self.tank_pj + (self.evaluate_pj or 0.0) + self.vc_pj
+
+
+def tank_share_pj(c_ph_pf, q, vdd=VDD):
+    return math.pi / 2 * c_ph_pf * vdd ** 2 / q
+
+
+def budget(c_ph_pf, q, recovery=RECOVERY, vdd=VDD, evaluate_fc=None, vc_fj=0.0, gates=GATES):
+    """Core energy per bit of the block, in pJ.
+
+    evaluate_fc is the charge per gate per cycle lost through the boost pair
+    during evaluate, charged at VDD, and vc_fj the energy per gate per cycle
+    drawn from the V_C supply.
+    """
+    for name, value in (("C_ph", c_ph_pf), ("Q", q), ("VDD", vdd)):
+        if not (math.isfinite(value) and value > 0):
+            raise RankError(f"{name} must be a positive number, not {value}")
+    if not 0.0 <= recovery <= 1.0:
+        raise RankError(f"recovery must be 0 to 1, not {recovery}")
+
+    cycled = c_ph_pf * vdd ** 2 / BITS_PER_CYCLE
+    evaluate = None if evaluate_fc is None else gates * evaluate_fc * vdd / 1000 / BITS_PER_CYCLE
+    return Budget(
+        c_ph_pf=c_ph_pf,
+        q=q,
+        recovery=recovery,
+        cycled_pj=cycled,
+        unrecovered_pj=(1 - recovery) * cycled,
+        tank_pj=tank_share_pj(c_ph_pf, q, vdd) / BITS_PER_CYCLE,
+        evaluate_pj=evaluate,
+        vc_pj=gates * vc_fj / 1000 / BITS_PER_CYCLE,
+    )
+
+
+def break_even(c_ph_pf, q, vdd=VDD, evaluate_fc=None, vc_fj=0.0, kit_pj=KIT_BLOCK_PJ, gates=GATES):
+    """Recovered fraction at which the block costs as much as the kit-cell block; None if none does."""
+    fixed = budget(c_ph_pf, q, 0.0, vdd, evaluate_fc, vc_fj, gates)
+    room = kit_pj - fixed.tank_pj - (fixed.evaluate_pj or 0.0) - fixed.vc_pj
+    if room <= 0:
+        return None
+    return max(0.0, 1 - room / fixed.cycled_pj)
+
+
+def largest_phase_load_pf(q, vdd=VDD, kit_pj=KIT_BLOCK_PJ):
+    """C_ph above which the tank share alone exceeds the kit-cell block."""
+    return kit_pj * q * BITS_PER_CYCLE / (math.pi / 2 * vdd ** 2)
+
+
+# CHOICE OF THE CHEAPEST PASSING SET
+RECORD_FIELDS = ("tag", "corner_pass", "corner_margin", "floor_pass", "floor_margin", "f_slow_max",
+                 "energy_q4", "energy_q10")
+VERDICTS = {"pass": True, "fail": False, "not run": False}
+
+
+@dataclass(frozen=True)
+class SetResult:
+    tag: str
+    corner_pass: bool
+    corner_margin: float
+    floor_pass: bool
+    floor_margin: float
+    f_slow_max: float  # 0 when the lowest grid point fails
+    energy_q4: float
+    energy_q10: float
+
+    @property
+    def passed(self):
+        return self.corner_pass and self.floor_pass
+
+
+@dataclass(frozen=True)
+class Choice:
+    result: SetResult
+    passed: bool
+
+
+def number(record, name, allow_blank=False):
+    text = str(record[name]).strip()
+    if allow_blank and text == "":
+        return -math.inf
+    try:
+        value = float(text)
+    except ValueError:
+        raise RankError(f"set {record.get('tag', '?')}: {name} is not a number: '{text}'") from None
+    if not math.isfinite(value):
+        raise RankError(f"set {record.get('tag', '?')}: {name} is not finite: '{text}'")
+    return value
+
+
+def read_record(record):
+    missing = [name for name in RECORD_FIELDS if name not in record or record[name] is None]
+    if missing:
+        raise RankError(f"set {record.get('tag', '?')}: no {', '.join(missing)}")
+    if not str(record["tag"]).strip():
+        raise RankError("a set has an empty tag")
+    verdicts = {}
+    for name in ("corner_pass", "floor_pass"):
+        if record[name] not in VERDICTS:
+            raise RankError(f"set {record['tag']}: {name} is '{record[name]}', not pass, fail or not run")
+        verdicts[name] = VERDICTS[record[name]]
+    if record["corner_pass"] == "not run":
+        raise RankError(f"set {record['tag']}: the corner point was not run")
+
+    # The floor point is not run for a set that already fails the corner point
+    floor_blank = record["floor_pass"] == "not run"
+    result = SetResult(
+        tag=str(record["tag"]),
+        corner_pass=verdicts["corner_pass"],
+        corner_margin=number(record, "corner_margin"),
+        floor_pass=verdicts["floor_pass"],
+        floor_margin=number(record, "floor_margin", allow_blank=floor_blank),
+        f_slow_max=number(record, "f_slow_max"),
+        energy_q4=number(record, "energy_q4"),
+        energy_q10=number(record, "energy_q10"),
+    )
+    if result.f_slow_max < 0 or result.energy_q4 <= 0 or result.energy_q10 <= 0:
+        raise RankError(f"set {result.tag}: f_slow_max and energies must be positive")
+    return result
+
+
+def choose(records):
+    """The passing set of least energy at Q = 4, then Q = 10; else the best set, marked as not passing."""
+    results = [read_record(record) for record in records]
+    if not results:
+        raise RankError("no sets to choose from")
+    tags = [result.tag for result in results]
+    if len(set(tags)) != len(tags):
+        raise RankError("a set appears twice")
+
+    passing = [result for result in results if result.passed]
+    if passing:
+        best = min(passing, key=lambda result: (result.energy_q4, result.energy_q10, result.tag))
+        return Choice(best, True)
+    best = min(results, key=lambda result: (-result.f_slow_max, -result.corner_margin, -result.floor_margin,
+                                            result.tag))
+    return Choice(best, False)
