@@ -7,9 +7,9 @@ CELLS := boost_inv_1 boost_inv_1_r
 JOBS ?= 2
 TYPICAL_LIB := ibel_boost_typ_1p20V_25C.lib
 
-.PHONY: all cells extract char crosscheck views signoff benchcheck test check study route-probe clean
+.PHONY: all cells extract coupling char crosscheck views signoff benchcheck test check study route-probe clean
 
-all: cells extract char crosscheck signoff benchcheck
+all: cells extract coupling char crosscheck signoff benchcheck
 
 # PYTHON
 # A venv over the interpreter that carries the klayout module, so that a clean
@@ -32,6 +32,11 @@ cells: $(SETUP)
 
 extract:
 	$(SIGNOFF) extract signoff/boost.toml $(CELLS)
+
+# Y against Y_N, and each foot in one master against the other, in their
+# coupling to PHI and PHIB on the extracted netlists.
+coupling: $(SETUP)
+	$(PYTHON) -m ibel.layout.coupling
 
 # TIMING VIEWS
 # One ngspice process per master and corner on signoff's extracted netlists.
