@@ -1,22 +1,57 @@
 Logic-stage study of the Boost inverter
 =======================================
 
-boost_inv_1 keeps the logic stage of ibel/circuits.py. Two clocked PMOS headers (gate PHIB) pull Y and Y_N towards VDDP, and two NMOS tree devices on A and A_N share one clocked footer (gate PHI) to VSSP. The cross-coupled boost pair has its NMOS sources on PHI and its PMOS sources on PHIB. At schematic level the cell works with V_C = 0.40 V up to 450 MHz at the slow corner and 750 MHz at the typical corner, which rates the power-clock at 350 MHz with 20 percent margin. That is below the plan's 0.5 GHz.
+boost_inv_1 has two clocked PMOS headers (gate PHIB) that pull Y and Y_N towards VDDP, two NMOS tree devices on A and A_N, and a cross-coupled boost pair with its NMOS sources on PHI and its PMOS sources on PHIB. Each tree pulls towards VSSP through its own clocked footer (gate PHI), MF0 under MT0 on foot0 and MF1 under MT1 on foot1 (the split footer). The chosen sizes are 2/2/3/2/2 fingers (header, tree, footer, boost_n, boost_p) of 0.80, 0.40, 0.80, 0.80 and 0.80 um per finger, which the layout generator draws in 25 sites.
 
-Every figure below comes from ``python3 -m study.logic_stage`` (``make study``). It writes study/logic_stage.csv, which is generated and committed, and each run id quoted here is a row of that file. A run's deck and ngspice log are left in build/study/RUN_ID/ and are not committed.
+The rating needs the slow corner (ss) to pass 600 MHz (1.2 x 0.5 GHz) at V_C = 0.37 V and 500 MHz at V_C = 0.35 V, on extracted cells with phib 20 ps late. No set meets it. The chosen set passes 400 MHz at 0.37 V and 350 MHz at 0.35 V there, which rates the power-clock at 300 MHz. The specification's 0.5 GHz is not met.
 
-Testbench
----------
+The chain figures come from ``python3 -m study.logic_stage``, which writes study/logic_stage.csv (generated and committed). A run id quoted here without a folder is a row of that file, and its deck and log are in build/study/RUN_ID/ (extracted runs in build/study_extracted/runs/RUN_ID/). The clock-charge figures come from ``python3 -m study.clock_charge`` and name their run folder, build/clock_charge_split/ or build/study_energy/. Neither folder is committed.
 
-The deck is benches/study/inv_chain.cir with the cell of benches/study/boost_inv_sep.sp, whose devices and nets match ibel/circuits.py (a unit test compares them).
+Topology
+--------
 
-- Five inverters in a chain. Stage 0 takes ideal full-rail dual-rail data, and stages 1 to 4 are judged. Even stages run on phase a and odd stages on phase b, the swapped clocks.
-- Every output drives two gate inputs on the swapped clocks (the next stage and a load gate, or two load gates after stage 4) and 2 fF of wire on each rail, an estimate for about 10 um of Metal2 with pin stubs.
-- PHI and PHIB are ideal sinusoids from 0 to VDD, 180 degrees apart, with no skew. VDDP and VSSP are ideal sources at VDD/2 plus and minus V_C/2.
+We compared the split footer with one footer shared by both trees (the shared foot). On speed they are equal. Over the 162 finger sets that both have, the split footer raises f_slow_max for 13 sets, lowers it for 13 and leaves it equal for 136, and every set that passes both schematic points reaches f_slow_max = 600 MHz with either topology (Finger sweep, below).
+
+They differ in the energy the clocks lose. While a gate boosts, its driver evaluates, so both of the gate's inputs sit near VDDP and both trees conduct. With a shared foot the two trees then form a path from the high output through the foot to the low output, and PHIB feeds PHI through the boost pair. The split footer has no such path, because foot0 and foot1 are separate nets. The clock-charge check holds the clocks at each phase in turn and finds 9.6 fC per gate per cycle from PHIB into PHI with the shared foot at the typical corner and 19.4 fC at the fast corner (phases-shared-tt-vc380-f0500-n22322, phases-shared-ff-vc400-f0500-n22322), and at most 0.001 fC with the split footer (phases-split-CORNER-vcVC-f0500-n22322).
+
+.. list-table:: Net clock energy per gate per cycle over whole cycles, 2/2/3/2/2, 500 MHz. Probe runs PREFIX-CORNER-vcVC-f0500-probe-n22322 in build/clock_charge_split/, PREFIX inv4 for the shared foot and split4 for the split footer.
+   :header-rows: 1
+
+   * - corner, V_C
+     - shared foot, PHI + PHIB
+     - split footer, PHI + PHIB
+   * - tt, 0.38 V
+     - 0.15 + 8.47 = 8.62 fJ
+     - 0.76 + 3.33 = 4.09 fJ
+   * - ss, 0.37 V
+     - 0.38 + 4.71 = 5.09 fJ
+     - 0.78 + 3.02 = 3.80 fJ
+   * - ff, 0.40 V
+     - -0.41 + 17.27 = 16.86 fJ
+     - 0.67 + 3.59 = 4.26 fJ
+
+The first ranking charged the clocks only the assumed loss (1 - r) C_ph VDD^2 with r = 60 percent and left this loss out. That favours the smaller clock load, so it preferred the shared foot. With the measured loss in the ranking the split footer is cheaper for each of the three finger sets that pass with both topologies (n22322, n32323 and n32333, Energy per bit, below), and the product uses it (ibel/circuits.py). The shared foot is kept in the study as benches/study/boost_inv_sep.sp.
+
+The first study attributed the cost of a wider tree to the shared foot. The sweep does not bear that out. A 2-finger tree passes with either topology, and a 3-finger tree, which only the split footer has, passes in one set (n33333).
+
+Testbenches
+-----------
+
+Two chains are used. Both have five inverters. Stage 0 takes ideal full-rail dual-rail data, and stages 1 to 4 are judged. Even stages run on phase a and odd stages on phase b.
+
+- Schematic chain (benches/study/inv_chain.cir). Every stage is the study cell (benches/study/boost_inv_sep.sp for the shared foot, benches/study/boost_inv_split.sp for the split footer) with its own ideal PHI and PHIB sources, and phase b is exactly in antiphase.
+- Chain of masters (benches/study/inv_chain_masters.cir). Stages on phase a are boost_inv_1 with PHI on net phi. Stages on phase b are boost_inv_1_r, whose PHI pin is on net phib and PHIB pin on phi, as in a block where track 1 carries phi in every row. The load gates take the master that their phase implies. Net phib is 20 ps late against its ideal antiphase. The cells are the extracted netlists of both masters (extracted runs, prefix ext4) or the study cell under both names (skewed runs, suffix -skew20 or -skew0). The study checks that each extracted subcircuit has the schematic's ports in the order A A_N Y Y_N PHI PHIB VDDP VSSP VDD VSS and stops otherwise.
+
+Common to both:
+
+- Every output drives two gate inputs on the swapped clocks (the next stage and a load gate, or two load gates after stage 4) and 2 fF of wire on each rail.
+- PHI and PHIB are sinusoids from 0 to VDD. VDDP and VSSP are ideal sources at VDD/2 plus and minus V_C/2.
 - The data is PRBS7 (x^7 + x^6 + 1) from seed 0x2D. Four cycles settle and 24 are judged, so 96 boost samples per run.
-- The kit's ngspice models are loaded through its own .spiceinit (PSP as OSDI), with one thread per process. The maximum time step is 1/100 of a period.
+- The kit's ngspice models are loaded through its own .spiceinit, with one thread per process. The maximum time step is 1/100 of a period.
 
-A run passes when, at the trough of each judged stage's own PHI (the middle of its boost half-cycle), the high output is above 90 percent of VDD, the low output is below 10 percent and Y carries the expected bit, for every sample. The level margin in the tables is the smaller of the worst high level less 90 percent and 10 percent less the worst low level, in percent of VDD.
+A run passes when, at the trough of each judged stage's own PHI, the high output is above 90 percent of VDD, the low output is below 10 percent and Y carries the expected bit, for every sample. The level margin is the smaller of the worst high level less 90 percent and 10 percent less the worst low level, in percent of VDD. In the chain of masters the samples stay at the ideal troughs, so phase b is sampled 20 ps early against its own clock.
+
+With the study cell under both names and no skew, the chain of masters gives the schematic chain's result (inv4-ss-vc370-f0600-n21322-skew0 and inv4-ss-vc370-f0600-n21322 both reach a worst high level of 90.3 percent).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -25,194 +60,473 @@ A run passes when, at the trough of each judged stage's own PHI (the middle of i
      - models
      - VDD
      - temperature
-     - used for
    * - tt
      - mos_tt, res_typ, cap_typ
      - 1.20 V
      - 25 C
-     - grid and topology comparison
    * - ss
      - mos_ss, res_wcs, cap_wcs
      - 1.08 V
      - 125 C
-     - grid, size sweep, topology comparison, margin run
    * - ff
      - mos_ff, res_bcs, cap_bcs
      - 1.32 V
      - -40 C
-     - the rated frequency only
 
-The bench holds no kit resistor or capacitor, so the res and cap corners are loaded but change nothing.
+The rating points are read from the specification's limits (slow corner V_C, vc_floor, fpc and skew).
 
-Topology
---------
-
-We compared the separate headers with the alternative of one shared clocked PMOS header over a cross-coupled PMOS load pair (benches/study/boost_inv_xpl.sp). The alternative has the chosen sizes, and its shared header and each load device are 0.80 um wide. Both run at the same corners, frequencies and V_C.
-
-.. list-table:: Topologies at V_C = 0.40 V
-   :header-rows: 1
-
-   * - corner and frequency
-     - separate headers
-     - shared header with cross-coupled load
-   * - tt, 250 MHz
-     - pass, margin 7.7 % (inv4-tt-vc400-f0250)
-     - fail, 56 of 96 bits wrong (xpl4-tt-vc400-f0250)
-   * - tt, 500 MHz
-     - pass, margin 7.4 % (inv4-tt-vc400-f0500)
-     - fail, 56 of 96 bits wrong (xpl4-tt-vc400-f0500)
-   * - ss, 250 MHz
-     - pass, margin 7.7 % (inv4-ss-vc400-f0250)
-     - fail, 56 of 96 bits wrong (xpl4-ss-vc400-f0250)
-   * - ss, 500 MHz
-     - fail, margin -9.6 %, no wrong bit (inv4-ss-vc400-f0500)
-     - fail, 40 of 96 bits wrong (xpl4-ss-vc400-f0500)
-
-The alternative carries wrong bits at every point, and also at V_C = 0.30 V and 0.35 V (the other xpl4 rows). That agrees with the plan's sketch, in which the load pair, with only about V_C of gate drive, never overturned the differential left by recovery. We keep the separate headers.
-
-Device sizes
+Finger sweep
 ------------
 
-Every device is l = 0.13 um and one finger, and the study kept widths from 0.40 um to 0.80 um, inside what the layout generator can draw (doc/cell_layout.rst, Sizes the floorplan can take). The sweep ran all 32 combinations of the two ends of the range, and then each device alone at 0.60 um from the chosen set, at the slow corner at three points.
+Every device is l = 0.13 um. Each finger has a fixed width (header 0.80, tree 0.40, footer 0.80, boost_n 0.80 and boost_p 0.80 um), and a device's width is its finger count times that. The sweep runs 1 to 3 fingers for the header, footer, boost_n and boost_p, and 1 to 2 (shared foot) or 1 to 3 (split footer) for the tree. That makes 162 shared-foot sets and 243 split-footer sets. A set's tag lists its finger counts in the order header, tree, footer, boost_n, boost_p (n22322 is 2/2/3/2/2).
 
-.. list-table:: Chosen sizes (cells/sizes.toml)
+The runs were made in this order, each bounded by count:
+
+- Screen (part screen). Every set at 600 MHz and 0.37 V, and the sets that pass there again at 500 MHz and 0.35 V. A set that fails the first point is not run at the second.
+- f_slow_max (parts limit and scan). Starting from the screen's 600 MHz point, each set is bisected on the 50 MHz grid from 250 MHz to 2000 MHz until a pass and a failure one grid step apart bracket it. A set that passes steps up through 800, 1000, 1400 and 2000 MHz before bisecting. This assumes that a set passing one frequency passes every lower one. For the nine sets that pass both points, every grid point below 600 MHz that the bisection skipped was then run (part scan), and all passed. No run anywhere passed above a failure of the same set.
+
+f_slow_max at V_C = 0.37 V, from the screen, limit and scan rows of each set, spreads as follows.
+
+.. list-table:: Sets by f_slow_max at the slow corner, V_C = 0.37 V, ideal clocks
    :header-rows: 1
 
-   * - device
-     - instances
-     - w (um)
-   * - header
-     - MH0, MH1
-     - 0.80
-   * - tree
-     - MT0, MT1
-     - 0.40
-   * - footer
-     - MF0
-     - 0.80
-   * - boost_n
-     - MBN0, MBN1
-     - 0.80
-   * - boost_p
-     - MBP0, MBP1
-     - 0.80
+   * - f_slow_max
+     - shared foot
+     - split footer
+   * - 600 MHz
+     - 5
+     - 4
+   * - 550 MHz
+     - 15
+     - 25
+   * - 500 MHz
+     - 17
+     - 23
+   * - 450 MHz
+     - 45
+     - 57
+   * - 400 MHz
+     - 45
+     - 72
+   * - 350 MHz
+     - 26
+     - 40
+   * - 300 MHz
+     - 6
+     - 13
+   * - 250 MHz
+     - 3
+     - 5
+   * - below 250 MHz
+     - 0
+     - 4
 
-.. list-table:: Level margin (%) of size sets at the slow corner. The run id is the column's prefix followed by the set's tag.
+No set passes 650 MHz. The best level there is a worst high of 84.7 percent (split4-ss-vc370-f0650-n32333). Every passing set has a 3-finger footer, so the footer's range limits the speed.
+
+.. list-table:: Sets that pass both schematic points, cheapest first. The corner and floor columns give the level margin at 600 MHz, 0.37 V (run PREFIX-ss-vc370-f0600-TAG, PREFIX split4 or inv4) and at 500 MHz, 0.35 V (PREFIX-ss-vc350-f0500-TAG). f_slow_max is 600 MHz for all, with the failure at 650 MHz in PREFIX-ss-vc370-f0650-TAG. The skewed column is the worst high level at 600 MHz, 0.37 V with phib 20 ps late (PREFIX-ss-vc370-f0600-TAG-skew20). The energy is measured at tt (Energy per bit, below).
    :header-rows: 1
 
-   * - set (tag)
-     - inv4-ss-vc350-f0400
-     - inv4-ss-vc400-f0400
-     - inv4-ss-vc400-f0450
-   * - chosen (h80-t40-ft80-bn80-bp80)
-     - -1.0
-     - 6.1
-     - 1.1
-   * - header 0.60 (h60-t40-ft80-bn80-bp80)
-     - -22.6
-     - 6.5
-     - -3.7
-   * - tree 0.60 (h80-t60-ft80-bn80-bp80)
-     - -7.1
-     - 5.3
-     - -1.2
-   * - tree 0.80 (h80-t80-ft80-bn80-bp80)
-     - -24.3
-     - 3.9
-     - -7.1
-   * - footer 0.60 (h80-t40-ft60-bn80-bp80)
-     - -12.7
-     - 3.4
-     - -6.2
-   * - boost_n 0.60 (h80-t40-ft80-bn60-bp80)
-     - -5.2
-     - 4.9
-     - -1.9
-   * - boost_p 0.60 (h80-t40-ft80-bn80-bp60)
-     - -3.4
-     - 3.6
-     - -1.8
-   * - all 0.40 (h40-t40-ft40-bn40-bp40)
-     - -89.0
-     - -89.0
-     - -88.8
+   * - topology, tag
+     - corner margin
+     - floor margin
+     - skewed high
+     - sites
+     - energy at Q = 4, Q = 10 (pJ per bit)
+   * - split, n22322
+     - 1.1 %
+     - 7.0 %
+     - 85.7 %
+     - 25
+     - 0.73, 0.54
+   * - shared, n21322
+     - 0.3 %
+     - 6.9 %
+     - 84.0 %
+     - not drawn
+     - 0.77, 0.60
+   * - shared, n22322
+     - 0.8 %
+     - 6.9 %
+     - 84.2 %
+     - not drawn
+     - 0.89, 0.73
+   * - split, n32323
+     - 0.0 %
+     - 6.7 %
+     - 83.1 %
+     - undrawable
+     - 0.90, 0.67
+   * - split, n32333
+     - 1.6 %
+     - 7.4 %
+     - 85.3 %
+     - 28
+     - 0.95, 0.70
+   * - split, n33333
+     - 0.4 %
+     - 7.0 %
+     - 83.7 %
+     - 28
+     - 0.99, 0.73
+   * - shared, n31333
+     - 0.2 %
+     - 7.1 %
+     - 83.3 %
+     - not drawn
+     - 0.99, 0.77
+   * - shared, n32323
+     - 0.0 % (high 90.04 %)
+     - 6.7 %
+     - 81.6 %
+     - not drawn
+     - 1.10, 0.91
+   * - shared, n32333
+     - 1.8 %
+     - 7.3 %
+     - 84.7 %
+     - not drawn
+     - 1.16, 0.95
 
-The chosen set has the best margin of all 37 sets at 0.35 V and 400 MHz and is the only set that passes at 0.40 V and 450 MHz. A 0.60 um header is 0.4 percent better at 0.40 V and 400 MHz, but it fails at 450 MHz and its margin at 0.35 V is -22.6 percent against -1.0 percent, so we keep 0.80 um. Every device except the tree sits at the top of the range, so the range limits the speed, and wider devices (more fingers) are the lever if a higher rating is needed. They were not simulated. A wider tree costs boost level. We attribute this to the shared foot, because during boost the driver sits at evaluate levels, both tree devices can conduct and they tie Y to Y_N through the foot.
+The cell width in 0.48 um sites is what the layout generator gives for the set (ibel.layout.inverter.cell_sites). The generator draws the split footer only, so shared-foot sets have no width, and it cannot draw a boost pair whose NMOS and PMOS finger counts differ (n32323). Every skewed run at 500 MHz and 0.35 V passes, with margins from 2.5 to 4.9 percent.
 
-The committed schematics cells/boost_inv_1/boost_inv_1.spice and cells/boost_inv_1_r/boost_inv_1_r.spice were rewritten from these sizes by ``python3 -m ibel.schematic --out cells boost_inv_1 boost_inv_1_r``.
+Rating
+------
 
-V_C
----
+Phase skew on schematics
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Highest grid frequency passed, with every grid point below it passing, and the first failure
+Phib 20 ps late costs about 5 percent of high level at 600 MHz. The chain of masters on the study cell without skew reproduces the schematic chain, so the loss comes from the skew. No passing set keeps 600 MHz at 0.37 V with the skew (best worst high 85.7 percent, split4-ss-vc370-f0600-n22322-skew20), while all pass 500 MHz at 0.35 V (split4-ss-vc350-f0500-n22322-skew20, margin 4.9 percent). The skewed runs sample at the ideal troughs, which costs the late phase a little as well.
+
+Extracted cells
+~~~~~~~~~~~~~~~
+
+The extracted part builds each set in a scratch copy of the committed tree (``git archive HEAD``), with cells/sizes.toml rewritten for the set, by ``make cells`` and then ``signoff extract`` for both masters. The rebuilt schematics are put in place of the committed ones first, because signoff extract checks the layout against them. The commit is the source column of each extracted row (6d7129790be9 for the runs here, the first generator with fingers and the split footer). The runs take the passing schematic sets of the drawn topology in order of energy and stop at the first set that passes both points, or after eight sets. None passed, so every drawable passing split set was extracted. The first study's single-finger set (n11111) is run as a reference. Each extracted set is then bisected on the grid at both V_C.
+
+.. list-table:: Extracted chain of both masters, slow corner, phib 20 ps late. Run ids are ext4-ss-vc370-fFREQ-TAG and ext4-ss-vc350-fFREQ-TAG.
    :header-rows: 1
 
-   * - V_C
-     - tt highest pass
-     - tt first failure
-     - ss highest pass
-     - ss first failure
-   * - 0.30 V
-     - 550 MHz (inv4-tt-vc300-f0550)
-     - 600 MHz (inv4-tt-vc300-f0600)
-     - 300 MHz (inv4-ss-vc300-f0300)
-     - 350 MHz (inv4-ss-vc300-f0350)
-   * - 0.35 V
-     - 650 MHz (inv4-tt-vc350-f0650)
-     - 700 MHz (inv4-tt-vc350-f0700)
-     - 350 MHz (inv4-ss-vc350-f0350)
-     - 400 MHz (inv4-ss-vc350-f0400)
-   * - 0.40 V
-     - 750 MHz (inv4-tt-vc400-f0750)
-     - 800 MHz (inv4-tt-vc400-f0800)
-     - 450 MHz (inv4-ss-vc400-f0450)
-     - 500 MHz (inv4-ss-vc400-f0500)
+   * - tag
+     - sites
+     - 600 MHz, 0.37 V
+     - 500 MHz, 0.35 V
+     - highest pass at 0.37 V
+     - highest pass at 0.35 V
+     - f_PC allowed
+   * - n11111
+     - 15
+     - fail, 40 of 96 bits wrong
+     - fail, 36 bits wrong
+     - 300 MHz (350 fails)
+     - 300 MHz (350 fails)
+     - 250 MHz
+   * - n22322
+     - 25
+     - fail, 24 bits wrong
+     - fail, high 52.6 %
+     - 400 MHz, margin 1.6 % (450 fails)
+     - 350 MHz, margin 5.9 % (400 fails)
+     - 300 MHz
+   * - n32333
+     - 28
+     - fail, 31 bits wrong
+     - fail, 14 bits wrong
+     - 350 MHz (400 fails)
+     - 300 MHz (350 fails, high 88.7 %)
+     - 250 MHz
+   * - n33333
+     - 28
+     - fail, 31 bits wrong
+     - fail, 14 bits wrong
+     - 350 MHz (400 fails)
+     - 350 MHz (400 fails)
+     - 250 MHz
 
-The grid runs from 250 MHz to 2000 MHz in steps of 50 MHz, and no grid point above a first failure passes at any V_C or corner. The study takes the V_C with the highest slow-corner limit, the lower one on a tie, which is 0.40 V.
+The allowed f_PC is the highest grid frequency f with 1.2 f at or below the highest pass at 0.37 V and f at or below the highest pass at 0.35 V. The reference set at the first study's V_C passes 350 MHz and fails 420 MHz (ext4-ss-vc400-f0350-n11111 with worst high 91.0 percent, ext4-ss-vc400-f0420-n11111 with 72.0 percent and no wrong bit), the same verdicts as the earlier extracted chain of the inverter benches gave on the single-finger layout with the shared foot.
 
-Note that 0.40 V is the top of the allowed window. The slow corner also depends strongly on V_C. At the rated 350 MHz it passes at 0.35 V (inv4-ss-vc350-f0350, margin 6.8 %) and fails at 0.30 V (inv4-ss-vc300-f0350, high level 83.5 %). V_C at the gates must therefore stay at 0.35 V or above at the slow corner, which is tighter than the 0.30 V lower bound of the droop rows, and the droop budget must allow for it.
+Extraction costs the most. Split n22322 passes 500 MHz at 0.35 V on schematics with the skew (margin 4.9 percent) and reaches only 52.6 percent extracted. The extracted capacitors on Y of n22322 add up to 3.3 fF and those on each foot net to 2.3 fF, against 1.6 and 0.8 fF for n11111 and 4.8 and 2.3 fF for n32333 (sums over build/study_extracted/TAG/boost_inv_1.spice, built from the commit in the source column). The wider sets rate lower than n22322 after extraction, so in this layout added fingers bring more wiring than drive.
 
-Power-clock frequency
----------------------
+Rated power-clock frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Frequencies at V_C = 0.40 V
+.. list-table::
    :header-rows: 1
 
    * - figure
      - value
      - run
-   * - highest slow-corner pass, f_slow_max
-     - 450 MHz, margin 1.1 %
-     - inv4-ss-vc400-f0450
-   * - highest typical-corner pass, f_typ_max
-     - 750 MHz, margin 1.4 %
-     - inv4-tt-vc400-f0750
-   * - rated f_PC
-     - 350 MHz
-     - (1.2 x 350 = 420 MHz is within 450 MHz, 1.2 x 400 = 480 MHz is not)
-   * - slow corner at 1.2 f_PC
-     - pass at 420 MHz, high 94.7 %, low 2.1 %, margin 4.7 %
-     - inv4-ss-vc400-f0420-margin
-   * - fast corner at f_PC
-     - pass at 350 MHz, margin 7.4 %
-     - inv4-ff-vc400-f0350
+   * - f_slow_max on schematics, V_C = 0.37 V, ideal clocks
+     - 600 MHz (nine sets), none at 650 MHz
+     - split4-ss-vc370-f0600-n22322, split4-ss-vc370-f0650-n22322
+   * - 600 MHz at 0.37 V, phib 20 ps late, schematics
+     - no set passes
+     - split4-ss-vc370-f0600-n22322-skew20
+   * - highest extracted pass, 0.37 V
+     - 400 MHz (n22322)
+     - ext4-ss-vc370-f0400-n22322
+   * - highest extracted pass, 0.35 V
+     - 350 MHz (n22322)
+     - ext4-ss-vc350-f0350-n22322
+   * - rated f_PC, lower of schematic and extracted
+     - 300 MHz (n22322)
+     - 1.2 x 300 = 360 MHz is within 400 MHz and 300 MHz within 350 MHz, 1.2 x 350 = 420 MHz is not
 
-The plan's 0.5 GHz cannot be rated. The slow corner fails at 500 MHz itself (inv4-ss-vc400-f0500, high level 80.4 %) and would need to pass at 600 MHz. The fast corner also passes at 350 MHz with V_C = 0.30 V and 0.35 V (inv4-ff-vc300-f0350, inv4-ff-vc350-f0350).
+The chosen set is split n22322. It has the highest extracted limits of the sets drawn and the least measured energy of the sets that pass on schematics. It is kept and marked as not passing. The rating falls short of 0.5 GHz for two reasons. With phib 20 ps late no set passes 600 MHz at 0.37 V even on schematics, and the extracted wiring of Y, Y_N and the foot nets then brings n22322 down to 400 MHz at 0.37 V and 350 MHz at 0.35 V. The finger range on schematics is not the limit.
 
-Near the limit the runs fail on levels, not on logic. The boosted outputs fall short of the rail well before any bit goes wrong, and at the slow corner with 0.40 V the first wrong bits appear at 600 MHz (inv4-ss-vc400-f0600).
+Load per output
+~~~~~~~~~~~~~~~
+
+The rating holds for the chain's load. Each output rail drives two gate inputs on the swapped clocks (the next stage and a load gate, or two load gates after stage 4), and each input is the gate of one tree device, so a rail carries two tree gates of 0.80 um each at 2/2/3/2/2 (1.60 um of tree-gate width, l = 0.13 um) plus 2 fF of wire to ground. In the extracted runs each input also brings the load cell's own input wiring (1.1 fF on A for n22322). A net with more tree-gate width or wire than this needs a buffer, and the rating must be run again with the two-high trees of AND2, XOR2 and the latch once they exist.
+
+Clock charge per gate
+---------------------
+
+For each judged stage and cycle, the chain integrates the current of that stage's own PHI source from the PHI trough to the crest and of its own PHIB source from the PHI crest to the next PHI trough, which is the charge each clock delivers to one gate per cycle while it rises, before any of it returns. The CSV gives the mean over the 96 samples as q_phi_fc and q_phib_fc, and divided by the corner's VDD as c_phi_ff and c_phib_ff.
+
+.. list-table:: Clock charge per gate per cycle while each clock rises
+   :header-rows: 1
+
+   * - run
+     - Q_PHI (fC)
+     - Q_PHIB (fC)
+     - C_PHI + C_PHIB (fF)
+   * - split4-tt-vc380-f0500-n22322
+     - 16.22
+     - 14.69
+     - 25.76
+   * - inv4-tt-vc380-f0500-n22322
+     - 9.52
+     - 15.56
+     - 20.90
+   * - split4-ss-vc370-f0600-n22322
+     - 13.18
+     - 12.00
+     - 23.32
+   * - ext4-ss-vc370-f0400-n22322
+     - 20.59
+     - 20.13
+     - 37.70
+   * - ext4-ss-vc400-f0350-n11111
+     - 10.09
+     - 11.05
+     - 19.57
+
+At tt the split footer costs 5.6 fF more on PHI than the shared foot for n22322 (6.4 fF for n32333, inv4- and split4-tt-vc380-f0500-n32333), from the second footer's gate, and about 1 fF less on PHIB. Extraction adds about 60 percent to the charge of n22322, although at 400 MHz against 600 MHz on schematics.
+
+Hand check
+~~~~~~~~~~
+
+The clock-charge check (``python3 -m study.clock_charge``) sums, for each clock as it rises from 0 to VDD, the gate charge of the devices it drives (MF0 and MF1 for PHI, MH0 and MH1 for PHIB), the junction and overlap charge of the boost devices whose sources sit on it, and the charge of the output capacitance (the cell's own diffusion and gate capacitance on Y and Y_N, two tree gates and 2 fF of wire) over the output swing. The capacitances come from the kit's models at five clock levels (Simpson's rule) and at the evaluate and boost bias. The check passes when the hand sum over VDD is within a factor of 1.4 of the chain's c_phi_ff and c_phib_ff, which refuses half or double with room for the nominal swings the sum assumes.
+
+.. list-table:: Hand sum of split n22322 at tt, V_C = 0.38 V, 500 MHz (hand-split-tt-vc380-f0500-n22322 in build/clock_charge_split/, against split4-tt-vc380-f0500-n22322)
+   :header-rows: 1
+
+   * - term
+     - PHI (fC)
+     - PHIB (fC)
+   * - footer or header gates
+     - 6.62
+     - 4.17
+   * - boost junctions
+     - 1.14
+     - 1.05
+   * - boost overlaps
+     - 1.98
+     - 1.68
+   * - output, 14.45 fF over 0.355 V (PHI) or 0.410 V (PHIB)
+     - 5.12
+     - 5.92
+   * - hand sum over VDD
+     - 12.38 fF
+     - 10.68 fF
+   * - simulated
+     - 13.52 fF
+     - 12.24 fF
+   * - ratio
+     - 0.92
+     - 0.87
+
+.. list-table:: Hand sum over the simulated charge, split n22322 at 500 MHz (hand-split-CORNER-vcVC-f0500-n22322 against split4-CORNER-vcVC-f0500-n22322)
+   :header-rows: 1
+
+   * - corner, V_C
+     - PHI
+     - PHIB
+   * - ff, 0.40 V
+     - 0.93
+     - 0.85
+   * - ss, 0.37 V
+     - 0.92
+     - 0.88
+   * - tt, 0.38 V
+     - 0.92
+     - 0.87
+
+Over the six split sets checked (n21322, n22322 and n32333 in build/clock_charge_split/summary-split-f0500.txt, n11111 at 350 MHz in summary-split-f0350.txt, n32323 and n33333 in build/study_energy/summary-split-f0500.txt) at all three corners, the ratio is 0.89 to 0.93 on PHI and 0.81 to 0.89 on PHIB, and every check passes. With the shared foot the check passes at ss and tt (0.80 to 1.29) but fails at ff for n22322, n32333 and n32323 (PHI 1.64 to 1.89, PHIB 0.70 to 0.71, build/clock_charge_split/summary-shared-f0500.txt and build/study_energy/summary-shared-f0500.txt), as expected when PHIB feeds charge into PHI through the trees within the rising windows.
+
+Evaluate and boost loss at the fast corner
+------------------------------------------
+
+V_C = 0.40 V is above the typical and fast thresholds, so the boost pair can conduct. The check measures, over whole cycles (PHI trough to trough), the net charge and energy from each pin into one gate, with the probe copy of the cell in the study's chain. It then holds the clocks at each phase in turn (runs phases-TOPOLOGY-CORNER-...) and compares. With conduction the chain must agree with the held phases within a factor of 1.5. Without it, the clocks' net charge must match what leaves through VDDP and VSSP within a factor of 1.2. The evaluate-current bench of the characterisation (runs bench-TOPOLOGY-CORNER-...) gives a third figure, with ideal inputs.
+
+.. list-table:: Net charge and energy per gate per cycle at ff, V_C = 0.40 V, 500 MHz, 2/2/3/2/2 (build/clock_charge_split/). Positive flows from the pin into the cell.
+   :header-rows: 1
+
+   * - figure
+     - split footer
+     - shared foot
+   * - chain, PHI charge and energy
+     - -3.43 fC, +0.67 fJ
+     - -15.40 fC, -0.41 fJ
+   * - chain, PHIB charge and energy
+     - +1.64 fC, +3.59 fJ
+     - +12.38 fC, +17.27 fJ
+   * - chain, VDDP and VSSP charge
+     - +20.90 fC, -19.09 fC
+     - +20.04 fC, -17.00 fC
+   * - clocks held phase by phase, PHI and PHIB
+     - 0.000 fC, 0.000 fC
+     - -19.43 fC, +19.43 fC
+   * - evaluate-current bench, PHI and PHIB
+     - -1.58 fC, +1.20 fC
+     - -2.02 fC, +1.86 fC
+   * - check
+     - no conduction, clocks -1.79 fC against V_C rails -1.81 fC, ratio 0.99, pass
+     - PHI ratio 0.79 pass, PHIB ratio 0.64 fail
+   * - runs
+     - split4-ff-vc400-f0500-probe-n22322, phases-split-ff-vc400-f0500-n22322, bench-split-ff-vc400-f0500-n22322
+     - inv4-ff-vc400-f0500-probe-n22322, phases-shared-ff-vc400-f0500-n22322, bench-shared-ff-vc400-f0500-n22322
+
+For the chosen set 3.4 fC per gate per cycle goes into PHI and the net clock energy is 4.3 fJ, about 0.19 pJ per bit over 45 gates. The held phases find no conduction through the cell, and the clocks' net charge matches the V_C rails within 1 percent. With the shared foot PHIB delivers 17.3 fJ per gate per cycle at ff, and the held phases find 19.4 fC flowing through the cell into PHI. They take the driver's outputs at VDDP for the whole boost half-cycle and so overstate the conduction, which is why the shared foot's PHIB check fails (ratio 0.64).
+
+Energy per bit
+--------------
+
+study/energy.py estimates the block's core energy per bit at the typical corner, where the block benches report it, from measured figures of one gate. With half of the 45 gates on each phase, each phase net carries C_ph = 45 (C_PHI + C_PHIB) / 2, from the clock charge while each clock rises. Per PHI cycle, and so per bit (SOUT sends one bit per cycle), the block costs
+
+    E_bit = 45 (E_clock + E_VC) + (pi/2) C_ph VDD^2 / Q
+
+- E_clock is the net energy that PHI and PHIB deliver to one gate over whole cycles, the integral of v times i of the stage's own sources. It holds whatever the gate does not return, the evaluate and boost loss included, with ideal sinusoidal clocks.
+- E_VC is the energy per gate per cycle from the VDDP and VSSP sources (VDD/2 plus and minus V_C/2) of the same stages.
+- The last term is the block's share of the tank's loss at Q = 4 and Q = 10.
+
+Both E terms are the mean over the judged stages of the probe chain (PREFIX-tt-vc380-f0500-probe-TAG). The study's CSV also has e_vc_fj, the V_C energy of the whole deck over its 11 gates, six of which are load gates with open outputs, so it reads about 10 percent lower (4.38 fJ against 4.92 fJ for split n22322). The ranking uses the probe figure.
+
+We keep the plan's form beside it for comparison, (1 - r) C_ph VDD^2 + (pi/2) C_ph VDD^2 / Q + 45 E_VC, and give the recovered fraction r at which it equals the kit-cell block's 0.6 pJ per bit, with the measured C_ph and E_VC in place of the plan's 17 fF per gate. In this form the evaluate loss sits inside r. The equivalent recovery is the r that the measured E_clock amounts to, 1 - 45 E_clock / (C_ph VDD^2). With the plan's 17 fF per gate per phase, C_ph = 0.765 pF, the cycled energy is 1.10 pJ and the tank share 0.43 pJ at Q = 4 and 0.17 pJ at Q = 10, so the plan breaks even at 85 and 61 percent recovery, and never at Q = 4 above C_ph = 1.06 pF. The unit tests hold these figures.
+
+.. list-table:: Energy at tt, V_C = 0.38 V, 500 MHz, VDD = 1.20 V, 45 gates, one bit per cycle. Charge from run PREFIX-tt-vc380-f0500-TAG (CSV). Net energies from PREFIX-CORNER-vcVC-f0500-probe-TAG in build/clock_charge_split/ (summary-shared-f0500.txt and summary-split-f0500.txt). PREFIX is inv4 for the shared foot and split4 for the split footer.
+   :header-rows: 1
+
+   * - figure
+     - shared, n22322
+     - split, n22322
+     - shared, n32333
+     - split, n32333
+   * - Q_PHI, Q_PHIB per gate (fC)
+     - 9.52, 15.56
+     - 16.22, 14.69
+     - 11.77, 21.83
+     - 19.49, 20.59
+   * - C_ph (pF)
+     - 0.470
+     - 0.580
+     - 0.630
+     - 0.751
+   * - net clock energy per gate per cycle, tt (fJ)
+     - 8.62
+     - 4.09
+     - 11.67
+     - 5.76
+   * - net clock energy per gate per cycle, ff, V_C = 0.40 V (fJ)
+     - 16.86
+     - 4.26
+     - 21.75
+     - 5.85
+   * - V_C energy per gate per cycle, tt (fJ)
+     - 5.25
+     - 4.92
+     - 6.27
+     - 5.91
+   * - tank share at Q = 4, Q = 10 (pJ)
+     - 0.266, 0.106
+     - 0.328, 0.131
+     - 0.356, 0.143
+     - 0.425, 0.170
+   * - energy per bit at Q = 4, Q = 10 (pJ)
+     - 0.89, 0.73
+     - 0.73, 0.54
+     - 1.16, 0.95
+     - 0.95, 0.70
+   * - plan's form, break-even r at Q = 4, Q = 10
+     - 86 %, 62 %
+     - 94 %, 70 %
+     - none, 81 %
+     - none, 85 %
+   * - equivalent recovery of the measured loss
+     - 43 %
+     - 78 %
+     - 42 %
+     - 76 %
+
+The split footer loses about half the clock energy of the shared foot at tt and a quarter at ff, which more than pays for its larger tank share. The chosen set costs 0.73 pJ per bit at Q = 4 and 0.54 pJ at Q = 10, so it beats the kit-cell block at Q = 10 and not at Q = 4. In the plan's form the shared foot looks cheaper because it breaks even at a lower r, but it recovers only about 43 percent, against 78 percent for the split footer.
+
+The same ranking over the nine sets that pass on schematics is in the passing-set table above. The five sets not in this table were measured by ``python3 -m study.clock_charge`` in build/study_energy/ (summary-shared-f0500.txt and summary-split-f0500.txt).
+
+The figures are on schematics. On the extracted cells only the clock charge at the slow corner was measured (37.7 fF per gate, ext4-ss-vc370-f0400-n22322). At that load C_ph is 0.85 pF and the tank share at VDD = 1.20 V is 0.48 pJ at Q = 4, so the extracted block would not break even at Q = 4 whatever the loss.
+
+The choice (energy.choose) takes the passing set with the least energy at Q = 4, then at Q = 10, then the tag. A passing set without a measured energy stops it. If no set passes both points it keeps the set with the highest f_slow_max, then the best margin at 600 MHz, and marks it as not passing. For extracted records f_slow_max is the lower of the schematic and extracted limits at 0.37 V, and a point passes only if it passes both on schematics and extracted. A missing or unreadable record or summary stops the choice. On schematics it picks split n22322, and on the extracted sets it keeps split n22322, marked as not passing.
+
+First study
+-----------
+
+The first study ran at V_C = 0.30, 0.35 and 0.40 V, before the specification fixed V_C at 0.38 V (0.37 V at the slow corner), on single-finger sizes (header 0.80, tree 0.40, footer 0.80, boost_n 0.80 and boost_p 0.80 um) with the shared foot. Its rows are part first (parts sizes, grid, compare, margin, steps and fast in the CSV). Its rating of 350 MHz at V_C = 0.40 V is replaced by the results above. Two of its results still hold and are kept.
+
+Topology of the logic stage. One shared clocked PMOS header over a cross-coupled PMOS load pair (benches/study/boost_inv_xpl.sp) carries wrong bits at every point run, at tt and ss, 250 and 500 MHz, and V_C = 0.30, 0.35 and 0.40 V (rows ``xpl4-*``), while separate headers pass at 250 MHz at every V_C and corner (for example inv4-ss-vc400-f0250, margin 7.7 percent). The load pair, with only about V_C of gate drive, never overturns the differential left by recovery. We keep the separate headers.
+
+V_C. The slow corner's limit falls steeply with V_C.
+
+.. list-table:: First study, single finger, shared foot, highest grid frequency passed with every grid point below it passing
+   :header-rows: 1
+
+   * - V_C
+     - tt
+     - ss
+   * - 0.30 V
+     - 550 MHz (inv4-tt-vc300-f0550)
+     - 300 MHz (inv4-ss-vc300-f0300)
+   * - 0.35 V
+     - 650 MHz (inv4-tt-vc350-f0650)
+     - 350 MHz (inv4-ss-vc350-f0350)
+   * - 0.40 V
+     - 750 MHz (inv4-tt-vc400-f0750)
+     - 450 MHz (inv4-ss-vc400-f0450)
+
+This grid was run on the whole grid from 250 to 2000 MHz with no bisection, and no point above a first failure passed.
 
 Checks on the bench
 -------------------
 
-- Time step. The slow corner's last pass, its first failure and the margin point were run again with 400 steps a period. The margins moved by at most 0.4 percent and no verdict changed (inv4-ss-vc400-f0450-steps400 at 1.4 %, inv4-ss-vc400-f0500-steps400 at -10.0 %, inv4-ss-vc400-f0420-steps400 at 4.9 %).
-- Chain length. Stage 4 is the worst stage near the limit, and the loss shrinks from stage to stage. In inv4-ss-vc400-f0420-margin the worst high level of stages 1 to 4 is 96.0, 95.1, 94.9 and 94.7 percent, so the chain is close to its steady state. A longer chain was not run.
-- Clock charge and evaluate current. The CSV also records each stage's charge drawn from PHI and PHIB and the mean PHI current during evaluate. No hand calculation or second simulation has been set against them yet, so this note quotes none of them. The evaluate_current bench row of the inverter benches will carry that check.
+- Time step. In the first study the slow corner's last pass, first failure and margin point were run again with 400 steps a period, and the margins moved by at most 0.4 percent (rows with suffix -steps400). The rating runs were not repeated with a finer step.
+- Chain length. Near the limit stage 4 is the worst stage and the loss shrinks from stage to stage (high_by_stage_pct). In the extracted runs the loss does not shrink, and stage 1 is already short at 500 MHz and 0.35 V (ext4-ss-vc350-f0500-n22322 reaches 67.4, 58.9, 59.9 and 52.6 percent on stages 1 to 4).
+- Chain of masters. With schematic cells and no skew it gives the schematic chain's levels (inv4-ss-vc370-f0600-n21322-skew0).
+- Clock charge. The hand sum and the conduction check above, for every set whose energy is quoted.
+
+Runs and commands
+-----------------
+
+``python3 -m study.logic_stage --jobs 5`` runs every part in order and rewrites the CSV. One part can be run again alone with ``--part NAME``, which replaces only that part's rows. The part column of a row names its part, except that the first study's rows carry the names of its steps (sizes, grid, compare, margin, steps and fast). The rows here were made part by part with ``--part screen``, ``--part limit``, ``--part scan --part energy``, ``--part skewed --part extracted`` and ``--part first``, in that order, on 5 processes. The extracted part needs the committed layout generator, and its rows follow the commit in the source column.
+
+The clock-charge runs were made with ``python3 -m study.clock_charge --topology TOPOLOGY --sets SETS --build FOLDER`` on 2 processes: build/clock_charge_split/ holds split 21322, 22322 and 32333 and shared 22322 and 32333 at 500 MHz, and split 11111 at 350 MHz (``--mhz 350``), and build/study_energy/ holds shared 21322, 32323 and 31333 and split 32323 and 33333 at 500 MHz. The ranking with measured energy is printed by ``python3 -m study.logic_stage --report`` with one ``--flows`` option per summary file, which runs nothing.
 
 What was not run
 ----------------
 
-- Schematic level only. No layout, extraction or parasitics beyond the 2 fF wire estimate.
-- Ideal clocks and supplies. No LC tank, no reduced clock swing (the specification benches the cells at 90 percent of VDD), no PHI to PHIB skew and no V_C droop.
-- The fast corner only at the rated frequency. No sf or fs corner, no mismatch or Monte Carlo.
+- A time-step check of the rating runs (only the first study's runs were repeated with a finer step).
+- Rating runs at tt and ff. The rating is judged at ss only, and tt and ff were run for the clock charge and energy at 500 MHz.
+- The shared foot after extraction. The generator draws only the split footer.
+- The clock-charge check and the energy on extracted netlists.
+- AND2, XOR2 and latch trees. The rating and the load per output hold for the inverter chain only.
+- The fast corner, sf and fs corners, mismatch or Monte Carlo, for the rating study.
+- An LC tank, a reduced clock swing (the specification benches the cells at 90 percent of VDD) and V_C droop. Only one phase is skewed, by exactly 20 ps.
+- Frequencies off the 50 MHz grid, other per-finger widths, and lengths other than 0.13 um.
 - One data seed and 24 judged cycles per run, and a four-stage judged chain.
-- Device widths only inside the 0.40 um to 0.80 um single-finger range.
+- The extracted chain with other loads than two gates and 2 fF per rail.

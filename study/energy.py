@@ -1,7 +1,8 @@
-"""Block core energy per bit from the clock charge of a size set, and the choice of the cheapest passing set."""
+"""Block core energy per bit from the measured clock and V_C energy of a size set, and the choice of the set."""
 
 import math
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 
 # BLOCK ESTIMATE
 GATES = 45  # Boost stages of the PRBS7 block after balancing
@@ -9,7 +10,7 @@ VDD = 1.20  # typical corner, where the block benches report energy
 Q_VALUES = (4, 10)
 BITS_PER_CYCLE = 1  # SOUT carries one bit per PHI cycle
 KIT_BLOCK_PJ = 0.6  # kit-cell block of 13 flip-flops with its clock tree
-RECOVERY = 0.60  # the recovered row's stretch figure, used for the ranking
+RECOVERY = 0.60  # the recovered row's stretch figure, for the plan's form only
 PLAN_GATE_FF = 17.0  # clock load per gate per phase in the plan's budget
 
 
@@ -88,6 +89,138 @@ def largest_phase_load_pf(q, vdd=VDD, kit_pj=KIT_BLOCK_PJ):
     return kit_pj * q * BITS_PER_CYCLE / (math.pi / 2 * vdd ** 2)
 
 
+# MEASURED ENERGY
+@dataclass(frozen=True)
+class Measured:
+    c_ph_pf: float
+    q: float
+    clock_pj: float  # net energy of PHI and PHIB over whole cycles, evaluate loss included
+    vc_pj: float
+    tank_pj: float
+
+    @property
+    def total_pj(self):
+        return self.clock_pj + self.vc_pj + self.tank_pj
+
+
+def positive(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise RankError(f"{name} must be a positive number, not {value}")
+
+
+def measured_budget(c_ph_pf, q, clock_fj, vc_fj, vdd=VDD, gates=GATES):
+    """Core energy per bit, in pJ, from the net clock and V_C energy per gate per cycle and the tank share."""
+    for name, value in (("C_ph", c_ph_pf), ("Q", q), ("VDD", vdd), ("net clock energy", clock_fj),
+                        ("V_C energy", vc_fj)):
+        positive(name, value)
+    return Measured(
+        c_ph_pf=c_ph_pf,
+        q=q,
+        clock_pj=gates * clock_fj / 1000 / BITS_PER_CYCLE,
+        vc_pj=gates * vc_fj / 1000 / BITS_PER_CYCLE,
+        tank_pj=tank_share_pj(c_ph_pf, q, vdd) / BITS_PER_CYCLE,
+    )
+
+
+def equivalent_recovery(c_ph_pf, clock_fj, vdd=VDD, gates=GATES):
+    """The recovered fraction of C_ph VDD^2 that the measured net clock energy amounts to."""
+    positive("C_ph", c_ph_pf)
+    return 1 - gates * clock_fj / 1000 / (c_ph_pf * vdd ** 2)
+
+
+# CLOCK-CHARGE SUMMARIES
+FLOW_PINS = ("PHI", "PHIB", "VDDP", "VSSP")
+SET_LINE = re.compile(r"^set (\w+)-(\S+) \(.*\), (\S+) MHz$")
+POINT_LINE = re.compile(r"^  (\w+) V_C=(\S+) V: ")
+CLOCK_LINE = re.compile(r"^    (\w+)\s+(PHI|PHIB)\s+(\S+) \(s\d\s+\S+\)\s+\S+\s+\S+\s+(\S+)\s+\S+\s+\S+\s+\S+$")
+RAIL_LINE = re.compile(r"^    (\w+)\s+(VDDP|VSSP)\s+(\S+)\s+\S+$")
+RUNS_LINE = re.compile(r"^    runs (\S+) \((\w+)\), ")
+
+
+@dataclass
+class Flows:
+    topology: str  # shared or split, as the clock-charge check names them
+    tag: str
+    corner: str
+    vc: float
+    mhz: float
+    source: str  # summary file
+    charge_fc: dict = field(default_factory=dict)  # net per gate per cycle, positive into the cell
+    energy_fj: dict = field(default_factory=dict)  # PHI and PHIB, v times i of the stage's own source
+    run: str = ""  # the probe chain
+    run_passed: bool = False
+
+    @property
+    def clock_fj(self):
+        return self.energy_fj["PHI"] + self.energy_fj["PHIB"]
+
+    def vc_fj(self, vdd):
+        """Energy per gate per cycle from the grounded VDDP and VSSP sources at VDD/2 plus and minus V_C/2."""
+        return (vdd + self.vc) / 2 * self.charge_fc["VDDP"] + (vdd - self.vc) / 2 * self.charge_fc["VSSP"]
+
+
+def flow_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RankError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise RankError(f"{where}: '{text}' is not finite")
+    return value
+
+
+def read_flows(text, source="summary"):
+    """{(topology, tag, corner): Flows} from the summary of python3 -m study.clock_charge."""
+    found = {}
+    current, corner = None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f"{source} line {number}"
+        if match := SET_LINE.match(line):
+            current = match.group(1), match.group(2), flow_number(match.group(3), where)
+            corner = None
+        elif match := POINT_LINE.match(line):
+            if current is None:
+                raise RankError(f"{where}: a corner before any set")
+            topology, tag, mhz = current
+            key = topology, tag, match.group(1)
+            if key in found:
+                raise RankError(f"{where}: {'/'.join(key)} appears twice")
+            found[key] = Flows(topology, tag, match.group(1), flow_number(match.group(2), where), mhz, source)
+        elif (match := CLOCK_LINE.match(line)) or (match := RAIL_LINE.match(line)):
+            if current is None or (*current[:2], match.group(1)) not in found:
+                raise RankError(f"{where}: flows of a corner that has no V_C line")
+            corner = (*current[:2], match.group(1))
+            flows, pin = found[corner], match.group(2)
+            if pin in flows.charge_fc:
+                raise RankError(f"{where}: {pin} appears twice for {'/'.join(corner)}")
+            flows.charge_fc[pin] = flow_number(match.group(3), where)
+            if pin in ("PHI", "PHIB"):
+                flows.energy_fj[pin] = flow_number(match.group(4), where)
+        elif match := RUNS_LINE.match(line):
+            if corner is None:
+                raise RankError(f"{where}: runs before any flows")
+            found[corner].run, found[corner].run_passed = match.group(1), match.group(2) == "pass"
+            corner = None
+
+    if not found:
+        raise RankError(f"{source} holds no clock-charge sets")
+    for key, flows in found.items():
+        missing = [pin for pin in FLOW_PINS if pin not in flows.charge_fc]
+        if missing or not flows.run:
+            raise RankError(f"{source}: {'/'.join(key)} has no {', '.join(missing) or 'runs line'}")
+    return found
+
+
+def merge_flows(tables):
+    merged = {}
+    for table in tables:
+        for key, flows in table.items():
+            if key in merged:
+                raise RankError(f"{'/'.join(key)} is in both {merged[key].source} and {flows.source}")
+            merged[key] = flows
+    return merged
+
+
 # CHOICE OF THE CHEAPEST PASSING SET
 RECORD_FIELDS = ("tag", "corner_pass", "corner_margin", "floor_pass", "floor_margin", "f_slow_max",
                  "energy_q4", "energy_q10")
@@ -102,8 +235,8 @@ class SetResult:
     floor_pass: bool
     floor_margin: float
     f_slow_max: float  # 0 when the lowest grid point fails
-    energy_q4: float
-    energy_q10: float
+    energy_q4: float | None  # None when not measured, allowed for a set that fails
+    energy_q10: float | None
 
     @property
     def passed(self):
@@ -116,10 +249,10 @@ class Choice:
     passed: bool
 
 
-def number(record, name, allow_blank=False):
+def number(record, name, allow_blank=False, blank=-math.inf):
     text = str(record[name]).strip()
     if allow_blank and text == "":
-        return -math.inf
+        return blank
     try:
         value = float(text)
     except ValueError:
@@ -152,11 +285,14 @@ def read_record(record):
         floor_pass=verdicts["floor_pass"],
         floor_margin=number(record, "floor_margin", allow_blank=floor_blank),
         f_slow_max=number(record, "f_slow_max"),
-        energy_q4=number(record, "energy_q4"),
-        energy_q10=number(record, "energy_q10"),
+        energy_q4=number(record, "energy_q4", allow_blank=True, blank=None),
+        energy_q10=number(record, "energy_q10", allow_blank=True, blank=None),
     )
-    if result.f_slow_max < 0 or result.energy_q4 <= 0 or result.energy_q10 <= 0:
+    energies = (result.energy_q4, result.energy_q10)
+    if result.f_slow_max < 0 or any(value is not None and value <= 0 for value in energies):
         raise RankError(f"set {result.tag}: f_slow_max and energies must be positive")
+    if (result.energy_q4 is None) != (result.energy_q10 is None):
+        raise RankError(f"set {result.tag}: energy at one Q only")
     return result
 
 
@@ -170,6 +306,9 @@ def choose(records):
         raise RankError("a set appears twice")
 
     passing = [result for result in results if result.passed]
+    unmeasured = [result.tag for result in passing if result.energy_q4 is None]
+    if unmeasured:
+        raise RankError(f"passing sets without measured energy: {', '.join(unmeasured)}")
     if passing:
         best = min(passing, key=lambda result: (result.energy_q4, result.energy_q10, result.tag))
         return Choice(best, True)

@@ -821,14 +821,40 @@ def set_limit(rows, topology, tag, vc):
         raise RunError(f"{topology} {tag}: {error}") from None
 
 
+FLOW_TOPOLOGIES = {"inv": "shared", "split": "split"}  # names of the clock-charge check
+
+
 def set_energy(row):
-    """Core energy per bit at each Q from the clock charge of one run, evaluate charge not counted."""
+    """The plan's form: energy per bit at each Q from the clock charge of one run, with the recovery assumed."""
     c_ph = energy.phase_load_pf(float(row["c_phi_ff"]), float(row["c_phib_ff"]))
     return {q: energy.budget(c_ph, q, vc_fj=float(row["e_vc_fj"])) for q in energy.Q_VALUES}
 
 
-def set_records(rows, rating, mode="schematic"):
-    """One record per set for the choice: both rating points, f_slow_max and energy."""
+def measured_energy(rows, rating, topology, tag, flows):
+    """Energy per bit at each Q at the typical corner and f_PC, from the clock charge of the energy part's run and
+    the net clock and V_C energy of the clock-charge check; None when the check has not run on the set."""
+    found = flows.get((FLOW_TOPOLOGIES[topology], tag, "tt"))
+    if found is None:
+        return None
+    if found.mhz != rating.fpc_mhz or abs(found.vc - rating.vc_typical) > 1e-9:
+        raise RunError(f"{topology} {tag}: clock-charge flows at {found.mhz:g} MHz and V_C={found.vc:.2f}, "
+                       f"not at f_PC and the typical V_C")
+    if not found.run_passed:
+        raise RunError(f"{topology} {tag}: the probe chain {found.run} fails its levels")
+    row = one_row(rows_at(rows, ("energy",), topology, tag, "tt", rating.vc_typical, rating.fpc_mhz),
+                  f"{topology} {tag} at the typical corner")
+    c_ph = energy.phase_load_pf(float(row["c_phi_ff"]), float(row["c_phib_ff"]))
+    vdd = CORNERS["tt"].vdd
+    budgets = {q: energy.measured_budget(c_ph, q, found.clock_fj, found.vc_fj(vdd), vdd) for q in energy.Q_VALUES}
+    return budgets, row["run_id"], found
+
+
+def set_records(rows, rating, mode="schematic", flows=None):
+    """One record per set for the choice: both rating points, f_slow_max and energy.
+
+    The energy is the measured one, left blank for a set without clock-charge
+    flows. The plan's form rides along to order the runs of later parts.
+    """
     records = []
     keys = sorted({set_key(row) for row in rows if row["part"] == "screen"})
     for topology, tag in keys:
@@ -861,24 +887,46 @@ def set_records(rows, rating, mode="schematic"):
             except LimitError as error:
                 raise RunError(f"extracted {tag}: {error}") from None
             limit = min(limit or 0, extracted_limit or 0)
-        budgets = set_energy(charge_row)
-        records.append({
+        plan = set_energy(charge_row)
+        record = {
             "tag": f"{topology}-{tag}",
             "corner_pass": corner_pass,
             "corner_margin": f"{corner_margin:.1f}",
             "floor_pass": floor_pass,
             "floor_margin": floor_margin,
             "f_slow_max": f"{limit or 0:g}",
-            "energy_q4": f"{budgets[4].total_pj:.4f}",
-            "energy_q10": f"{budgets[10].total_pj:.4f}",
-            "charge_run": charge_row["run_id"],
-        })
+            "energy_q4": "",
+            "energy_q10": "",
+            "plan_q4": f"{plan[4].total_pj:.4f}",
+            "plan_q10": f"{plan[10].total_pj:.4f}",
+            "plan_run": charge_row["run_id"],
+        }
+        # Only passing sets have a run at the typical corner, and extracted
+        # netlists have no clock-charge flows of their own
+        measured = None
+        if mode == "schematic" and corner_pass == floor_pass == "pass":
+            measured = measured_energy(rows, rating, topology, tag, flows or {})
+        if measured:
+            budgets, charge_run, found = measured
+            record.update({
+                "energy_q4": f"{budgets[4].total_pj:.4f}",
+                "energy_q10": f"{budgets[10].total_pj:.4f}",
+                "charge_run": charge_run,
+                "flow_run": found.run,
+                "flow_source": found.source,
+            })
+        records.append(record)
     return records
 
 
 def ranked(records):
+    """Passing sets first, then by measured energy, then by the plan's form for sets not yet measured."""
+    def or_last(text):
+        return float(text) if text else math.inf
+
     return sorted(records, key=lambda record: (record["corner_pass"] != "pass" or record["floor_pass"] != "pass",
-                                               float(record["energy_q4"]), float(record["energy_q10"]),
+                                               or_last(record["energy_q4"]), or_last(record["energy_q10"]),
+                                               float(record["plan_q4"]), float(record["plan_q10"]),
                                                record["tag"]))
 
 
@@ -1087,22 +1135,54 @@ def first_summary(rows):
     return lines
 
 
-def rating_summary(rows, rating):
+def energy_lines(records, rows, rating, flows):
+    """Measured energy per bit of each passing set, with the plan's break-even recovery beside it."""
+    vdd = CORNERS["tt"].vdd
+    lines = []
+    for record in ranked(records):
+        if not record["corner_pass"] == record["floor_pass"] == "pass":
+            continue
+        head = (f"  {record['tag']}: f_slow_max {record['f_slow_max']} MHz, margins {record['corner_margin']} and "
+                f"{record['floor_margin']} %, ")
+        if not record["energy_q4"]:
+            lines.append(head + f"energy not measured (plan's form {record['plan_q4']} and {record['plan_q10']} pJ "
+                                f"at r={energy.RECOVERY:.0%}, {record['plan_run']})")
+            continue
+        topology, tag = record["tag"].split("-")
+        budgets, charge_run, found = measured_energy(rows, rating, topology, tag, flows)
+        c_ph, vc_fj = budgets[4].c_ph_pf, found.vc_fj(vdd)
+        even = [energy.break_even(c_ph, q, vdd, vc_fj=vc_fj) for q in energy.Q_VALUES]
+        lines.append(head + f"{record['energy_q4']} pJ at Q=4, {record['energy_q10']} pJ at Q=10 "
+                            f"(C_ph {c_ph:.3f} pF from {charge_run}; clock {found.clock_fj:.2f} fJ and V_C "
+                            f"{vc_fj:.2f} fJ per gate from {found.run}; equivalent recovery "
+                            f"{energy.equivalent_recovery(c_ph, found.clock_fj, vdd):.0%}, break-even "
+                            + ", ".join("none" if value is None else f"{value:.0%}" for value in even) + ")")
+    return lines
+
+
+def choice_line(label, records):
+    unmeasured = [record["tag"] for record in records if record["corner_pass"] == record["floor_pass"] == "pass"
+                  and not record["energy_q4"]]
+    if unmeasured:
+        return f"{label} choice: not made, no measured energy for {', '.join(unmeasured)}"
+    choice = energy.choose(records)
+    return f"{label} choice: {choice.result.tag}" + ("" if choice.passed else " (does not pass)")
+
+
+def rating_summary(rows, rating, flows=None):
+    flows = flows or {}
+    sources = sorted({found.source for found in flows.values()})
     lines = [f"rating: ss {rating.corner_mhz:g} MHz at V_C={rating.vc:.2f} and {rating.fpc_mhz:g} MHz at "
-             f"V_C={rating.vc_floor:.2f}; energy at VDD {energy.VDD} V, {energy.GATES} gates, "
-             f"recovery {energy.RECOVERY:.0%}, evaluate charge not counted"]
-    records = set_records(rows, rating)
+             f"V_C={rating.vc_floor:.2f}; energy per bit at tt, {rating.fpc_mhz:g} MHz, V_C={rating.vc_typical:.2f}, "
+             f"{energy.GATES} gates, measured net clock and V_C energy from "
+             + (", ".join(sources) if sources else "no clock-charge summary")]
+    records = set_records(rows, rating, flows=flows)
     for topology in ("inv", "split"):
         group = [record for record in records if record["tag"].startswith(topology + "-")]
         passing = [record for record in group if record["corner_pass"] == record["floor_pass"] == "pass"]
         lines.append(f"{topology}: {len(passing)} of {len(group)} sets pass both schematic points")
-    for record in ranked(records):
-        if record["corner_pass"] == record["floor_pass"] == "pass":
-            lines.append(f"  {record['tag']}: f_slow_max {record['f_slow_max']} MHz, margins {record['corner_margin']}"
-                         f" and {record['floor_margin']} %, {record['energy_q4']} pJ at Q=4, {record['energy_q10']} pJ"
-                         f" at Q=10 ({record['charge_run']})")
-    choice = energy.choose(records)
-    lines.append(f"schematic choice: {choice.result.tag}" + ("" if choice.passed else " (does not pass)"))
+    lines += energy_lines(records, rows, rating, flows)
+    lines.append(choice_line("schematic", records))
     for row in rows:
         if row["part"] == "skewed":
             lines.append(f"skewed {row['run_id']}: {row['passed']}, high {row['high_min_pct']} %, low "
@@ -1122,8 +1202,7 @@ def rating_summary(rows, rating):
         lines.append(f"extracted {record['tag']}: corner {record['corner_pass']} ({record['corner_margin']} %), "
                      f"floor {record['floor_pass']} ({record['floor_margin']} %)")
     if extracted_records:
-        choice = energy.choose(extracted_records)
-        lines.append(f"extracted choice: {choice.result.tag}" + ("" if choice.passed else " (does not pass)"))
+        lines.append(choice_line("extracted", extracted_records))
     return lines
 
 
@@ -1135,10 +1214,16 @@ def main(argv=None):
     parser.add_argument("--part", action="append", choices=PARTS,
                         help="run only this part and replace its rows (repeatable); all parts by default")
     parser.add_argument("--sets", help="extracted part only: these finger tags (such as n11111,n31333), no walk")
+    parser.add_argument("--flows", action="append", default=[],
+                        help="summary of python3 -m study.clock_charge whose net clock and V_C energy rank the sets "
+                             "(repeatable)")
+    parser.add_argument("--report", action="store_true", help="run nothing, report from the CSV")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
         parser.error(f"--jobs must be 1 to {MAX_JOBS}")
-    parts = [part for part in PARTS if part in (args.part or PARTS)]
+    parts = [] if args.report else [part for part in PARTS if part in (args.part or PARTS)]
+    if args.report and (args.part or args.sets):
+        parser.error("--report runs no part")
     if args.sets and parts != ["extracted"]:
         parser.error("--sets goes with --part extracted alone")
     build = Path(args.build)
@@ -1146,7 +1231,10 @@ def main(argv=None):
 
     try:
         rating = load_rating()
-        rows = read_results(results) if args.part and results.exists() else []
+        flows = energy.merge_flows(energy.read_flows(Path(path).read_text(), path) for path in args.flows)
+        rows = read_results(results) if (args.part or args.report) and results.exists() else []
+        if args.report and not rows:
+            raise RunError(f"{results} has no rows to report")
         for part in parts:
             # A part run again must not see its own earlier rows
             rows = [row for row in rows if row["part"] not in PART_ROWS[part]]
@@ -1171,8 +1259,8 @@ def main(argv=None):
             write_results(rows, results, COMMAND)
         text = "\n".join(first_summary(rows) if any(row["part"] == "grid" for row in rows) else [])
         if any(row["part"] == "limit" for row in rows):
-            text += "\n" + "\n".join(rating_summary(rows, rating))
-    except (RunError, LimitError, energy.RankError, ValueError) as error:
+            text += "\n" + "\n".join(rating_summary(rows, rating, flows))
+    except (RunError, LimitError, energy.RankError, ValueError, OSError) as error:
         print(f"logic_stage: {error}", file=sys.stderr)
         return 1
 

@@ -11,9 +11,10 @@ PS = 1e-12
 def test_evaluate_current_deck_takes_the_boost_widths_from_the_sizes():
     sizes = load_sizes()
     sizes["boost_inv_1"]["boost_n"] = {"w": 0.40, "l": 0.13, "fingers": 1}
+    sizes["boost_inv_1"]["boost_p"] = {"w": 1.50, "l": 0.13, "fingers": 3}
     text = benches.inv_evaluate_current(sizes)
     assert ".param boost_n_width = 0.8\n" in text
-    assert ".param boost_p_width = 1.6\n" in text
+    assert ".param boost_p_width = 3\n" in text
 
 
 @pytest.mark.parametrize("name", sorted(benches.DECKS))

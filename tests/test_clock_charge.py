@@ -4,7 +4,7 @@ import stat
 import pytest
 
 from ibel import circuits
-from study import clock_charge, logic_stage
+from study import clock_charge, energy, logic_stage
 from study.clock_charge import ChargeError, Flow, Term
 from study.judge import MeasureError
 from study.logic_stage import RunError
@@ -461,3 +461,36 @@ def test_missing_kit_stops_before_any_run(monkeypatch, tmp_path):
 def test_topologies_default_to_the_product():
     assert clock_charge.DEFAULT_TOPOLOGY == "split"
     assert {name: cells.study for name, cells in clock_charge.TOPOLOGIES.items()} == {"split": "split", "shared": "inv"}
+
+
+def test_flow_topologies_follow_the_check():
+    assert {cells.study: name for name, cells in clock_charge.TOPOLOGIES.items()} == logic_stage.FLOW_TOPOLOGIES
+
+
+# SUMMARY READ BACK
+def made_up_result(tmp_path):
+    result = clock_charge.SetResult("split", SIZES, 500)
+    for index, (corner, vc) in enumerate((("ff", 0.40), ("tt", 0.38))):
+        scale = 1 + index
+        flows = {"PHI": Flow(-3.5e-15 * scale, 0.7e-15 * scale, {"vgf": 0.0, "vsn": -3.5e-15 * scale}, (-3.6e-15, 3)),
+                 "PHIB": Flow(1.6e-15 * scale, 3.5e-15 * scale, {"vgh": 0.0, "vsp": 1.6e-15 * scale}, (1.7e-15, 1)),
+                 "VDDP": Flow(20.0e-15 * scale), "VSSP": Flow(-18.1e-15 * scale)}
+        held = {pin: Flow(0.0) for pin in flows}
+        result.points[corner] = clock_charge.Point(
+            vc,
+            hand=(terms_for(13.0, 11.0), 14.5e-15, 0.46, tmp_path / f"hand-{corner}"),
+            study=dict(row(14.0, 13.0), run_id=f"split4-{corner}-n22322"),
+            chain=({"run_id": f"split4-{corner}-probe-n22322", "passed": "pass"}, flows),
+            held=(held, tmp_path / f"phases-{corner}"),
+            bench=({"PHI": -1.5e-15, "PHIB": 1.2e-15}, tmp_path / f"bench-{corner}"),
+        )
+    return result
+
+
+def test_summary_reads_back_into_the_energy_ranking(tmp_path):
+    found = energy.read_flows(clock_charge.summary([made_up_result(tmp_path)], []), "summary")
+    assert set(found) == {("split", "n22322", "ff"), ("split", "n22322", "tt")}
+    tt = found[("split", "n22322", "tt")]
+    assert tt.run == "split4-tt-probe-n22322" and tt.run_passed and tt.vc == 0.38 and tt.mhz == 500
+    assert tt.clock_fj == pytest.approx(2 * (0.7 + 3.5))
+    assert tt.charge_fc == pytest.approx({"PHI": -7.0, "PHIB": 3.2, "VDDP": 40.0, "VSSP": -36.2})

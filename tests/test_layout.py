@@ -146,12 +146,11 @@ def test_diffusion_too_narrow_for_a_contact_fails():
 
 
 # DRAWING
-def test_gate_widths_follow_the_sizes_table():
-    sizes = load_sizes()["boost_inv_1"]
-    drawing = inverter.draw("boost_inv_1")
+def test_finger_widths_follow_the_sizes_table():
+    sizes = sized(header=(2, 0.70), tree=(2, 0.35), footer=(3, 0.75), boost_n=(2, 0.65), boost_p=(2, 0.60))
+    drawing = inverter.draw("boost_inv_1", sizes)
     heights = {rect.y1 - rect.y0 for rect in drawing.rects if rect.layer in ("ndiff", "pdiff")}
-    expected = {inverter.nm(sizes[key]["w"]) for key in ("header", "tree", "footer", "boost_n", "boost_p")}
-    assert heights == expected
+    assert heights == {700, 350, 750, 650, 600}
 
 
 def test_masters_differ_only_in_via2_and_clock_nets():

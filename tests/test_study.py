@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 from pathlib import Path
@@ -597,6 +598,111 @@ def test_budget_with_a_wrong_input_fails(arguments):
         energy.budget(*arguments)
 
 
+# MEASURED ENERGY
+def test_measured_budget_adds_the_gates_and_the_tank_share():
+    result = energy.measured_budget(0.5, 4, clock_fj=4.0, vc_fj=5.0, vdd=1.2, gates=45)
+    assert result.clock_pj == pytest.approx(0.180) and result.vc_pj == pytest.approx(0.225)
+    assert result.tank_pj == pytest.approx(math.pi / 2 * 0.5 * 1.44 / 4)
+    assert result.total_pj == pytest.approx(0.405 + math.pi / 2 * 0.5 * 1.44 / 4)
+    assert energy.measured_budget(0.5, 10, 4.0, 5.0).tank_pj == pytest.approx(result.tank_pj * 0.4)
+
+
+@pytest.mark.parametrize("arguments", [
+    (0.0, 4, 4.0, 5.0), (0.5, 0, 4.0, 5.0), (0.5, 4, 0.0, 5.0), (0.5, 4, 4.0, -0.1), (0.5, 4, float("nan"), 5.0),
+    (0.5, 4, 4.0, float("inf")), (0.5, 4, "4.0", 5.0),
+])
+def test_measured_budget_with_a_wrong_input_fails(arguments):
+    with pytest.raises(energy.RankError):
+        energy.measured_budget(*arguments)
+
+
+def test_equivalent_recovery_is_the_share_of_c_ph_vdd_squared_not_lost():
+    assert energy.equivalent_recovery(0.5, 4.0, vdd=1.2, gates=45) == pytest.approx(1 - 0.180 / 0.72)
+    with pytest.raises(energy.RankError):
+        energy.equivalent_recovery(0.0, 4.0)
+
+
+def test_break_even_just_past_the_room_left_by_the_v_c_draw_is_none():
+    tank = energy.tank_share_pj(0.5, 4)
+    room_fj = (energy.KIT_BLOCK_PJ - tank) * 1000 / energy.GATES
+    assert energy.break_even(0.5, 4, vc_fj=room_fj * 1.001) is None
+    assert energy.break_even(0.5, 4, vc_fj=room_fj * 0.999) == pytest.approx(1.0, abs=0.01)
+
+
+def flows_of(topology="split", tag="n22322", corner="tt", vc=0.38, mhz=500, passed=True, source="a.txt"):
+    found = energy.Flows(topology, tag, corner, vc, mhz, source, run=f"split4-{corner}-probe-{tag}",
+                         run_passed=passed)
+    found.charge_fc.update({"PHI": -3.5, "PHIB": 1.6, "VDDP": 10.9, "VSSP": -8.9})
+    found.energy_fj.update({"PHI": 0.76, "PHIB": 3.33})
+    return found
+
+
+def test_v_c_energy_takes_each_rail_at_its_own_level():
+    found = flows_of()
+    assert found.clock_fj == pytest.approx(4.09)
+    assert found.vc_fj(1.2) == pytest.approx(0.79 * 10.9 - 0.41 * 8.9)
+
+
+def test_flows_from_two_summaries_merge_and_a_repeated_set_fails():
+    first, second = flows_of(source="a.txt"), flows_of(tag="n32333", source="b.txt")
+    merged = energy.merge_flows([{("split", "n22322", "tt"): first}, {("split", "n32333", "tt"): second}])
+    assert set(merged) == {("split", "n22322", "tt"), ("split", "n32333", "tt")}
+    with pytest.raises(energy.RankError, match="both"):
+        energy.merge_flows([{("split", "n22322", "tt"): first}, {("split", "n22322", "tt"): flows_of()}])
+
+
+SUMMARY = """set split-n22322 (2/2/3/2/2 fingers, widths 1.60/0.80/2.40/1.60/1.60 um), 500 MHz
+  clock charge per gate per cycle while each clock rises (hand sum over VDD against the study chain)
+  ff V_C=0.40 V: split4-ff-vc400-f0500-n22322 pass (high 99.8 %), hand-split-ff-vc400-f0500-n22322, output 14.69 fF
+    PHI  gates of MF0/MF1                               8.039 fC
+  tt V_C=0.38 V: split4-tt-vc380-f0500-n22322 pass (high 99.5 %), hand-split-tt-vc380-f0500-n22322, output 14.45 fF
+  net charge and energy per gate per cycle from each pin into the cell over whole cycles
+    corner pin   net fC (greatest stage)   gates fC  sources fC  energy fJ   held fC   held fJ  bench fC
+    ff     PHI     -3.434 (s3   -3.486)     +0.012     -3.445     +0.669    -0.000   +0.0000    -1.578
+    ff     PHIB    +1.641 (s1   +1.695)     -0.002     +1.643     +3.590    +0.000   +0.0001    +1.198
+    ff     VDDP   +20.898                                                  +19.261
+    ff     VSSP   -19.093                                                  -19.261
+    runs split4-ff-vc400-f0500-probe-n22322 (pass), phases-split-ff-vc400-f0500-n22322, bench-x
+    tt     PHI     -3.507 (s2   -3.530)     -0.000     -3.506     +0.764    -0.000   +0.0000    -2.293
+    tt     PHIB    +1.590 (s4   +1.609)     -0.002     +1.592     +3.325    +0.000   +0.0001    +1.454
+    tt     VDDP   +10.874                                                   +9.233
+    tt     VSSP    -8.946                                                   -9.233
+    runs split4-tt-vc380-f0500-probe-n22322 (fail), phases-split-tt-vc380-f0500-n22322, bench-y
+"""
+
+
+def test_summary_flows_are_read_per_corner():
+    found = energy.read_flows(SUMMARY, "s.txt")
+    assert set(found) == {("split", "n22322", "ff"), ("split", "n22322", "tt")}
+    tt = found[("split", "n22322", "tt")]
+    assert (tt.vc, tt.mhz, tt.run, tt.run_passed) == (0.38, 500, "split4-tt-vc380-f0500-probe-n22322", False)
+    assert tt.clock_fj == pytest.approx(0.764 + 3.325)
+    assert tt.charge_fc == {"PHI": -3.507, "PHIB": 1.590, "VDDP": 10.874, "VSSP": -8.946}
+    assert found[("split", "n22322", "ff")].run_passed
+
+
+@pytest.mark.parametrize("old, new", [
+    ("    tt     VSSP    -8.946", "    tt     VSSP    -8.9x6"),
+    ("+3.325", "nan"),
+    ("    tt     PHIB    +1.590", "    tt     PHIX    +1.590"),
+    ("    runs split4-tt", "    rns split4-tt"),
+    ("  tt V_C=0.38 V", "  tt V_C=0.3.8 V"),
+    ("  ff V_C=0.40 V", "  xx V_C=0.40 V"),
+    ("set split-n22322", "sett split-n22322"),
+])
+def test_garbled_or_short_summary_fails(old, new):
+    assert old in SUMMARY
+    with pytest.raises(energy.RankError):
+        energy.read_flows(SUMMARY.replace(old, new), "s.txt")
+
+
+def test_summary_with_a_corner_twice_or_nothing_fails():
+    with pytest.raises(energy.RankError, match="twice"):
+        energy.read_flows(SUMMARY + SUMMARY.split("\n", 1)[1], "s.txt")
+    with pytest.raises(energy.RankError):
+        energy.read_flows("", "s.txt")
+
+
 # CHOICE OF THE CHEAPEST PASSING SET
 def record(tag, energy_q4, corner="pass", floor="pass", f_slow_max=650, corner_margin=1.0, floor_margin=5.0):
     return {"tag": tag, "corner_pass": corner, "corner_margin": f"{corner_margin}", "floor_pass": floor,
@@ -663,6 +769,27 @@ def test_a_garbled_record_fails(field, value):
         energy.choose([record("inv-n31333", 0.80), broken])
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_just_cheaper_of_two_measured_sets_is_chosen(reverse):
+    records = [record("split-n22322", 0.7334), record("inv-n21322", 0.7333)]
+    assert energy.choose(records[::-1] if reverse else records).result.tag == "inv-n21322"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_failing_set_needs_no_energy_and_a_passing_one_does(reverse):
+    unmeasured = dict(record("inv-n11111", 0.3, corner="fail", floor="not run"), energy_q4="", energy_q10="")
+    records = [unmeasured, record("split-n22322", 0.73)]
+    assert energy.choose(records[::-1] if reverse else records).result.tag == "split-n22322"
+    records = [dict(record("inv-n21322", 0.6), energy_q4="", energy_q10=""), record("split-n22322", 0.73)]
+    with pytest.raises(energy.RankError, match="inv-n21322"):
+        energy.choose(records[::-1] if reverse else records)
+
+
+def test_energy_at_one_q_only_fails():
+    with pytest.raises(energy.RankError, match="one Q"):
+        energy.choose([dict(record("inv-n11111", 0.3, corner="fail", floor="not run"), energy_q10="")])
+
+
 def test_no_records_or_a_repeated_set_fails():
     with pytest.raises(energy.RankError):
         energy.choose([])
@@ -687,13 +814,64 @@ def set_rows(tag, corner="pass", floor="pass", limit=650):
     return rows
 
 
+def energy_row(tag, topology="inv"):
+    return dict(study_row(topology, tag, 0.38, 500, "pass", part="energy"), corner="tt",
+                run_id=f"{topology}-{tag}-tt", c_phi_ff="13.5", c_phib_ff="12.2")
+
+
 def test_records_carry_both_points_the_limit_and_the_energy():
     rating = logic_stage.load_rating()
-    rows = set_rows("n21322") + set_rows("n11111", corner="fail", floor=None, limit=450)
-    records = {item["tag"]: item for item in logic_stage.set_records(rows, rating)}
+    rows = set_rows("n21322") + set_rows("n11111", corner="fail", floor=None, limit=450) + [energy_row("n21322")]
+    flows = {("shared", "n21322", "tt"): flows_of("shared", "n21322")}
+    records = {item["tag"]: item for item in logic_stage.set_records(rows, rating, flows=flows)}
     assert records["inv-n21322"]["f_slow_max"] == "650" and records["inv-n21322"]["floor_pass"] == "pass"
     assert records["inv-n11111"]["floor_pass"] == "not run" and records["inv-n11111"]["f_slow_max"] == "450"
+    assert records["inv-n11111"]["energy_q4"] == "" and records["inv-n11111"]["plan_q4"]
+    c_ph = energy.phase_load_pf(13.5, 12.2)
+    expected = energy.measured_budget(c_ph, 4, 4.09, flows_of().vc_fj(1.2)).total_pj
+    assert float(records["inv-n21322"]["energy_q4"]) == pytest.approx(expected, abs=1e-4)
+    assert records["inv-n21322"]["charge_run"] == "inv-n21322-tt"
     assert energy.choose(list(records.values())).result.tag == "inv-n21322"
+
+
+def test_without_flows_a_passing_set_has_no_energy_and_no_choice():
+    rows = set_rows("n21322") + [energy_row("n21322")]
+    records = logic_stage.set_records(rows, logic_stage.load_rating())
+    assert records[0]["energy_q4"] == ""
+    assert logic_stage.choice_line("schematic", records) == \
+        "schematic choice: not made, no measured energy for inv-n21322"
+    with pytest.raises(energy.RankError):
+        energy.choose(records)
+
+
+@pytest.mark.parametrize("flows, match", [
+    (flows_of("shared", "n21322", mhz=450), "f_PC"),
+    (flows_of("shared", "n21322", vc=0.40), "V_C"),
+    (flows_of("shared", "n21322", passed=False), "fails its levels"),
+])
+def test_flows_off_the_typical_point_or_from_a_failing_chain_fail(flows, match):
+    rows = set_rows("n21322") + [energy_row("n21322")]
+    with pytest.raises(RunError, match=match):
+        logic_stage.set_records(rows, logic_stage.load_rating(), flows={("shared", "n21322", "tt"): flows})
+
+
+def test_flows_without_the_typical_run_fail():
+    with pytest.raises(RunError, match="typical"):
+        logic_stage.set_records(set_rows("n21322"), logic_stage.load_rating(),
+                                flows={("shared", "n21322", "tt"): flows_of("shared", "n21322")})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_ranking_puts_measured_energy_ahead_of_the_plan_form(reverse):
+    def ranked_record(tag, measured, plan):
+        return {"tag": tag, "corner_pass": "pass", "floor_pass": "pass", "energy_q4": measured,
+                "energy_q10": measured, "plan_q4": plan, "plan_q10": plan}
+
+    records = [ranked_record("a", "", "0.50"), ranked_record("b", "0.90", "0.70"), ranked_record("c", "0.80", "0.90"),
+               dict(ranked_record("d", "0.10", "0.10"), floor_pass="fail")]
+    order = [item["tag"] for item in logic_stage.ranked(records[::-1] if reverse else records)]
+    assert order == ["c", "b", "a", "d"]
+
 
 
 def test_a_passing_corner_point_without_its_floor_row_fails():

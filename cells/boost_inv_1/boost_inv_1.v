@@ -19,9 +19,9 @@ module boost_inv_1 (Y, Y_N, A, A_N, PHI, PHIB);
   assign Y_N = !state;
 
   specify
-    (negedge PHI => (Y +: !A)) = (0.373197, 0.380029);
-    (negedge PHI => (Y_N +: A)) = (0.390991, 0.362458);
-    $setuphold(negedge PHI, A, 0.42, 0, notifier);
-    $setuphold(negedge PHI, A_N, 0.42, 0, notifier);
+    (negedge PHI => (Y +: !A)) = (0.353988, 0.34585);
+    (negedge PHI => (Y_N +: A)) = (0.357759, 0.341864);
+    $setuphold(negedge PHI, A, 0.48, -0.04, notifier);
+    $setuphold(negedge PHI, A_N, 0.48, -0.04, notifier);
   endspecify
 endmodule
