@@ -47,7 +47,7 @@ The frame follows the kit's cells on Metal1 and below, and adds the Boost rails 
      - 0.62
      - VDDP
 
-Metal3 routing tracks are 0.42 um apart (the tech LEF's pitch) and a row is nine of them high, so in rows that start on that grid the clock tracks sit on routing tracks 3 and 6 and block only those. The 0.62 um rails block the routing track next to each edge as well. Of the nine tracks in a row, four stay free for signals over kit cells (0.84, 1.68, 2.10 and 2.94 um) and three over a Boost inverter, whose own Metal3 (foot, below) blocks the one at 0.84 um. A clock track is 0.47 ohm per um (0.103 ohm per square).
+Metal3 routing tracks are 0.42 um apart (the tech LEF's pitch) and a row is nine of them high, so in rows that start on that grid the clock tracks sit on routing tracks 3 and 6 and block only those. The 0.62 um rails block the routing track next to each edge as well. Of the nine tracks in a row, four stay free for signals over kit cells (0.84, 1.68, 2.10 and 2.94 um) and two over a Boost inverter (0.84 and 2.94 um), whose foot wires (below) block the two between the clock tracks. A clock track is 0.47 ohm per um (0.103 ohm per square).
 
 The N-well runs from 1.75 um to 4.17 um and 0.24 um past each side, as in the kit's cells. Tap contacts sit on the 0.48 um site grid. The plain master (NAME) ties PHI to track 1 and PHIB to track 2, and NAME_r the other way round. In a block, track 1 carries phi and track 2 phib in every row, whatever its orientation, and the power grid continues the Metal3 rails over kit cells as stripes at the same heights.
 
@@ -62,14 +62,50 @@ Rules for every cell
 Inverter
 --------
 
-Both masters of boost_inv_1 are 4.32 um wide (9 sites). The two diffusion chains are::
+The inverter is drawn about a centre column that holds the boost sources, PHI in the NMOS and PHIB in the PMOS. The boost pair, the tree and its own footer go outwards on either side, Y and its devices on the left and Y_N and its devices on the right::
 
-    NMOS  foot |MT0 A| Y |MBN0 Y_N| PHI  |MBN1 Y| Y_N |MT1 A_N| foot |MF0 PHI| VSSP
-    PMOS  VDDP |MH0 PHIB| Y |MBP0 Y_N| PHIB |MBP1 Y| Y_N |MH1 PHIB| VDDP
+    NMOS  VSSP |MF0 PHI| foot0 |MT0 A| Y |MBN0 Y_N| PHI |MBN1 Y| Y_N |MT1 A_N| foot1 |MF1 PHI| VSSP
+    PMOS                VDDP |MH0 PHIB| Y |MBP0 Y_N| PHIB |MBP1 Y| Y_N |MH1 PHIB| VDDP
 
-Columns are 0.52 um apart, 10 nm more than the contact rules need, so that the A and A_N gate contacts can sit just above the tree devices beside taller neighbours. The NMOS chain is bottom-aligned at 0.48 um, the nearest its gates may come to the substrate tap's pSD (pSD.j), and the PMOS chain is top-aligned at 2.99 um. The cross-coupled gates of the boost pair run as straight poly from the NMOS to the PMOS. Where two devices of different width share a contact column, the wider diffusion runs 0.035 um past the contact so that it keeps its own source/drain extension (Act.c). A single contact on narrow diffusion gets a Metal1 pad grown downwards to the area rule (M1.d).
+A device of several fingers alternates its two nets along the chain, so three boost fingers read PHI, Y, PHI, Y outwards from the centre. Where the next device cannot share the last contact column (after two boost fingers, which end on PHI), a diffusion break takes one gate position. The generator tries every such arrangement of each side and keeps the narrowest one whose wiring does not collide, and it stops with a message when none fits. Each finger count adds one column of 0.52 um, and the cell grows by whole sites.
 
-The A and A_N gate contacts sit just above the tree devices, each with a Metal1 column (over the foot contacts) where a Via1 can land. Above the tallest NMOS there are two more rows of gate contacts. Row B carries the gate of the Y_N boost pair with its wire to the Y_N drains. Row C carries the gate of the Y boost pair with its wire to the Y drains, and the footer gate with its wire to the PHI riser at the right-hand end. Above the PMOS a Metal1 wire joins both header gates and the PMOS boost sources to the PHIB riser at the left-hand end. The two tree sources (foot) are joined on Metal3 between the VSSP rail and track 1. The PHI and PHIB risers are Metal2 columns that span both clock tracks, so the two masters differ only in the Via2 cuts that tie them to a track.
+Columns are 0.52 um apart, 10 nm more than the contact rules need, so that the A and A_N gate contacts can sit just above the tree beside taller neighbours. The NMOS chain is bottom-aligned at 0.48 um, the nearest its gates may come to the substrate tap's pSD (pSD.j), and the PMOS chain is top-aligned at 2.99 um. Where two devices of different width share a contact column, the wider diffusion runs 0.035 um past the contact so that it keeps its own source/drain extension (Act.c).
+
+Wiring:
+
+- The boost gates run as straight poly from the NMOS to the PMOS. The left ones (gate Y_N) are contacted on row B and the right ones (gate Y) on row C, two Metal1 rows between the NMOS and the PMOS. Row B carries Y_N from those contacts to every Y_N drain, and row C carries Y from every Y drain to the right-hand contacts. Each drain column reaches its row through a Metal2 riser that also joins the NMOS and PMOS drains above each other.
+- The tree's fingers share a poly bar just above the tree with one contact at the outer finger. The A (or A_N) wire runs from there outwards on Metal1, over the tree and footer columns, to a pin column of Metal1 beyond the chains. Contacts on tree and footer columns stay within the tree's height to leave room for that wire.
+- Each footer's gates are contacted on row C and joined to a PHI riser one column beyond the chains. Every NMOS PHI column has its own riser, and all of them span both clock tracks.
+- The PMOS PHIB columns rise on Metal1 to a wire above the PMOS that joins the header gates and ends on a PHIB riser at each side of the cell.
+- Each foot joins its columns on a short Metal3 wire between the clock tracks, at 1.93 um.
+- VSSP and VDDP columns drop and rise on Metal2 to the Metal3 rails.
+- The contacts of the boost sources (PHI below, PHIB above) stay in the outer 0.50 um of the diffusion, away from rows B and C.
+
+The masters differ only in the Via2 cuts that tie the PHI and PHIB risers to a track.
+
+Clock coupling
+~~~~~~~~~~~~~~
+
+The layout is symmetric about the centre column apart from the two output rows, so Y and Y_N see the same clock wiring. Row B lies next to the NMOS and its PHI source diffusion, and row C next to the PMOS and its PHIB source diffusion and below the header poly ends on the left. This leaves Y with more coupling to PHIB than Y_N, and Y_N with slightly more to PHI. The foot wires sit between the clock tracks, 40 nm above half way, because each foot's Metal2 risers cross track 1 and not track 2. Extraction of both masters put the balance there.
+
+``python3 -m ibel.layout.coupling`` (``make coupling``, in every CI run) reads both extracted netlists and fails when Y and Y_N differ by more than 20 percent of the larger in their coupling to one clock, or when a foot's coupling to one clock differs by more than 20 percent between the masters. The layout of the previous release (one finger, a shared foot on Metal3 beside track 1) had 0.36 against 0.46 fF to PHI and 0.38 against 0.24 fF to PHIB, and would fail it.
+
+.. list-table:: Extracted coupling to the clocks at the chosen sizes (fF), from ``make extract coupling``
+   :header-rows: 1
+
+   * - net
+     - boost_inv_1, PHI
+     - boost_inv_1, PHIB
+     - boost_inv_1_r, PHI
+     - boost_inv_1_r, PHIB
+   * - Y
+     - COUPLING_Y
+   * - Y_N
+     - COUPLING_YN
+   * - foot0
+     - COUPLING_F0
+   * - foot1
+     - COUPLING_F1
 
 Pins
 ~~~~
@@ -82,10 +118,10 @@ Pins
      - layer
    * - A, A_N
      - input, signal
-     - Metal1
+     - Metal1 column beyond the chains
    * - Y, Y_N
      - output, signal
-     - Metal1 and Metal2
+     - Metal1 rows and Metal2 risers
    * - PHI, PHIB
      - input, clock
      - Metal3 track
@@ -99,14 +135,14 @@ Pins
 Sizes the floorplan can take
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every device is drawn as one finger of length 0.13 um. The gate-contact rows must fit between the NMOS and the PMOS, which limits the widths (W_N is the widest NMOS device and W_P the widest PMOS):
+Every device is 1 to 3 fingers of length 0.13 um, and its width in cells/sizes.toml is the total over its fingers, which must split into equal fingers on the 5 nm grid. W_N is the widest NMOS finger, W_P the widest PMOS finger and W_tree the tree's finger:
 
-- W_N + W_P <= 1.615 um and W_tree + W_P <= 1.25 um;
-- W_N + W_header <= 1.66 um and W_tree + W_header <= 1.295 um;
+- W_N + W_P <= 1.605 um and W_tree + W_P <= 1.27 um, so that rows B and C fit between the NMOS and the PMOS;
 - W_N <= 0.96 um, to keep 0.31 um from the N-well (NW.d), and W_P <= 0.93 um, to stay 0.31 um inside it (NW.c);
-- every width at least 0.30 um, so that a contact fits.
+- every finger at least 0.30 um, so that a contact fits;
+- boost_n and boost_p with the same number of fingers, because their gates are one straight poly line each.
 
-The generator stops with a message naming the limit when a sizes table breaks one of these.
+The generator stops with a message naming the limit when a sizes table breaks one of these, and tests/test_layout.py holds a table just past each of them. Cell widths for the rating study's sets come from ``ibel.layout.inverter.cell_sites``, which draws the set without Magic.
 
 Checks
 ------

@@ -3,7 +3,7 @@ Design review
 
 The plan of the library was read for failure in ordinary operation, at limits and mode changes, and against its budgets. Each row below is a failing case found that way, with the fix taken into the plan and the test or run that covers it. A cover that does not exist yet says so and names the work that will build it, and its case stands on signoff/pending.
 
-Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (doc/block.rst and doc/cell_layout.rst included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
+Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 25 to 29 are the five cases that a reading of the changed operating point found in the rating work, and rows 30 and 31 come from the rating study itself. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (the PRBS7 block rules and the cell layout note included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - One rated frequency per corner needs two inductors. A tank forced away from its own frequency swings PHI past both rails and crosses VDD/2 several times a period.
      - serious
      - One f_PC for every corner, met at the slow corner with 20 percent margin. L is sized at typical and kept at every corner, and the bench records the detuning.
-     - The logic-stage study (doc/logic_stage_study.rst) passes 450 MHz at the slow corner (inv4-ss-vc400-f0450), so only 350 MHz can be rated with 20 percent margin and the specification's 0.5 GHz is not met (release:study:f_pc). The tank swing rows tank_overshoot, tank_undershoot and tank_swing wait for the block bench (PRBS7 block).
+     - The rating study (Logic-stage study, Rating) rates the chosen set at 300 MHz on extracted cells at the slow corner (ext4-ss-vc370-f0400-n22322, ext4-ss-vc350-f0350-n22322), so the specification's 0.5 GHz is not met (release:study:f_pc). The tank swing rows tank_overshoot, tank_undershoot and tank_swing wait for the block bench (PRBS7 block).
    * - 3
      - No reset. PRBS7 can power up in its all-zero fixed point, the strobe ring can start in a state that never strobes, and gate-level simulation stays unknown.
      - serious
@@ -33,12 +33,12 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - A boosted output starts from VDDP or VSSP, so it never crosses 20 and 80 percent slew thresholds and the arcs find no edge.
      - serious
      - Delay thresholds of 80 and 20 percent on outputs, slew thresholds 80 to 90 and 20 to 10 percent.
-     - The Liberty files use these thresholds (doc/timing_views.rst). signoff's arcs check cannot simulate the boost edge of these cells and stands on signoff/pending as a tool row, and make crosscheck compares the delays and slews at one grid point per master and corner with a second simulation. The logic-stage study judges every boost half-cycle at 90 and 10 percent of VDD. The bench inv_swing judges boost_high and boost_low at fpc with a 90 percent clock swing on extracted cells. Both fail at both corners (55.4 and 44.1 percent at typical) and stand on signoff/pending (doc/inverter_benches.rst).
+     - The Liberty files use these thresholds (Timing views of the Boost masters). signoff's arcs check cannot simulate the boost edge of these cells and stands on signoff/pending as a tool row, and make crosscheck compares the delays and slews at one grid point per master and corner with a second simulation. The logic-stage study judges every boost half-cycle at 90 and 10 percent of VDD. The bench inv_swing judges boost_high and boost_low at fpc with a 90 percent clock swing on extracted cells. Both fail at both corners (55.4 and 44.1 percent at typical) and stand on signoff/pending (Inverter benches and planted faults).
    * - 5
      - Above about V_C = 0.40 V the boost pair conducts during evaluate (about 15 uA per um of NMOS at 0.60 V), and that charge never returns to the tank.
      - moderate
      - V_C held between 0.30 V and 0.40 V. The specification has since set the source to 0.38 V within 10 mV, with a floor of 0.35 V.
-     - The bench inv_evaluate_current meets both rows at both corners (0.86 and 0.58 uA per um at slow), and make benchcheck compares it with a second simulation. At V_C = 0.60 V the bench gives 0.72 uA per um at typical, far below the 15 uA per um of this row, because the clocked headers keep the outputs within about 0.1 V of each other (doc/inverter_benches.rst). The specification now sets V_C at 0.38 V within 10 mV.
+     - The bench inv_evaluate_current meets both rows at both corners (0.86 and 0.58 uA per um at slow), and make benchcheck compares it with a second simulation. At V_C = 0.60 V the bench gives 0.72 uA per um at typical, far below the 15 uA per um of this row, because the clocked headers keep the outputs within about 0.1 V of each other (Inverter benches and planted faults). The specification now sets V_C at 0.38 V within 10 mV.
    * - 6
      - A 50 ohm termination cannot be driven by the kit's largest buffer (0.18 V into 50 ohm to VSS). With T on VDDP or VSSP the line current moves V_C, and the driver's energy would hide the core's.
      - serious
@@ -53,7 +53,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - CI on 2 cores: the first plan added up to 90 to 144 minutes.
      - serious
      - Plan 45 minutes on 2 cores from measured costs. One ngspice process per master and corner, scalar constraints, tank from settled initial conditions, block fault at one corner, fast corner out of CI until it fits.
-     - Every step of CI is timed on this machine, alone and with two runs at once (doc/ci_budget.rst).
+     - Every step of CI is timed on this machine, alone and with two runs at once (CI budget).
    * - 9
      - A standalone tank needs 60 to 238 nH, and the loss share charged to the block depends only on an unstated Q.
      - serious
@@ -72,65 +72,101 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
    * - 12
      - RST_N has no stated release edge. Released near the boost edge of the reset gates, one gate of the strobe ring still sees reset and another sees the release, so the ring restarts with two strobes or none.
      - serious
-     - RST_N is sampled in one Boost gate and spread through Boost stages, so every reset gate releases in the same ring state. Setup and hold are stated to the falling edge of phi (doc/block.rst, Reset release).
+     - RST_N is sampled in one Boost gate and spread through Boost stages, so every reset gate releases in the same ring state. Setup and hold are stated to the falling edge of phi (PRBS7 block rules, Reset release).
      - Not built yet (PRBS7 block): the bench of releases across one PHI period. Listed as release:case:reset_release.
    * - 13
      - Two gates of the same phase in series pass the flip-flop views and gate-level simulation, but in silicon both evaluate together and the second sees only about V_C across its inputs.
      - serious
-     - A Boost gate is driven only from the other phase or from a static signal held around its evaluate half-cycle (doc/block.rst, Phase rule). The Verilog model is to make Y and Y_N unknown while PHI is high, and a netlist check is to reject a gate driven from its own phase.
+     - A Boost gate is driven only from the other phase or from a static signal held around its evaluate half-cycle (PRBS7 block rules, Phase rule). The Verilog model is to make Y and Y_N unknown while PHI is high, and a netlist check is to reject a gate driven from its own phase.
      - tests/cases/same_phase_series.sp, run by tests/test_cases.py at schematic level (typical corner, 350 MHz, V_C = 0.40 V). The second gate does carry the bit there, but in the first gate's own half-cycle, one cycle ahead of what the flip-flop view predicts, so the views are still wrong for such a chain. The test that expects no bit stays in as an expected failure. The Verilog models are now generated from the typical Liberty and are still the flip-flop view only, so the Verilog change and the netlist check are not built yet (PRBS7 block). Listed as release:case:same_phase_series.
    * - 14
      - The line driver shares the core's VDD rail and N-well, so the 1 to 2 pJ per bit that the line takes is counted as core energy in the extracted block.
      - moderate
-     - A VDDL port for the output buffers of both blocks, in rows of their own with separate Metal1 supply rail and N-well (doc/block.rst, Line driver supply).
+     - A VDDL port for the output buffers of both blocks, in rows of their own with separate Metal1 supply rail and N-well (PRBS7 block rules, Line driver supply).
      - Not built yet (PRBS7 block and energy study). Listed as release:case:line_supply.
    * - 15
      - Core energy per bit read from the tank's supply is dominated by C_rest. At Q = 4 the loss per cycle is (pi/2) C VDD^2 / 4, which is 16.4 pJ for 29 pF and 0.48 pJ for the block's 0.85 pF at 1.2 V, so a 3 percent swing error moves the block's figure by about its own size.
      - serious
-     - Clock energy is the net energy into the block's phi and phib pins plus its capacitance share of the measured tank and H-bridge losses, and core energy adds VDD and V_C (doc/block.rst, Energy figures).
+     - Clock energy is the net energy into the block's phi and phib pins plus its capacitance share of the measured tank and H-bridge losses, and core energy adds VDD and V_C (PRBS7 block rules, Energy figures).
      - The two losses above are hand figures, not a run. The energy bench is not built yet (energy study). Listed as release:case:core_energy.
    * - 16
      - The Metal3 rails of every row, drawn as stripes over kit cells too, leave the block almost no Metal3 for signals. With 0.44 um clock tracks and 0.62 um edge rails on the 0.42 um grid, hardly any of the nine routing tracks of a row is free, and every Via2 to Via3 stack needs a Metal3 landing.
      - serious
-     - Clock tracks narrowed to 0.22 um and placed on routing tracks 3 and 6, so each blocks only its own track. Four of nine tracks stay free over kit cells and three over the inverter (doc/cell_layout.rst, Row frame). The edge rails stay 0.62 um because their Via2 must sit inside the Metal2 margin at the row edge.
+     - Clock tracks narrowed to 0.22 um and placed on routing tracks 3 and 6, so each blocks only its own track. Four of nine tracks stay free over kit cells. Over the inverter two stay free, because its foot wires run between the clock tracks to keep the foot's clock coupling equal in both masters (Cell layout, Row frame). The edge rails stay 0.62 um because their Via2 must sit inside the Metal2 margin at the row edge.
      - A probe route of six inverters with OpenROAD (no power grid) is the only run so far. The routed block (V_C tap cell and routed block) is the cover. Listed as release:case:metal3_room.
    * - 17
      - A VDDL row whose VDD edge faces a core row shares that row's Metal1 VDD rail and N-well, so VDDL is shorted to VDD. Splitting the wells takes 1.8 um (NW.b1).
      - serious
-     - VDDL rows face another VDDL row or the block edge across their VDD edge, and the grid gives VDDL its own region (doc/block.rst, Line driver supply).
+     - VDDL rows face another VDDL row or the block edge across their VDD edge, and the grid gives VDDL its own region (PRBS7 block rules, Line driver supply).
      - Not built yet (PRBS7 block). Part of release:case:line_supply.
    * - 18
      - The inverter's size limits allowed NMOS and PMOS widths that break the N-well rules (NMOS at most 0.96 um from NW.d, PMOS at most 0.93 um from NW.c).
      - moderate
-     - Both limits added to the generator and to doc/cell_layout.rst.
-     - tests/test_layout.py, a case just past each limit and the largest sizes inside them.
+     - Both limits added to the generator and to the cell layout note (Cell layout, Sizes the floorplan can take), and restated per finger since devices have 1 to 3 fingers.
+     - tests/test_layout.py, a case just past each limit and the largest fingers inside them.
    * - 19
      - An 8-cycle RST_N counted from power-on ends while the tank is still starting (about 92 percent swing after 8 cycles at Q = 10), so few cycles of working reset remain. The seed may need more cycles than the ring.
      - moderate
-     - The reset length is counted from the first cycle at the gates' smallest working swing at the slow corner, and covers the reset latency and the seed loading (doc/block.rst, Reset release).
+     - The reset length is counted from the first cycle at the gates' smallest working swing at the slow corner, and covers the reset latency and the seed loading (PRBS7 block rules, Reset release).
      - Not built yet (PRBS7 block): a start-up case at the slow corner. Part of release:case:reset_release.
    * - 20
      - If phi and phib are signal nets the router wires every clock pin and the grid draws no stripes. If they are supply nets, OpenSTA loses the clock of the flip-flop views.
      - moderate
-     - Special nets in the block's database, and timing from a netlist in which they are clock ports (doc/block.rst, Block flow).
+     - Special nets in the block's database, and timing from a netlist in which they are clock ports (PRBS7 block rules, Block flow).
      - Not built yet (V_C tap cell and routed block).
    * - 21
      - The reset-release sweep (eight release points at two corners) takes about 10 minutes on 2 cores by the plan's own simulation rate, more than all block benches were given.
      - moderate
      - The sweep runs on the ring and generator netlist only, with its own line in the measured budget.
-     - Every step of CI is timed on this machine, alone and with two runs at once (doc/ci_budget.rst). Part of release:budget:ci.
+     - Every step of CI is timed on this machine, alone and with two runs at once (CI budget). Part of release:budget:ci.
    * - 22
      - With a phase-assignment script that rejects a wrong master, the block fault of one swapped master fails at build time and never reaches the bit-error row it names.
      - minor
-     - The fault is planted in the routed netlist after the script has run, and names the bit-error row (doc/block.rst, Block flow).
+     - The fault is planted in the routed netlist after the script has run, and names the bit-error row (PRBS7 block rules, Block flow).
      - Not built yet (PRBS7 block). release:fault:block_wrong_master.
    * - 23
      - The clock-energy share and its hand check use the same C_ph, so a C_ph off by a factor of two goes unnoticed, and the H-bridge's gate drive is not counted.
      - minor
-     - C_ph is measured in the same run from the fundamental of the phi pin current, and the gate drive is part of the bridge loss (doc/block.rst, Energy figures).
+     - C_ph is measured in the same run from the fundamental of the phi pin current, and the gate drive is part of the bridge loss (PRBS7 block rules, Energy figures).
      - Not built yet (energy study). Part of release:case:core_energy.
    * - 24
      - The V_C window of the droop rows (0.30 V to 0.40 V) does not keep the gates working at the rated frequency. At 350 MHz the slow corner fails at V_C = 0.30 V and passes at 0.35 V, and the chosen 0.40 V sits on the upper bound.
      - serious
      - The specification now holds V_C at the gates at 0.35 V or above (vc_low and vc_floor) with the source at 0.38 V, and the rows boost_high_floor and boost_low_floor judge the gates at vc_floor.
-     - Logic-stage study runs inv4-ss-vc300-f0350 (fail) and inv4-ss-vc350-f0350 (pass). The bench inv_swing at vc_floor fails at both corners with wrong bits at 0.5 GHz on extracted cells. Listed as release:case:vc_window.
+     - The first study's runs inv4-ss-vc300-f0350 (fail) and inv4-ss-vc350-f0350 (pass). The rating study passes 350 MHz at vc_floor on extracted cells (ext4-ss-vc350-f0350-n22322). The bench inv_swing at vc_floor fails at 0.5 GHz on extracted cells. Listed as release:case:vc_window.
+   * - 25
+     - V_C at 0.40 V sat on the 0.40 V ceiling of the droop rows. Clock coupling through the header and footer gates lifts VDDP and drops VSSP at the boost edge, decoupling to VDD and VSS carries a VDD droop into V_C, and the source tolerance adds to both.
+     - serious
+     - The source is set to 0.38 V within 10 mV. The slow corner runs at 0.37 V, the floor is 0.35 V (vc_floor) and the ceiling 0.40 V.
+     - The locked limits hold these values, and every bench and the rating study run at them. The droop rows vc_low and vc_high need the V_C tap cell and the droop bench and stand on signoff/pending.
+   * - 26
+     - The first study never met its own two conditions: V_C = 0.35 V was run only on schematics and extraction only at 0.40 V, and by its own data a set at the edge of either reaches only about 465 MHz extracted at 0.35 V.
+     - serious
+     - The rating needs extracted cells at the slow corner, both masters alternating and phib 20 ps late, to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor.
+     - Logic-stage study, Rating: no finger set passes 600 MHz at 0.37 V and 500 MHz at 0.35 V extracted, and none passes 600 MHz at 0.37 V with the skew even on schematics. The chosen set passes 400 MHz at 0.37 V and 350 MHz at 0.35 V (ext4-ss-vc370-f0400-n22322, ext4-ss-vc350-f0350-n22322), so 300 MHz is the highest rating. Listed as release:study:f_pc. The bench rows boost_high_floor and boost_low_floor judge the cells at vc_floor and fpc, and fail.
+   * - 27
+     - The break-even recovery of 57 percent left out the tank share (pi/2) C_ph VDD^2 / Q charged to the block. With it the plan's 0.77 pF per phase breaks even only at about 85 percent with Q = 4 and 61 percent with Q = 10, and never with Q = 4 above about 1.06 pF.
+     - serious
+     - Sets are ranked by the block's estimated core energy per bit with the tank share at Q = 4 and 10, and the break-even is restated with it.
+     - Logic-stage study, Energy per bit: the ranking uses the measured net clock energy, the V_C draw and the tank share of each set, and its unit tests hold the plan's figures. The energy bench of the block is not built (release:study:energy, release:case:core_energy).
+   * - 28
+     - The evaluate-current row bounded only PHI, per um of NMOS. V_C is above the typical and fast thresholds, so the PMOS path into PHIB had no bound, and three-finger devices would be allowed about 3.6 fC per gate per cycle.
+     - moderate
+     - A second row bounds the PHIB current, and the study measures the charge that the clocks lose at the fast corner and carries it into the ranking.
+     - Rows evaluate_current and evaluate_current_phib (bench inv_evaluate_current) pass. The study's clock-charge check measures the charge lost over whole cycles at the fast corner with V_C = 0.40 V (Logic-stage study, Clock charge). The bench reads 0.46 to 0.94 of that chain figure, because its inputs are static, and that miss is listed as release:case:evaluate_bench.
+   * - 29
+     - The study's chain loads each output with two inverter inputs and 2 fF, while an XOR2 input or a PRBS state bit carries two to three tree gates per rail with routed wire, so the cheapest passing set is fitted to the chain's load.
+     - moderate
+     - The rating holds for a stated load per output, and the phase-assignment script is to buffer any net above it. The rating is run again with the AND2, XOR2 and latch trees once they exist.
+     - Logic-stage study, Rating, states the load. The run with the wider trees waits for those cells and is listed as release:study:rating_load.
+   * - 30
+     - With one footer shared by both trees, a gate's two inputs both sit near VDDP while it boosts, because its driver evaluates then. Both trees conduct and join the high output to the low one through the foot, so PHIB feeds PHI through the cell, about 15 to 20 fC per gate per cycle at the fast corner.
+     - serious
+     - A clocked footer under each tree (MF0 on foot0, MF1 on foot1). Each foot is cut off while PHI is low, so the path is gone.
+     - Logic-stage study, Topology: with the clocks held at each phase the split footer conducts less than 0.001 fC per cycle, against 19.4 fC with the shared foot at the fast corner. The ranking on measured energy prefers the split footer for every set that passes with both.
+   * - 31
+     - Wider devices lose more to their own wiring than they gain. On extracted cells the three-finger set rates lower than the two-finger one, because Y carries 4.8 fF of wiring against 3.3 fF and each foot about 2.3 fF.
+     - serious
+     - The chosen set is the one with the highest extracted rating, not the fastest schematic. Shorter wiring of the wide cell is the next lever.
+     - Logic-stage study, Rating (ext4 rows of the study's CSV). The gap to 0.5 GHz stays on release:study:f_pc.
+
