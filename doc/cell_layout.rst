@@ -67,7 +67,7 @@ The inverter is drawn about a centre column that holds the boost sources, PHI in
     NMOS  VSSP |MF0 PHI| foot0 |MT0 A| Y |MBN0 Y_N| PHI |MBN1 Y| Y_N |MT1 A_N| foot1 |MF1 PHI| VSSP
     PMOS                VDDP |MH0 PHIB| Y |MBP0 Y_N| PHIB |MBP1 Y| Y_N |MH1 PHIB| VDDP
 
-A device of several fingers alternates its two nets along the chain, so three boost fingers read PHI, Y, PHI, Y outwards from the centre. Where the next device cannot share the last contact column (after two boost fingers, which end on PHI), a diffusion break takes one gate position. The generator tries every such arrangement of each side and keeps the narrowest one whose wiring does not collide, and it stops with a message when none fits. Each finger count adds one column of 0.52 um, and the cell grows by whole sites.
+A device of several fingers alternates its two nets along the chain, so three boost fingers read PHI, Y, PHI, Y outwards from the centre. Where the next device cannot share the last contact column (after two boost fingers, which end on PHI), a diffusion break takes one gate position. The generator tries every such arrangement of each side and keeps the narrowest one whose wiring does not collide, and it stops with a message when none fits. Each finger count adds one column of 0.52 um, and the cell grows by whole sites. At the chosen sizes (2/2/3/2/2 fingers) both masters are 12.00 um wide (25 sites), against 7.20 um (15 sites) with one finger each. The PHI riser, the A or A_N pin column and the PHIB riser beyond the chains take 1.84 um on each side.
 
 Columns are 0.52 um apart, 10 nm more than the contact rules need, so that the A and A_N gate contacts can sit just above the tree beside taller neighbours. The NMOS chain is bottom-aligned at 0.48 um, the nearest its gates may come to the substrate tap's pSD (pSD.j), and the PMOS chain is top-aligned at 2.99 um. Where two devices of different width share a contact column, the wider diffusion runs 0.035 um past the contact so that it keeps its own source/drain extension (Act.c).
 
@@ -90,7 +90,7 @@ The layout is symmetric about the centre column apart from the two output rows, 
 
 ``python3 -m ibel.layout.coupling`` (``make coupling``, in every CI run) reads both extracted netlists and fails when Y and Y_N differ by more than 20 percent of the larger in their coupling to one clock, or when a foot's coupling to one clock differs by more than 20 percent between the masters. The layout of the previous release (one finger, a shared foot on Metal3 beside track 1) had 0.36 against 0.46 fF to PHI and 0.38 against 0.24 fF to PHIB, and would fail it.
 
-.. list-table:: Extracted coupling to the clocks at the chosen sizes (fF), from ``make extract coupling``
+.. list-table:: Extracted coupling to the clocks at the chosen sizes (fF), from ``make extract coupling`` on this commit (build/coupling/report.txt)
    :header-rows: 1
 
    * - net
@@ -99,13 +99,25 @@ The layout is symmetric about the centre column apart from the two output rows, 
      - boost_inv_1_r, PHI
      - boost_inv_1_r, PHIB
    * - Y
-     - COUPLING_Y
+     - 0.792
+     - 0.459
+     - 0.789
+     - 0.462
    * - Y_N
-     - COUPLING_YN
+     - 0.792
+     - 0.459
+     - 0.789
+     - 0.462N
    * - foot0
-     - COUPLING_F0
+     - 0.638
+     - 0.269
+     - 0.637
+     - 0.269
    * - foot1
-     - COUPLING_F1
+     - 0.638
+     - 0.269
+     - 0.638
+     - 0.269
 
 Pins
 ~~~~
@@ -142,9 +154,9 @@ Every device is 1 to 3 fingers of length 0.13 um, and its width in cells/sizes.t
 - every finger at least 0.30 um, so that a contact fits;
 - boost_n and boost_p with the same number of fingers, because their gates are one straight poly line each.
 
-The generator stops with a message naming the limit when a sizes table breaks one of these, and tests/test_layout.py holds a table just past each of them. Cell widths for the rating study's sets come from ``ibel.layout.inverter.cell_sites``, which draws the set without Magic.
+The generator stops with a message naming the limit when a sizes table breaks one of these, and tests/test_layout.py holds a table just past each of them. Each finger count of each group, varied one at a time from 3/2/3/3/3, and the sets 1/1/1/1/1, 2/2/2/2/2 and 2/2/3/2/2 were built with Magic in scratch copies and passed signoff's drc, abutment and lvs. That sweep is not part of CI, which checks the committed sizes. Cell widths for the rating study's sets come from ``ibel.layout.inverter.cell_sites``, which draws the set without Magic.
 
 Checks
 ------
 
-signoff's drc, abutment, lvs, pex, lef and original checks run on both masters in every ``make`` run. The generator's own tests (tests/test_layout.py) cover its command line (a missing PDK, an unknown cell and the kit name nokit), identical Magic Tcl from two runs, each of the size limits above, that the two masters differ only in Via2 and clock nets, the port order of the labels and the LEF, and that every metal shape is in the LEF as a pin or an obstruction.
+signoff's drc, abutment, lvs, pex, lef and original checks run on both masters in every ``make`` run, and ``make coupling`` checks the clock balance of the extracted masters. The generator's own tests (tests/test_layout.py) cover its command line (a missing PDK, an unknown cell and the kit name nokit), identical Magic Tcl from two runs, every finger count of every device group, each of the size limits above with a table just past it, that the two masters differ only in Via2 and clock nets, the port order of the labels and the LEF, and that every metal shape is in the LEF as a pin or an obstruction.

@@ -3,7 +3,7 @@ Design review
 
 The plan of the library was read for failure in ordinary operation, at limits and mode changes, and against its budgets. Each row below is a failing case found that way, with the fix taken into the plan and the test or run that covers it. A cover that does not exist yet says so and names the work that will build it, and its case stands on signoff/pending.
 
-Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 25 to 29 are the five cases that a reading of the changed operating point found in the rating work, and rows 30 and 31 come from the rating study itself. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (the PRBS7 block rules and the cell layout note included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
+Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 25 to 29 are the five cases that a reading of the changed operating point found in the rating work, and rows 30 and 31 come from the rating study itself. Rows 32 to 36 come from a separate reading of the requirements, the plan and the two notes that describe the changed inverter (Logic-stage study of the Boost inverter, and Cell layout), done without the earlier rows and without simulation. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (the PRBS7 block rules and the cell layout note included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -169,4 +169,29 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - serious
      - The chosen set is the one with the highest extracted rating, not the fastest schematic. Shorter wiring of the wide cell is the next lever.
      - Logic-stage study, Rating (ext4 rows of the study's CSV). The gap to 0.5 GHz stays on release:study:f_pc.
+   * - 32
+     - The cells are rated at 300 MHz, but the specification's f_PC is 0.5 GHz, so every bench row at fpc fails at the slow corner on every run. A block fault judged at 0.5 GHz at the slow corner would count as caught on a block that already has errors.
+     - serious
+     - The locked limit stays the specification's, and the misses stand on signoff/pending, so signoff reports OPEN and CI lands. The 300 MHz figure, with the study's runs, goes to the link team as a proposed change of the specification. The block's fault rows are to be judged at a corner and frequency where the unfaulted block is clean. Shorter wiring of the wide cell is the next lever on 0.5 GHz.
+     - release:study:f_pc on signoff/pending. The block fault is not built (release:fault:block_wrong_master).
+   * - 33
+     - An XOR2 or a latch mux that shares a device between its Y and Y_N trees brings back the path of row 30 while the cell boosts. Unshared trees need two-high stacks of tree fingers, which the row limits (W_tree + W_P <= 1.27 um) and the footer at its limit of three fingers leave weaker than the inverter's tree, in a much wider cell.
+     - serious
+     - AND2, XOR2 and the latch are drawn with unshared trees, and each is held to the clock-charge check with the clocks held phase by phase (no charge from PHIB into PHI). Their rating is run on the extracted chain before f_PC is settled, and f_PC is the slowest cell's.
+     - Not built yet (the cells). Listed as release:study:rating_load.
+   * - 34
+     - The rated load is two tree gates and 2 fF per output rail. At about 0.35 fF per um of in-cell wire, 2 fF is about 6 um of route, and a latch's EN rail alone carries two stacked tree gates, so most block nets would need a buffer stage, about 45 percent more stages.
+     - serious
+     - The rated load is to be restated from a first placement of the block (fan-out and wire length), the phase-assignment script is to report each net's gate width and estimated wire against it, and buffers count in the stage budget. Slow controls may enter as static CMOS, which the plan allows.
+     - Not built yet (PRBS7 block). Listed as release:study:rating_load.
+   * - 35
+     - The energy ranking is at 500 MHz on schematics. At the rated 300 MHz on extracted cells the clock load is larger (37.7 fF per gate at 400 MHz against 23.3 fF on schematics), the V_C draw grows with the period, and a coil for 300 MHz differs from the one that Q = 4 was quoted for, so the block may not beat the kit-cell block even at Q = 10.
+     - serious
+     - The ranking and the comparison are to be redone at the rated frequency on extracted cells, with Q stated for the coil that frequency needs. The note does not claim a break-even at the rated point.
+     - Not run. Listed as release:study:energy.
+   * - 36
+     - The 300 MHz rating was read from the 50 MHz grid: its own points (360 MHz at 0.37 V, 300 MHz at 0.35 V) had not been run on extracted cells.
+     - moderate
+     - Both points are run once on the committed cells.
+     - ext4-ss-vc370-f0360-n22322 (margin 6.4 percent) and ext4-ss-vc350-f0300-n22322 (margin 8.9 percent) pass (Logic-stage study, Rating).
 

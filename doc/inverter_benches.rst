@@ -25,12 +25,12 @@ Benches
      - One inverter on full-swing sinusoidal clocks at fpc with the data of inv_swing and 4 fF loads.
      - phi_ua_per_um and phib_ua_per_um: the mean current of each clock source over cycles 4 to 19, per um of boost NMOS or PMOS width (both devices of the pair, widths from cells/sizes.toml). Over whole cycles a clock's capacitive charge returns, so this is the charge that does not.
 
-The evaluate current is defined over whole cycles because the current at the crest of evaluate is mostly coupling current. With the clocks held at the crest the pair conducts only about 8 pA per um at the typical corner, since the outputs settle within about 0.1 V of each other near VDDP. The whole-cycle figure also holds the part of each output's swing that moves between the clocks and VDDP or VSSP, so it bounds the pair's evaluate current from above.
+The evaluate current is defined over whole cycles because the current at the crest of evaluate is mostly coupling current. On the single-finger cell, with the clocks held at the crest, the pair conducted only about 8 pA per um at the typical corner, since the outputs settle within about 0.1 V of each other near VDDP. That hold has not been run on the 2/2/3/2/2 cell, but the rating study's held phases find no conduction through it even at the fast corner and V_C = 0.40 V (Logic-stage study, Evaluate and boost loss at the fast corner). The whole-cycle figure also holds the part of each output's swing that moves between the clocks and VDDP or VSSP, so it bounds the pair's evaluate current from above for the inputs it is given. Inputs that move as in a chain lose more (Clock charge below).
 
 Results
 -------
 
-From the signoff run of the main job on this commit (``make``, logs in build/signoff/boost/spec).
+From the signoff run of the main job on commit f731259, with the views of the 2/2/3/2/2 cell (values in build/signoff/boost/spec/values.csv, logs beside it). The wrong bits are those of each chain's 64 judged samples.
 
 .. list-table::
    :header-rows: 1
@@ -41,42 +41,49 @@ From the signoff run of the main job on this commit (``make``, logs in build/sig
      - slow
    * - boost_high
      - at least 90 %
-     - 55.4 % (fails)
-     - 7.6 % (fails, wrong bits)
+     - 85.5 % (fails)
+     - 7.0 % (fails, 32 wrong bits)
    * - boost_low
      - at most 10 %
-     - 44.1 % (fails)
-     - 88.9 % (fails, wrong bits)
+     - 8.7 %
+     - 89.8 % (fails, 32 wrong bits)
    * - boost_high_floor
      - at least 90 %
-     - 5.8 % (fails, wrong bits)
-     - 7.6 % (fails, wrong bits)
+     - 73.0 % (fails)
+     - 7.0 % (fails, 32 wrong bits)
    * - boost_low_floor
      - at most 10 %
-     - 93.9 % (fails, wrong bits)
-     - 88.6 % (fails, wrong bits)
+     - 21.1 % (fails)
+     - 89.7 % (fails, 32 wrong bits)
    * - stage_budget
      - at least 0 ps
-     - 185.7 ps
-     - 39.2 ps
+     - 178.9 ps
+     - 88.1 ps
    * - hold_race
      - at least 0 ps
-     - 52.7 ps
-     - not measured: wrong bits with no skew
+     - 249.5 ps
+     - 87.8 ps
    * - evaluate_current
      - at most 1.5 uA per um
-     - 0.83
-     - 0.86
+     - 0.39
+     - 0.47
    * - evaluate_current_phib
      - at most 1.5 uA per um
-     - 0.58
-     - 0.58
+     - 0.37
+     - 0.38
 
-The extracted inverter does not reach the rated 0.5 GHz. At the typical corner the chain keeps every bit, but in the cycles where the bit changes the outputs reach only about 55 percent of VDD at the middle of the boost with a 90 percent clock swing. With a full swing the same chain reaches 97.6 percent (``signoff sim signoff/boost.toml inv_swing --at phi_swing_min_pct=100``). At the slow corner, and at vc_floor at both corners, the chain stores wrong bits. This agrees with the extracted chain that the rating work reported failing above 350 MHz, and the rows stand on signoff/pending until that study widens the devices and balances the layout.
+The benches run at fpc = 0.5 GHz, and the cells are rated at 300 MHz by the rating study (Logic-stage study, Rating), so the swing rows are expected to fail at the slow corner. The study's extracted chain of the chosen set passes only up to 400 MHz at V_C = 0.37 V and 350 MHz at 0.35 V there. At the typical corner both chains keep every bit. The high output reaches 85.5 percent of VDD at the corner's V_C and 73.0 percent at vc_floor, and the low output stays within the row at 8.7 percent but not at vc_floor (21.1 percent). At the slow corner both chains store wrong bits in 32 of 64 samples. The full-swing run that took the single-finger chain to 97.6 percent at typical (``signoff sim signoff/boost.toml inv_swing --at phi_swing_min_pct=100``) has not been run on this cell. The swing rows stand on signoff/pending with the rating (release:study:f_pc).
 
-stage_budget passes at both corners, but it takes the data as a sharp edge with a whole settled evaluate before it. The chain at fpc fails where the budget says there is 39 ps to spare at the slow corner, so the budget is no proof that a pipeline works at speed. The swing and race rows are the ones that show it.
+hold_race now passes at both corners, with 249.5 ps at typical and 87.8 ps at slow. Its chain runs on full-swing clocks and keeps every bit without skew at the slow corner, which the single-finger chain did not, so the margin could be bisected there for the first time.
 
-At V_C = 0.60 V the evaluate-current bench gives 0.72 uA per um at the typical corner (``--at vc=0.6``), not the 15 uA per um that the plan's review estimated for that V_C. The review's figure assumed outputs that settle to VDDP and VSSP, which the clocked headers of this topology never allow.
+stage_budget passes at both corners, but it takes the data as a sharp edge with a whole settled evaluate before it. The chain at fpc fails where the budget says there is 88 ps to spare at the slow corner, so the budget is no proof that a pipeline works at speed. The swing and race rows are the ones that show it.
+
+Both evaluate-current rows pass with room. The chain of the rating study loses more clock charge than this bench reads (Clock charge below), but its figure would pass as well. On the single-finger cell, at V_C = 0.60 V, the bench gave 0.72 uA per um at the typical corner (``--at vc=0.6``), not the 15 uA per um that the plan's review estimated for that V_C. The review's figure assumed outputs that settle to VDDP and VSSP, which the clocked headers of this topology never allow. The run at 0.60 V has not been repeated on the 2/2/3/2/2 cell.
+
+Clock charge
+~~~~~~~~~~~~
+
+The bench's inputs are static full-rail sources, so it never has both tree inputs near VDDP while the cell boosts, as a chain does when the driving stage evaluates. It therefore misses the charge that the clocks lose through the trees. For the chosen set at 500 MHz the bench reads 0.46 to 0.76 of the net PHI charge per gate per cycle of the study's chain, and 0.73 to 0.98 of the PHIB charge, over the three corners (bench-split-CORNER-vcVC-f0500-n22322 against split4-CORNER-vcVC-f0500-probe-n22322, build/clock_charge_split/summary-split-f0500.txt). The worst is the fast corner, with 1.58 fC against 3.43 fC on PHI. With the shared foot of the previous layout it missed the path through the foot altogether. The study's clock-charge check measures the chain figure instead (Logic-stage study, Clock charge per gate), and the bench stands as release:case:evaluate_bench. The chain's PHI charge is 3.4 to 3.7 fC per cycle, or 0.54 to 0.58 uA per um of boost NMOS width at 500 MHz, still within the evaluate_current limit.
 
 Second simulations
 ------------------
@@ -87,12 +94,46 @@ Second simulations
 - delay_ps against the slowest Liberty entry at the rated edge and 4 fF, within 5 percent or 2 ps;
 - the two clock currents against benches/char/evaluate_current.sp, which drives the same cell from B-sources on the analytic cosine and integrates each source's charge, within a factor of 1.2, with the sense of PHI's current checked apart.
 
-In the run on this commit all 12 comparisons pass. The setup is 424 ps in the bench against 420 ps in Liberty at the typical corner, and PHI's current is 0.825 against 0.825 uA per um.
+In the run of ``make benchcheck`` after the signoff run above (decks and logs in build/benchcheck/) all 12 comparisons pass. The reference is the committed Liberty for the first three rows and benches/char/evaluate_current.sp for the clock currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical, bench
+     - typical, reference
+     - slow, bench
+     - slow, reference
+   * - setup_ps against Liberty (ps)
+     - 464.1
+     - 480
+     - 490.6
+     - 500
+   * - hold_ps against Liberty (ps)
+     - -50.6
+     - -40
+     - -22.7
+     - -20
+   * - delay_ps against Liberty (ps)
+     - 357.1
+     - 357.8
+     - 421.3
+     - 422.3
+   * - PHI current (uA per um)
+     - 0.389
+     - 0.390
+     - 0.474
+     - 0.475
+   * - PHIB current (uA per um)
+     - 0.370
+     - 0.370
+     - 0.376
+     - 0.376
 
 Faults
 ------
 
-Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. Its build remakes the schematics, layouts and LEF of the patched copy, and never the committed Liberty.
+Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. Its build remakes the schematics, layouts and LEF of the patched copy, and never the committed Liberty. The figures are from the faults check of the same signoff run, which passes all four (logs in build/signoff/boost/faults/).
 
 .. list-table::
    :header-rows: 1
@@ -102,15 +143,15 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
      - caught by
    * - inv_phi_swapped
      - PHI and PHIB exchanged inside boost_inv_1, in its schematic and layout alike
-     - logic: the judged boost steps find the cell evaluating, with outputs near 0.7 V
+     - logic: the judged boost steps find the cell evaluating, with Y at 0.68 V and Y_N at 0.79 V at the typical corner
    * - inv_vc_contact
-     - the Via2 from the footer's source to the VSSP rail left out of boost_inv_1
-     - lvs: the footer's source is a net of its own
+     - the Via2 that ties the first VSSP column of the left-hand footer to the VSSP rail left out of boost_inv_1
+     - lvs: that column is a net of its own, so the layout has 13 nets and 7 NMOS devices against 12 and 6 in the schematic
    * - inv_half_width
-     - the boost pair at 0.40 um in cells/sizes.toml, so in both masters' schematics and layouts
-     - arcs: leakage in the state A = 0, Y = 1 is 76 pW against Liberty's 131 pW
+     - the boost pair at half width, 0.80 um in all and 0.40 um a finger, in cells/sizes.toml, so in both masters' schematics and layouts
+     - arcs: leakage in the states A = 0, Y = 1 and A = 1, Y = 0 is 139 pW against Liberty's 249.4 pW at the typical corner, and 810 against 1353 pW at slow
    * - inv_half_width_crosscheck
      - the same patch
-     - make crosscheck, which prints FAIL on the delays
+     - make crosscheck, which prints FAIL on the delays (21 of 64 pass, Y rise of boost_inv_1 at typical 384.8 against 354.0 ps)
 
 The halved width is not caught by the swing bench, which fails with or without it, and it is listed as release:case:half_width_bench. Whether that bench would let the halved width pass once the rating is met has not been run.

@@ -245,6 +245,8 @@ The allowed f_PC is the highest grid frequency f with 1.2 f at or below the high
 
 Extraction costs the most. Split n22322 passes 500 MHz at 0.35 V on schematics with the skew (margin 4.9 percent) and reaches only 52.6 percent extracted. The extracted capacitors on Y of n22322 add up to 3.3 fF and those on each foot net to 2.3 fF, against 1.6 and 0.8 fF for n11111 and 4.8 and 2.3 fF for n32333 (sums over build/study_extracted/TAG/boost_inv_1.spice, built from the commit in the source column). The wider sets rate lower than n22322 after extraction, so in this layout added fingers bring more wiring than drive.
 
+The two points of the 300 MHz rating itself are off the grid or below the bisection, so they were run once on the committed cells (``make cells extract`` at the commit that holds the chosen sizes, then the study's extracted chain through its ``Run`` and ``run_all`` into build/study_confirm/, not a row of the CSV). Both pass: 360 MHz at 0.37 V with a worst high of 96.4 percent and margin 6.4 percent (ext4-ss-vc370-f0360-n22322), and 300 MHz at 0.35 V with 98.9 percent and margin 8.9 percent (ext4-ss-vc350-f0300-n22322).
+
 Rated power-clock frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -467,7 +469,7 @@ We keep the plan's form beside it for comparison, (1 - r) C_ph VDD^2 + (pi/2) C_
      - 42 %
      - 76 %
 
-The split footer loses about half the clock energy of the shared foot at tt and a quarter at ff, which more than pays for its larger tank share. The chosen set costs 0.73 pJ per bit at Q = 4 and 0.54 pJ at Q = 10, so it beats the kit-cell block at Q = 10 and not at Q = 4. In the plan's form the shared foot looks cheaper because it breaks even at a lower r, but it recovers only about 43 percent, against 78 percent for the split footer.
+The split footer loses about half the clock energy of the shared foot at tt and a quarter at ff, which more than pays for its larger tank share. The chosen set costs 0.73 pJ per bit at Q = 4 and 0.54 pJ at Q = 10 on schematics at 500 MHz, below the kit-cell block's 0.6 pJ at Q = 10 and above it at Q = 4. That is not a claim for the rated point: at 300 MHz on extracted cells the clock load is larger and the V_C draw grows with the period, and that ranking has not been run (Design review, row 35). In the plan's form the shared foot looks cheaper because it breaks even at a lower r, but it recovers only about 43 percent, against 78 percent for the split footer.
 
 The same ranking over the nine sets that pass on schematics is in the passing-set table above. The five sets not in this table were measured by ``python3 -m study.clock_charge`` in build/study_energy/ (summary-shared-f0500.txt and summary-split-f0500.txt).
 

@@ -54,7 +54,7 @@ A boosted output starts from VDDP or VSSP, so the 50 percent point and a 20 to 8
 Tables
 ~~~~~~
 
-The delay and transition tables (template boost_edge_load) are indexed by the clock's slew and the load on each output. The three slews are the edges of tanks at 2, 4/3 and 1 times f_PC (45.2, 67.8 and 90.5 ps at f_PC = 0.5 GHz). The three loads are one, two and four gate inputs plus 2 fF of wire (3, 4 and 6 fF), taking a gate input as 1.0 fF against the 0.87 fF measured on A. Y and Y_N carry the same load in every run. max_capacitance is the heaviest load, which is the most that a rated output may drive.
+The delay and transition tables (template boost_edge_load) are indexed by the clock's slew and the load on each output. The three slews are the edges of tanks at 2, 4/3 and 1 times f_PC (45.2, 67.8 and 90.5 ps at f_PC = 0.5 GHz). The three loads are one, two and four gate inputs plus 2 fF of wire (3, 4 and 6 fF), taking a gate input as 1.0 fF, which was A of the single-finger cell (0.87 fF). A of the 2/2/3/2/2 cell measures 2.02 fF at the typical corner (Results), so the 6 fF point is two of today's gate inputs plus the wire, the load per output of the rating study's chain (Logic-stage study, Load per output), and the 3 and 4 fF points are lighter than one such input. Y and Y_N carry the same load in every run. max_capacitance is the heaviest load, which is the most that a rated output may drive.
 
 Delays run from PHI's 50 percent crossing to the output's 80 or 20 percent crossing. Each output's table holds one arc, because the only side state is the data.
 
@@ -77,7 +77,7 @@ The energy that matters for a charge-recovery library, drawn from and returned t
 Results
 -------
 
-The figures below are read from the committed Liberty files, which ``make char`` writes on this commit's layout. The delays are at the rated clock edge (90.5 ps) and 4 fF.
+The figures below are read from the committed Liberty files, which ``make char`` wrote on the layout of commit f731259 (2/2/3/2/2 fingers for header, tree, footer, boost_n and boost_p, a clocked footer under each tree, 25 sites for both masters). The delays are at the rated clock edge (90.5 ps) and 4 fF.
 
 .. list-table:: boost_inv_1 and boost_inv_1_r
    :header-rows: 1
@@ -88,42 +88,42 @@ The figures below are read from the committed Liberty files, which ``make char``
      - slow, boost_inv_1
      - slow, _r
    * - PHI to Y rise / fall (ps)
-     - 373 / 380
-     - 382 / 391
-     - 435 / 449
-     - 447 / 466
+     - 354 / 346
+     - 354 / 346
+     - 417 / 408
+     - 417 / 408
    * - PHI to Y_N rise / fall (ps)
-     - 391 / 363
-     - 401 / 372
-     - 462 / 423
-     - 477 / 437
+     - 358 / 342
+     - 358 / 342
+     - 422 / 403
+     - 422 / 403
    * - setup of A rising / falling (ps)
-     - 420 / 380
-     - 440 / 400
-     - 480 / 440
-     - 520 / 460
+     - 480 / 460
+     - 480 / 460
+     - 500 / 480
+     - 500 / 480
    * - hold of A rising / falling (ps)
-     - 0 / -20
-     - -80 / -100
-     - 20 / 0
-     - -60 / -100
+     - -40 / -40
+     - -40 / -40
+     - -20 / -20
+     - -20 / -20
    * - capacitance of A (fF)
-     - 0.87
-     - 0.87
-     - 0.86
-     - 0.86
+     - 2.02
+     - 2.02
+     - 1.98
+     - 1.98
    * - PHI, boost edge / recovery edge (fF)
-     - 9.3 / 7.5
-     - 9.7 / 7.6
-     - 9.4 / 7.2
-     - 9.9 / 7.3
+     - 20.9 / 19.3
+     - 21.0 / 19.4
+     - 21.1 / 18.7
+     - 21.3 / 18.8
    * - leakage, mean of four states (pW)
-     - 124
-     - 124
-     - 704
-     - 704
+     - 236
+     - 236
+     - 1322
+     - 1322
 
-The _r master is about 10 ps slower than the plain one and its hold is earlier, from the different clock coupling of its wiring. At the slow corner the delay at the rated edge plus the setup time is close to the 1 ns half-period at f_PC, which the stage_budget row judges (doc/inverter_benches.rst).
+The two masters now agree within 0.5 ps in every delay and have the same constraints, because the balanced layout gives both masters the same coupling of Y, Y_N and the foot nets to the clocks within 2 percent (Cell layout, Clock coupling). Only the clock pins of _r read 0.1 to 0.2 fF higher. Against the single-finger cell the delays are 18 to 58 ps shorter, and A carries 2.02 against 0.87 fF at the typical corner, from the tree of twice the width (0.80 um in two fingers) and its longer input wire. At the slow corner the slowest delay at the rated edge (422 ps) plus the setup time (500 ps) leaves 78 ps of the 1 ns half-period at 0.5 GHz, which the stage_budget row judges (Inverter benches and planted faults, Results). The rating study rates the power-clock at 300 MHz (Logic-stage study, Rating), where the half-period is 1.67 ns.
 
 Sign-off of the views
 ---------------------
@@ -159,7 +159,51 @@ A second simulation stands in for it. ``make crosscheck`` (``python3 -m ibel.cha
      - hand sum of the model's gate capacitance (cgg, cgsol, cgdol) of every device on A at A low and A high, plus the extracted wiring on A
      - factor 1.5
 
-The last row is the hand calculation. Its sum takes each device at two bias points only, so its bound is looser, but it still refuses a figure off by a factor of two. In the run on this commit all 64 comparisons pass. At the typical corner boost_inv_1's Y rise is 373.2 ps in Liberty and 372.8 ps in the second simulation, and A is 0.875 fF in Liberty against 0.892 fF by the hand sum. A transient of 100 us with a 1 us step let the latch drift by 50 mV and read 58 uW, so the standing bench holds a 10 ns step and a tight tolerance.
+The last row is the hand calculation. Its sum takes each device at two bias points only, so its bound is looser, but it still refuses a figure off by a factor of two.
+
+In the run of ``make crosscheck`` on the views of commit f731259 (decks and logs in build/crosscheck/) all 64 comparisons pass. Every delay and transition of the second simulation is within 0.6 ps of Liberty, and the energies within 1 percent.
+
+.. list-table:: Examples from that run, boost_inv_1
+   :header-rows: 1
+
+   * - entry
+     - corner
+     - Liberty
+     - second simulation
+   * - Y rise
+     - typical
+     - 354.0 ps
+     - 353.7 ps
+   * - Y_N rise
+     - slow
+     - 422.3 ps
+     - 421.7 ps
+   * - energy of a boost edge, A = 0
+     - typical
+     - -2.37 fJ
+     - -2.36 fJ
+   * - PHI fall_capacitance
+     - typical
+     - 20.89 fF
+     - 21.44 fF
+   * - setup of A rising
+     - typical
+     - 480 ps
+     - stores at 504 ps, disturbed at 336 ps
+   * - hold of A rising
+     - slow
+     - -20 ps
+     - stores at -7.6 ps, disturbed at -61.4 ps
+   * - leakage, A = 1 and Y = 0
+     - typical
+     - 249.4 pW
+     - 249.5 pW after 100 us
+   * - capacitance of A
+     - typical
+     - 2.016 fF
+     - 2.069 fF by the hand sum
+
+On the single-finger cell a transient of 100 us with a 1 us step let the latch drift by 50 mV and read 58 uW, so the standing bench holds a 10 ns step and a tight tolerance.
 
 Not done
 --------

@@ -1,7 +1,6 @@
 """Clock charge of the Boost inverter against a hand sum, and the charge and energy that each clock loses through it."""
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -16,7 +15,7 @@ from ibel.char import crosscheck, ngspice
 from ibel.char.corners import Corner as CharCorner
 from ibel.char.ngspice import SpiceError
 from study import logic_stage
-from study.judge import MeasureError, parse_measures
+from study.judge import MeasureError, finite_number, parse_measures
 from study.logic_stage import CORNERS, DEVICES, Run, RunError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -320,12 +319,7 @@ def parse_prints(text, prints):
     values = {}
     for copy, device, part, number in PRINTED.findall(text):
         key = (copy.lower(), device.lower(), part.lower())
-        try:
-            value = float(number)
-        except ValueError:
-            raise MeasureError(f"operating point {key} has no number: {number}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"operating point {key} is not finite")
+        value = finite_number(number, MeasureError, f"operating point {key}")
         if key in values:
             raise MeasureError(f"operating point {key} printed twice")
         values[key] = value
@@ -342,11 +336,18 @@ def fresh(folder):
     return folder
 
 
-def run_hand(topology, sizes, tag, point, build):
+def prepared(kind, topology, sizes, tag, point, build, cell):
+    """The study run of one point and a fresh folder holding the cell."""
     corner, vc, freq = point
-    run = Run("charge", TOPOLOGIES[topology].study, corner, vc, freq, sizes, tag)
-    folder = fresh(Path(build) / f"hand-{topology}-{corner}-vc{round(vc * 1000)}-f{freq:04.0f}-{tag}")
-    shutil.copyfile(TOPOLOGIES[topology].study_cell, folder / "cell.sp")
+    run = Run(kind, TOPOLOGIES[topology].study, corner, vc, freq, sizes, tag)
+    folder = fresh(Path(build) / f"{kind}-{topology}-{corner}-vc{round(vc * 1000)}-f{freq:04.0f}-{tag}")
+    shutil.copyfile(cell, folder / "cell.sp")
+    return run, folder
+
+
+def run_hand(topology, sizes, tag, point, build):
+    corner, vc, _ = point
+    run, folder = prepared("hand", topology, sizes, tag, point, build, TOPOLOGIES[topology].study_cell)
     devices = cell_devices(TOPOLOGIES[topology].study_cell)
     deck, prints = hand_deck(run, devices)
     log = ngspice.run(deck, folder, os.environ.get("PDK_ROOT", ""), name="hand")
@@ -488,10 +489,7 @@ def phase_flows(table, period):
 
 
 def run_phases(topology, sizes, tag, point, build):
-    corner, vc, freq = point
-    run = Run("phases", TOPOLOGIES[topology].study, corner, vc, freq, sizes, tag)
-    folder = fresh(Path(build) / f"phases-{topology}-{corner}-vc{round(vc * 1000)}-f{freq:04.0f}-{tag}")
-    shutil.copyfile(TOPOLOGIES[topology].probe_cell, folder / "cell.sp")
+    run, folder = prepared("phases", topology, sizes, tag, point, build, TOPOLOGIES[topology].probe_cell)
     (folder / "corner.inc").write_text(logic_stage.corner_lines(run))
     (folder / "params.inc").write_text(logic_stage.params(run) + f".param phase_steps={PHASE_STEPS}\n")
     ngspice.run(PHASE_DECK.read_text(), folder, os.environ.get("PDK_ROOT", ""), name="phases")

@@ -4,6 +4,8 @@ import math
 import re
 from dataclasses import dataclass, field
 
+from study.judge import finite_number
+
 # BLOCK ESTIMATE
 GATES = 45  # Boost stages of the PRBS7 block after balancing
 VDD = 1.20  # typical corner, where the block benches report energy
@@ -160,13 +162,7 @@ class Flows:
 
 
 def flow_number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RankError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise RankError(f"{where}: '{text}' is not finite")
-    return value
+    return finite_number(text, RankError, where)
 
 
 def read_flows(text, source="summary"):
@@ -253,13 +249,7 @@ def number(record, name, allow_blank=False, blank=-math.inf):
     text = str(record[name]).strip()
     if allow_blank and text == "":
         return blank
-    try:
-        value = float(text)
-    except ValueError:
-        raise RankError(f"set {record.get('tag', '?')}: {name} is not a number: '{text}'") from None
-    if not math.isfinite(value):
-        raise RankError(f"set {record.get('tag', '?')}: {name} is not finite: '{text}'")
-    return value
+    return finite_number(text, RankError, f"set {record.get('tag', '?')}: {name}")
 
 
 def read_record(record):

@@ -42,6 +42,17 @@ class Verdict:
 
 
 # NGSPICE OUTPUT
+def finite_number(text, error, what):
+    """The number in text, or error when there is none or it is not finite."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{what} has no number: '{text}'") from None
+    if not math.isfinite(value):
+        raise error(f"{what} is not finite: '{text}'")
+    return value
+
+
 def parse_measures(text, names):
     """Values of the named .meas results in an ngspice log, which must all be there exactly once."""
     wanted = set(names)
@@ -55,12 +66,7 @@ def parse_measures(text, names):
         if not match or match.group(1).lower() not in wanted:
             continue
         name = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"measure {name} has no number: '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"measure {name} is not finite: '{line.strip()}'")
+        value = finite_number(match.group(2), MeasureError, f"measure {name}")
         if name in values:
             raise MeasureError(f"measure {name} printed twice")
         values[name] = value

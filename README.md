@@ -8,12 +8,12 @@ The first cell is the Boost inverter in its two masters, boost_inv_1 (PHI on clo
 
 | command | what it does |
 |---|---|
-| `make` | the main job: writes every cell's schematic and layout from source (Magic in batch) and the LEF views, extracts the cells with `signoff extract`, characterises them in ngspice into Liberty and Verilog, runs the second-simulation cross-check of the committed Liberty, runs `signoff run signoff/boost.toml`, then compares the bench figures of that run with a second simulation (`make benchcheck`) |
+| `make` | the main job: writes every cell's schematic and layout from source (Magic in batch) and the LEF views, extracts the cells with `signoff extract`, checks that Y and Y_N, and each foot in both masters, see the same clock coupling (`make coupling`), characterises them in ngspice into Liberty and Verilog, runs the second-simulation cross-check of the committed Liberty, runs `signoff run signoff/boost.toml`, then compares the bench figures of that run with a second simulation (`make benchcheck`) |
 | `make check` | the unit tests (`pytest`), then the main job; this is the test command that `.ci/run` calls |
 
 Both set up what they need: the first run makes a venv in build/venv over `$PYTHON_EXE` (or python3) with the pinned packages of requirements.txt. `bash .ci/run` adds the Debian packages it uses, runs `make check` and prints signoff/pending.
 
-Other targets: `make cells`, `make extract`, `make char`, `make crosscheck`, `make signoff` and `make benchcheck` run the steps of the main job one at a time, each on what the step before it built (doc/timing_views.rst, doc/inverter_benches.rst), `make views` copies freshly built schematics, LEF, Liberty and Verilog over the committed ones, `make study` reruns the logic-stage study of doc/logic_stage_study.rst, and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout and its rules for later cells are in doc/cell_layout.rst.
+Other targets: `make cells`, `make extract`, `make coupling`, `make char`, `make crosscheck`, `make signoff` and `make benchcheck` run the steps of the main job one at a time, each on what the step before it built (notes Timing views of the Boost masters, and Inverter benches and planted faults), `make views` copies freshly built schematics, LEF, Liberty and Verilog over the committed ones, `make study` reruns the logic-stage study (note Logic-stage study of the Boost inverter; the rating's clock-charge check is `python3 -m study.clock_charge`), and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout and its rules for later cells are in the note Cell layout.
 
 ## Tools
 
