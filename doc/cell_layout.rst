@@ -104,10 +104,10 @@ The layout is symmetric about the centre column apart from the two output rows, 
      - 0.789
      - 0.462
    * - Y_N
-     - 0.792
-     - 0.459
-     - 0.789
-     - 0.462N
+     - 0.819
+     - 0.391
+     - 0.813
+     - 0.398
    * - foot0
      - 0.638
      - 0.269

@@ -25,7 +25,7 @@ Benches
      - One inverter on full-swing sinusoidal clocks at fpc with the data of inv_swing and 4 fF loads.
      - phi_ua_per_um and phib_ua_per_um: the mean current of each clock source over cycles 4 to 19, per um of boost NMOS or PMOS width (both devices of the pair, widths from cells/sizes.toml). Over whole cycles a clock's capacitive charge returns, so this is the charge that does not.
 
-The evaluate current is defined over whole cycles because the current at the crest of evaluate is mostly coupling current. On the single-finger cell, with the clocks held at the crest, the pair conducted only about 8 pA per um at the typical corner, since the outputs settle within about 0.1 V of each other near VDDP. That hold has not been run on the 2/2/3/2/2 cell, but the rating study's held phases find no conduction through it even at the fast corner and V_C = 0.40 V (Logic-stage study, Evaluate and boost loss at the fast corner). The whole-cycle figure also holds the part of each output's swing that moves between the clocks and VDDP or VSSP, so it bounds the pair's evaluate current from above for the inputs it is given. Inputs that move as in a chain lose more (Clock charge below).
+The evaluate current is defined over whole cycles because the current at the crest of evaluate is mostly coupling current. On the single-finger cell, with the clocks held at the crest, the pair conducted only about 8 pA per um at the typical corner, since the outputs settle within about 0.1 V of each other near VDDP. The held-clock run has not been repeated on the 2/2/3/2/2 cell, but the rating study's held phases find no conduction through it even at the fast corner and V_C = 0.40 V (Logic-stage study, Evaluate and boost loss at the fast corner). The whole-cycle figure also holds the part of each output's swing that moves between the clocks and VDDP or VSSP, so it bounds the pair's evaluate current from above for the inputs it is given. Inputs that move as in a chain lose more (Clock charge below).
 
 Results
 -------

@@ -54,7 +54,7 @@ A boosted output starts from VDDP or VSSP, so the 50 percent point and a 20 to 8
 Tables
 ~~~~~~
 
-The delay and transition tables (template boost_edge_load) are indexed by the clock's slew and the load on each output. The three slews are the edges of tanks at 2, 4/3 and 1 times f_PC (45.2, 67.8 and 90.5 ps at f_PC = 0.5 GHz). The three loads are one, two and four gate inputs plus 2 fF of wire (3, 4 and 6 fF), taking a gate input as 1.0 fF, which was A of the single-finger cell (0.87 fF). A of the 2/2/3/2/2 cell measures 2.02 fF at the typical corner (Results), so the 6 fF point is two of today's gate inputs plus the wire, the load per output of the rating study's chain (Logic-stage study, Load per output), and the 3 and 4 fF points are lighter than one such input. Y and Y_N carry the same load in every run. max_capacitance is the heaviest load, which is the most that a rated output may drive.
+The delay and transition tables (template boost_edge_load) are indexed by the clock's slew and the load on each output. The three slews are the edges of tanks at 2, 4/3 and 1 times f_PC (45.2, 67.8 and 90.5 ps at f_PC = 0.5 GHz). The three loads are one, two and four gate inputs plus 2 fF of wire (3, 4 and 6 fF), taking a gate input as 1.0 fF, a round figure above A of the single-finger cell (0.87 fF). A of the 2/2/3/2/2 cell measures 2.02 fF at the typical corner (Results), so the 6 fF point is two of today's gate inputs plus the wire, the load per output of the rating study's chain (Logic-stage study, Load per output). The 4 fF point is one such input plus the wire, and the 3 fF point is lighter than any real fanout. Y and Y_N carry the same load in every run. max_capacitance is the heaviest load, which is the most that a rated output may drive.
 
 Delays run from PHI's 50 percent crossing to the output's 80 or 20 percent crossing. Each output's table holds one arc, because the only side state is the data.
 

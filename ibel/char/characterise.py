@@ -25,11 +25,13 @@ QUICK = 50e-12  # slew of the edges that only lead up to a measurement
 MAX_STEP = {"arc": 2e-12, "repeat": 2e-12, "input": 2e-12, "input_boost": 2e-12, "setup": 10e-12, "hold": 10e-12}
 
 # TABLE AXES
-# Clock edges of tanks at 2, 4/3 and 1 times f_PC. Loads are one, two and four
-# gate inputs plus 2 fF of wire, the study's estimate for 10 um of Metal2.
+# Clock edges of tanks at 2, 4/3 and 1 times f_PC. Loads are 1, 2 and 4 fF
+# plus 2 fF of wire, the study's estimate for 10 um of Metal2. The heaviest,
+# 6 fF, is two inputs of the current inverter and the wire, the load per
+# output that the rating holds for.
 TANK_MULTIPLES = (2.0, 4 / 3, 1.0)
 WIRE = 2.0e-15
-GATE_INPUT = 1.0e-15  # A measured 0.87 fF at the typical corner
+GATE_INPUT = 1.0e-15  # load step; A of the single-finger cell was 0.87 fF, of the current one 2.02 fF
 FANOUTS = (1, 2, 4)
 PUSH_OUT = 0.10  # setup and hold: clock-to-output delay grows by at most this share
 

@@ -140,12 +140,6 @@ def group_sizes(cell, sizes=None):
     return groups
 
 
-def device_sizes(cell, sizes=None):
-    """Finger width and length of each device, keyed by device name."""
-    groups = group_sizes(cell, sizes)
-    return {device.name: groups[device.size][1:] for device in circuits.circuit(cell).devices}
-
-
 def chain_options(devices, start):
     """Every way to lay a side's devices out from the centre net `start`.
 
