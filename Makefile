@@ -2,7 +2,7 @@ BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
-SETUP := $(filter $(VENV)/bin/python,$(PYTHON))
+SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 CELLS := boost_inv_1 boost_inv_1_r
 JOBS ?= 2
 TYPICAL_LIB := ibel_boost_typ_1p20V_25C.lib
@@ -14,10 +14,13 @@ all: cells extract coupling char crosscheck signoff benchcheck
 # PYTHON
 # A venv over the interpreter that carries the klayout module, so that a clean
 # clone with an empty HOME needs nothing else.
-$(VENV)/bin/python: requirements.txt
+# The stamp, not the interpreter's link, carries the date: the interpreter
+# the link points at can be older than any file here.
+$(VENV)/installed: requirements.txt
 	rm -rf $(VENV)
 	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
 
 # CELLS
 # The steps of the main job run in the order that all gives, each on what the
