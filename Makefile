@@ -7,9 +7,9 @@ CELLS := boost_inv_1 boost_inv_1_r
 JOBS ?= 2
 TYPICAL_LIB := ibel_boost_typ_1p20V_25C.lib
 
-.PHONY: all cells extract coupling char crosscheck views signoff benchcheck test check study route-probe clean
+.PHONY: all cells extract coupling char crosscheck views signoff benchcheck droopcheck test check study route-probe clean
 
-all: cells extract coupling char crosscheck signoff benchcheck
+all: cells extract coupling char crosscheck signoff benchcheck droopcheck
 
 # PYTHON
 # A venv over the interpreter that carries the klayout module, so that a clean
@@ -70,6 +70,10 @@ signoff:
 # second simulation.
 benchcheck: $(SETUP)
 	$(PYTHON) -m ibel.benchcheck
+
+# The rail drops of signoff's last droop runs against j r P^2 / 8.
+droopcheck: $(SETUP)
+	$(PYTHON) -m ibel.droopcheck
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
