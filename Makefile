@@ -6,10 +6,13 @@ SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 CELLS := boost_inv_1 boost_inv_1_r
 JOBS ?= 2
 TYPICAL_LIB := ibel_boost_typ_1p20V_25C.lib
+BLOCK_NETLIST := flow/block/ring.v
+BLOCK_TOP := boost_ring
+KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all cells extract coupling char crosscheck views signoff benchcheck test check study route-probe clean
+.PHONY: all cells extract coupling char crosscheck views signoff benchcheck test check study block route-probe clean
 
-all: cells extract coupling char crosscheck signoff benchcheck
+all: cells block extract coupling char crosscheck signoff benchcheck
 
 # PYTHON
 # A venv over the interpreter that carries the klayout module, so that a clean
@@ -78,6 +81,22 @@ check: test all
 
 study: $(SETUP)
 	$(PYTHON) -m study.logic_stage
+
+# BLOCK
+# The routed block for signoff's routed check, from the committed LEF and the
+# GDS that cells wrote. The netlist's clock pins are checked before OpenROAD
+# reads it, and the database's again before routing.
+block: $(SETUP)
+	$(PYTHON) -m ibel.block.phases $(BLOCK_NETLIST) --top $(BLOCK_TOP) --lef lef/*.lef
+	mkdir -p build/block
+	BLOCK_NETLIST=$(BLOCK_NETLIST) BLOCK_TOP=$(BLOCK_TOP) \
+	  openroad -no_init -threads 2 -exit flow/block/block.tcl > build/block/openroad.log 2>&1 \
+	  || { tail -5 build/block/openroad.log; exit 1; }
+	grep -E "^(phase check|block|metal3 room)" build/block/openroad.log
+	klayout -zz -rd routed=build/block/6_final.def -rd top=$(BLOCK_TOP) \
+	  -rd lefs="$(KIT_CELLS)/lef/sg13g2_tech.lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef $$(echo lef/*.lef)" \
+	  -rd gds="$(KIT_CELLS)/gds/sg13g2_stdcell.gds $$(echo build/gds/*.gds)" \
+	  -rd out=build/block/6_final.gds -r flow/block/merge.py
 
 # Detailed routing of a few inverters in every orientation beside a kit cell,
 # before the block flow exists. Not part of CI.

@@ -74,4 +74,51 @@ Block flow
 
 phi and phib are special nets in the block's database, like VDDP and VSSP, so that the power grid draws their stripes over the rows and the router never wires them pin by pin. OpenSTA times the block from a netlist in which they are clock ports.
 
+``make block`` (after ``make cells``) builds the routed block that signoff's routed check reads. Until the PRBS7 block exists it is a test block (flow/block/ring.v): a ring of four Boost inverters on alternating masters with one rail swap, and a static input that enters through a kit inverter into two more stages driving the outputs y and y_n. Each step is as follows:
+
+- ``python3 -m ibel.block.phases`` reads the structural Verilog and the LEF of our cells and fails when the PHI or PHIB pin of a clocked master is not on the net its master implies (PHI on phi for NAME, on phib for NAME_r). The OpenROAD script checks the linked database again before anything is placed.
+- OpenROAD (flow/block/block.tcl) reads the kit's technology and cell LEF and our LEF, builds CoreSite rows that alternate R0 and MX, and connects VDD, VSS, VDDP and VSSP with global_connect. phi and phib come from the netlist and are marked special.
+- The grid has Metal1 followpins for VDD and VSS joined by a Metal1 and Metal2 ring. VSSP, phi, phib and VDDP are Metal3 stripes across every row at 0, 1.26, 2.52 and 3.78 um from the row's VSS edge (0.62, 0.22, 0.22 and 0.62 um wide), so in an MX row they are mirrored while the nets stay on their tracks. Every 21.12 um a column of four Metal4 straps (VSSP, VDDP, phi, phib, 0.44 um wide) runs to the top of the die, with Via3 where a strap crosses its own net's stripe, and the block's pins for these four nets sit at the top end of the first column.
+- Each boost_vctap_1 in the netlist is placed, fixed, at the left of a strap column, filling the columns row by row from the bottom. The V_C straps then move to the tap's own Metal4 landings, so adding the tap needs only its LEF, its GDS and one netlist line per tap. The strap pitch is a placeholder until the droop bench sets it.
+- Placement, kit fillers, global and detailed routing on Metal2 to Metal5. The run fails on any router violation and writes build/block/6_final.odb and 6_final.def.
+- KLayout (flow/block/merge.py) writes build/block/6_final.gds from the DEF with the kit's layer map, with every cell's own GDS from build/gds and the kit's sg13g2_stdcell.gds in place of its abstract.
+
+The script also counts the Metal3 tracks left for signals in every row of the routed database (build/block/metal3_room.txt). A track is blocked where a stripe or a cell's Metal3 lies within the spacing rule of a minimum-width wire on it.
+
+.. list-table:: Metal3 tracks of 9 per row left for signals in the routed test block
+   :header-rows: 1
+
+   * - over
+     - free tracks
+     - heights from the VSS edge (um)
+   * - kit cells and fillers
+     - 4
+     - 0.84, 1.68, 2.10, 2.94
+   * - Boost inverters
+     - 2
+     - 0.84, 2.94
+   * - a whole row holding an inverter
+     - 2
+     - 0.84, 2.94
+
+Every row gives the same counts in either orientation, which agrees with the Cell layout note (Row frame). The test block routes with no violation, using Metal3 on the free tracks.
+
+signoff's routed check passes on the test block (DRC with the kit's deck, LVS of 62 devices). With one boost_inv_1_r swapped for boost_inv_1 in the routed database, LVS fails with phi and phib crossed at that instance, which is the short that the two masters and the phase check exist to prevent.
+
+.. list-table:: Run times on two cores (taskset), alone
+   :header-rows: 1
+
+   * - step
+     - wall time (s)
+   * - floorplan, phase check, grid and placement
+     - 0.2
+   * - global route
+     - 0.1
+   * - detailed route
+     - 7.9
+   * - make block in all, with the phase check and the GDS merge
+     - 11.2
+   * - signoff run --only routed (DRC and LVS of the block)
+     - 10.4
+
 The block-level fault that puts one gate on the wrong master is planted after the phase-assignment script has run, in the routed netlist, so that it reaches the bit-error row it is meant to fail. The fault entry names that row as the check expected to fail.

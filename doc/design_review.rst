@@ -18,7 +18,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - PHI and PHIB drawn as mirror images, so that the row a gate lands in sets its phase. About half the gates of a placed block would tie PHI to the phib stripe and short the tank.
      - serious
      - Two masters per clocked cell. NAME taps clock track 1 with PHI and NAME_r taps track 2. Every row carries phi on track 1 and phib on track 2, so the netlist chooses the phase and the placer is free.
-     - Both inverter masters are drawn and pass drc, lvs and lef in signoff. The routed LVS of a block and the check before routing that each PHI pin sits on its master's net are not built yet (V_C tap cell and routed block).
+     - Both inverter masters are drawn and pass drc, lvs and lef in signoff. ``python3 -m ibel.block.phases`` checks the block's netlist before OpenROAD reads it, and the block script checks the linked database again, with tests/test_block_phases.py holding netlists that break the rule. signoff's routed LVS passes on the test block (PRBS7 block rules, Block flow), and the same block with one boost_inv_1_r swapped for boost_inv_1 after routing fails it with phi and phib crossed.
    * - 2
      - One rated frequency per corner needs two inductors. A tank forced away from its own frequency swings PHI past both rails and crosses VDD/2 several times a period.
      - serious
@@ -93,7 +93,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - The Metal3 rails of every row, drawn as stripes over kit cells too, leave the block almost no Metal3 for signals. With 0.44 um clock tracks and 0.62 um edge rails on the 0.42 um grid, hardly any of the nine routing tracks of a row is free, and every Via2 to Via3 stack needs a Metal3 landing.
      - serious
      - Clock tracks narrowed to 0.22 um and placed on routing tracks 3 and 6, so each blocks only its own track. Four of nine tracks stay free over kit cells. Over the inverter two stay free, because its foot wires run between the clock tracks to keep the foot's clock coupling equal in both masters (Cell layout, Row frame). The edge rails stay 0.62 um because their Via2 must sit inside the Metal2 margin at the row edge.
-     - A probe route of six inverters with OpenROAD (no power grid) is the only run so far. The routed block (V_C tap cell and routed block) is the cover. Listed as release:case:metal3_room.
+     - The routed test block, with the stripes drawn over kit cells and fillers, leaves four of nine Metal3 tracks free over kit cells and two over the inverter in every row, counted from the routed database, and routes with no violation (PRBS7 block rules, Block flow). The PRBS7 block is not routed yet.
    * - 17
      - A VDDL row whose VDD edge faces a core row shares that row's Metal1 VDD rail and N-well, so VDDL is shorted to VDD. Splitting the wells takes 1.8 um (NW.b1).
      - serious
@@ -113,7 +113,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - If phi and phib are signal nets the router wires every clock pin and the grid draws no stripes. If they are supply nets, OpenSTA loses the clock of the flip-flop views.
      - moderate
      - Special nets in the block's database, and timing from a netlist in which they are clock ports (PRBS7 block rules, Block flow).
-     - Not built yet (V_C tap cell and routed block).
+     - phi and phib are special nets with their own Metal3 stripes and Metal4 straps in the test block, and the router leaves them alone (PRBS7 block rules, Block flow). Timing from a netlist with clock ports is not built yet (PRBS7 block).
    * - 21
      - The reset-release sweep (eight release points at two corners) takes about 10 minutes on 2 cores by the plan's own simulation rate, more than all block benches were given.
      - moderate
