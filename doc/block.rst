@@ -78,8 +78,8 @@ phi and phib are special nets in the block's database, like VDDP and VSSP, so th
 
 - ``python3 -m ibel.block.phases`` reads the structural Verilog and the LEF of our cells and fails when the PHI or PHIB pin of a clocked master is not on the net its master implies (PHI on phi for NAME, on phib for NAME_r). The OpenROAD script checks the linked database again before anything is placed.
 - OpenROAD (flow/block/block.tcl) reads the kit's technology and cell LEF and our LEF, builds CoreSite rows that alternate R0 and MX, and connects VDD, VSS, VDDP and VSSP with global_connect. phi and phib come from the netlist and are marked special.
-- The grid has Metal1 followpins for VDD and VSS joined by a Metal1 and Metal2 ring. VSSP, phi, phib and VDDP are Metal3 stripes across every row at 0, 1.26, 2.52 and 3.78 um from the row's VSS edge (0.62, 0.22, 0.22 and 0.62 um wide), so in an MX row they are mirrored while the nets stay on their tracks. Every 21.12 um a column of four Metal4 straps (VSSP, VDDP, phi, phib, 0.44 um wide) runs to the top of the die, with Via3 where a strap crosses its own net's stripe, and the block's pins for these four nets sit at the top end of the first column.
-- Each boost_vctap_1 in the netlist is placed, fixed, at the left of a strap column, filling the columns row by row from the bottom. The V_C straps then move to the tap's own Metal4 landings, so adding the tap needs only its LEF, its GDS and one netlist line per tap. The strap pitch is a placeholder until the droop bench sets it.
+- The grid has Metal1 followpins for VDD and VSS joined by a Metal1 and Metal2 ring. VSSP, phi, phib and VDDP are Metal3 stripes across every row at 0, 1.26, 2.52 and 3.78 um from the row's VSS edge (0.62, 0.22, 0.22 and 0.62 um wide), so in an MX row they are mirrored while the nets stay on their tracks. Every 76.8 um (160 sites) a column of four Metal4 straps (VSSP, VDDP, phi, phib, 0.44 um wide) runs to the top of the die, with Via3 where a strap crosses its own net's stripe, and the block's pins for these four nets sit at the top end of the first column.
+- Each boost_vctap_1 in the netlist is placed, fixed, at the left of a strap column, filling the columns row by row from the bottom. The V_C straps then move to the tap's own Metal4 landings, so adding the tap needs only its LEF, its GDS and one netlist line per tap. The strap pitch is the one that the droop bench passes at both corners (V_C droop and strap pitch, Sweep). The 43.2 um test ring holds one column.
 - Placement, kit fillers, global and detailed routing on Metal2 to Metal5. The run fails on any router violation and writes build/block/6_final.odb and 6_final.def.
 - KLayout (flow/block/merge.py) writes build/block/6_final.gds from the DEF with the kit's layer map, with every cell's own GDS from build/gds and the kit's sg13g2_stdcell.gds in place of its abstract.
 

@@ -52,7 +52,7 @@ The bench holds one strap period of a pair of rows. Each rail is a ladder of 16 
      - 1 ohm on each of VDDP and VSSP, straps included, feeding 45 gates that draw at once
      - assumed, every gate of the PRBS7 block on one phase
 
-The clock-charge check of the logic-stage study measures the charge that one gate of the inverter chain takes from VDDP per cycle: 10.87 fC at the typical corner and 6.43 fC at the slow one, with 8.95 and 4.26 fC returned to VSSP (split4-tt-vc380-f0500-probe-n22322, split4-ss-vc370-f0500-probe-n22322). We take 11 fC at both corners and return all of it to VSSP, which overstates the slow corner by a factor of 1.7. The same chain, rerun once by hand with the supply currents of stage 2 written out (an ad hoc run whose script is not committed), shows the draw as one pulse per cycle around the crest of PHI, 29.3 to 31.6 uA at its peak and 360 ps wide at half height at the typical corner, and 19.5 to 21.2 uA and about 300 ps at the slow corner. The bench's triangle carries the same charge in 190 ps at half height, so its 57.9 uA peak is 1.8 times the measured one and matches the 57 uA per gate of the IR budget (Boost-logic serial cells for SG13G2, Row and layout conventions).
+The clock-charge check of the logic-stage study measures the charge that one gate of the inverter chain takes from VDDP per cycle: 10.87 fC at the typical corner and 6.43 fC at the slow one, with 8.95 and 4.26 fC returned to VSSP (split4-tt-vc380-f0500-probe-n22322, split4-ss-vc370-f0500-probe-n22322). We take 11 fC at both corners and return all of it to VSSP, which overstates the slow corner by a factor of 1.7. The same chain, rerun once outside the study's commands with the supply currents of stage 2 written out (an ad hoc run whose script is not committed), shows the draw as one pulse per cycle around the crest of PHI, 29.3 to 31.6 uA at its peak and 360 ps wide at half height at the typical corner, and 19.5 to 21.2 uA and about 300 ps at the slow corner. The bench's triangle carries the same charge in 190 ps at half height, so its 57.9 uA peak is 1.8 times the measured one and matches the 57 uA per gate of the IR budget (Boost-logic serial cells for SG13G2, Row and layout conventions).
 
 The rail's RC time constant over a period is below a picosecond, so the rails act as plain resistors and the peak current sets the droop. The source sees every strap period of the block at once, so in a one-period bench its output impedance is multiplied by the number of periods it feeds (block_gates over the gates in one period). Its drop is then 45 x 57.9 uA x 1 ohm = 2.6 mV per rail at the peak, whatever the pitch, and 5.2 mV on V_C. The block draws 0.5 pC per cycle, and its tap decoupling at 76.8 um (about 0.14 pF per rail) would droop by volts on its own, so the source and the rails carry the pulse and the decoupling barely moves the figures.
 

@@ -9,7 +9,7 @@ set top [setting BLOCK_TOP boost_ring]
 set out [setting BLOCK_OUT build/block]
 set rows [setting BLOCK_ROWS 4]
 set sites [setting BLOCK_SITES 90]
-set strap_pitch [setting BLOCK_STRAP_PITCH 21.12]
+set strap_pitch [setting BLOCK_STRAP_PITCH 76.8]
 set tap_master boost_vctap_1
 
 set site_width 0.48
