@@ -3,7 +3,9 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
-CELLS := boost_inv_1 boost_inv_1_r
+CELLS := boost_inv_1 boost_inv_1_r boost_vctap_1
+# The clocked masters; the V_C tap has no logic and no timing view.
+MASTERS := boost_inv_1 boost_inv_1_r
 JOBS ?= 2
 TYPICAL_LIB := ibel_boost_typ_1p20V_25C.lib
 
@@ -44,7 +46,7 @@ coupling: $(SETUP)
 # TIMING VIEWS
 # One ngspice process per master and corner on signoff's extracted netlists.
 char: $(SETUP)
-	$(PYTHON) -m ibel.char.characterise --jobs $(JOBS) $(CELLS)
+	$(PYTHON) -m ibel.char.characterise --jobs $(JOBS) $(MASTERS)
 	$(PYTHON) -m ibel.char.liberty --out build/lib
 	$(PYTHON) -m ibel.char.verilog --lib build/lib/$(TYPICAL_LIB) --out build/cells
 
@@ -57,9 +59,10 @@ crosscheck: $(SETUP)
 views: cells extract char
 	mkdir -p lef lib
 	for cell in $(CELLS); do \
-	  cp build/cells/$$cell/$$cell.spice build/cells/$$cell/$$cell.v cells/$$cell/ ; \
+	  cp build/cells/$$cell/$$cell.spice cells/$$cell/ ; \
 	  cp build/lef/$$cell.lef lef/ ; \
 	done
+	for cell in $(MASTERS); do cp build/cells/$$cell/$$cell.v cells/$$cell/ ; done
 	cp build/lib/*.lib lib/
 	cp build/benches/inv_*.sp benches/
 

@@ -50,13 +50,25 @@ INV_DEVICES = (
     Device("MBP1", PMOS, "Y_N", "Y", "PHIB", "VDD", "boost_p"),
 )
 
+# V_C TAP
+# No logic. Decoupling from VDDP to VSS and from VSSP to VDD, each a MOS with
+# its gate on the Boost supply and its channel, drain and source on the
+# opposite core rail. Across VDDP and VSSP it would be biased at only V_C.
+VCTAP_PORTS = ("VDDP", "VSSP", "VDD", "VSS")
+
+VCTAP_DEVICES = (
+    Device("MDN", NMOS, "VSS", "VDDP", "VSS", "VSS", "decap_n"),
+    Device("MDP", PMOS, "VDD", "VSSP", "VDD", "VDD", "decap_p"),
+)
+
 # The _r master has the same circuit; only the clock track that its PHI pin
 # taps differs in the layout.
-SIZE_FAMILY = {"boost_inv_1": "boost_inv_1", "boost_inv_1_r": "boost_inv_1"}
+SIZE_FAMILY = {"boost_inv_1": "boost_inv_1", "boost_inv_1_r": "boost_inv_1", "boost_vctap_1": "boost_vctap_1"}
 
 CIRCUITS = {
     "boost_inv_1": Circuit("boost_inv_1", INV_PORTS, INV_DEVICES),
     "boost_inv_1_r": Circuit("boost_inv_1_r", INV_PORTS, INV_DEVICES),
+    "boost_vctap_1": Circuit("boost_vctap_1", VCTAP_PORTS, VCTAP_DEVICES),
 }
 
 

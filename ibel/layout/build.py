@@ -6,10 +6,12 @@ import sys
 from pathlib import Path
 
 from ibel import circuits
-from ibel.layout import inverter, lef, magic
+from ibel.layout import inverter, lef, magic, vctap
 from ibel.layout.shapes import GeometryError
 
 KITS = ("ihp-sg13g2",)
+
+DRAWERS = {**{cell: inverter.draw for cell in inverter.MASTERS}, **{cell: vctap.draw for cell in vctap.CELLS}}
 
 
 def generate(cells, out, pdk_root, run_magic=True, sizes=None):
@@ -19,7 +21,7 @@ def generate(cells, out, pdk_root, run_magic=True, sizes=None):
         folder.mkdir(parents=True, exist_ok=True)
     rc = magic.rcfile(pdk_root)
     for cell in cells:
-        drawing = inverter.draw(cell, sizes)
+        drawing = DRAWERS[cell](cell, sizes)
         script = folders["tcl"] / f"{cell}.tcl"
         script.write_text(magic.tcl(drawing, folders["mag"].resolve(), folders["gds"].resolve()))
         (folders["lef"] / f"{cell}.lef").write_text(lef.write(drawing))
@@ -29,7 +31,7 @@ def generate(cells, out, pdk_root, run_magic=True, sizes=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ibel.layout.build", description=__doc__)
-    parser.add_argument("cells", nargs="*", default=sorted(inverter.MASTERS))
+    parser.add_argument("cells", nargs="*", default=sorted(DRAWERS))
     parser.add_argument("--out", default="build")
     parser.add_argument("--kit", default="ihp-sg13g2")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
@@ -39,9 +41,9 @@ def main(argv=None):
 
     if args.kit not in KITS:
         parser.exit(2, f"error: unknown kit '{args.kit}'; this generator draws for {', '.join(KITS)}\n")
-    unknown = [cell for cell in args.cells if cell not in inverter.MASTERS]
+    unknown = [cell for cell in args.cells if cell not in DRAWERS]
     if unknown:
-        parser.exit(2, f"error: unknown cell '{unknown[0]}'; known cells: {', '.join(sorted(inverter.MASTERS))}\n")
+        parser.exit(2, f"error: unknown cell '{unknown[0]}'; known cells: {', '.join(sorted(DRAWERS))}\n")
     if not args.pdk_root:
         parser.exit(2, "error: PDK_ROOT is not set and --pdk-root was not given\n")
     rc = magic.rcfile(args.pdk_root)

@@ -1,10 +1,13 @@
 """LEF abstract of a drawing: rails and signal pins, every other metal as OBS."""
 
-LEF_LAYERS = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3"}
+LEF_LAYERS = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4"}
 
-# Shared rails carry these nets as pins on one layer only; their stubs and
-# risers below are obstructions, so the router never lands on them.
-RAIL_LAYERS = {"VDD": "m1", "VSS": "m1", "VDDP": "m3", "VSSP": "m3", "PHI": "m3", "PHIB": "m3"}
+# Shared rails carry these nets as pins on their rail layer only; their stubs
+# and risers below are obstructions, so the router never lands on them. The
+# Metal4 strap landings of VDDP and VSSP are pins too, because the block's
+# straps lie on them and an obstruction under a strap is a short to the router.
+RAIL_LAYERS = {"VDD": ("m1",), "VSS": ("m1",), "VDDP": ("m3", "m4"), "VSSP": ("m3", "m4"),
+               "PHI": ("m3",), "PHIB": ("m3",)}
 
 
 def microns(value):
@@ -19,7 +22,7 @@ def rect_line(rect):
 def pin_rects(drawing, pin):
     metal = [rect for rect in drawing.rects if rect.layer in LEF_LAYERS and rect.net == pin.name]
     if pin.name in RAIL_LAYERS:
-        metal = [rect for rect in metal if rect.layer == RAIL_LAYERS[pin.name]]
+        metal = [rect for rect in metal if rect.layer in RAIL_LAYERS[pin.name]]
     if not metal:
         raise ValueError(f"{drawing.name}: pin {pin.name} has no metal")
     return metal

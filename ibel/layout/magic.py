@@ -7,8 +7,8 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 
 # Diffusion, poly and metal go down before the contacts and vias that join them
-PAINT_ORDER = ("nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "m1", "m2", "m3",
-               "psc", "nsc", "ndc", "pdc", "pc", "via1", "via2")
+PAINT_ORDER = ("nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "m1", "m2", "m3", "m4",
+               "psc", "nsc", "ndc", "pdc", "pc", "via1", "via2", "via3")
 
 
 def microns(value):
