@@ -156,7 +156,79 @@ Every device is 1 to 3 fingers of length 0.13 um, and its width in cells/sizes.t
 
 The generator stops with a message naming the limit when a sizes table breaks one of these, and tests/test_layout.py holds a table just past each of them. Each finger count of each group, varied one at a time from 3/2/3/3/3, and the sets 1/1/1/1/1, 2/2/2/2/2 and 2/2/3/2/2 were built with Magic in scratch copies and passed signoff's drc, abutment and lvs. That sweep is not part of CI, which checks the committed sizes. Cell widths for the rating study's sets come from ``ibel.layout.inverter.cell_sites``, which draws the set without Magic.
 
+V_C tap
+-------
+
+boost_vctap_1 sits under every pair of vertical Metal4 V_C straps in a Boost row. It lands a VSSP strap on the VSSP rail and a VDDP strap on the VDDP rail, and fills the rest of its width with MOS decoupling. It has no logic and no signal pin. The cell follows the row frame on Metal1 and Metal3 but carries no clock tracks, so in a block the power grid draws the phi and phib stripes over it as over kit cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - use
+     - layer
+   * - VDDP
+     - power
+     - Metal3 rail, Metal4 landing
+   * - VSSP
+     - ground
+     - Metal3 rail, Metal4 landing
+   * - VDD, VSS
+     - power, ground (abutment)
+     - Metal1 rail
+
+Floorplan:
+
+- Each landing is a row of Via3 cuts on its rail at the height of the inverter's Via2 cuts (0.205 um from the edge), under a Metal4 pad as tall as the cut. A taller pad would face the mirrored row's pad across the edge closer than M4.b allows.
+- Landings are centred on Metal4 tracks (0.48 um pitch, offset 0 in the tech LEF, so on site boundaries). VSSP takes the leftmost track that keeps its pad 0.105 um from the side, and VDDP the rightmost. Between the two pads there must be at least the wide-metal spacing (M4.e, 0.24 um). With three cuts per landing the pads are 1.11 um long and the cell is 7 sites (3.36 um) wide, the fewest that fit. The landings sit at 0.96 and 2.40 um.
+- The NMOS decoupling (gate on VDDP, source, drain and bulk on VSS) fills the lower half from 0.48 to 1.44 um, and the PMOS (gate on VSSP, the rest on VDD) the N-well from 2.36 to 3.30 um. Both keep 0.33 um from the tap diffusion (pSD.i and pSD.j with their extensions). Source and drain columns run straight into the Metal1 rails.
+- Each device's gates are joined by a poly bar on the side towards the other device, with one contact. A Metal2 riser from it goes to a Via2 on the gate's rail. The VDDP riser sits on the leftmost NMOS gate and the VSSP riser on the rightmost PMOS gate, which keeps each Via2 clear of its own rail's Via3 row.
+- The PMOS diffusion keeps 0.65 um from the sides. Magic grows pSD 0.18 um around it, and some kit cells take their pSD 0.16 um past their own sides, so less than that breaks pSD.b at an abutment.
+
+At the committed sizes the NMOS is two fingers of 0.96 by 0.92 um and the PMOS one finger of 0.94 by 1.38 um. A single PMOS finger gives 16.3 fF at typical against 11.7 fF for two fingers of 0.50 um, because the contact columns cost more width than the longer channel costs in resistance at 1.6 GHz.
+
+A V_C landing must stay where the straps are, so the tap is placed in R0 or MX only. A flip about the vertical axis would swap the VSSP and VDDP landings under the straps.
+
+Pins and decoupling
+~~~~~~~~~~~~~~~~~~~
+
+The LEF declares the Metal4 pads as pins of VDDP and VSSP together with their Metal3 rails. The block's straps lie on these pads, and a router treats an obstruction under a wire as a short. The gate risers and their pads stay obstructions, as in the inverter. The LEF of every cell is written from the same shapes as the GDS.
+
+The tap has no Liberty view and no Verilog model. signoff's logic and arcs checks are replaced by the vctap_decap bench, which drives each Boost rail with a small signal at its operating point and reads the capacitance to the other rails at 1.6 GHz (1 / (2 pi 100 ps), the length of a phase's draw):
+
+.. list-table:: Decoupling of boost_vctap_1 (fF), from ``signoff sim signoff/boost.toml vctap_decap`` on the extracted cell at this commit
+   :header-rows: 1
+
+   * - rail
+     - typical
+     - slow
+     - row minimum
+   * - VDDP
+     - 22.8
+     - 21.3
+     - 16
+   * - VSSP
+     - 16.3
+     - 15.4
+     - 11
+
+This decoupling does not hold the droop. At 20 mV it stores about 0.4 fC, while a single inverter draws 5.7 fC at a boost edge, so the Metal3 rails and the straps carry the droop budget. The minima sit about a quarter below the drawn figures, so that an open gate or a lost NMOS finger fails the bench. Each landing adds the resistance of its Via3 cuts (20 ohm per cut in the tech LEF, 6.7 ohm for three) in series with the rail, and the droop bench must count it.
+
+Sizes the tap can take
+~~~~~~~~~~~~~~~~~~~~~~
+
+cells/sizes.toml gives the width in sites, the Via3 cuts per landing and each decoupling device. The generator stops with a message naming the limit when:
+
+- the sites cannot hold both landings at their Metal4 spacing;
+- a device's gates do not fit the width (Metal1 0.23 um from the sides for the NMOS, the pSD margin for the PMOS);
+- the NMOS is wider than 0.96 um (NW.d), the PMOS wider than 1.24 um (NW.c), or both together leave less than 0.92 um for the two gate bars between them;
+- a finger is narrower than 0.345 um, which leaves no room for a contact below the gate contact's Metal1;
+- the two gate risers come closer than 0.41 um;
+- a finger count is outside 1 to 4, a width does not split on the grid, or a length is off the 10 nm step.
+
+tests/test_vctap.py holds a table just past each of these.
+
 Checks
 ------
 
-signoff's drc, abutment, lvs, pex, lef and original checks run on both masters in every ``make`` run, and ``make coupling`` checks the clock balance of the extracted masters. The generator's own tests (tests/test_layout.py) cover its command line (a missing PDK, an unknown cell and the kit name nokit), identical Magic Tcl from two runs, every finger count of every device group, each of the size limits above with a table just past it, that the two masters differ only in Via2 and clock nets, the port order of the labels and the LEF, and that every metal shape is in the LEF as a pin or an obstruction.
+signoff's drc, abutment, lvs, pex, lef and original checks run on both masters and the V_C tap in every ``make`` run, and ``make coupling`` checks the clock balance of the extracted masters. The generator's own tests (tests/test_layout.py) cover its command line (a missing PDK, an unknown cell and the kit name nokit), identical Magic Tcl from two runs, every finger count of every device group, each of the size limits above with a table just past it, that the two masters differ only in Via2 and clock nets, the port order of the labels and the LEF, and that every metal shape is in the LEF as a pin or an obstruction.

@@ -100,7 +100,7 @@ class Decap:
         self.pitch = length + 2 * CONT_GATE_SPACE + CONT
         self.first = (width - fingers * self.pitch) // 2
         if self.first < margin:
-            most = (width - 2 * margin) // fingers - 2 * CONT_GATE_SPACE - CONT
+            most = ((width - 2 * margin) // fingers - 2 * CONT_GATE_SPACE - CONT) // (2 * GRID) * 2 * GRID
             raise GeometryError(
                 f"{cell}: {name} ({fingers} x {length / 1000:.3f} um) does not fit {width // SITE_WIDTH} sites; "
                 f"the longest gate that fits is {most / 1000:.3f} um")
@@ -137,7 +137,8 @@ class Floorplan:
         if self.vssp_riser - self.vddp_riser < 2 * VIA_M2_HALF + M2_SPACE:
             raise GeometryError(
                 f"{cell}: the VDDP riser on decap_n and the VSSP riser on decap_p are "
-                f"{(self.vssp_riser - self.vddp_riser) / 1000:.3f} um apart; give each device two fingers or more")
+                f"{(self.vssp_riser - self.vddp_riser) / 1000:.3f} um apart and need "
+                f"{(2 * VIA_M2_HALF + M2_SPACE) / 1000:.3f} um; give decap_n two fingers or longer gates")
         for riser, (low, high) in ((self.vddp_riser, self.pads["VDDP"]), (self.vssp_riser, self.pads["VSSP"])):
             if riser + VIA_M2_END > low and riser - VIA_M2_END < high:
                 raise GeometryError(f"{cell}: a gate riser's Via2 falls under a strap landing")
