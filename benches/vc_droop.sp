@@ -14,7 +14,9 @@
 .param pulse_base = 380p
 .param gate_pitch = 12            $ um, the 25 sites of boost_inv_1
 .param rows = 2                   $ rows sharing each rail
-.param tap_decap = 20f            $ boost_vctap_1, VDDP to VSS and VSSP to VDD
+.param tap_decap_p = 21f          $ boost_vctap_1, VDDP to VSS, its decoupling bench at slow
+.param tap_decap_n = 15f          $ boost_vctap_1, VSSP to VDD, its decoupling bench at slow
+.param landing_ohm = 6.67         $ three Via3 cuts of 20 ohm under each strap landing of boost_vctap_1
 .param source_ohm = 1             $ V_C source and straps, each of VDDP and VSSP
 .param block_gates = 45
 
@@ -30,14 +32,17 @@
 * SUPPLIES
 * The source feeds block_gates gates drawing at once, so one period sees its
 * output impedance multiplied by share. Each rail takes one tap cell from
-* each row that shares it.
+* each row that shares it, and the strap reaches the rail through the Via3
+* cuts of those cells' landings.
 vvdd vdd 0 {vdd}
 vvddp vddp_edge 0 {vdd / 2 + vc / 2}
 vvssp vssp_edge 0 {vdd / 2 - vc / 2}
-rsource_p vddp_edge p0 {source_ohm * share}
-rsource_n vssp_edge n0 {source_ohm * share}
-ctap_p p0 0 {rows * tap_decap}
-ctap_n n0 vdd {rows * tap_decap}
+rsource_p vddp_edge strap_p {source_ohm * share}
+rsource_n vssp_edge strap_n {source_ohm * share}
+rlanding_p strap_p p0 {landing_ohm / rows}
+rlanding_n strap_n n0 {landing_ohm / rows}
+ctap_p p0 0 {rows * tap_decap_p}
+ctap_n n0 vdd {rows * tap_decap_n}
 
 * LOAD
 * A unit triangle once a cycle with its peak on the crest of PHI, where the

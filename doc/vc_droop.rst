@@ -44,9 +44,13 @@ The bench holds one strap period of a pair of rows. Each rail is a ladder of 16 
      - one boost_inv_1 (12 um) per site on each of the two rows that share a rail
      - assumed, every site on one phase
    * - tap cell decoupling
-     - tap_decap
-     - 20 fF from VDDP to VSS and 20 fF from VSSP to VDD per tap cell, one tap per row at each strap
-     - assumed until boost_vctap_1 is drawn
+     - tap_decap_p, tap_decap_n
+     - 21 fF from VDDP to VSS and 15 fF from VSSP to VDD per tap cell, one tap per row at each strap
+     - boost_vctap_1's decoupling bench at the slow corner (rows vctap_decap_vddp and vctap_decap_vssp)
+   * - strap landing
+     - landing_ohm
+     - 6.67 ohm per landing (three Via3 cuts of 20 ohm, the tech LEF's figure), two landings in parallel on each shared rail
+     - boost_vctap_1's layout
    * - V_C source
      - source_ohm, block_gates
      - 1 ohm on each of VDDP and VSSP, straps included, feeding 45 gates that draw at once
@@ -122,7 +126,9 @@ Runs of ``signoff sim signoff/boost.toml vc_droop -j 6 --at strap_pitch=19.2,38.
      - 0.3701 V
      - 19.1 mV
 
-Below 40 um the source's 5.2 mV sets the droop and the rails add almost nothing. The rail term grows with the square of the pitch and passes the source's at about 120 um. We choose 76.8 um, the default of the bench. At the slow corner it leaves 12.2 mV above the floor with 2.5 mV of rail droop on V_C, so twice the rail resistance, or twice the current through rails and source together, still passes. At 153.6 um only 5.1 mV would be left, which a 2 ohm source would use up. vc_max_v stays within 0.2 mV of the source setting at every pitch, because the modelled load only draws.
+The sweep was run before the bench had the tap's landing resistance and its drawn decoupling (20 fF on both rails then). With both, the main job's signoff run at 76.8 um gives vc_min_v of 0.3673 V at typical and 0.3571 V at slow, and vc_max_v of 0.3801 and 0.3701 V (build/signoff/boost/spec/values.csv of the run on the commit that added them). The landings take another 5.1 mV of V_C at the slow corner, and the sweep was not repeated with them.
+
+Below 40 um the source's 5.2 mV sets the droop and the rails add almost nothing. The rail term grows with the square of the pitch and passes the source's at about 120 um. We choose 76.8 um, the default of the bench. Without the landings it left 12.2 mV above the floor at the slow corner with 2.5 mV of rail droop on V_C, so twice the rail resistance, or twice the current through rails and source together, still passed. With the landings 7.1 mV remain, which twice the rail resistance still leaves but twice the current does not. At 153.6 um only 5.1 mV would be left, which a 2 ohm source would use up. vc_max_v stays within 0.2 mV of the source setting at every pitch, because the modelled load only draws.
 
 Hand check
 ----------
@@ -158,7 +164,7 @@ The figures are from the sweep runs typ_1p20V_25C_strap_pitch_76.8 and slow_1p08
 Not modelled
 ------------
 
-- The real decoupling of boost_vctap_1, its via stacks from the straps to the rails and the series resistance of its MOS capacitors. The tap cell is not drawn yet, and 20 fF per rail is a stated value.
+- The series resistance of boost_vctap_1's MOS capacitors, and the Via2 and Metal2 of its stacks below the Metal3 rails. Its decoupling and its Via3 landings are in the bench.
 - The rails continued over kit cells and fillers by the routed block's stripes, and their vias. Every site is taken as a Boost inverter on the same phase, which overstates the load of a real row.
 - The coupling of the clock tracks and of the headers' and footers' gates into the rails, which lifts VDDP and drops VSSP at the boost edge. Nothing in the bench raises V_C, so vc_max_v only shows that the modelled load cannot push V_C past the ceiling. The raise from coupling and from a VDD droop through the tap decoupling (design review row 12) stays to be measured on the routed block.
 - The Metal4 straps' own resistance and the path from the block edge, which are lumped into the source's 1 ohm, and the source's inductance and tolerance.

@@ -196,7 +196,8 @@ def test_lef_pins_follow_the_ports_and_cover_every_metal():
     pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert pins == list(circuit("boost_inv_1").ports)
     rects = sum(1 for rect in drawing.rects if rect.layer in lef.LEF_LAYERS)
-    assert sum(1 for line in text.splitlines() if line.split()[:1] == ["RECT"]) == rects
+    cuts = len({(rect.layer, rect.x0, rect.y0) for rect in drawing.rects if rect.layer in lef.CUT_LAYERS})
+    assert sum(1 for line in text.splitlines() if line.split()[:1] == ["RECT"]) == rects + cuts
     assert "SITE CoreSite ;" in text and f"SIZE {lef.microns(drawing.width)} BY 3.78 ;" in text
 
 
@@ -219,3 +220,14 @@ def test_magic_failure_is_not_a_pass(tmp_path):
     script.write_text("paint nolayer\nquit -noprompt\n")
     with pytest.raises(RuntimeError, match="magic failed"):
         magic.run(script, magic.rcfile(os.environ["PDK_ROOT"]), tmp_path, tmp_path)
+
+
+def test_via_cuts_are_obstructions_at_their_own_size():
+    drawing = inverter.draw("boost_inv_1")
+    text = lef.write(drawing)
+    obstructions = text[text.index("  OBS"):]
+    via = next(rect for rect in drawing.rects if rect.layer == "via1")
+    border = lef.MAGIC_VIA_BORDER
+    cut = " ".join(lef.microns(value) for value in (via.x0 + border, via.y0 + border, via.x1 - border, via.y1 - border))
+    assert "LAYER Via1 ;" in obstructions and f"RECT {cut} ;" in obstructions
+    assert "LAYER Via2 ;" in obstructions

@@ -170,7 +170,8 @@ def test_lef_pins_follow_the_ports_and_cover_every_metal():
     pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert pins == list(circuit(CELL).ports)
     rects = sum(1 for rect in drawing.rects if rect.layer in lef.LEF_LAYERS)
-    assert sum(1 for line in text.splitlines() if line.split()[:1] == ["RECT"]) == rects
+    cuts = len({(rect.layer, rect.x0, rect.y0) for rect in drawing.rects if rect.layer in lef.CUT_LAYERS})
+    assert sum(1 for line in text.splitlines() if line.split()[:1] == ["RECT"]) == rects + cuts
     assert f"SIZE {lef.microns(drawing.width)} BY 3.78 ;" in text
 
 

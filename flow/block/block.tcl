@@ -148,6 +148,15 @@ if {$tap ne "NULL"} {
     }
   }
 }
+# The clock straps of a column move out past the tap's wide landings, on the
+# Metal4 track grid, keeping the wide-metal spacing (M4.e) to them.
+if {$tap ne "NULL"} {
+  set vddp [lindex [lsearch -index 0 -inline $straps VDDP] 1]
+  set step [expr {3 * $site_width}]
+  lset straps [lsearch -index 0 $straps phi] [list phi [expr {$vddp + $step}]]
+  lset straps [lsearch -index 0 $straps phib] [list phib [expr {$vddp + 2 * $step}]]
+}
+
 set columns {}
 set reach [expr {[lindex [lsort -real [lmap strap $straps {lindex $strap 1}]] end] + $strap_width}]
 for {set x $core_x0} {$x + $reach <= $core_x1} {set x [expr {$x + $strap_pitch}]} {

@@ -22,6 +22,6 @@ module boost_ring (en, y, y_n, phi, phib, VDDP, VSSP, VDD, VSS);
   boost_inv_1_r u_r3 (.A(r2), .A_N(r2_n), .Y(r3), .Y_N(r3_n), .PHI(phib), .PHIB(phi));
 
   // V_C TAPS
-  // One line per boost_vctap_1, for example "boost_vctap_1 u_tap0 ();". The
-  // flow places each under a strap column.
+  // One per strap column; the flow places each under its column.
+  boost_vctap_1 u_tap0 ();
 endmodule

@@ -1,4 +1,6 @@
-"""LEF abstract of a drawing: rails and signal pins, every other metal as OBS."""
+"""LEF abstract of a drawing: rails and signal pins, every other metal and every via cut as OBS."""
+
+from ibel.layout.rules import MAGIC_VIA_BORDER
 
 LEF_LAYERS = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4"}
 
@@ -8,6 +10,12 @@ LEF_LAYERS = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4"}
 # straps lie on them and an obstruction under a strap is a short to the router.
 RAIL_LAYERS = {"VDD": ("m1",), "VSS": ("m1",), "VDDP": ("m3", "m4"), "VSSP": ("m3", "m4"),
                "PHI": ("m3",), "PHIB": ("m3",)}
+
+
+# Via cuts are obstructions too, at the cut's own size (Magic draws a via
+# area a border larger), so that the router never drops a cut of its own
+# partly over one of ours: the two would merge into a cut of no legal size.
+CUT_LAYERS = {"via1": "Via1", "via2": "Via2", "via3": "Via3"}
 
 
 def microns(value):
@@ -65,5 +73,11 @@ def write(drawing):
         if rects:
             lines.append(f"    LAYER {lef_layer} ;")
             lines += ["  " + rect_line(rect) for rect in rects]
+    for layer, lef_layer in CUT_LAYERS.items():
+        cuts = sorted({(rect.x0 + MAGIC_VIA_BORDER, rect.y0 + MAGIC_VIA_BORDER, rect.x1 - MAGIC_VIA_BORDER,
+                        rect.y1 - MAGIC_VIA_BORDER) for rect in drawing.rects if rect.layer == layer})
+        if cuts:
+            lines.append(f"    LAYER {lef_layer} ;")
+            lines += [f"          RECT {' '.join(microns(value) for value in cut)} ;" for cut in cuts]
     lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
