@@ -2,13 +2,13 @@
 
 IBEL is a charge-recovery cell library for IHP SG13G2 on the Boost Logic scheme of "A 1.1GHz Charge-Recovery Logic" (Sathé, Chueh and Papaefthymiou, ISSCC, paper 21.5). Each gate evaluates on a small DC logic supply V_C = VDDP - VSSP centred at VDD/2, and a cross-coupled boost pair on the resonant power-clocks PHI and PHIB then swings its dual-rail outputs to full rail. The charge that a boost puts on an output returns to the clock tank when the outputs recover. The cells are row cells of the kit's CoreSite and abut sg13g2_stdcell cells in 3.78 um rows.
 
-The first cell is the Boost inverter in its two masters, boost_inv_1 (PHI on clock track 1) and boost_inv_1_r (PHI on clock track 2). The rest of the release (XOR2, AND2, latch, V_C tap, sense and termination cells, the PRBS7 block and the energy study) is listed in signoff/pending until it is built.
+The cells so far are the Boost inverter in its two masters, boost_inv_1 (PHI on clock track 1) and boost_inv_1_r (PHI on clock track 2), and the V_C tap boost_vctap_1, which lands the V_C straps on the rails and decouples them. OpenROAD places and routes a test ring of them with kit cells on every run. The rest of the release (XOR2, AND2, latch, sense and termination cells, the PRBS7 block and the energy study) is listed in signoff/pending until it is built.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | the main job: writes every cell's schematic and layout from source (Magic in batch) and the LEF views, extracts the cells with `signoff extract`, checks that Y and Y_N, and each foot in both masters, see the same clock coupling (`make coupling`), characterises them in ngspice into Liberty and Verilog, runs the second-simulation cross-check of the committed Liberty, runs `signoff run signoff/boost.toml`, then compares the bench figures of that run with a second simulation (`make benchcheck`) |
+| `make` | the main job: writes every cell's schematic and layout from source (Magic in batch) and the LEF views, places and routes the test block with OpenROAD after checking that every PHI pin sits on its master's net (`make block`), extracts the cells with `signoff extract`, checks that Y and Y_N, and each foot in both masters, see the same clock coupling (`make coupling`), characterises them in ngspice into Liberty and Verilog, runs the second-simulation cross-check of the committed Liberty, runs `signoff run signoff/boost.toml`, then compares the bench figures of that run with a second simulation (`make benchcheck`) and the droop bench's rail drops with j r P^2 / 8 (`make droopcheck`) |
 | `make check` | the unit tests (`pytest`), then the main job; this is the test command that `.ci/run` calls |
 
 Both set up what they need: the first run makes a venv in build/venv over `$PYTHON_EXE` (or python3) with the pinned packages of requirements.txt. `bash .ci/run` adds the Debian packages it uses, runs `make check` and prints signoff/pending.
@@ -20,7 +20,7 @@ Other targets: `make cells`, `make extract`, `make coupling`, `make char`, `make
 The project needs these on PATH, with `PDK_ROOT` pointing at a tree that holds ihp-sg13g2:
 
 - `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
-- Magic, Netgen, ngspice (with the kit's OSDI models), Icarus Verilog, KLayout and its Python module (`$PYTHON_EXE`), and Python 3.11 or newer.
+- Magic, Netgen, ngspice (with the kit's OSDI models), OpenROAD, Icarus Verilog, KLayout and its Python module (`$PYTHON_EXE`), and Python 3.11 or newer.
 
 ## Layout of the tree
 
@@ -31,7 +31,7 @@ The project needs these on PATH, with `PDK_ROOT` pointing at a tree that holds i
 | lef/ | committed LEF views, equal to a rebuild |
 | lib/ | committed Liberty, one file per corner, equal to a rebuild |
 | benches/ | SPICE testbenches: inv_*.sp are written by `python3 -m ibel.benches` from cells/sizes.toml and signoff runs them; benches/char holds the second simulations |
-| flow/ | OpenROAD scripts (for now the route probe of `make route-probe`) and flow/budget, which times the steps of CI |
+| flow/ | OpenROAD scripts (flow/block for the routed test block, flow/route_probe for `make route-probe`) and flow/budget, which times the steps of CI |
 | study/ | study drivers and their committed results |
 | signoff/ | the specification's limits, the sign-off configuration and the pending list |
 | doc/ | engineering notes and the design review table |
