@@ -98,6 +98,15 @@ def check_corner(corner, library, second, runs):
     return findings
 
 
+def report(check, findings):
+    """Prints each finding and a count; the exit status fails on any failure."""
+    for name, passed, text in findings:
+        print(f"{'pass' if passed else 'FAIL'} {name}: {text}")
+    failed = sum(not passed for _, passed, _ in findings)
+    print(f"{check}: {len(findings) - failed} of {len(findings)} passed")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("--lib", default=str(ROOT / "lib"))
@@ -116,11 +125,7 @@ def main(argv=None):
             findings += check_corner(table[name], library, second, args.runs)
     except (OSError, KeyError, ValueError, LibertyError, CheckError, MeasureError, SpiceError) as error:
         parser.exit(1, f"error: {error}\n")
-    for name, passed, text in findings:
-        print(f"{'pass' if passed else 'FAIL'} {name}: {text}")
-    failed = sum(not passed for _, passed, _ in findings)
-    print(f"benchcheck: {len(findings) - failed} of {len(findings)} passed")
-    return 1 if failed else 0
+    return report("benchcheck", findings)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from ibel.benchcheck import report
 from ibel.circuits import ROOT
 from study.judge import MeasureError, parse_measures
 
@@ -113,11 +114,7 @@ def main(argv=None):
             findings += check_run(corner, parameters, figures)
     except (OSError, CheckError) as error:
         parser.exit(1, f"error: {error}\n")
-    for name, passed, text in findings:
-        print(f"{'pass' if passed else 'FAIL'} {name}: {text}")
-    failed = sum(not passed for _, passed, _ in findings)
-    print(f"droopcheck: {len(findings) - failed} of {len(findings)} passed")
-    return 1 if failed else 0
+    return report("droopcheck", findings)
 
 
 if __name__ == "__main__":

@@ -15,12 +15,13 @@ VSSP) the N-well, with their sources and drains on the Metal1 rails:
 
 from ibel import circuits
 from ibel.layout.rules import (
-    CONT, CONT_ACTIV_ENCLOSE, CONT_GATE_SPACE, CONT_SPACE, GATE_ENDCAP, GRID, M1_CONT_ENDCAP, M2_SPACE,
+    CONT, CONT_ACTIV_ENCLOSE, CONT_GATE_SPACE, GATE_ENDCAP, GRID, M1_CONT_ENDCAP, M2_SPACE,
     M4_PITCH, M4_WIDE_SPACE, MAGIC_VIA_BORDER, MN_MIN_AREA, NWELL_BOTTOM, NWELL_ENCLOSE_PDIFF, NWELL_OVERHANG,
     NWELL_SPACE_NDIFF, NWELL_TOP, PC_ACTIV_SPACE, POLY_ACTIV_SPACE, POLY_SPACE, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
     TAP_FET_SPACE, TAP_FIRST, TAP_HALF, TAP_PITCH, VIA, VIA3_ENDCAP, VIA3_SPACE,
 )
-from ibel.layout.shapes import Drawing, GeometryError, Pin, snap_down
+from ibel.layout.inverter import cut_centres, nm
+from ibel.layout.shapes import Drawing, GeometryError, Pin
 
 CELLS = ("boost_vctap_1",)
 
@@ -68,20 +69,6 @@ SIDE_M4 = 105
 # their pSD up to 0.16 um past their sides, so the diffusion keeps a pSD
 # spacing (pSD.b) more than both from the sides.
 SIDE_PSD = 160 + 310 + 180
-
-
-def nm(value_um):
-    return int(round(value_um * 1000))
-
-
-def cut_centres(low, high, what):
-    room = high - low - 2 * CONT_ACTIV_ENCLOSE
-    if room < CONT:
-        raise GeometryError(f"{what}: diffusion {(high - low) / 1000:.3f} um is too narrow for a contact")
-    count = (room + CONT_SPACE) // (CONT + CONT_SPACE)
-    total = count * CONT + (count - 1) * CONT_SPACE
-    first = low + CONT_ACTIV_ENCLOSE + snap_down((room - total) // 2) + CONT_HALF
-    return [first + k * (CONT + CONT_SPACE) for k in range(count)]
 
 
 class Decap:
