@@ -439,17 +439,7 @@ class Floorplan:
         drawing = Drawing(self.cell, width, ROW_HEIGHT, list(PINS))
         half = self.length // 2
 
-        # wells and taps
-        drawing.add("nwell", -NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, NWELL_TOP)
-        # Magic's ntap and ptap are the kit's tie resistors, and its ntap grows
-        # nBuLay, so the taps are drawn as plain well and substrate diffusion.
-        drawing.add("psd", 0, -TAP_HALF, width, TAP_HALF, "VSS")
-        drawing.add("nsd", 0, ROW_HEIGHT - TAP_HALF, width, ROW_HEIGHT + TAP_HALF, "VDD")
-        for x in range(TAP_FIRST, width, TAP_PITCH):
-            drawing.add("psc", x, -CONT_HALF, x + CONT, CONT_HALF, "VSS")
-            drawing.add("nsc", x, ROW_HEIGHT - CONT_HALF, x + CONT, ROW_HEIGHT + CONT_HALF, "VDD")
-        drawing.add("m1", 0, -RAIL_HALF, width, RAIL_HALF, "VSS")
-        drawing.add("m1", 0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF, "VDD")
+        row_frame(drawing)
 
         # diffusion, contacts and their Metal1
         cuts = {}
@@ -648,6 +638,21 @@ class Floorplan:
         order = [pin.name for pin in PINS]
         drawing.labels.sort(key=lambda item: order.index(item[0]))
         return drawing
+
+
+def row_frame(drawing):
+    """N-well, well and substrate taps and the Metal1 rails of a row cell."""
+    width = drawing.width
+    drawing.add("nwell", -NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, NWELL_TOP)
+    # Magic's ntap and ptap are the kit's tie resistors, and its ntap grows
+    # nBuLay, so the taps are drawn as plain well and substrate diffusion.
+    drawing.add("psd", 0, -TAP_HALF, width, TAP_HALF, "VSS")
+    drawing.add("nsd", 0, ROW_HEIGHT - TAP_HALF, width, ROW_HEIGHT + TAP_HALF, "VDD")
+    for x in range(TAP_FIRST, width, TAP_PITCH):
+        drawing.add("psc", x, -CONT_HALF, x + CONT, CONT_HALF, "VSS")
+        drawing.add("nsc", x, ROW_HEIGHT - CONT_HALF, x + CONT, ROW_HEIGHT + CONT_HALF, "VDD")
+    drawing.add("m1", 0, -RAIL_HALF, width, RAIL_HALF, "VSS")
+    drawing.add("m1", 0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF, "VDD")
 
 
 def abs_from(centre):

@@ -16,11 +16,11 @@ VSSP) the N-well, with their sources and drains on the Metal1 rails:
 from ibel import circuits
 from ibel.layout.rules import (
     CONT, CONT_ACTIV_ENCLOSE, CONT_GATE_SPACE, GATE_ENDCAP, GRID, M1_CONT_ENDCAP, M2_SPACE,
-    M4_PITCH, M4_WIDE_SPACE, MAGIC_VIA_BORDER, MN_MIN_AREA, NWELL_BOTTOM, NWELL_ENCLOSE_PDIFF, NWELL_OVERHANG,
-    NWELL_SPACE_NDIFF, NWELL_TOP, PC_ACTIV_SPACE, POLY_ACTIV_SPACE, POLY_SPACE, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
-    TAP_FET_SPACE, TAP_FIRST, TAP_HALF, TAP_PITCH, VIA, VIA3_ENDCAP, VIA3_SPACE,
+    M4_PITCH, M4_WIDE_SPACE, MAGIC_VIA_BORDER, MN_MIN_AREA, NWELL_BOTTOM, NWELL_ENCLOSE_PDIFF,
+    NWELL_SPACE_NDIFF, PC_ACTIV_SPACE, POLY_ACTIV_SPACE, POLY_SPACE, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
+    TAP_FET_SPACE, TAP_HALF, VIA, VIA3_ENDCAP, VIA3_SPACE,
 )
-from ibel.layout.inverter import cut_centres, nm
+from ibel.layout.inverter import cut_centres, nm, row_frame
 from ibel.layout.shapes import Drawing, GeometryError, Pin
 
 CELLS = ("boost_vctap_1",)
@@ -164,15 +164,7 @@ class Floorplan:
         width = self.width
         drawing = Drawing(self.cell, width, ROW_HEIGHT, list(PINS))
 
-        # wells and taps
-        drawing.add("nwell", -NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, NWELL_TOP)
-        drawing.add("psd", 0, -TAP_HALF, width, TAP_HALF, "VSS")
-        drawing.add("nsd", 0, ROW_HEIGHT - TAP_HALF, width, ROW_HEIGHT + TAP_HALF, "VDD")
-        for x in range(TAP_FIRST, width, TAP_PITCH):
-            drawing.add("psc", x, -CONT_HALF, x + CONT, CONT_HALF, "VSS")
-            drawing.add("nsc", x, ROW_HEIGHT - CONT_HALF, x + CONT, ROW_HEIGHT + CONT_HALF, "VDD")
-        drawing.add("m1", 0, -RAIL_HALF, width, RAIL_HALF, "VSS")
-        drawing.add("m1", 0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT + RAIL_HALF, "VDD")
+        row_frame(drawing)
 
         # decoupling devices
         edge = CONT_HALF + CONT_ACTIV_ENCLOSE
