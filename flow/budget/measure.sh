@@ -10,7 +10,7 @@ git clone -q "$source_repo" "$clone"
 home=$(mktemp -d)
 cd "$clone"
 echo "step,seconds,exit" > "$result"
-for step in build/venv/installed test cells extract coupling char crosscheck signoff benchcheck; do
+for step in build/venv/installed test cells block extract coupling char crosscheck signoff benchcheck droopcheck; do
   start=$(date +%s.%N)
   status=0
   HOME=$home make "$step" > "build.$(basename "$step").log" 2>&1 || status=$?
