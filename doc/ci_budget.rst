@@ -85,3 +85,31 @@ The characterisation is the largest step, at about 93 s of one core per master a
 The coupling step itself takes less than 0.1 s. Its 5.6 s, and about 5 s of every other step that runs our Python, go to rebuilding build/venv. make compares requirements.txt with the interpreter that build/venv/bin/python links to, which is older than any fresh clone, so the venv is made again at each of the seven steps, about 35 s of a run.
 
 The eight-core case of the earlier runs (two runs at once on all cores) was not repeated, because cores 2 to 7 were left to other work. The package check of .ci/run was not timed, and on this machine every package it names was already installed. The block flow, the block benches and the reset-release sweep do not exist yet and have no line here (release:budget:ci).
+
+With the tap cell, the block flow and the droop bench
+-----------------------------------------------------
+
+The main job then gained ``make block`` after ``cells`` and ``make droopcheck`` at its end, signoff gained the routed check, the tap cell and the two benches vc_droop and vctap_decap, and the venv is built once behind a stamp. One run of flow/budget/measure.sh on cores 0 and 1 at commit 4e9e7fb (/tmp/budget_final.csv), with cores 2 to 7 idle apart from this note's editing, took:
+
+.. list-table:: Wall time of each step (s), one run on two cores (4e9e7fb)
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - venv, unit tests, cells, extract, coupling
+     - 16.9
+   * - block: phase check, OpenROAD, GDS merge
+     - 9.7
+   * - characterisation
+     - 272.7
+   * - cross-check of the Liberty
+     - 37.5
+   * - signoff run (routed 55 s, spec 225 s, faults 90 s, overlapping)
+     - 315.6
+   * - bench and droop cross-checks
+     - 5.3
+   * - whole
+     - 657.7 (11.0 min)
+
+The new steps cost about 30 s, and the stamp saves about as much. Two runs sharing the cores were not measured again at this commit.
+
