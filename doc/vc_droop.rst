@@ -126,7 +126,7 @@ Runs of ``signoff sim signoff/boost.toml vc_droop -j 6 --at strap_pitch=19.2,38.
      - 0.3701 V
      - 19.1 mV
 
-The sweep was run before the bench had the tap's landing resistance and its drawn decoupling (20 fF on both rails then). With both, the main job's signoff run at 76.8 um gives vc_min_v of 0.3673 V at typical and 0.3571 V at slow, and vc_max_v of 0.3801 and 0.3701 V (build/signoff/boost/spec/values.csv of the run on the commit that added them). The landings take another 5.1 mV of V_C at the slow corner, and the sweep was not repeated with them.
+The sweep was run before the bench had the tap's landing resistance and its drawn decoupling (20 fF on both rails then). With both, the main job's signoff run at 76.8 um gives vc_min_v of 0.3673 V at typical and 0.3571 V at slow, and vc_max_v of 0.3801 and 0.3701 V (build/signoff/boost/spec/values.csv of the clean-clone run of .ci/run at commit f9f0722). The landings take another 5.1 mV of V_C at the slow corner, and the sweep was not repeated with them.
 
 Below 40 um the source's 5.2 mV sets the droop and the rails add almost nothing. The rail term grows with the square of the pitch and passes the source's at about 120 um. We choose 76.8 um, the default of the bench. Without the landings it left 12.2 mV above the floor at the slow corner with 2.5 mV of rail droop on V_C, so twice the rail resistance, or twice the current through rails and source together, still passed. With the landings 7.1 mV remain, which twice the rail resistance still leaves but twice the current does not. At 153.6 um only 5.1 mV would be left, which a 2 ohm source would use up. vc_max_v stays within 0.2 mV of the source setting at every pitch, because the modelled load only draws.
 

@@ -18,9 +18,12 @@ from ibel.layout.rules import (
     CONT, CONT_ACTIV_ENCLOSE, CONT_GATE_SPACE, GATE_ENDCAP, GRID, M1_CONT_ENDCAP, M2_SPACE,
     M4_PITCH, M4_WIDE_SPACE, MAGIC_VIA_BORDER, MN_MIN_AREA, NWELL_BOTTOM, NWELL_ENCLOSE_PDIFF,
     NWELL_SPACE_NDIFF, PC_ACTIV_SPACE, POLY_ACTIV_SPACE, POLY_SPACE, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
-    TAP_FET_SPACE, TAP_HALF, VIA, VIA3_ENDCAP, VIA3_SPACE,
+    TAP_FET_SPACE, TAP_HALF, VIA3_ENDCAP, VIA3_SPACE,
 )
-from ibel.layout.inverter import cut_centres, nm, row_frame
+from ibel.layout.inverter import (
+    CONT_HALF, EDGE_M2_GAP, M3_RAIL_HALF, PAD_HALF, POLY_PAD_HALF, VDDP_VIA2_Y, VIA_HALF, VIA_M2_END, VIA_M2_HALF,
+    VSSP_VIA2_Y, cut_centres, nm, row_frame,
+)
 from ibel.layout.shapes import Drawing, GeometryError, Pin
 
 CELLS = ("boost_vctap_1",)
@@ -37,26 +40,17 @@ MAX_FINGERS = 4
 # VERTICAL PLAN (nm from the VSS edge)
 NMOS_BOTTOM = TAP_HALF + TAP_FET_SPACE
 PMOS_TOP = ROW_HEIGHT - TAP_HALF - TAP_FET_SPACE
-# Same Metal3 rails and Via2 heights as the inverter's
-EDGE_M2_GAP = 105
-M3_RAIL_HALF = 310
-VSSP_VIA_Y = EDGE_M2_GAP + 100
-VDDP_VIA_Y = ROW_HEIGHT - VSSP_VIA_Y
+# The Metal3 rails, the Metal2 edge margin and the Via2 heights are the inverter's
+VSSP_VIA_Y, VDDP_VIA_Y = VSSP_VIA2_Y, VDDP_VIA2_Y
 
 # Gate contacts sit on a poly bar beyond each device's diffusion.
 GATE_ROW = PC_ACTIV_SPACE + CONT // 2
-POLY_PAD_HALF = 150
 # The sources and drains keep their contacts this far inside the gate side of
 # the diffusion, so that their Metal1 clears the gate contact's pad.
 GATE_SIDE_KEEP = 45
 
 # HALF SIZES
-PAD_HALF = 145
 GATE_M1_HALF = (225, 105)  # wide enough for the Metal1 area rule
-VIA_M2_HALF = 100
-VIA_M2_END = 145
-VIA_HALF = VIA // 2 + MAGIC_VIA_BORDER
-CONT_HALF = CONT // 2
 # Metal4 pads are only as tall as the Via3 cut, because the mirrored row's
 # pads on the same rail face them across the row edge.
 M4_PAD_HALF = VIA_HALF
