@@ -147,7 +147,7 @@ Pins
 Sizes the floorplan can take
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every device is 1 to 3 fingers of length 0.13 um, and its width in cells/sizes.toml is the total over its fingers, which must split into equal fingers on the 5 nm grid. W_N is the widest NMOS finger, W_P the widest PMOS finger and W_tree the tree's finger:
+Every device is 1 to 3 fingers of length 0.13 um, and its width in cells/sizes.toml is the total over its fingers, which must split into equal fingers on the 5 nm grid. The sizes table may give each device group a length from 0.13 to 0.30 um on the 5 nm grid, and the schematic writer and the study take it. The layout generator still draws 0.13 um gates only and refuses any other length, naming the group. W_N is the widest NMOS finger, W_P the widest PMOS finger and W_tree the tree's finger:
 
 - W_N + W_P <= 1.605 um and W_tree + W_P <= 1.27 um, so that rows B and C fit between the NMOS and the PMOS;
 - W_N <= 0.96 um, to keep 0.31 um from the N-well (NW.d), and W_P <= 0.93 um, to stay 0.31 um inside it (NW.c);

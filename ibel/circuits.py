@@ -1,5 +1,6 @@
 """Transistor-level topology of every cell, apart from the layout."""
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -70,6 +71,46 @@ CIRCUITS = {
     "boost_inv_1_r": Circuit("boost_inv_1_r", INV_PORTS, INV_DEVICES),
     "boost_vctap_1": Circuit("boost_vctap_1", VCTAP_PORTS, VCTAP_DEVICES),
 }
+
+
+# LENGTHS OF THE BOOST GATES
+# The V_C tap is not a Boost gate; its generator checks its own lengths.
+BOOST_FAMILIES = ("boost_inv_1",)
+SHORTEST_LENGTH = 0.13  # um
+LONGEST_LENGTH = 0.30  # um
+LENGTH_GRID = 5  # nm, the kit's grid
+
+
+def check_lengths(family, table):
+    """Raise ValueError unless every device group of a Boost family has a length in range and on the grid.
+
+    `table` is the family's own sizes table, {group: {w, l, fingers}}.
+    """
+    families = sorted(set(SIZE_FAMILY.values()))
+    if family not in families:
+        raise KeyError(f"unknown cell family '{family}'; known families: {', '.join(families)}")
+    if family not in BOOST_FAMILIES:
+        return
+    groups = dict.fromkeys(device.size for device in CIRCUITS[family].devices)
+    for group in groups:
+        size = table.get(group)
+        if not isinstance(size, dict):
+            raise ValueError(f"{family}: no size given for {group}")
+        if "l" not in size:
+            raise ValueError(f"{family} {group}: no length l given")
+        length = size["l"]
+        if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
+            raise ValueError(f"{family} {group}: l = {length!r} is not a length in um")
+        # compare in nm with a margin for the binary fractions
+        length_nm = length * 1000
+        if length_nm < SHORTEST_LENGTH * 1000 - 1e-6:
+            raise ValueError(f"{family} {group}: l = {length} um is below the shortest length of the Boost gates, "
+                             f"{SHORTEST_LENGTH:.2f} um")
+        if length_nm > LONGEST_LENGTH * 1000 + 1e-6:
+            raise ValueError(f"{family} {group}: l = {length} um is above the longest length of the Boost gates, "
+                             f"{LONGEST_LENGTH:.2f} um")
+        if abs(length_nm - round(length_nm / LENGTH_GRID) * LENGTH_GRID) > 1e-6:
+            raise ValueError(f"{family} {group}: l = {length} um is off the kit's {LENGTH_GRID} nm grid")
 
 
 def load_sizes(path=SIZES):

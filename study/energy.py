@@ -305,3 +305,87 @@ def choose(records):
     best = min(results, key=lambda result: (-result.f_slow_max, -result.corner_margin, -result.floor_margin,
                                             result.tag))
     return Choice(best, False)
+
+
+# LEAST ENERGY AT EACH F_PC
+# Cells of the PRBS7 block by stack, counted from its function since the block
+# is not built: 11 latches (7 state bits and 4 serialiser bits, each a mux and
+# its feedback buffer, so 22 stages), 7 other two-high gates (the XOR2s of the
+# four new bits and the AND2s of reset and the strobe ring, all counted as the
+# AND2 stack) and 16 inverters, 45 stages in all.
+BLOCK_CELLS = {"inv": 16, "and2": 7, "lat": 11}
+ENERGY_FIELDS = ("stack", "source_vc", "tag", "run_id", "freq_mhz", "rated_mhz", "e_clock_fj", "e_vc_fj", "c_phi_ff",
+                 "c_phib_ff")
+
+
+class NoChoice(RankError):
+    pass
+
+
+@dataclass(frozen=True)
+class BlockChoice:
+    fpc_mhz: float
+    source_vc: float
+    q: float
+    cells: dict  # stack: the record chosen
+    cell_fj: dict  # stack: energy per cell per cycle at q, tank share included
+    total_pj: dict  # Q: block energy per bit with the cells chosen at q
+    c_ph_pf: float
+
+
+def energy_record(record):
+    missing = [name for name in ENERGY_FIELDS if name not in record or record[name] is None
+               or str(record[name]).strip() == ""]
+    if missing:
+        raise RankError(f"energy record {record.get('run_id', '?')}: no {', '.join(missing)}")
+    where = f"energy record {record['run_id']}"
+    parsed = dict(record)
+    for name in ENERGY_FIELDS[4:] + ("source_vc",):
+        parsed[name] = finite_number(str(record[name]).strip(), RankError, f"{where}: {name}")
+    for name in ("c_phi_ff", "c_phib_ff", "freq_mhz"):
+        if parsed[name] <= 0:
+            raise RankError(f"{where}: {name} must be positive, not {parsed[name]:g}")
+    return parsed
+
+
+def cell_energy_fj(record, q, vdd=VDD):
+    """Energy per cell per cycle: net clock and V_C energy and the cell's share of the tank's loss."""
+    positive("Q", q)
+    load = (record["c_phi_ff"] + record["c_phib_ff"]) / 2
+    return record["e_clock_fj"] + record["e_vc_fj"] + tank_share_pj(load, q, vdd)
+
+
+def least_energy(records, fpc_mhz, q, vdd=VDD, mix=None):
+    """The V_C and the point of each stack that give the least block energy at f_PC, from points rated at it."""
+    mix = mix or BLOCK_CELLS
+    parsed = [energy_record(record) for record in records]
+    ids = [record["run_id"] for record in parsed]
+    if len(set(ids)) != len(ids):
+        raise RankError("an energy record appears twice")
+    unknown = sorted({record["stack"] for record in parsed} - mix.keys())
+    if unknown:
+        raise RankError(f"energy records of unknown stacks: {', '.join(unknown)}")
+
+    usable = [record for record in parsed if record["freq_mhz"] == fpc_mhz and record["rated_mhz"] >= fpc_mhz]
+    by_vc = {}
+    for record in usable:
+        cells = by_vc.setdefault(record["source_vc"], {})
+        value = cell_energy_fj(record, q, vdd)
+        held = cells.get(record["stack"])
+        if held is None or (value, record["tag"]) < (held[0], held[1]["tag"]):
+            cells[record["stack"]] = (value, record)
+
+    options = []
+    for source_vc, cells in by_vc.items():
+        if set(cells) != set(mix):
+            continue
+        total = sum(mix[stack] * cells[stack][0] for stack in mix) / 1000
+        options.append((total, source_vc, cells))
+    if not options:
+        raise NoChoice(f"no V_C has a point of every stack rated at {fpc_mhz:g} MHz")
+    total, source_vc, cells = min(options, key=lambda option: (option[0], option[1]))
+    chosen = {stack: cells[stack][1] for stack in mix}
+    totals = {value: sum(mix[stack] * cell_energy_fj(chosen[stack], value, vdd) for stack in mix) / 1000
+              for value in Q_VALUES}
+    c_ph = sum(mix[stack] * (chosen[stack]["c_phi_ff"] + chosen[stack]["c_phib_ff"]) / 2 for stack in mix) / 1000
+    return BlockChoice(fpc_mhz, source_vc, q, chosen, {stack: cells[stack][0] for stack in mix}, totals, c_ph)

@@ -145,6 +145,32 @@ def test_diffusion_too_narrow_for_a_contact_fails():
         inverter.draw("boost_inv_1", single(tree=0.295))
 
 
+@pytest.mark.parametrize("group", inverter.GROUPS)
+def test_length_other_than_013_fails_naming_the_group(group):
+    sizes = load_sizes()
+    sizes["boost_inv_1"][group]["l"] = 0.18
+    with pytest.raises(GeometryError, match=f"boost_inv_1: {group} l = 0.18 um; .* every Boost gate at 0.13 um"):
+        inverter.draw("boost_inv_1", sizes)
+
+
+def test_length_other_than_013_fails_on_the_command_line(tmp_path):
+    table = (ROOT / "cells" / "sizes.toml").read_text()
+    table = table.replace("footer  = { w = 2.40, l = 0.13,", "footer  = { w = 2.40, l = 0.18,")
+    assert "l = 0.18" in table
+    (tmp_path / "sizes.toml").write_text(table)
+    result = generator("--out", str(tmp_path / "out"), "--sizes", str(tmp_path / "sizes.toml"), "--tcl-only", *CELLS)
+    assert result.returncode == 1
+    message = "boost_inv_1: footer l = 0.18 um; the layout generator draws every Boost gate at 0.13 um"
+    assert f"error: {message}" in result.stderr
+
+
+def test_missing_length_fails():
+    sizes = load_sizes()
+    del sizes["boost_inv_1"]["tree"]["l"]
+    with pytest.raises(GeometryError, match="tree needs a length l in um"):
+        inverter.draw("boost_inv_1", sizes)
+
+
 # DRAWING
 def test_finger_widths_follow_the_sizes_table():
     sizes = sized(header=(2, 0.70), tree=(2, 0.35), footer=(3, 0.75), boost_n=(2, 0.65), boost_p=(2, 0.60))

@@ -17,6 +17,7 @@ contacts can sit just above the tree beside taller neighbours.
 """
 
 import itertools
+import math
 from dataclasses import dataclass
 
 from ibel import circuits
@@ -45,6 +46,8 @@ PINS = (
 )
 
 MAX_FINGERS = 3
+# The column pitch and every gate clearance are drawn for this length only.
+GATE_LENGTH = 130  # nm
 
 # VERTICAL PLAN (nm from the VSS edge)
 NMOS_BOTTOM = TAP_HALF + TAP_PSD_GROWTH + PSD_NFET_GATE_SPACE  # NMOS gates clear the tap's pSD
@@ -136,7 +139,14 @@ def group_sizes(cell, sizes=None):
             raise GeometryError(
                 f"{cell}: {device.size} width {size['w']} um does not split into {fingers} fingers "
                 f"on the {GRID} nm grid")
-        groups[device.size] = (fingers, total // fingers, nm(size["l"]))
+        length = size.get("l")
+        if isinstance(length, bool) or not isinstance(length, (int, float)):
+            raise GeometryError(f"{cell}: {device.size} needs a length l in um, got {length!r}")
+        if not math.isclose(length * 1000, GATE_LENGTH, abs_tol=1e-6):
+            raise GeometryError(
+                f"{cell}: {device.size} l = {length} um; the layout generator draws every Boost gate "
+                f"at {GATE_LENGTH / 1000:.2f} um")
+        groups[device.size] = (fingers, total // fingers, GATE_LENGTH)
     return groups
 
 
@@ -195,13 +205,8 @@ class Floorplan:
         self.phib_track = TRACKS[3 - MASTERS[cell]]
         self.groups = group_sizes(cell, sizes)
 
-        lengths = {length for _, _, length in self.groups.values()}
-        if len(lengths) != 1:
-            raise GeometryError(f"{cell}: every gate must have one length, got {sorted(lengths)}")
-        self.length = lengths.pop()
+        self.length = GATE_LENGTH
         self.pitch = 2 * CONT_GATE_SPACE + CONT + self.length + 10
-        if self.pitch % 10:
-            raise GeometryError(f"{cell}: gate length {self.length} nm puts the columns off the grid")
         if self.groups["boost_n"][0] != self.groups["boost_p"][0]:
             raise GeometryError(
                 f"{cell}: boost_n has {self.groups['boost_n'][0]} fingers and boost_p {self.groups['boost_p'][0]}; "

@@ -1,0 +1,572 @@
+"""Rating and energy study over the inverter, AND2 and latch stacks: V_C, device lengths and strengths."""
+
+import argparse
+import csv
+import itertools
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ibel import circuits
+from study import chains, energy
+from study.chains import ChainError, Run
+from study.judge import LimitError, slow_limit
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "rating"
+RESULTS = ROOT / "study" / "rating.csv"
+COMMAND = "python3 -m study.rating"
+MAX_JOBS = 6
+
+# SWEEP
+GRID_MHZ = tuple(range(100, 1501, 50))
+SOURCE_VC = (0.38, 0.42, 0.46, 0.50)  # V_C source settings; the slow corner and the floor follow the limits
+LENGTHS = (0.13, 0.18, 0.24)  # tree, footer and boost_n
+HEADERS = ((1, 0.40), (1, 0.80), (2, 0.80), (3, 0.80))  # fingers and width per finger, weakest first
+FOOTER_FINGER = (0.80, 1.00)  # width per finger of the three-finger footer
+BOOST_P_FINGERS = (2, 3)
+FIXED = {"tree": (2, 0.40), "footer": 3, "boost_n": (2, 0.80), "boost_p": 0.80}  # fingers and widths kept
+START_MHZ = {"corner": 400, "floor": 350}  # first probe of each bisection
+PROBE_STEP_MHZ = 200  # upward or downward step until a pass and a failure bracket the limit
+MAX_ROUNDS = 12
+ENERGY_POINTS = 12  # tt runs per stack, V_C and f_PC, cheapest by the slow corner's clock load first
+MIN_FPC_MHZ = 150  # lowest f_PC of the energy table
+
+STACK_ORDER = ("inv", "and2", "lat")
+PARTS = ("reference", "strengths", "lengths", "retune", "energy", "fast", "droop")
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+# SIZE SETS
+@dataclass(frozen=True)
+class Set:
+    header: tuple  # fingers, width per finger
+    footer_finger: float
+    boost_p: int
+    lengths: tuple  # tree, footer, boost_n
+
+    @property
+    def tag(self):
+        header = f"h{self.header[0]}x{round(100 * self.header[1])}"
+        lengths = "".join(f"{round(100 * length)}" for length in self.lengths)
+        return f"{header}-f3x{round(100 * self.footer_finger)}-p{self.boost_p}-L{lengths}"
+
+    def sizes(self):
+        tree, footer, boost_n = self.lengths
+        table = {
+            "header": {"w": round(self.header[0] * self.header[1], 3), "l": 0.13, "fingers": self.header[0]},
+            "tree": {"w": round(FIXED["tree"][0] * FIXED["tree"][1], 3), "l": tree, "fingers": FIXED["tree"][0]},
+            "footer": {"w": round(FIXED["footer"] * self.footer_finger, 3), "l": footer, "fingers": FIXED["footer"]},
+            "boost_n": {"w": round(FIXED["boost_n"][0] * FIXED["boost_n"][1], 3), "l": boost_n,
+                        "fingers": FIXED["boost_n"][0]},
+            "boost_p": {"w": round(self.boost_p * FIXED["boost_p"], 3), "l": 0.13, "fingers": self.boost_p},
+        }
+        circuits.check_lengths("boost_inv_1", table)
+        return table
+
+
+def committed_set(path=circuits.SIZES):
+    """The committed boost_inv_1 sizes as a set of the sweep, which they must be."""
+    table = circuits.load_sizes(path)["boost_inv_1"]
+    circuits.check_lengths("boost_inv_1", table)
+    header = table["header"]
+    found = Set((header["fingers"], round(header["w"] / header["fingers"], 3)),
+                round(table["footer"]["w"] / table["footer"]["fingers"], 3), table["boost_p"]["fingers"],
+                (table["tree"]["l"], table["footer"]["l"], table["boost_n"]["l"]))
+    if found.sizes() != {group: dict(table[group]) for group in chains.DEVICES}:
+        raise StudyError(f"{path}: the committed inverter is not a set of the sweep's fixed widths and fingers")
+    return found
+
+
+def strength_sets(lengths):
+    return [Set(header, footer, boost_p, lengths)
+            for header, footer, boost_p in itertools.product(HEADERS, FOOTER_FINGER, BOOST_P_FINGERS)]
+
+
+def length_sets(base):
+    return [Set(base.header, base.footer_finger, base.boost_p, lengths)
+            for lengths in itertools.product(LENGTHS, repeat=3)]
+
+
+def set_of(tag):
+    """The set that a tag names, or ValueError."""
+    try:
+        header, footer, boost_p, lengths = tag.split("-")
+        fingers, width = header[1:].split("x")
+        digits = lengths[1:]
+        found = Set((int(fingers), int(width) / 100), int(footer[3:]) / 100, int(boost_p[1:]),
+                    tuple(int(digits[index:index + 2]) / 100 for index in range(0, len(digits), 2)))
+    except (ValueError, IndexError):
+        raise ValueError(f"'{tag}' is not a set tag such as h2x80-f3x80-p2-L131313") from None
+    if found.tag != tag or len(found.lengths) != 3 or not header.startswith("h") or not footer.startswith("f3x") \
+            or not boost_p.startswith("p") or not lengths.startswith("L"):
+        raise ValueError(f"'{tag}' is not a set tag such as h2x80-f3x80-p2-L131313")
+    return found
+
+
+# RESULTS FILE
+COLUMNS = (
+    "run_id", "part", "stack", "mode", "tag", "source_vc_v", "point", "corner", "vdd_v", "temp_c", "vc_v", "freq_mhz",
+    "swing_pct", "skew_ps", "passed", "high_min_pct", "high_min_at", "low_max_pct", "low_max_at", "level_margin_pct",
+    "logic_errors", "samples", "c_phi_ff", "c_phib_ff", "q_phi_net_fc", "q_phib_net_fc", "e_clock_fj", "e_vc_fj",
+    "q_vddp_fc", "q_vssp_fc", "i_vddp_peak_ua", "source",
+)
+
+
+def row_of(run, part, source_vc, point, found, corner, source):
+    return {
+        "run_id": run.run_id, "part": part, "stack": run.stack, "mode": run.mode, "tag": run.tag,
+        "source_vc_v": f"{source_vc:.2f}", "point": point, "corner": run.corner, "vdd_v": f"{corner.vdd:.2f}",
+        "temp_c": f"{corner.temp:g}", "vc_v": f"{run.vc:.2f}", "freq_mhz": f"{run.freq_mhz:g}",
+        "swing_pct": f"{run.swing_pct:g}", "skew_ps": f"{run.skew_ps:g}", "passed": "pass" if found.passed else "fail",
+        "high_min_pct": f"{found.high_min_pct:.1f}", "high_min_at": "s{}c{}".format(*found.high_min_at),
+        "low_max_pct": f"{found.low_max_pct:.1f}", "low_max_at": "s{}c{}".format(*found.low_max_at),
+        "level_margin_pct": f"{found.margin_pct:.1f}", "logic_errors": found.logic_errors, "samples": found.samples,
+        "c_phi_ff": f"{found.c_phi_ff:.2f}", "c_phib_ff": f"{found.c_phib_ff:.2f}",
+        "q_phi_net_fc": f"{found.q_phi_net_fc:.3f}", "q_phib_net_fc": f"{found.q_phib_net_fc:.3f}",
+        "e_clock_fj": f"{found.e_clock_fj:.3f}", "e_vc_fj": f"{found.e_vc_fj:.3f}",
+        "q_vddp_fc": f"{found.q_vddp_fc:.3f}", "q_vssp_fc": f"{found.q_vssp_fc:.3f}",
+        "i_vddp_peak_ua": f"{found.i_vddp_peak_ua:.2f}", "source": source,
+    }
+
+
+def read_results(path):
+    with open(path, newline="") as handle:
+        first = handle.readline()
+        if not first.startswith("# Generated by"):
+            raise StudyError(f"{path} does not start with the generator line")
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != COLUMNS:
+            raise StudyError(f"{path}: columns differ from the study's")
+        rows = list(reader)
+    ids = [row["run_id"] for row in rows]
+    if len(set(ids)) != len(ids):
+        raise StudyError(f"{path}: a run id appears twice")
+    return rows
+
+
+def write_results(rows, path):
+    order = {part: index for index, part in enumerate(PARTS)}
+    rows = sorted(rows, key=lambda row: (order[row["part"]], row["stack"], row["source_vc_v"], row["tag"],
+                                         row["point"], row["corner"], float(row["freq_mhz"])))
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by {COMMAND}; do not edit.\n")
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def head_commit():
+    result = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                            text=True)
+    if result.returncode != 0:
+        raise StudyError(f"git rev-parse failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+# RUNNER
+class Runner:
+    """Runs chains at most once each, keeping every row in the results file as it goes."""
+
+    def __init__(self, conditions, rows, jobs, build, results, source):
+        self.conditions = conditions
+        self.rows = {row["run_id"]: row for row in rows}
+        self.jobs = jobs
+        self.build = Path(build)
+        self.results = Path(results)
+        self.source = source
+
+    def run(self, requests):
+        """requests: (Run, part, source V_C, point). Rows already made are reused."""
+        fresh, seen = [], set()
+        for run, part, source_vc, point in requests:
+            if run.run_id not in self.rows and run.run_id not in seen:
+                fresh.append((run, part, source_vc, point))
+                seen.add(run.run_id)
+
+        def one(request):
+            run, part, source_vc, point = request
+            found = chains.simulate(run, self.conditions, self.build)
+            return row_of(run, part, source_vc, point, found, self.conditions.corners[run.corner], self.source)
+
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            for row in pool.map(one, fresh):
+                self.rows[row["run_id"]] = row
+        if fresh:
+            write_results(list(self.rows.values()), self.results)
+        return [self.rows[run.run_id] for run, *_ in requests]
+
+
+# BISECTION
+def next_probe(points, start, grid=GRID_MHZ):
+    """Next grid frequency towards the highest pass, or None once a pass and a failure one grid step apart
+    bracket it, or the bottom of the grid fails, or the top passes."""
+    if not points:
+        return start
+    fails = sorted(freq for freq, passed in points.items() if not passed)
+    passes = sorted(freq for freq, passed in points.items() if passed and (not fails or freq < fails[0]))
+    if not fails:
+        top = passes[-1]
+        if top >= grid[-1]:
+            return None
+        return min((freq for freq in grid if freq >= top + PROBE_STEP_MHZ), default=grid[-1])
+    if not passes:
+        low = fails[0]
+        if low <= grid[0]:
+            return None
+        return max((freq for freq in grid if freq <= low - PROBE_STEP_MHZ), default=grid[0])
+    index_low, index_high = grid.index(passes[-1]), grid.index(fails[0])
+    if index_high - index_low <= 1:
+        return None
+    return grid[(index_low + index_high) // 2]
+
+
+@dataclass(frozen=True)
+class Point:
+    stack: str
+    source_vc: float
+    set: Set
+    mode: str = "schematic"
+
+
+def rating_run(conditions, point, which, freq, part):
+    slow, floor = conditions.points(point.source_vc)
+    vc = slow if which == "corner" else floor
+    netlists = str(chains.EXTRACTED) if point.mode == "extracted" else ""
+    run = Run(part, point.stack, "ss", vc, freq, point.set.sizes(), point.set.tag, conditions.swing_pct,
+              conditions.skew_ps, point.mode, netlists)
+    return run, part, point.source_vc, which
+
+
+def verdicts(rows, stack, tag, mode, vc):
+    found = {}
+    for row in rows:
+        if row["stack"] == stack and row["tag"] == tag and row["mode"] == mode and row["corner"] == "ss" \
+                and row["vc_v"] == f"{vc:.2f}" and row["point"] in ("corner", "floor"):
+            found[float(row["freq_mhz"])] = row["passed"] == "pass"
+    return found
+
+
+def bisect(runner, points, part):
+    """f_slow_max of every point at the slow corner's V_C and at the floor."""
+    for _ in range(MAX_ROUNDS):
+        requests = []
+        rows = list(runner.rows.values())
+        for point in points:
+            for which, vc in zip(("corner", "floor"), runner.conditions.points(point.source_vc)):
+                probe = next_probe(verdicts(rows, point.stack, point.set.tag, point.mode, vc), START_MHZ[which])
+                if probe is not None:
+                    requests.append(rating_run(runner.conditions, point, which, probe, part))
+        if not requests:
+            return
+        runner.run(requests)
+    raise StudyError(f"{part}: limits not bracketed within {MAX_ROUNDS} rounds")
+
+
+def limit(rows, point, vc):
+    """Highest passing grid frequency below the lowest failure, 0 when the grid's bottom fails."""
+    found = {freq: "pass" if passed else "fail" for freq, passed in
+             verdicts(rows, point.stack, point.set.tag, point.mode, vc).items()}
+    if found and all(verdict == "pass" for verdict in found.values()) and max(found) >= GRID_MHZ[-1]:
+        return float(GRID_MHZ[-1])
+    try:
+        value = slow_limit(found, GRID_MHZ).f_max
+    except LimitError as error:
+        raise StudyError(f"{point.stack} {point.set.tag} {point.mode} at V_C={vc:.2f}: {error}") from None
+    return value or 0.0
+
+
+def rated_mhz(corner_max, floor_max, loss=(0.0, 0.0)):
+    """Highest grid f_PC with 1.2 f_PC within the corner limit and f_PC within the floor limit, less the losses."""
+    corner_room, floor_room = corner_max - loss[0], floor_max - loss[1]
+    passing = [freq for freq in GRID_MHZ if 1.2 * freq <= corner_room + 1e-9 and freq <= floor_room + 1e-9]
+    return max(passing, default=0.0)
+
+
+@dataclass(frozen=True)
+class Limits:
+    point: Point
+    corner_mhz: float
+    floor_mhz: float
+    rated_mhz: float  # with the extraction loss taken off
+    charge_ff: float  # clock load at the corner limit, the tie-break
+
+
+def limits_of(rows, conditions, point, loss):
+    slow, floor = conditions.points(point.source_vc)
+    corner_max, floor_max = limit(rows, point, slow), limit(rows, point, floor)
+    charge = float("inf")
+    for row in rows:
+        if row["stack"] == point.stack and row["tag"] == point.set.tag and row["mode"] == point.mode \
+                and row["corner"] == "ss" and row["vc_v"] == f"{slow:.2f}" and float(row["freq_mhz"]) == corner_max:
+            charge = float(row["c_phi_ff"]) + float(row["c_phib_ff"])
+    return Limits(point, corner_max, floor_max, rated_mhz(corner_max, floor_max, loss), charge)
+
+
+def best(found):
+    """The fastest point once the extraction loss is taken off, then the lighter clock load, then the tag."""
+    if not found:
+        raise StudyError("no points to choose from")
+    return min(found, key=lambda item: (-item.rated_mhz, -item.corner_mhz, -item.floor_mhz, item.charge_ff,
+                                        item.point.set.tag))
+
+
+# PARTS
+def reference(runner):
+    """The committed inverter rated under the benches' conditions, on schematics and extracted."""
+    base = committed_set()
+    points = [Point("inv", runner.conditions.source_vc, base, mode) for mode in ("schematic", "extracted")]
+    bisect(runner, points, "reference")
+    return points
+
+
+def extraction_loss(rows, conditions):
+    """MHz that extraction costs the committed inverter at the slow corner's V_C and at the floor."""
+    base = committed_set()
+    slow, floor = conditions.points(conditions.source_vc)
+    found = []
+    for vc in (slow, floor):
+        schematic = limit(rows, Point("inv", conditions.source_vc, base), vc)
+        extracted = limit(rows, Point("inv", conditions.source_vc, base, "extracted"), vc)
+        found.append(schematic - extracted)
+    return tuple(found)
+
+
+def groups(stacks, source_vcs):
+    return [(stack, source_vc) for stack in stacks for source_vc in source_vcs]
+
+
+def sweep_points(rows, conditions, stack, source_vc):
+    """Every schematic point of the sweep that has rows."""
+    tags = sorted({row["tag"] for row in rows if row["stack"] == stack and row["source_vc_v"] == f"{source_vc:.2f}"
+                   and row["part"] in ("strengths", "lengths", "retune") and row["mode"] == "schematic"})
+    return [Point(stack, source_vc, set_of(tag)) for tag in tags]
+
+
+def best_of(rows, conditions, stack, source_vc, loss):
+    found = [limits_of(rows, conditions, point, loss) for point in sweep_points(rows, conditions, stack, source_vc)]
+    return best(found)
+
+
+def sweep(runner, stacks, source_vcs, loss):
+    """Strengths at the committed lengths, then every length at the best strengths, then the strengths again at the
+    best lengths, for each stack and V_C."""
+    base = committed_set()
+    plan = groups(stacks, source_vcs)
+    bisect(runner, [Point(stack, vc, item) for stack, vc in plan for item in strength_sets(base.lengths)],
+           "strengths")
+    rows = list(runner.rows.values())
+    chosen = {key: best_of(rows, runner.conditions, *key, loss).point.set for key in plan}
+    bisect(runner, [Point(stack, vc, item) for stack, vc in plan for item in length_sets(chosen[(stack, vc)])],
+           "lengths")
+    rows = list(runner.rows.values())
+    chosen = {key: best_of(rows, runner.conditions, *key, loss).point.set for key in plan}
+    bisect(runner, [Point(stack, vc, item) for stack, vc in plan for item in strength_sets(chosen[(stack, vc)].lengths)],
+           "retune")
+
+
+def energy_requests(rows, conditions, stacks, source_vcs, loss):
+    """tt runs at each f_PC for the points rated at it, lightest clock load first, bounded by count."""
+    requests = []
+    for stack, source_vc in groups(stacks, source_vcs):
+        found = [limits_of(rows, conditions, point, loss) for point in sweep_points(rows, conditions, stack, source_vc)]
+        for fpc in (freq for freq in GRID_MHZ if freq >= MIN_FPC_MHZ):
+            candidates = sorted((item for item in found if item.rated_mhz >= fpc),
+                                key=lambda item: (item.charge_ff, item.point.set.tag))[:ENERGY_POINTS]
+            for item in candidates:
+                run = Run("energy", stack, "tt", conditions.vc_at("tt", source_vc), fpc, item.point.set.sizes(),
+                          item.point.set.tag, conditions.swing_pct, conditions.skew_ps)
+                requests.append((run, "energy", source_vc, "energy"))
+    return requests
+
+
+def energy_records(rows, conditions, loss):
+    """One record per tt energy run, with the rating of its point."""
+    records, ratings = [], {}
+    for row in rows:
+        if row["part"] != "energy" or row["passed"] != "pass":
+            continue
+        key = (row["stack"], float(row["source_vc_v"]), row["tag"])
+        if key not in ratings:
+            ratings[key] = limits_of(rows, conditions, Point(key[0], key[1], set_of(key[2])), loss).rated_mhz
+        records.append({
+            "stack": row["stack"], "source_vc": row["source_vc_v"], "tag": row["tag"], "run_id": row["run_id"],
+            "freq_mhz": row["freq_mhz"], "rated_mhz": f"{ratings[key]:g}", "e_clock_fj": row["e_clock_fj"],
+            "e_vc_fj": row["e_vc_fj"], "c_phi_ff": row["c_phi_ff"], "c_phib_ff": row["c_phib_ff"],
+        })
+    return records
+
+
+def trade(records, conditions):
+    """The least block energy at each f_PC on the grid, Q = 4 first, and None where no V_C serves every stack."""
+    vdd = conditions.corners["tt"].vdd
+    table = []
+    for fpc in (freq for freq in GRID_MHZ if freq >= MIN_FPC_MHZ):
+        try:
+            choice = energy.least_energy(records, fpc, energy.Q_VALUES[0], vdd=vdd)
+        except energy.NoChoice:
+            continue
+        table.append(choice)
+    return table
+
+
+def fast_requests(table, conditions):
+    requests = []
+    for choice in table:
+        for stack, record in choice.cells.items():
+            run = Run("fast", stack, "ff", conditions.vc_at("ff", choice.source_vc), choice.fpc_mhz,
+                      set_of(record["tag"]).sizes(), record["tag"], conditions.swing_pct, conditions.skew_ps)
+            requests.append((run, "fast", choice.source_vc, "fast"))
+    return requests
+
+
+def droop_requests(conditions):
+    """The committed inverter's extracted chain at f_PC and each corner's V_C, for the droop bench's draw."""
+    base = committed_set()
+    requests = []
+    for corner in ("tt", "ss", "ff"):
+        run = Run("droop", "inv", corner, conditions.vc_at(corner, conditions.source_vc), conditions.fpc_mhz,
+                  base.sizes(), base.tag, conditions.swing_pct, conditions.skew_ps, "extracted", str(chains.EXTRACTED))
+        requests.append((run, "droop", conditions.source_vc, "droop"))
+    return requests
+
+
+# REPORT
+def runs_at(rows, point, vc):
+    """Run ids of the highest pass and the lowest failure of a point at one V_C."""
+    passes, fails = [], []
+    for row in rows:
+        if row["stack"] == point.stack and row["tag"] == point.set.tag and row["mode"] == point.mode \
+                and row["corner"] == "ss" and row["vc_v"] == f"{vc:.2f}" and row["point"] in ("corner", "floor"):
+            (passes if row["passed"] == "pass" else fails).append((float(row["freq_mhz"]), row))
+    fails.sort(key=lambda item: item[0])
+    passes = [item for item in passes if not fails or item[0] < fails[0][0]]
+    high = max(passes, key=lambda item: item[0])[1] if passes else None
+    low = fails[0][1] if fails else None
+    return high, low
+
+
+def describe(rows, item, conditions):
+    slow, floor = conditions.points(item.point.source_vc)
+    parts = []
+    for vc, value in ((slow, item.corner_mhz), (floor, item.floor_mhz)):
+        high, low = runs_at(rows, item.point, vc)
+        text = f"{value:g} MHz at V_C={vc:.2f}"
+        if high:
+            text += f" (margin {high['level_margin_pct']} %, {high['run_id']}"
+            text += f"; fails {low['run_id']})" if low else ")"
+        elif low:
+            text += f" (fails {low['run_id']})"
+        parts.append(text)
+    return ", ".join(parts)
+
+
+def report(rows, conditions, stacks, source_vcs):
+    lines = [f"conditions: slow corner V_C = source less {conditions.source_vc - conditions.slow_vc:.2f} V, floor "
+             f"{conditions.slow_vc - conditions.vc_floor:.2f} V below it, clocks at {conditions.swing_pct:g} percent "
+             f"of VDD, phib {conditions.skew_ps:g} ps late, rating 1.2 f_PC at the corner's V_C and f_PC at the floor "
+             f"(signoff/boost.limits.toml)"]
+    base = committed_set()
+    loss = None
+    if any(row["part"] == "reference" for row in rows):
+        for mode in ("schematic", "extracted"):
+            item = limits_of(rows, conditions, Point("inv", conditions.source_vc, base, mode), (0.0, 0.0))
+            lines.append(f"reference {base.tag} {mode}: {describe(rows, item, conditions)}, allows f_PC "
+                         f"{item.rated_mhz:g} MHz")
+        loss = extraction_loss(rows, conditions)
+        lines.append(f"extraction loss of the reference: {loss[0]:g} MHz at the corner's V_C, {loss[1]:g} MHz at the "
+                     f"floor")
+    if loss is None:
+        return lines
+
+    for stack, source_vc in groups(stacks, source_vcs):
+        points = sweep_points(rows, conditions, stack, source_vc)
+        if not points:
+            continue
+        found = [limits_of(rows, conditions, point, loss) for point in points]
+        top = best(found)
+        fastest = max(found, key=lambda item: (item.corner_mhz, item.floor_mhz))
+        lines.append(f"{stack} V_C={source_vc:.2f}: {len(found)} points, f_slow_max {fastest.corner_mhz:g} MHz "
+                     f"({fastest.point.set.tag}); best rated {top.point.set.tag}: {describe(rows, top, conditions)}, "
+                     f"allows f_PC {top.rated_mhz:g} MHz after the extraction loss")
+
+    records = energy_records(rows, conditions, loss)
+    if records:
+        lines.append(f"energy per bit at tt, block of {', '.join(f'{count} {stack}' for stack, count in energy.BLOCK_CELLS.items())} "
+                     f"cells, kit-cell block {energy.KIT_BLOCK_PJ} pJ")
+        for choice in trade(records, conditions):
+            cells = "; ".join(f"{stack} {record['tag']} {choice.cell_fj[stack]:.2f} fJ ({record['run_id']})"
+                              for stack, record in choice.cells.items())
+            lines.append(f"  f_PC {choice.fpc_mhz:g} MHz: V_C {choice.source_vc:.2f}, {choice.total_pj[4]:.3f} pJ at "
+                         f"Q=4, {choice.total_pj[10]:.3f} pJ at Q=10, C_ph {choice.c_ph_pf:.3f} pF; {cells}")
+    for row in rows:
+        if row["part"] in ("fast", "droop"):
+            lines.append(f"{row['part']} {row['run_id']}: {row['passed']}, PHI net {row['q_phi_net_fc']} fC, PHIB net "
+                         f"{row['q_phib_net_fc']} fC, VDDP {row['q_vddp_fc']} fC, VSSP {row['q_vssp_fc']} fC, peak "
+                         f"{row['i_vddp_peak_ua']} uA per cell")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2, help=f"ngspice processes at once (1 to {MAX_JOBS})")
+    parser.add_argument("--build", default=str(BUILD), help="folder for the run folders")
+    parser.add_argument("--results", default=str(RESULTS), help="CSV file to read and extend")
+    parser.add_argument("--part", action="append", choices=("reference", "sweep", "energy", "fast", "droop"),
+                        help="run this part (repeatable); all parts in order by default")
+    parser.add_argument("--stacks", default=",".join(STACK_ORDER))
+    parser.add_argument("--vc", default=",".join(f"{value:.2f}" for value in SOURCE_VC),
+                        help="V_C source settings to sweep")
+    parser.add_argument("--report", action="store_true", help="run nothing, report from the CSV")
+    args = parser.parse_args(argv)
+    if not 1 <= args.jobs <= MAX_JOBS:
+        parser.error(f"--jobs must be 1 to {MAX_JOBS}")
+    stacks = [name for name in args.stacks.split(",") if name]
+    if not stacks or any(name not in chains.STACKS for name in stacks):
+        parser.error(f"--stacks takes {', '.join(STACK_ORDER)}")
+    try:
+        source_vcs = [float(value) for value in args.vc.split(",") if value]
+    except ValueError:
+        parser.error("--vc takes numbers such as 0.38,0.42")
+    parts = [] if args.report else (args.part or ["reference", "sweep", "energy", "fast", "droop"])
+
+    try:
+        conditions = chains.load_conditions()
+        results = Path(args.results)
+        rows = read_results(results) if results.exists() else []
+        if args.report and not rows:
+            raise StudyError(f"{results} has no rows to report")
+        runner = Runner(conditions, rows, args.jobs, args.build, results, head_commit())
+        for part in parts:
+            if part == "reference":
+                reference(runner)
+            elif part == "sweep":
+                sweep(runner, stacks, source_vcs, extraction_loss(list(runner.rows.values()), conditions))
+            elif part == "energy":
+                current = list(runner.rows.values())
+                runner.run(energy_requests(current, conditions, stacks, source_vcs,
+                                           extraction_loss(current, conditions)))
+            elif part == "fast":
+                current = list(runner.rows.values())
+                table = trade(energy_records(current, conditions, extraction_loss(current, conditions)), conditions)
+                runner.run(fast_requests(table, conditions))
+            else:
+                runner.run(droop_requests(conditions))
+        text = "\n".join(report(list(runner.rows.values()), conditions, stacks, source_vcs))
+    except (StudyError, ChainError, LimitError, energy.RankError, ValueError, OSError) as error:
+        print(f"rating: {error}", file=sys.stderr)
+        return 1
+
+    Path(args.build).mkdir(parents=True, exist_ok=True)
+    (Path(args.build) / "summary.txt").write_text(text + "\n")
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
