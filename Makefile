@@ -12,7 +12,7 @@ BLOCK_NETLIST := flow/block/ring.v
 BLOCK_TOP := boost_ring
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all cells block extract coupling char crosscheck views signoff benchcheck droopcheck test check study route-probe clean
+.PHONY: all cells block extract coupling char crosscheck views signoff benchcheck droopcheck test check study rating route-probe clean
 
 all: cells block extract coupling char crosscheck signoff benchcheck droopcheck
 
@@ -88,6 +88,12 @@ check: test all
 
 study: $(SETUP)
 	$(PYTHON) -m study.logic_stage
+
+# The rating and energy study of the inverter, AND2 and latch stacks. It takes
+# hours and reuses every row already in study/rating.csv; its extracted runs
+# need make cells extract first.
+rating: $(SETUP)
+	$(PYTHON) -m study.rating --jobs $(JOBS)
 
 # BLOCK
 # The routed block for signoff's routed check, from the committed LEF and the

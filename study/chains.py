@@ -8,9 +8,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ibel import circuits
 from ibel.char import corners as char_corners
+from study import logic_stage
 from study.judge import HIGH_FRACTION, LOW_FRACTION, MeasureError, Sample, judge, parse_measures
+from study.logic_stage import RunError, boost_sample, crest, kit_models, prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "study"
@@ -18,7 +19,7 @@ LIMITS = ROOT / "signoff" / "boost.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 KIT = "ihp-sg13g2"
 DEVICES = ("header", "tree", "footer", "boost_n", "boost_p")
-MASTERS = ("boost_inv_1", "boost_inv_1_r")
+MASTERS = logic_stage.MASTERS
 
 # BENCH
 WIRE_CAP = 2.0e-15  # per driven rail, about 10 um of Metal2 with pin stubs
@@ -144,18 +145,6 @@ def phase_of(stage):
 
 
 # STIMULUS AND LOGIC
-def prbs7(count, seed):
-    """Bits of x^7 + x^6 + 1 from a non-zero 7-bit seed."""
-    if not 0 < seed < 128:
-        raise ValueError("PRBS7 seed must be a non-zero 7-bit value")
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bool(bit))
-    return bits
-
-
 def bit_count():
     return SETTLE_CYCLES + JUDGED_CYCLES + 3
 
@@ -208,16 +197,6 @@ def stimulus(name, nodes, bits, period, vdd):
 
 
 # SAMPLE TIMES
-def crest(stage, bit, period):
-    """Crest of a stage's PHI in the evaluate half-cycle that takes data bit `bit`."""
-    return (bit + 1) * period + (stage - 1) * period / 2
-
-
-def boost_sample(stage, bit, period):
-    """Trough of the stage's PHI, the middle of its boost, at the ideal phase."""
-    return crest(stage, bit, period) + period / 2
-
-
 def window(stage, period):
     """The stage's judged cycles, PHI trough to trough."""
     start = crest(stage, SETTLE_CYCLES, period) - period / 2
@@ -274,33 +253,10 @@ def param_lines(run, corner):
     return [f".param {name}={value}" for name, value in values.items()]
 
 
-def kit_models():
-    return Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
-
-
 def model_lines(corner):
     models = kit_models() / "models"
     return [f".lib {models}/cornerMOSlv.lib {corner.mos}", f".lib {models}/cornerRES.lib {corner.res}",
             f".lib {models}/cornerCAP.lib {corner.cap}", f".temp {corner.temp:g}"]
-
-
-def extracted_cells(folder):
-    """Both extracted inverter masters, each with the schematic's port order."""
-    texts = []
-    for master in MASTERS:
-        path = Path(folder) / f"{master}.spice"
-        if not path.is_file():
-            raise ChainError(f"no extracted netlist {path}")
-        text = path.read_text()
-        heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
-        if len(heads) != 1 or heads[0][1] != master:
-            raise ChainError(f"{path} must hold exactly one subcircuit, {master}")
-        if tuple(heads[0][2:]) != circuits.INV_PORTS:
-            raise ChainError(f"{path}: ports {' '.join(heads[0][2:])}, the schematic has {' '.join(circuits.INV_PORTS)}")
-        if not any(line.lower().startswith(".ends") for line in text.splitlines()):
-            raise ChainError(f"{path} has no .ends")
-        texts.append(text)
-    return texts
 
 
 def cell_name(run, stack, stage):
@@ -527,7 +483,10 @@ def simulate(run, conditions, build):
     # The kit's .spiceinit loads the PSP OSDI models before the deck is read
     shutil.copyfile(kit_models() / ".spiceinit", folder / ".spiceinit")
     if run.mode == "extracted":
-        (folder / "cells.sp").write_text("\n".join(extracted_cells(run.netlists)))
+        try:
+            (folder / "cells.sp").write_text(logic_stage.extracted_cells(run.netlists))
+        except RunError as error:
+            raise ChainError(str(error)) from None
     else:
         for name in {INVERTER_FILE, STACKS[run.stack].cell_file}:
             shutil.copyfile(BENCHES / name, folder / name)

@@ -48,7 +48,11 @@ TOPOLOGIES = {
 DEFAULT_TOPOLOGY = "split"
 
 # OPERATING POINTS
+# The hand sum and the held phases take each clock from 0 to VDD, so the
+# chains that they are compared with run at full swing too. This is the
+# check's own condition, not a rating: the rating study runs at the limits'.
 POINTS = (("ff", 0.40), ("ss", 0.37), ("tt", 0.38))  # corner and V_C
+FULL_SWING = 100
 DEFAULT_MHZ = 500
 JUDGED_CORNER = "ff"  # the lost charge is held to its second estimate here only
 LOAD_GATES = 2  # gate inputs on every output of the study's chain
@@ -339,7 +343,7 @@ def fresh(folder):
 def prepared(kind, topology, sizes, tag, point, build, cell):
     """The study run of one point and a fresh folder holding the cell."""
     corner, vc, freq = point
-    run = Run(kind, TOPOLOGIES[topology].study, corner, vc, freq, sizes, tag)
+    run = Run(kind, TOPOLOGIES[topology].study, corner, vc, freq, sizes, tag, swing_pct=FULL_SWING)
     folder = fresh(Path(build) / f"{kind}-{topology}-{corner}-vc{round(vc * 1000)}-f{freq:04.0f}-{tag}")
     shutil.copyfile(cell, folder / "cell.sp")
     return run, folder
@@ -583,8 +587,10 @@ def submit_set(result, build, pool):
         corner, vc, freq = point
         pending[corner] = (vc, {
             "hand": pool.submit(run_hand, topology, sizes, tag, point, build),
-            "study": pool.submit(logic_stage.simulate, Run("charge", study, corner, vc, freq, sizes, tag), build),
-            "chain": pool.submit(run_chain, Run("probe", study, corner, vc, freq, sizes, f"probe-{tag}"), build, topology),
+            "study": pool.submit(logic_stage.simulate, Run("charge", study, corner, vc, freq, sizes, tag,
+                                                           swing_pct=FULL_SWING), build),
+            "chain": pool.submit(run_chain, Run("probe", study, corner, vc, freq, sizes, f"probe-{tag}",
+                                                swing_pct=FULL_SWING), build, topology),
             "held": pool.submit(run_phases, topology, sizes, tag, point, build),
             "bench": pool.submit(run_bench, topology, sizes, tag, point, build),
         })

@@ -3,14 +3,13 @@
 import argparse
 import csv
 import itertools
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from ibel import circuits
-from study import chains, energy
+from study import chains, energy, logic_stage
 from study.chains import ChainError, Run
 from study.judge import LimitError, slow_limit
 
@@ -159,14 +158,6 @@ def write_results(rows, path):
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
-
-
-def head_commit():
-    result = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=12", "HEAD"], capture_output=True,
-                            text=True)
-    if result.returncode != 0:
-        raise StudyError(f"git rev-parse failed: {result.stderr.strip()}")
-    return result.stdout.strip()
 
 
 # RUNNER
@@ -541,7 +532,7 @@ def main(argv=None):
         rows = read_results(results) if results.exists() else []
         if args.report and not rows:
             raise StudyError(f"{results} has no rows to report")
-        runner = Runner(conditions, rows, args.jobs, args.build, results, head_commit())
+        runner = Runner(conditions, rows, args.jobs, args.build, results, logic_stage.head_commit())
         for part in parts:
             if part == "reference":
                 reference(runner)
@@ -558,7 +549,7 @@ def main(argv=None):
             else:
                 runner.run(droop_requests(conditions))
         text = "\n".join(report(list(runner.rows.values()), conditions, stacks, source_vcs))
-    except (StudyError, ChainError, LimitError, energy.RankError, ValueError, OSError) as error:
+    except (StudyError, ChainError, logic_stage.RunError, LimitError, energy.RankError, ValueError, OSError) as error:
         print(f"rating: {error}", file=sys.stderr)
         return 1
 

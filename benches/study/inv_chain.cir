@@ -11,20 +11,21 @@ VDDP vddp 0 {vdd/2+vc/2}
 VSSP vssp 0 {vdd/2-vc/2}
 
 * POWER-CLOCKS
+* The amplitude is swing, phi_swing_min_pct of VDD from the limits.
 * Each chain stage has its own pair of sources so that its clock charge can
 * be measured apart. Phase a has its trough at t = 0, phase b its crest.
-VPHI0 phi0 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHIB0 phib0 0 sin({vdd/2} {vdd/2} {freq} 0 0 90)
-VPHI1 phi1 0 sin({vdd/2} {vdd/2} {freq} 0 0 90)
-VPHIB1 phib1 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHI2 phi2 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHIB2 phib2 0 sin({vdd/2} {vdd/2} {freq} 0 0 90)
-VPHI3 phi3 0 sin({vdd/2} {vdd/2} {freq} 0 0 90)
-VPHIB3 phib3 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHI4 phi4 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHIB4 phib4 0 sin({vdd/2} {vdd/2} {freq} 0 0 90)
-VPHA pha 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHB phb 0 sin({vdd/2} {vdd/2} {freq} 0 0 90)
+VPHI0 phi0 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHIB0 phib0 0 sin({vdd/2} {swing} {freq} 0 0 90)
+VPHI1 phi1 0 sin({vdd/2} {swing} {freq} 0 0 90)
+VPHIB1 phib1 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHI2 phi2 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHIB2 phib2 0 sin({vdd/2} {swing} {freq} 0 0 90)
+VPHI3 phi3 0 sin({vdd/2} {swing} {freq} 0 0 90)
+VPHIB3 phib3 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHI4 phi4 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHIB4 phib4 0 sin({vdd/2} {swing} {freq} 0 0 90)
+VPHA pha 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHB phb 0 sin({vdd/2} {swing} {freq} 0 0 90)
 
 * CHAIN
 * Stage 0 takes the ideal dual-rail data and turns it into a boosted output.

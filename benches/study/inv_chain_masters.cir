@@ -11,23 +11,24 @@ VDDP vddp 0 {vdd/2+vc/2}
 VSSP vssp 0 {vdd/2-vc/2}
 
 * POWER-CLOCKS
+* The amplitude is swing, phi_swing_min_pct of VDD from the limits.
 * As in a block, net phi has its trough at t = 0 and net phib its crest, with
 * phib late by the skew (phase_b). A stage on phase a is boost_inv_1 with PHI
 * on phi. A stage on phase b is boost_inv_1_r, whose PHI pin is on phib and
 * PHIB pin on phi. Each stage has its own pair of sources so that its clock
 * charge can be measured apart.
-VPHI0 phi0 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHIB0 phib0 0 sin({vdd/2} {vdd/2} {freq} 0 0 {phase_b})
-VPHI1 phi1 0 sin({vdd/2} {vdd/2} {freq} 0 0 {phase_b})
-VPHIB1 phib1 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHI2 phi2 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHIB2 phib2 0 sin({vdd/2} {vdd/2} {freq} 0 0 {phase_b})
-VPHI3 phi3 0 sin({vdd/2} {vdd/2} {freq} 0 0 {phase_b})
-VPHIB3 phib3 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHI4 phi4 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHIB4 phib4 0 sin({vdd/2} {vdd/2} {freq} 0 0 {phase_b})
-VPHA pha 0 sin({vdd/2} {vdd/2} {freq} 0 0 -90)
-VPHB phb 0 sin({vdd/2} {vdd/2} {freq} 0 0 {phase_b})
+VPHI0 phi0 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHIB0 phib0 0 sin({vdd/2} {swing} {freq} 0 0 {phase_b})
+VPHI1 phi1 0 sin({vdd/2} {swing} {freq} 0 0 {phase_b})
+VPHIB1 phib1 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHI2 phi2 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHIB2 phib2 0 sin({vdd/2} {swing} {freq} 0 0 {phase_b})
+VPHI3 phi3 0 sin({vdd/2} {swing} {freq} 0 0 {phase_b})
+VPHIB3 phib3 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHI4 phi4 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHIB4 phib4 0 sin({vdd/2} {swing} {freq} 0 0 {phase_b})
+VPHA pha 0 sin({vdd/2} {swing} {freq} 0 0 -90)
+VPHB phb 0 sin({vdd/2} {swing} {freq} 0 0 {phase_b})
 
 * CHAIN
 X0 a0 a0n y0 y0n phi0 phib0 vddp vssp vdd 0 boost_inv_1

@@ -1,0 +1,434 @@
+import math
+import os
+import shutil
+
+import pytest
+
+from study import chains, energy, rating
+from study.chains import ChainError, Run
+from study.rating import Limits, Point, Set, StudyError
+
+VDD = 1.2
+
+
+def conditions():
+    return chains.load_conditions()
+
+
+# CONDITIONS FROM THE LIMITS
+def test_conditions_come_from_the_limits():
+    found = conditions()
+    assert (found.source_vc, found.slow_vc, found.vc_floor) == (0.38, 0.37, 0.35)
+    assert (found.fpc_mhz, found.swing_pct, found.skew_ps) == (500, 90, 20)
+    assert found.corner_mhz == pytest.approx(600)
+
+
+def test_other_source_settings_keep_the_limits_tolerance_and_floor():
+    found = conditions()
+    assert found.points(0.42) == (0.41, 0.39)
+    assert found.points(0.50) == (0.49, 0.47)
+    assert found.vc_at("tt", 0.46) == 0.46
+    assert found.vc_at("ff", 0.38) == 0.39
+
+
+def limits_text():
+    return chains.LIMITS.read_text()
+
+
+def test_limits_without_the_swing_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(limits_text().replace("phi_swing_min_pct = 90, ", ""))
+    with pytest.raises(ChainError, match="phi_swing_min_pct"):
+        chains.load_conditions(path)
+
+
+def test_limits_with_a_garbled_skew_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(limits_text().replace("skew_ps = 20", 'skew_ps = "20"'))
+    with pytest.raises(ChainError, match="skew_ps"):
+        chains.load_conditions(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(ChainError, match="cannot read"):
+        chains.load_conditions(tmp_path / "none.toml")
+
+
+def test_floor_at_the_corner_vc_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(limits_text().replace("vc = 0.37, vc_floor = 0.35", "vc = 0.37, vc_floor = 0.37"))
+    with pytest.raises(ChainError, match="vc_floor"):
+        chains.load_conditions(path)
+
+
+def test_deck_takes_the_swing_and_skew_of_the_run():
+    found = conditions()
+    run = Run("test", "inv", "ss", 0.37, 500, rating.committed_set().sizes(), "base", found.swing_pct,
+              found.skew_ps)
+    text = chains.deck(run, found.corners["ss"])
+    assert ".param swing=0.486000" in text  # 90 percent of 1.08 V peak to peak
+    assert ".param phase_b=86.4000" in text  # 20 ps at 500 MHz is 3.6 degrees
+    assert "VPHB phb 0 sin({vdd/2} {swing} {freq} 0 0 {phase_b})" in text
+
+
+# SIZE SETS
+def test_committed_sizes_are_a_set_of_the_sweep():
+    base = rating.committed_set()
+    assert base.tag == "h2x80-f3x80-p2-L131313"
+    assert base.sizes()["footer"] == {"w": 2.4, "l": 0.13, "fingers": 3}
+
+
+@pytest.mark.parametrize("item", [Set((1, 0.40), 1.00, 3, (0.24, 0.18, 0.13)), Set((3, 0.80), 0.80, 2, (0.13, 0.24, 0.24))])
+def test_tag_names_its_set(item):
+    assert rating.set_of(item.tag) == item
+
+
+@pytest.mark.parametrize("tag", ["h2x80-f3x80-p2", "h2x80-f2x80-p2-L131313", "h2x80-f3x80-p2-L1313", "n22322", ""])
+def test_garbled_tag_fails(tag):
+    with pytest.raises(ValueError):
+        rating.set_of(tag)
+
+
+@pytest.mark.parametrize("length", [0.125, 0.305])
+def test_length_past_the_limits_fails_naming_it(length):
+    with pytest.raises(ValueError, match="length of the Boost gates"):
+        Set((2, 0.80), 0.80, 2, (length, 0.13, 0.13)).sizes()
+
+
+def test_sweep_plans_every_length_and_strength():
+    base = rating.committed_set()
+    assert len({item.tag for item in rating.length_sets(base)}) == 27
+    assert len({item.tag for item in rating.strength_sets(base.lengths)}) == 16
+    assert base in rating.strength_sets(base.lengths)
+
+
+# LOGIC OF THE CHAINS
+def test_and2_chain_expects_the_and_of_its_inputs():
+    stack = chains.STACKS["and2"]
+    main = [True, True, False, False]
+    side = [True, False, True, False]
+    found = chains.expected(stack, main, side)
+    # stage 0 and side stage 0 invert their ideal data
+    assert found[1] == [False, False, False, True]
+    assert found[2] == [True, True, True, False]
+    assert found[3] == [False, True, False, False]  # side stage 2 carries side stage 0 again
+
+
+def test_latch_chain_holds_until_enabled():
+    stack = chains.STACKS["lat"]
+    main = [True, False, True, False, False]
+    side = [True, False, True, True, False]  # enable is the complement, so 0 1 0 0 1
+    found = chains.expected(stack, main, side)
+    assert found[1] == [None, True, True, True, True]
+
+
+def test_latch_enable_is_low_more_often_than_not():
+    _, side = chains.streams(chains.STACKS["lat"])
+    enabled = sum(1 for bit in side if not bit)
+    assert 0 < enabled < len(side) / 2
+
+
+def test_every_judged_latch_sample_has_a_loaded_value():
+    stack = chains.STACKS["lat"]
+    found = chains.expected(stack, *chains.streams(stack))
+    for stage in stack.dut_stages:
+        assert None not in found[stage][chains.SETTLE_CYCLES:]
+
+
+def test_stacks_are_judged_at_their_own_stages_only():
+    found = conditions()
+    run = Run("test", "and2", "ss", 0.37, 400, rating.committed_set().sizes(), "base", 90, 20)
+    names = chains.measure_names(run)
+    assert "y1_00" in names and "y3_23" in names and "y2_00" not in names
+    assert "qvddp1" in names and "qvddp2" not in names
+    text = chains.deck(run, found.corners["ss"])
+    assert "XS1 y0 y0n s0 s0n y1 y1n phi1 phib1 vddp1 vssp1 vdd 0 study_and2" in text
+    assert "XSS1 s0 s0n s1 s1n phb pha vddp vssp vdd 0 study_inv" in text
+
+
+def test_only_the_inverter_has_extracted_masters():
+    found = conditions()
+    run = Run("test", "lat", "ss", 0.37, 400, rating.committed_set().sizes(), "base", mode="extracted")
+    with pytest.raises(ChainError, match="only the inverter"):
+        chains.deck(run, found.corners["ss"])
+
+
+# FIGURES
+def values_for(run, high=1.1, low=0.02, flip_at=None):
+    stack = chains.STACKS[run.stack]
+    logic = chains.expected(stack, *chains.streams(stack))
+    values = {}
+    for stage in stack.dut_stages:
+        for cycle in range(chains.JUDGED_CYCLES):
+            bit = logic[stage][chains.SETTLE_CYCLES + cycle]
+            if (stage, cycle) == flip_at:
+                bit = not bit
+            tag = f"{stage}_{cycle:02d}"
+            values[f"y{tag}"], values[f"yn{tag}"] = (high, low) if bit else (low, high)
+            values[f"rphi{tag}"] = -12e-15
+            values[f"rphib{tag}"] = -10e-15
+        cycles = chains.JUDGED_CYCLES
+        values.update({f"qphi{stage}": 3e-15 * cycles, f"qphib{stage}": -1e-15 * cycles,
+                       f"ephi{stage}": 1e-15 * cycles, f"ephib{stage}": 2e-15 * cycles,
+                       f"qvddp{stage}": -7e-15 * cycles, f"qvssp{stage}": 5e-15 * cycles,
+                       f"pvddp{stage}": -25e-6 - stage * 1e-6})
+    return values
+
+
+def test_figures_of_a_clean_chain():
+    found = conditions()
+    run = Run("test", "inv", "tt", 0.38, 500, rating.committed_set().sizes(), "base")
+    result = chains.figures(run, values_for(run), found.corners["tt"])
+    assert result.passed and result.samples == 96
+    assert result.c_phi_ff == pytest.approx(10.0)
+    assert result.q_phi_net_fc == pytest.approx(-3.0)
+    assert result.e_clock_fj == pytest.approx(3.0)
+    assert result.e_vc_fj == pytest.approx(0.79 * 7 - 0.41 * 5)
+    assert result.i_vddp_peak_ua == pytest.approx(29.0)  # the greatest of the four stages
+
+
+def test_one_wrong_bit_fails_the_chain():
+    found = conditions()
+    run = Run("test", "lat", "tt", 0.38, 500, rating.committed_set().sizes(), "base")
+    result = chains.figures(run, values_for(run, flip_at=(3, 5)), found.corners["tt"])
+    assert not result.passed and result.logic_errors == 1
+
+
+# BISECTION AND RATING
+def test_bisection_starts_at_its_start():
+    assert rating.next_probe({}, 400) == 400
+
+
+def test_bisection_steps_up_while_everything_passes():
+    assert rating.next_probe({400: True}, 400) == 600
+    assert rating.next_probe({400: True, 600: True}, 400) == 800
+
+
+def test_bisection_steps_down_while_everything_fails():
+    assert rating.next_probe({400: False}, 400) == 200
+    assert rating.next_probe({200: False, 400: False}, 400) == 100
+    assert rating.next_probe({100: False}, 400) is None
+
+
+def test_bisection_halves_the_bracket_and_stops_one_step_apart():
+    assert rating.next_probe({400: True, 600: False}, 400) == 500
+    assert rating.next_probe({400: True, 450: False}, 400) is None
+
+
+def test_bisection_stops_at_the_top_of_the_grid():
+    assert rating.next_probe({rating.GRID_MHZ[-1]: True}, 400) is None
+
+
+def test_rating_needs_both_points():
+    assert rating.rated_mhz(600, 500) == 500
+    assert rating.rated_mhz(600, 450) == 450
+    assert rating.rated_mhz(599, 500) == 450  # 1.2 x 500 is just past the corner limit
+    assert rating.rated_mhz(100, 100) == 0
+
+
+def test_rating_takes_the_extraction_loss_off_both_points():
+    assert rating.rated_mhz(600, 500, (150, 100)) == 350
+    assert rating.rated_mhz(600, 500, (100, 150)) == 350
+
+
+def limits(tag, rated, corner=600.0, floor=500.0, charge=20.0):
+    return Limits(Point("inv", 0.38, rating.set_of(tag)), corner, floor, rated, charge)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_point_is_the_highest_rated(reverse):
+    found = [limits("h2x80-f3x80-p2-L131313", 300), limits("h1x80-f3x80-p2-L131313", 350, corner=550)]
+    assert rating.best(found[::-1] if reverse else found).rated_mhz == 350
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_equal_ratings_go_to_the_lighter_clock_load(reverse):
+    found = [limits("h2x80-f3x80-p2-L131313", 300, charge=25.0), limits("h1x80-f3x80-p2-L131313", 300, charge=21.0)]
+    assert rating.best(found[::-1] if reverse else found).point.set.tag == "h1x80-f3x80-p2-L131313"
+
+
+def test_no_points_fail():
+    with pytest.raises(StudyError):
+        rating.best([])
+
+
+def row(stack="inv", tag="h2x80-f3x80-p2-L131313", vc=0.37, freq=400, passed="pass", point="corner", mode="schematic"):
+    return {"stack": stack, "tag": tag, "mode": mode, "corner": "ss", "vc_v": f"{vc:.2f}", "freq_mhz": f"{freq:g}",
+            "passed": passed, "point": point}
+
+
+def test_limit_is_the_pass_below_the_lowest_failure():
+    rows = [row(freq=400), row(freq=450, passed="fail"), row(freq=200)]
+    point = Point("inv", 0.38, rating.committed_set())
+    assert rating.limit(rows, point, 0.37) == 400
+
+
+def test_limit_with_a_gap_below_the_failure_fails():
+    rows = [row(freq=350), row(freq=450, passed="fail")]
+    with pytest.raises(StudyError, match="grid step below"):
+        rating.limit(rows, Point("inv", 0.38, rating.committed_set()), 0.37)
+
+
+def test_limit_is_zero_when_the_bottom_of_the_grid_fails():
+    rows = [row(freq=100, passed="fail")]
+    assert rating.limit(rows, Point("inv", 0.38, rating.committed_set()), 0.37) == 0
+
+
+def test_extracted_rows_are_kept_apart():
+    rows = [row(freq=400), row(freq=450, passed="fail"), row(freq=200, mode="extracted"),
+            row(freq=250, mode="extracted", passed="fail")]
+    base = rating.committed_set()
+    assert rating.limit(rows, Point("inv", 0.38, base, "extracted"), 0.37) == 200
+
+
+# RESULTS FILE AND RUNNER
+def test_results_file_round_trip(tmp_path):
+    path = tmp_path / "rating.csv"
+    rows = [dict.fromkeys(rating.COLUMNS, "1") | {"run_id": "a", "part": "energy", "stack": "inv", "source_vc_v": "0.38",
+                                                  "tag": "t", "point": "energy", "corner": "tt", "freq_mhz": "300"}]
+    rating.write_results(rows, path)
+    assert rating.read_results(path) == rows
+
+
+def test_results_without_the_generator_line_fail(tmp_path):
+    path = tmp_path / "rating.csv"
+    path.write_text(",".join(rating.COLUMNS) + "\n")
+    with pytest.raises(StudyError, match="generator line"):
+        rating.read_results(path)
+
+
+def test_results_with_other_columns_fail(tmp_path):
+    path = tmp_path / "rating.csv"
+    path.write_text("# Generated by x\nrun_id,part\n")
+    with pytest.raises(StudyError, match="columns"):
+        rating.read_results(path)
+
+
+def test_runner_runs_each_chain_once(tmp_path, monkeypatch):
+    calls = []
+    found = conditions()
+
+    def fake(run, conditions, build):
+        calls.append(run.run_id)
+        return chains.figures(run, values_for(run), conditions.corners[run.corner])
+
+    monkeypatch.setattr(chains, "simulate", fake)
+    runner = rating.Runner(found, [], 1, tmp_path, tmp_path / "rating.csv", "abc")
+    request = rating.rating_run(found, Point("inv", 0.38, rating.committed_set()), "corner", 400, "reference")
+    first = runner.run([request, request])
+    again = runner.run([request])
+    assert calls == [request[0].run_id]
+    assert first[0] == again[0] and first[0]["vc_v"] == "0.37" and first[0]["swing_pct"] == "90"
+    assert len(rating.read_results(tmp_path / "rating.csv")) == 1
+
+
+# LEAST ENERGY AT AN F_PC
+def record(stack, tag, clock=3.0, vc_energy=4.0, phi=12.0, phib=10.0, source_vc="0.38", freq="300", rated="300"):
+    return {"stack": stack, "source_vc": source_vc, "tag": tag, "run_id": f"{stack}-{source_vc}-{tag}-{freq}",
+            "freq_mhz": freq, "rated_mhz": rated, "e_clock_fj": str(clock), "e_vc_fj": str(vc_energy),
+            "c_phi_ff": str(phi), "c_phib_ff": str(phib)}
+
+
+def full_set(source_vc="0.38", **values):
+    return [record(stack, "base", source_vc=source_vc, **values) for stack in energy.BLOCK_CELLS]
+
+
+def test_cell_energy_adds_the_tank_share():
+    found = energy.cell_energy_fj(energy.energy_record(record("inv", "base")), 4, VDD)
+    assert found == pytest.approx(3.0 + 4.0 + math.pi / 2 * 11.0 * VDD ** 2 / 4)
+
+
+def test_block_energy_counts_every_cell_of_the_mix():
+    choice = energy.least_energy(full_set(), 300, 4, VDD)
+    cells = sum(energy.BLOCK_CELLS.values())
+    assert choice.total_pj[4] == pytest.approx(cells * (7.0 + math.pi / 2 * 11.0 * VDD ** 2 / 4) / 1000)
+    assert choice.c_ph_pf == pytest.approx(cells * 11.0 / 1000)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cheaper_point_of_a_stack_is_chosen(reverse):
+    records = full_set() + [record("lat", "lean", clock=2.0)]
+    choice = energy.least_energy(records[::-1] if reverse else records, 300, 4, VDD)
+    assert choice.cells["lat"]["tag"] == "lean"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cheaper_vc_is_chosen(reverse):
+    records = full_set("0.38", vc_energy=4.0) + full_set("0.42", vc_energy=3.5)
+    choice = energy.least_energy(records[::-1] if reverse else records, 300, 4, VDD)
+    assert choice.source_vc == pytest.approx(0.42)
+
+
+def test_point_rated_below_the_fpc_is_left_out():
+    records = full_set() + [record("lat", "lean", clock=2.0, rated="250")]
+    assert energy.least_energy(records, 300, 4, VDD).cells["lat"]["tag"] == "base"
+
+
+def test_vc_without_every_stack_is_left_out():
+    records = full_set("0.38") + [record("inv", "base", source_vc="0.42", clock=1.0)]
+    assert energy.least_energy(records, 300, 4, VDD).source_vc == pytest.approx(0.38)
+
+
+def test_no_vc_with_every_stack_is_no_choice():
+    with pytest.raises(energy.NoChoice):
+        energy.least_energy(full_set()[:2], 300, 4, VDD)
+
+
+def test_energy_record_without_a_figure_fails():
+    records = full_set()
+    del records[1]["e_vc_fj"]
+    with pytest.raises(energy.RankError, match="e_vc_fj"):
+        energy.least_energy(records, 300, 4, VDD)
+
+
+def test_garbled_energy_record_fails():
+    records = full_set()
+    records[2]["c_phi_ff"] = "12,3"
+    with pytest.raises(energy.RankError, match="c_phi_ff"):
+        energy.least_energy(records, 300, 4, VDD)
+
+
+def test_energy_record_twice_fails():
+    records = full_set()
+    with pytest.raises(energy.RankError, match="twice"):
+        energy.least_energy(records + records[:1], 300, 4, VDD)
+
+
+def test_energy_record_of_an_unknown_stack_fails():
+    with pytest.raises(energy.RankError, match="unknown stacks"):
+        energy.least_energy(full_set() + [record("xor9", "base")], 300, 4, VDD)
+
+
+# WITH NGSPICE
+@pytest.mark.parametrize("stack", ["and2", "lat"])
+def test_ngspice_chain_of_each_two_high_stack_works(stack, tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is needed for this test"
+    found = conditions()
+    item = Set((1, 0.80), 0.80, 2, (0.13, 0.13, 0.13))
+    run = Run("test", stack, "tt", 0.38, 250, item.sizes(), item.tag, found.swing_pct, found.skew_ps)
+    result = chains.simulate(run, found, tmp_path)
+    assert result.samples == 48
+    assert result.passed, result
+    assert result.c_phi_ff > 5 and result.e_vc_fj > 0
+
+
+def test_inverter_chain_agrees_with_the_clock_charge_probe_chain(tmp_path):
+    """A second simulation of the per-cell figures: the probe chain of the clock-charge check, a deck written apart
+    from this one, at the same sizes, corner, V_C, frequency and swing and with no skew."""
+    from study import clock_charge, logic_stage
+
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    found = conditions()
+    sizes = rating.committed_set().sizes()
+    run = Run("test", "inv", "tt", 0.38, 500, sizes, "base", found.swing_pct, 0.0)
+    ours = chains.simulate(run, found, tmp_path / "ours")
+    probe = logic_stage.Run("probe", "split", "tt", 0.38, 500, sizes, "probe-base", swing_pct=found.swing_pct)
+    row, flows = clock_charge.run_chain(probe, tmp_path / "probe", "split")
+    assert row["passed"] == ("pass" if ours.passed else "fail")
+    assert ours.c_phi_ff == pytest.approx(float(row["c_phi_ff"]), rel=0.05)
+    assert ours.c_phib_ff == pytest.approx(float(row["c_phib_ff"]), rel=0.05)
+    assert ours.e_clock_fj == pytest.approx(1e15 * (flows["PHI"].energy + flows["PHIB"].energy), rel=0.05)
+    assert ours.q_phi_net_fc == pytest.approx(1e15 * flows["PHI"].charge, rel=0.05)
+    assert ours.q_vddp_fc == pytest.approx(1e15 * flows["VDDP"].charge, rel=0.05)
+    assert ours.q_vssp_fc == pytest.approx(1e15 * flows["VSSP"].charge, rel=0.05)
