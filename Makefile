@@ -77,9 +77,11 @@ signoff:
 benchcheck: $(SETUP)
 	$(PYTHON) -m ibel.benchcheck
 
-# The rail drops of signoff's last droop runs against j r P^2 / 8.
+# The rail drops of signoff's last droop runs against j r P^2 / 8, and the
+# draw per gate that the bench is given against the rating study's rows.
 droopcheck: $(SETUP)
 	$(PYTHON) -m ibel.droopcheck
+	$(PYTHON) -m study.droop_inputs --check
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -5,13 +5,13 @@
 * the same strap node, which then carries one period's current as every strap
 * of a long row does. Every Boost site along the rails draws its logic-stage
 * charge from VDDP and returns it to VSSP in the same cycle, all at once, as a
-* triangle of gate_charge over pulse_base.
+* triangle of vddp_charge with its peak at vddp_peak.
 .param strap_pitch = 76.8         $ um, 160 sites
 .param metal3_ohm_sq = 0.103      $ the kit's high-end figure; signoff's corners set their own
 .param rail_width = 0.62          $ um
 .param rail_af_per_um = 70        $ Metal3 to substrate, area and both edges
-.param gate_charge = 11f          $ per gate and cycle
-.param pulse_base = 380p
+.param vddp_charge = 9.485f       $ per gate and cycle, the study's droop chain at slow
+.param vddp_peak = 20.69u         $ per gate, the same chain
 .param gate_pitch = 12            $ um, the 25 sites of boost_inv_1
 .param rows = 2                   $ rows sharing each rail
 .param tap_decap_p = 21f          $ boost_vctap_1, VDDP to VSS, its decoupling bench at slow
@@ -24,8 +24,8 @@
 .param section_um = {strap_pitch / 16}
 .param section_ohm = {metal3_ohm_sq / rail_width * section_um}
 .param section_cap = {rail_af_per_um * 1e-18 * section_um}
-.param gate_peak = {2 * gate_charge / pulse_base}
-.param section_peak = {gate_peak * rows * section_um / gate_pitch}
+.param pulse_base = {2 * vddp_charge / vddp_peak}
+.param section_peak = {vddp_peak * rows * section_um / gate_pitch}
 .param period_gates = {rows * strap_pitch / gate_pitch}
 .param share = {block_gates / period_gates}
 

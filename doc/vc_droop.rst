@@ -32,13 +32,17 @@ The bench holds one strap period of a pair of rows. Each rail is a ladder of 16 
      - 70 aF/um to substrate
      - the kit's Metal3 area (11.99 aF/um2) and fringe (31.35 aF/um per edge) capacitance
    * - charge per gate and cycle
-     - gate_charge
-     - 11 fC, from VDDP to VSSP
-     - chain figure of the clock-charge check, below
+     - vddp_charge
+     - per corner, from VDDP to VSSP
+     - the rating study's droop chain, below
+   * - peak current per gate
+     - vddp_peak
+     - per corner
+     - the same chain
    * - pulse
      - pulse_base
-     - triangle of 380 ps base (57.9 uA peak) on the crest of PHI
-     - below
+     - triangle of base 2 vddp_charge / vddp_peak on the crest of PHI
+     - derived in the deck
    * - gate density
      - gate_pitch, rows
      - one boost_inv_1 (12 um) per site on each of the two rows that share a rail
@@ -56,9 +60,44 @@ The bench holds one strap period of a pair of rows. Each rail is a ladder of 16 
      - 1 ohm on each of VDDP and VSSP, straps included, feeding 45 gates that draw at once
      - assumed, every gate of the PRBS7 block on one phase
 
-The clock-charge check of the logic-stage study measures the charge that one gate of the inverter chain takes from VDDP per cycle: 10.87 fC at the typical corner and 6.43 fC at the slow one, with 8.95 and 4.26 fC returned to VSSP (split4-tt-vc380-f0500-probe-n22322, split4-ss-vc370-f0500-probe-n22322). We take 11 fC at both corners and return all of it to VSSP, which overstates the slow corner by a factor of 1.7. The same chain, rerun once outside the study's commands with the supply currents of stage 2 written out (an ad hoc run whose script is not committed), shows the draw as one pulse per cycle around the crest of PHI, 29.3 to 31.6 uA at its peak and 360 ps wide at half height at the typical corner, and 19.5 to 21.2 uA and about 300 ps at the slow corner. The bench's triangle carries the same charge in 190 ps at half height, so its 57.9 uA peak is 1.8 times the measured one and matches the 57 uA per gate of the IR budget (Boost-logic serial cells for SG13G2, Row and layout conventions).
+The deck's own defaults for vddp_charge and vddp_peak are the slow corner's figures. The signoff configuration sets the typical and slow figures in the params of its two corners, next to metal3_ohm_sq, and signoff writes them after the deck so that they replace the defaults.
 
-The rail's RC time constant over a period is below a picosecond, so the rails act as plain resistors and the peak current sets the droop. The source sees every strap period of the block at once, so in a one-period bench its output impedance is multiplied by the number of periods it feeds (block_gates over the gates in one period). Its drop is then 45 x 57.9 uA x 1 ohm = 2.6 mV per rail at the peak, whatever the pitch, and 5.2 mV on V_C. The block draws 0.5 pC per cycle, and its tap decoupling at 76.8 um (about 0.14 pF per rail) would droop by volts on its own, so the source and the rails carry the pulse and the decoupling barely moves the figures.
+Draw per gate
+-------------
+
+The rating study runs, in its part droop (``python3 -m study.rating --part droop``), the extracted chain of the committed inverter masters at f_PC = 0.5 GHz with each corner's V_C, the clocks at 90 percent swing and phib 20 ps late. It records per cell and cycle the charge taken from VDDP (q_vddp_fc) and the greatest VDDP current of any judged cell (i_vddp_peak_ua).
+
+A chain that fails does not switch every gate every cycle, and the committed cells fail at 0.5 GHz at the typical and slow corners. Where the chain fails at f_PC the study therefore also runs it down to its highest passing frequency on the 50 MHz grid, and the bench takes the larger charge and the larger peak of the two runs. The charge per cycle grows as the frequency falls, because the header of the falling output fights its tree for the whole evaluate window, while the peak falls. Taking the larger of each overstates the draw of a gate that works at f_PC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vddp_charge
+     - vddp_peak
+     - pulse_base
+     - chain at 0.5 GHz
+   * - typical, V_C 0.38 V
+     - 8.975 fC at 400 MHz (inv-tt-vc380-f0400-h2x80-f3x80-p2-L131313-ext), 7.368 fC at 0.5 GHz
+     - 24.99 uA at 0.5 GHz (inv-tt-vc380-f0500-h2x80-f3x80-p2-L131313-ext)
+     - 718.3 ps
+     - fails, worst high 80.0 percent, no wrong bit
+   * - slow, V_C 0.37 V
+     - 9.485 fC at 200 MHz (inv-ss-vc370-f0200-h2x80-f3x80-p2-L131313-ext), 4.556 fC at 0.5 GHz
+     - 20.69 uA at 0.5 GHz (inv-ss-vc370-f0500-h2x80-f3x80-p2-L131313-ext)
+     - 916.9 ps
+     - fails, 47 wrong bits of 96 samples
+   * - fast, V_C 0.39 V
+     - 13.864 fC at 0.5 GHz (inv-ff-vc390-f0500-h2x80-f3x80-p2-L131313-ext)
+     - 40.06 uA, the same run
+     - 692.2 ps
+     - passes
+
+``python3 -m study.droop_inputs`` prints these figures with their runs, and with ``--check`` it fails when the typical or slow params of the signoff configuration differ from them by more than half the rounding step stated there (0.001 fC and 0.01 uA). ``make droopcheck`` runs that check in every CI run. A missing file or row, a failing chain with no passing run below it, or a value that is not a positive number fails the command.
+
+The earlier bench drew 11 fC in a 380 ps triangle (57.9 uA) at both corners. The chain's peaks are 0.36 to 0.69 of that, and its charge is 0.82 to 1.26 of it.
+
+The rail's RC time constant over a period is below a picosecond, so the rails act as plain resistors and the peak current sets the droop. The source sees every strap period of the block at once, so in a one-period bench its output impedance is multiplied by the number of periods it feeds (block_gates over the gates in one period). Its drop at the peak is then 45 x vddp_peak x 1 ohm per rail, whatever the pitch. That is 1.12 mV at typical, 0.93 mV at slow and 1.80 mV at fast, and twice as much on V_C. The block draws 0.4 to 0.6 pC per cycle, and its tap decoupling at 76.8 um (about 0.14 pF per rail) would droop by volts on its own, so the source and the rails carry the pulse and the decoupling barely moves the figures.
 
 One extracted boost_inv_1 sits at the middle of the rails on top of the modelled load, so that signoff runs the bench on a cell of the library. Its supply currents are measured for the hand check.
 
@@ -81,10 +120,41 @@ Figures
    * - monitor_vddp_mean_a, monitor_vssp_mean_a
      - the mean supply currents of the monitor inverter
 
+Results at 76.8 um
+------------------
+
+The typical and slow figures are from ``signoff sim signoff/boost.toml vc_droop -j 2 --out build/droop_new`` on the extracted cells of the main build, with the params above (runs typ_1p20V_25C and slow_1p08V_125C under build/droop_new/spec/vc_droop). The fast figures are from ``python3 -m study.droop_inputs --fast``, which runs the same deck once in build/droop_fast/fast_1p32V_m40C with the fast corner of the characterisation (mos_ff, res_bcs, cap_bcs, 1.32 V, -40 C, V_C 0.39 V), the study's fast draw and Metal3 at 0.073 ohm/sq, the low-end figure of the kit's Magic extraction rules. signoff does not judge the fast corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vc_min_v
+     - vc_max_v
+     - vc_low (at least 0.35 V)
+     - vc_high (at most 0.40 V)
+   * - typical
+     - 0.3742 V
+     - 0.3801 V
+     - met
+     - met
+   * - slow
+     - 0.3652 V
+     - 0.3701 V
+     - met
+     - met
+   * - fast
+     - 0.3810 V
+     - 0.3901 V
+     - met
+     - met
+
+With the fixed 11 fC triangle the main job's signoff run gave vc_min_v of 0.3673 V at typical and 0.3571 V at slow (clean-clone run of .ci/run at commit f9f0722). The slow corner now keeps 15.2 mV above the floor instead of 7.1 mV. The fast corner loses 9.0 mV of its 0.39 V and keeps 9.9 mV below the ceiling.
+
 Sweep
 -----
 
-Runs of ``signoff sim signoff/boost.toml vc_droop -j 6 --at strap_pitch=19.2,38.4,76.8,153.6,307.2 --out build/droop_sweep`` on the extracted cells. Each run is named CORNER_strap_pitch_P under build/droop_sweep/spec/vc_droop. The pitches are multiples of the 0.48 um site.
+Runs of ``signoff sim signoff/boost.toml vc_droop -j 2 --at strap_pitch=19.2,38.4,76.8,153.6,307.2 --out build/droop_sweep_new`` on the extracted cells, with the study's draw, the tap's landings and its decoupling. Each run is named CORNER_strap_pitch_P under build/droop_sweep_new/spec/vc_droop. The pitches are multiples of the 0.48 um site.
 
 .. list-table::
    :header-rows: 1
@@ -96,47 +166,45 @@ Runs of ``signoff sim signoff/boost.toml vc_droop -j 6 --at strap_pitch=19.2,38.
      - slow vc_max_v
      - slow peak drop of VDDP
    * - 19.2 um
-     - 0.3739 V
-     - 0.3801 V
-     - 0.3641 V
-     - 0.3701 V
-     - 0.09 mV
+     - 0.3762 V
+     - 0.3802 V
+     - 0.3670 V
+     - 0.3702 V
+     - 0.044 mV
    * - 38.4 um
-     - 0.3738 V
+     - 0.3758 V
      - 0.3801 V
-     - 0.3639 V
+     - 0.3666 V
      - 0.3701 V
-     - 0.33 mV
+     - 0.14 mV
    * - 76.8 um
-     - 0.3724 V
+     - 0.3742 V
      - 0.3801 V
-     - 0.3622 V
+     - 0.3652 V
      - 0.3701 V
-     - 1.25 mV
+     - 0.49 mV
    * - 153.6 um
-     - 0.3663 V
+     - 0.3694 V
      - 0.3801 V
-     - 0.3551 V
+     - 0.3608 V
      - 0.3701 V
-     - 4.86 mV
+     - 1.83 mV
    * - 307.2 um
-     - 0.3420 V (fails)
-     - 0.3801 V
-     - 0.3266 V (fails)
-     - 0.3701 V
-     - 19.1 mV
+     - 0.3545 V
+     - 0.3802 V
+     - 0.3470 V (fails)
+     - 0.3702 V
+     - 7.01 mV
 
-The sweep was run before the bench had the tap's landing resistance and its drawn decoupling (20 fF on both rails then). With both, the main job's signoff run at 76.8 um gives vc_min_v of 0.3673 V at typical and 0.3571 V at slow, and vc_max_v of 0.3801 and 0.3701 V (build/signoff/boost/spec/values.csv of the clean-clone run of .ci/run at commit f9f0722). The landings take another 5.1 mV of V_C at the slow corner, and the sweep was not repeated with them.
-
-Below 40 um the source's 5.2 mV sets the droop and the rails add almost nothing. The rail term grows with the square of the pitch and passes the source's at about 120 um. We choose 76.8 um, the default of the bench. Without the landings it left 12.2 mV above the floor at the slow corner with 2.5 mV of rail droop on V_C, so twice the rail resistance, or twice the current through rails and source together, still passed. With the landings 7.1 mV remain, which twice the rail resistance still leaves but twice the current does not. At 153.6 um only 5.1 mV would be left, which a 2 ohm source would use up. vc_max_v stays within 0.2 mV of the source setting at every pitch, because the modelled load only draws.
+Below 40 um the source and the landings set the droop and the rails add almost nothing. The rail term grows with the square of the pitch and passes the source's at about 110 um. At 76.8 um the slow corner loses 4.8 mV of V_C, of which about 1 mV is rail droop, so twice the rail resistance, or twice the current through rails, landings and source together, still passes. 153.6 um would also pass at both corners, with 10.8 mV left at slow, and 307.2 um fails there. We keep 76.8 um, the default of the bench, on which the block's straps are placed. vc_max_v stays within 0.2 mV of the source setting at every pitch, because the modelled load only draws.
 
 Hand check
 ----------
 
-Between two straps a rail with a uniform load j per unit length and a resistance r per unit length drops j r P^2 / 8 at its middle. ``python3 -m ibel.droopcheck`` (``make droopcheck``, after signoff) reads the parameters and figures of signoff's vc_droop runs and compares both rails at both corners:
+Between two straps a rail with a uniform load j per unit length and a resistance r per unit length drops j r P^2 / 8 at its middle. ``python3 -m ibel.droopcheck`` (``make droopcheck``, after signoff) reads the parameters and figures of signoff's vc_droop runs and compares both rails at both corners. ``--runs`` points it at another folder of runs, and ``--corners`` names the runs in it.
 
-- the peak drop with j at the triangle's peak, 2 x 57.9 uA per 12 um, within 20 percent. The monitor inverter is left out of the formula and adds 6 to 8 percent at 76.8 um.
-- the mean drop with j at the mean, 2 x 11 fC x fpc per 12 um, plus the monitor's mean current times r P / 4, within 5 percent. For the ladder this sum is exact.
+- The peak drop is taken with j at the triangle's peak, 2 x vddp_peak per 12 um, within 20 percent. The monitor inverter is left out of the formula and now adds 11 to 19 percent at 76.8 um, so little of the share is left.
+- The mean drop is taken with j at the mean, 2 x vddp_charge x fpc per 12 um, plus the monitor's mean current times r P / 4, within 5 percent. For the ladder this sum is exact, which also shows that the triangle carries vddp_charge at every corner.
 
 A factor of two in either figure fails. The tests of the check cover a case just past each tolerance in both senses, each rail off alone, and missing or garbled parameters, figures and runs.
 
@@ -149,17 +217,28 @@ A factor of two in either figure fails. The tests of the check cover a case just
      - mean, bench (VDDP, VSSP)
      - mean, hand (VDDP, VSSP)
    * - typical, r = 0.142 ohm/um
-     - 1.087, 1.080 mV
-     - 1.010 mV
-     - 0.1122, 0.1120 mV
-     - 0.1122, 0.1120 mV
+     - 0.514, 0.507 mV
+     - 0.436 mV
+     - 0.0945, 0.0943 mV
+     - 0.0945, 0.0943 mV
    * - slow, r = 0.166 ohm/um
-     - 1.252, 1.227 mV
-     - 1.182 mV
-     - 0.1229, 0.1219 mV
-     - 0.1229, 0.1219 mV
+     - 0.494, 0.469 mV
+     - 0.422 mV
+     - 0.1074, 0.1064 mV
+     - 0.1074, 0.1064 mV
+   * - fast, r = 0.118 ohm/um
+     - 0.688, 0.686 mV
+     - 0.580 mV
+     - 0.1262, 0.1266 mV
+     - 0.1262, 0.1266 mV
 
-The figures are from the sweep runs typ_1p20V_25C_strap_pitch_76.8 and slow_1p08V_125C_strap_pitch_76.8, and signoff's own runs at the default pitch give the same. At 19.2 um the monitor adds more than the rails and the peak check fails there (0.092 mV against 0.074 mV at the slow corner), so the check is meant for the bench's default pitch.
+The typical and slow rows are from ``python3 -m ibel.droopcheck --runs build/droop_new/spec/vc_droop`` (8 of 8 passed), and the fast row from ``--runs build/droop_fast --corners fast_1p32V_m40C`` (4 of 4 passed). At 19.2 um the monitor adds more than the rails and the peak check fails there (0.044 mV against 0.026 mV at the slow corner), so the check is meant for the bench's default pitch.
+
+Not run
+-------
+
+- The sweep at the fast corner, and the fast corner with the low-end Via3 figure (5 ohm per cut in the kit's extraction rules), so the fast droop is overstated by its landings.
+- A draw measured on a chain of the committed cells that works at 0.5 GHz at typical and slow, which does not exist. The larger of the two runs above stands in.
 
 Not modelled
 ------------
@@ -169,4 +248,5 @@ Not modelled
 - The coupling of the clock tracks and of the headers' and footers' gates into the rails, which lifts VDDP and drops VSSP at the boost edge. Nothing in the bench raises V_C, so vc_max_v only shows that the modelled load cannot push V_C past the ceiling. The raise from coupling and from a VDD droop through the tap decoupling (design review row 12) stays to be measured on the routed block.
 - The Metal4 straps' own resistance and the path from the block edge, which are lumped into the source's 1 ohm, and the source's inductance and tolerance.
 - The temperature coefficient of Metal3. The kit's extraction rules give no temperature dependence, so the slow corner takes the high-end 0.103 ohm/sq at 125 C. Because the margin at 76.8 um covers twice the rail droop, a rise of some tens of percent with temperature still passes.
-- The small reverse current that each gate returns to VDDP while PHI falls (about 3 uA per gate in the chain), and the different sizes of later cells (AND2, XOR2, the latch), whose charge per cycle is to be measured once they exist.
+- The charge that the bench returns to VSSP. The chain returns less of it there than it takes from VDDP (8.697 fC of 11.488 fC at typical and 300 MHz, inv-tt-vc380-f0300-h2x80-f3x80-p2-L131313-ext), and the bench returns all of it, which overstates the rise of VSSP.
+- The different sizes of later cells (AND2, XOR2, the latch), whose draw is to be measured once they exist.

@@ -14,13 +14,14 @@ COMMAND = "python3 -m ibel.droopcheck"
 RUNS = ROOT / "build" / "signoff" / "boost" / "spec" / "vc_droop"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
-PARAMETERS = ("strap_pitch", "metal3_ohm_sq", "rail_width", "gate_charge", "pulse_base", "gate_pitch", "rows", "fpc")
+PARAMETERS = ("strap_pitch", "metal3_ohm_sq", "rail_width", "vddp_charge", "vddp_peak", "gate_pitch", "rows", "fpc")
 FIGURES = ("vddp_drop_v", "vssp_rise_v", "vddp_mean_drop_v", "vssp_mean_rise_v", "monitor_vddp_mean_a", "monitor_vssp_mean_a")
 
 # TOLERANCES
 # The mean adds the monitor inverter as a point load and is exact for the
-# ladder. The peak leaves the monitor out, which adds about 8 percent at the
-# default pitch, and a factor of two still fails both.
+# ladder. The peak leaves the monitor out, which adds 11 to 19 percent at the
+# default pitch with the study's draw, so little margin is left below the
+# share. A factor of two still fails both.
 MEAN_SHARE = 0.05
 PEAK_SHARE = 0.20
 
@@ -70,7 +71,11 @@ def read_run(folder):
         figures = parse_measures(log.read_text(errors="replace"), FIGURES)
     except MeasureError as error:
         raise CheckError(f"{log}: {error}") from None
-    return deck_parameters(deck.read_text(errors="replace")), figures
+    try:
+        parameters = deck_parameters(deck.read_text(errors="replace"))
+    except CheckError as error:
+        raise CheckError(f"{deck}: {error}") from None
+    return parameters, figures
 
 
 # HAND FORMULA
@@ -79,8 +84,8 @@ def hand_drops(parameters, monitor_mean):
     ohm_per_um = parameters["metal3_ohm_sq"] / parameters["rail_width"]
     pitch = parameters["strap_pitch"]
     per_um = parameters["rows"] / parameters["gate_pitch"]
-    peak_per_um = per_um * 2 * parameters["gate_charge"] / parameters["pulse_base"]
-    mean_per_um = per_um * parameters["gate_charge"] * parameters["fpc"]
+    peak_per_um = per_um * parameters["vddp_peak"]
+    mean_per_um = per_um * parameters["vddp_charge"] * parameters["fpc"]
     peak = peak_per_um * ohm_per_um * pitch ** 2 / 8
     mean = mean_per_um * ohm_per_um * pitch ** 2 / 8 + monitor_mean * ohm_per_um * pitch / 4
     return peak, mean

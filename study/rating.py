@@ -34,6 +34,7 @@ ENERGY_POINTS = 12  # tt runs per stack, V_C and f_PC, cheapest by the slow corn
 MIN_FPC_MHZ = 150  # lowest f_PC of the energy table
 
 STACK_ORDER = ("inv", "and2", "lat")
+DROOP_CORNERS = ("tt", "ss", "ff")
 PARTS = ("reference", "strengths", "lengths", "retune", "energy", "fast", "droop")
 
 
@@ -416,15 +417,45 @@ def fast_requests(table, conditions):
     return requests
 
 
+def droop_run(conditions, corner, freq):
+    base = committed_set()
+    run = Run("droop", "inv", corner, conditions.vc_at(corner, conditions.source_vc), freq, base.sizes(), base.tag,
+              conditions.swing_pct, conditions.skew_ps, "extracted", str(chains.EXTRACTED))
+    return run, "droop", conditions.source_vc, "droop"
+
+
 def droop_requests(conditions):
     """The committed inverter's extracted chain at f_PC and each corner's V_C, for the droop bench's draw."""
-    base = committed_set()
-    requests = []
-    for corner in ("tt", "ss", "ff"):
-        run = Run("droop", "inv", corner, conditions.vc_at(corner, conditions.source_vc), conditions.fpc_mhz,
-                  base.sizes(), base.tag, conditions.swing_pct, conditions.skew_ps, "extracted", str(chains.EXTRACTED))
-        requests.append((run, "droop", conditions.source_vc, "droop"))
-    return requests
+    return [droop_run(conditions, corner, conditions.fpc_mhz) for corner in DROOP_CORNERS]
+
+
+def droop_verdicts(rows, corner, vc):
+    return {float(row["freq_mhz"]): row["passed"] == "pass" for row in rows
+            if row["part"] == "droop" and row["corner"] == corner and row["vc_v"] == f"{vc:.2f}"}
+
+
+def droop(runner):
+    """The draw at f_PC and, where the chain fails there, down to its highest passing frequency.
+
+    A chain that fails does not switch every gate every cycle, so its draw
+    understates a working block. The bench takes the larger charge and the
+    larger peak of the run at f_PC and the highest passing run.
+    """
+    conditions = runner.conditions
+    runner.run(droop_requests(conditions))
+    for _ in range(MAX_ROUNDS):
+        requests = []
+        for corner in DROOP_CORNERS:
+            found = droop_verdicts(list(runner.rows.values()), corner, conditions.vc_at(corner, conditions.source_vc))
+            if found.get(conditions.fpc_mhz):
+                continue
+            probe = next_probe(found, conditions.fpc_mhz)
+            if probe is not None:
+                requests.append(droop_run(conditions, corner, probe))
+        if not requests:
+            return
+        runner.run(requests)
+    raise StudyError(f"droop: limits not bracketed within {MAX_ROUNDS} rounds")
 
 
 # REPORT
@@ -472,6 +503,9 @@ def report(rows, conditions, stacks, source_vcs):
         loss = extraction_loss(rows, conditions)
         lines.append(f"extraction loss of the reference: {loss[0]:g} MHz at the corner's V_C, {loss[1]:g} MHz at the "
                      f"floor")
+    lines += [f"{row['part']} {row['run_id']}: {row['passed']}, PHI net {row['q_phi_net_fc']} fC, PHIB net "
+              f"{row['q_phib_net_fc']} fC, VDDP {row['q_vddp_fc']} fC, VSSP {row['q_vssp_fc']} fC, peak "
+              f"{row['i_vddp_peak_ua']} uA per cell" for row in rows if row["part"] in ("fast", "droop")]
     if loss is None:
         return lines
 
@@ -495,11 +529,6 @@ def report(rows, conditions, stacks, source_vcs):
                               for stack, record in choice.cells.items())
             lines.append(f"  f_PC {choice.fpc_mhz:g} MHz: V_C {choice.source_vc:.2f}, {choice.total_pj[4]:.3f} pJ at "
                          f"Q=4, {choice.total_pj[10]:.3f} pJ at Q=10, C_ph {choice.c_ph_pf:.3f} pF; {cells}")
-    for row in rows:
-        if row["part"] in ("fast", "droop"):
-            lines.append(f"{row['part']} {row['run_id']}: {row['passed']}, PHI net {row['q_phi_net_fc']} fC, PHIB net "
-                         f"{row['q_phib_net_fc']} fC, VDDP {row['q_vddp_fc']} fC, VSSP {row['q_vssp_fc']} fC, peak "
-                         f"{row['i_vddp_peak_ua']} uA per cell")
     return lines
 
 
@@ -547,7 +576,7 @@ def main(argv=None):
                 table = trade(energy_records(current, conditions, extraction_loss(current, conditions)), conditions)
                 runner.run(fast_requests(table, conditions))
             else:
-                runner.run(droop_requests(conditions))
+                droop(runner)
         text = "\n".join(report(list(runner.rows.values()), conditions, stacks, source_vcs))
     except (StudyError, ChainError, logic_stage.RunError, LimitError, energy.RankError, ValueError, OSError) as error:
         print(f"rating: {error}", file=sys.stderr)

@@ -8,19 +8,22 @@ DECK = """* V_C droop
 .param strap_pitch = 76.8         $ um
 .param metal3_ohm_sq = 0.103
 .param rail_width = 0.62
-.param gate_charge = 11f
-.param pulse_base = 380p
+.param vddp_charge = 4.556f
+.param vddp_peak = 20.69u
 .param gate_pitch = 12
 .param rows = 2
 .param section_um = {strap_pitch / 16}
+.param pulse_base = {2 * vddp_charge / vddp_peak}
 .param metal3_ohm_sq=0.088
+.param vddp_charge=7.368e-15
+.param vddp_peak=2.499e-05
 """
 
-# Hand figures of DECK at the typical sheet resistance
+# Hand figures of DECK at the typical corner's settings
 OHM_PER_UM = 0.088 / 0.62
-PEAK = 2 / 12 * 2 * 11e-15 / 380e-12 * OHM_PER_UM * 76.8 ** 2 / 8
+PEAK = 2 / 12 * 24.99e-6 * OHM_PER_UM * 76.8 ** 2 / 8
 MONITOR = 6e-6
-MEAN = 2 / 12 * 11e-15 * 5e8 * OHM_PER_UM * 76.8 ** 2 / 8 + MONITOR * OHM_PER_UM * 76.8 / 4
+MEAN = 2 / 12 * 7.368e-15 * 5e8 * OHM_PER_UM * 76.8 ** 2 / 8 + MONITOR * OHM_PER_UM * 76.8 / 4
 
 
 def log(vddp_peak=PEAK, vssp_peak=PEAK, vddp_mean=MEAN, vssp_mean=MEAN):
@@ -45,15 +48,17 @@ def run(tmp_path, deck=DECK, text=None):
 def test_the_last_definition_of_a_parameter_wins_and_suffixes_scale():
     found = droopcheck.deck_parameters(DECK)
     assert found["metal3_ohm_sq"] == 0.088
-    assert found["gate_charge"] == pytest.approx(11e-15)
-    assert found["pulse_base"] == pytest.approx(380e-12)
+    assert found["vddp_charge"] == pytest.approx(7.368e-15)
+    assert found["vddp_peak"] == pytest.approx(24.99e-6)
     assert found["strap_pitch"] == 76.8
+    assert droopcheck.deck_parameters(".param vddp_peak = 20.69u\n", ("vddp_peak",))["vddp_peak"] == \
+        pytest.approx(20.69e-6)
 
 
 def test_hand_figures_follow_the_formula():
     peak, mean = droopcheck.hand_drops(droopcheck.deck_parameters(DECK), MONITOR)
-    assert peak == pytest.approx(1.0098e-3, rel=1e-3)
-    assert mean == pytest.approx(1.1228e-4, rel=1e-3)
+    assert peak == pytest.approx(0.43585e-3, rel=1e-3)
+    assert mean == pytest.approx(0.80603e-4, rel=1e-3)
 
 
 # COMPARISONS
@@ -92,6 +97,12 @@ def test_a_factor_of_two_fails_both_figures(tmp_path, factor):
 def test_a_missing_parameter_fails(tmp_path):
     with pytest.raises(droopcheck.CheckError, match="rail_width"):
         run(tmp_path, deck=DECK.replace(".param rail_width = 0.62\n", ""))
+
+
+def test_a_deck_with_the_old_fixed_pulse_fails(tmp_path):
+    old = DECK.replace("vddp_peak", "gate_peak").replace("vddp_charge", "gate_charge")
+    with pytest.raises(droopcheck.CheckError, match="vddp_charge"):
+        run(tmp_path, deck=old)
 
 
 def test_a_garbled_parameter_fails(tmp_path):
