@@ -68,7 +68,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - Every gate of a phase draws its logic-stage charge at once (about 57 uA per gate), and the Metal3 rail between straps sets the droop, not the tap cell's decoupling.
      - moderate
      - Strap pitch and rail width from an IR budget, boost_vctap_1 under every strap, and a V_C source of stated output impedance.
-     - The bench vc_droop (V_C droop and strap pitch) meets rows vc_low and vc_high at both corners at a strap pitch of 76.8 um, with boost_vctap_1's decoupling and Via3 landings and a 1 ohm source, and make droopcheck compares its rail drops with j r P^2 / 8. The block's straps use that pitch and land on boost_vctap_1 (PRBS7 block rules, Block flow).
+     - The bench vc_droop (V_C droop and strap pitch) meets rows vc_low and vc_high at both corners at a strap pitch of 76.8 um, with each corner's draw per gate taken from the rating study's chain of the committed cells (row 42), boost_vctap_1's decoupling and Via3 landings and a 1 ohm source, and make droopcheck compares its rail drops with j r P^2 / 8. The block's straps use that pitch and land on boost_vctap_1 (PRBS7 block rules, Block flow).
    * - 12
      - RST_N has no stated release edge. Released near the boost edge of the reset gates, one gate of the strobe ring still sees reset and another sees the release, so the ring restarts with two strobes or none.
      - serious

@@ -389,3 +389,14 @@ def least_energy(records, fpc_mhz, q, vdd=VDD, mix=None):
               for value in Q_VALUES}
     c_ph = sum(mix[stack] * (chosen[stack]["c_phi_ff"] + chosen[stack]["c_phib_ff"]) / 2 for stack in mix) / 1000
     return BlockChoice(fpc_mhz, source_vc, q, chosen, {stack: cells[stack][0] for stack in mix}, totals, c_ph)
+
+
+def recommend(choices, target_mhz):
+    """The least-energy row at Q = 4 among those that meet the target f_PC, else the fastest row, with whether it
+    meets the target."""
+    if not choices:
+        raise NoChoice("no f_PC has a point of every stack")
+    meeting = [choice for choice in choices if choice.fpc_mhz >= target_mhz]
+    if meeting:
+        return min(meeting, key=lambda choice: (choice.total_pj[4], -choice.fpc_mhz)), True
+    return max(choices, key=lambda choice: (choice.fpc_mhz, -choice.total_pj[4])), False

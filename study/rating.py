@@ -23,19 +23,22 @@ MAX_JOBS = 6
 GRID_MHZ = tuple(range(100, 1501, 50))
 SOURCE_VC = (0.38, 0.42, 0.46, 0.50)  # V_C source settings; the slow corner and the floor follow the limits
 LENGTHS = (0.13, 0.18, 0.24)  # tree, footer and boost_n
+LONGER = 0.30  # tried last for each length that ends at the top of LENGTHS
 HEADERS = ((1, 0.40), (1, 0.80), (2, 0.80), (3, 0.80))  # fingers and width per finger, weakest first
 FOOTER_FINGER = (0.80, 1.00)  # width per finger of the three-finger footer
 BOOST_P_FINGERS = (2, 3)
-FIXED = {"tree": (2, 0.40), "footer": 3, "boost_n": (2, 0.80), "boost_p": 0.80}  # fingers and widths kept
+TREE_FINGERS = (1, 2, 3)  # of 0.40 um each, tried last at each stack's best set
+FIXED = {"tree": 0.40, "footer": 3, "boost_n": (2, 0.80), "boost_p": 0.80}  # fingers and widths kept
 START_MHZ = {"corner": 400, "floor": 350}  # first probe of each bisection
 PROBE_STEP_MHZ = 200  # upward or downward step until a pass and a failure bracket the limit
 MAX_ROUNDS = 12
 ENERGY_POINTS = 12  # tt runs per stack, V_C and f_PC, cheapest by the slow corner's clock load first
-MIN_FPC_MHZ = 150  # lowest f_PC of the energy table
+MIN_FPC_MHZ = 100  # lowest f_PC of the energy table, the bottom of the grid
 
 STACK_ORDER = ("inv", "and2", "lat")
 DROOP_CORNERS = ("tt", "ss", "ff")
-PARTS = ("reference", "strengths", "lengths", "retune", "energy", "fast", "droop")
+PARTS = ("reference", "strengths", "lengths", "retune", "trees", "longer", "energy", "fast", "droop")
+SWEEP_PARTS = ("strengths", "lengths", "retune", "trees", "longer")
 
 
 class StudyError(RuntimeError):
@@ -49,18 +52,20 @@ class Set:
     footer_finger: float
     boost_p: int
     lengths: tuple  # tree, footer, boost_n
+    tree: int = 2  # fingers
 
     @property
     def tag(self):
         header = f"h{self.header[0]}x{round(100 * self.header[1])}"
         lengths = "".join(f"{round(100 * length)}" for length in self.lengths)
-        return f"{header}-f3x{round(100 * self.footer_finger)}-p{self.boost_p}-L{lengths}"
+        tree = "" if self.tree == 2 else f"-t{self.tree}"
+        return f"{header}-f3x{round(100 * self.footer_finger)}-p{self.boost_p}{tree}-L{lengths}"
 
     def sizes(self):
         tree, footer, boost_n = self.lengths
         table = {
             "header": {"w": round(self.header[0] * self.header[1], 3), "l": 0.13, "fingers": self.header[0]},
-            "tree": {"w": round(FIXED["tree"][0] * FIXED["tree"][1], 3), "l": tree, "fingers": FIXED["tree"][0]},
+            "tree": {"w": round(self.tree * FIXED["tree"], 3), "l": tree, "fingers": self.tree},
             "footer": {"w": round(FIXED["footer"] * self.footer_finger, 3), "l": footer, "fingers": FIXED["footer"]},
             "boost_n": {"w": round(FIXED["boost_n"][0] * FIXED["boost_n"][1], 3), "l": boost_n,
                         "fingers": FIXED["boost_n"][0]},
@@ -77,7 +82,7 @@ def committed_set(path=circuits.SIZES):
     header = table["header"]
     found = Set((header["fingers"], round(header["w"] / header["fingers"], 3)),
                 round(table["footer"]["w"] / table["footer"]["fingers"], 3), table["boost_p"]["fingers"],
-                (table["tree"]["l"], table["footer"]["l"], table["boost_n"]["l"]))
+                (table["tree"]["l"], table["footer"]["l"], table["boost_n"]["l"]), table["tree"]["fingers"])
     if found.sizes() != {group: dict(table[group]) for group in chains.DEVICES}:
         raise StudyError(f"{path}: the committed inverter is not a set of the sweep's fixed widths and fingers")
     return found
@@ -93,14 +98,31 @@ def length_sets(base):
             for lengths in itertools.product(LENGTHS, repeat=3)]
 
 
+def tree_sets(base):
+    return [Set(base.header, base.footer_finger, base.boost_p, base.lengths, fingers) for fingers in TREE_FINGERS]
+
+
+def longer_sets(base):
+    """Each length that sits at the top of the swept range taken to LONGER alone, and all of them together."""
+    top = [index for index, length in enumerate(base.lengths) if length == LENGTHS[-1]]
+    choices = [[index] for index in top] + ([top] if len(top) > 1 else [])
+    found = []
+    for indices in choices:
+        lengths = tuple(LONGER if index in indices else length for index, length in enumerate(base.lengths))
+        found.append(Set(base.header, base.footer_finger, base.boost_p, lengths, base.tree))
+    return found
+
+
 def set_of(tag):
     """The set that a tag names, or ValueError."""
     try:
-        header, footer, boost_p, lengths = tag.split("-")
+        words = tag.split("-")
+        tree = int(words.pop(3)[1:]) if len(words) == 5 and words[3].startswith("t") else 2
+        header, footer, boost_p, lengths = words
         fingers, width = header[1:].split("x")
         digits = lengths[1:]
         found = Set((int(fingers), int(width) / 100), int(footer[3:]) / 100, int(boost_p[1:]),
-                    tuple(int(digits[index:index + 2]) / 100 for index in range(0, len(digits), 2)))
+                    tuple(int(digits[index:index + 2]) / 100 for index in range(0, len(digits), 2)), tree)
     except (ValueError, IndexError):
         raise ValueError(f"'{tag}' is not a set tag such as h2x80-f3x80-p2-L131313") from None
     if found.tag != tag or len(found.lengths) != 3 or not header.startswith("h") or not footer.startswith("f3x") \
@@ -334,32 +356,41 @@ def groups(stacks, source_vcs):
 
 
 def sweep_points(rows, conditions, stack, source_vc):
-    """Every schematic point of the sweep that has rows."""
+    """Every schematic point of the sweep that has rows. The committed set's rows are the reference's."""
     tags = sorted({row["tag"] for row in rows if row["stack"] == stack and row["source_vc_v"] == f"{source_vc:.2f}"
-                   and row["part"] in ("strengths", "lengths", "retune") and row["mode"] == "schematic"})
+                   and row["part"] in SWEEP_PARTS + ("reference",) and row["mode"] == "schematic"})
     return [Point(stack, source_vc, set_of(tag)) for tag in tags]
-
-
-def best_of(rows, conditions, stack, source_vc, loss):
-    found = [limits_of(rows, conditions, point, loss) for point in sweep_points(rows, conditions, stack, source_vc)]
-    return best(found)
 
 
 def sweep(runner, stacks, source_vcs, loss):
     """Strengths at the committed lengths, then every length at the best strengths, then the strengths again at the
-    best lengths, for each stack and V_C."""
+    best lengths, the tree's finger count, and last the lengths at the top of the range taken longer, for each
+    stack and V_C.
+
+    Each step picks its best point from the points that the steps before it
+    planned, so that a run made again from the results file plans the same.
+    """
     base = committed_set()
     plan = groups(stacks, source_vcs)
-    bisect(runner, [Point(stack, vc, item) for stack, vc in plan for item in strength_sets(base.lengths)],
-           "strengths")
-    rows = list(runner.rows.values())
-    chosen = {key: best_of(rows, runner.conditions, *key, loss).point.set for key in plan}
-    bisect(runner, [Point(stack, vc, item) for stack, vc in plan for item in length_sets(chosen[(stack, vc)])],
-           "lengths")
-    rows = list(runner.rows.values())
-    chosen = {key: best_of(rows, runner.conditions, *key, loss).point.set for key in plan}
-    bisect(runner, [Point(stack, vc, item) for stack, vc in plan for item in strength_sets(chosen[(stack, vc)].lengths)],
-           "retune")
+    planned = {key: [] for key in plan}
+
+    def step(sets_of, part):
+        points = []
+        for key in plan:
+            new = [Point(*key, item) for item in sets_of(key)]
+            planned[key] += [point for point in new if point not in planned[key]]
+            points += new
+        bisect(runner, points, part)
+
+    def chosen(key):
+        rows = list(runner.rows.values())
+        return best([limits_of(rows, runner.conditions, point, loss) for point in planned[key]]).point.set
+
+    step(lambda key: strength_sets(base.lengths), "strengths")
+    step(lambda key: length_sets(chosen(key)), "lengths")
+    step(lambda key: strength_sets(chosen(key).lengths), "retune")
+    step(lambda key: tree_sets(chosen(key)), "trees")
+    step(lambda key: longer_sets(chosen(key)), "longer")
 
 
 def energy_requests(rows, conditions, stacks, source_vcs, loss):
@@ -516,19 +547,30 @@ def report(rows, conditions, stacks, source_vcs):
         found = [limits_of(rows, conditions, point, loss) for point in points]
         top = best(found)
         fastest = max(found, key=lambda item: (item.corner_mhz, item.floor_mhz))
+        slow = conditions.points(source_vc)[0]
+        high, _ = runs_at(rows, top.point, slow)
+        charge = (f"; at its corner limit {high['c_phi_ff']}/{high['c_phib_ff']} fF on PHI/PHIB, V_C "
+                  f"{high['e_vc_fj']} fJ per cycle") if high else ""
         lines.append(f"{stack} V_C={source_vc:.2f}: {len(found)} points, f_slow_max {fastest.corner_mhz:g} MHz "
                      f"({fastest.point.set.tag}); best rated {top.point.set.tag}: {describe(rows, top, conditions)}, "
-                     f"allows f_PC {top.rated_mhz:g} MHz after the extraction loss")
+                     f"allows f_PC {top.rated_mhz:g} MHz after the extraction loss{charge}")
 
     records = energy_records(rows, conditions, loss)
     if records:
         lines.append(f"energy per bit at tt, block of {', '.join(f'{count} {stack}' for stack, count in energy.BLOCK_CELLS.items())} "
                      f"cells, kit-cell block {energy.KIT_BLOCK_PJ} pJ")
-        for choice in trade(records, conditions):
-            cells = "; ".join(f"{stack} {record['tag']} {choice.cell_fj[stack]:.2f} fJ ({record['run_id']})"
-                              for stack, record in choice.cells.items())
+        table = trade(records, conditions)
+        for choice in table:
+            cells = "; ".join(f"{stack} {record['tag']} {choice.cell_fj[stack]:.2f} fJ (clock {record['e_clock_fj']}, "
+                              f"V_C {record['e_vc_fj']}, load {record['c_phi_ff']}/{record['c_phib_ff']} fF, "
+                              f"{record['run_id']})" for stack, record in choice.cells.items())
             lines.append(f"  f_PC {choice.fpc_mhz:g} MHz: V_C {choice.source_vc:.2f}, {choice.total_pj[4]:.3f} pJ at "
                          f"Q=4, {choice.total_pj[10]:.3f} pJ at Q=10, C_ph {choice.c_ph_pf:.3f} pF; {cells}")
+        if table:
+            found, met = energy.recommend(table, conditions.fpc_mhz)
+            lines.append(f"recommendation: f_PC {found.fpc_mhz:g} MHz at V_C {found.source_vc:.2f} "
+                         + ("(meets" if met else "(short of") + f" {conditions.fpc_mhz:g} MHz), "
+                         + ", ".join(f"{stack} {record['tag']}" for stack, record in found.cells.items()))
     return lines
 
 

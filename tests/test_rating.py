@@ -78,12 +78,14 @@ def test_committed_sizes_are_a_set_of_the_sweep():
     assert base.sizes()["footer"] == {"w": 2.4, "l": 0.13, "fingers": 3}
 
 
-@pytest.mark.parametrize("item", [Set((1, 0.40), 1.00, 3, (0.24, 0.18, 0.13)), Set((3, 0.80), 0.80, 2, (0.13, 0.24, 0.24))])
+@pytest.mark.parametrize("item", [Set((1, 0.40), 1.00, 3, (0.24, 0.18, 0.13)), Set((3, 0.80), 0.80, 2, (0.13, 0.24, 0.24)),
+                                  Set((1, 0.80), 0.80, 2, (0.18, 0.18, 0.18), 3)])
 def test_tag_names_its_set(item):
     assert rating.set_of(item.tag) == item
 
 
-@pytest.mark.parametrize("tag", ["h2x80-f3x80-p2", "h2x80-f2x80-p2-L131313", "h2x80-f3x80-p2-L1313", "n22322", ""])
+@pytest.mark.parametrize("tag", ["h2x80-f3x80-p2", "h2x80-f2x80-p2-L131313", "h2x80-f3x80-p2-L1313", "n22322", "",
+                                 "h2x80-f3x80-p2-t2-L131313", "h2x80-f3x80-p2-q3-L131313"])
 def test_garbled_tag_fails(tag):
     with pytest.raises(ValueError):
         rating.set_of(tag)
@@ -100,6 +102,17 @@ def test_sweep_plans_every_length_and_strength():
     assert len({item.tag for item in rating.length_sets(base)}) == 27
     assert len({item.tag for item in rating.strength_sets(base.lengths)}) == 16
     assert base in rating.strength_sets(base.lengths)
+    assert [item.sizes()["tree"]["w"] for item in rating.tree_sets(base)] == [0.4, 0.8, 1.2]
+    assert rating.tree_sets(base)[2].tag == "h2x80-f3x80-p2-t3-L131313"
+
+
+def test_lengths_at_the_top_of_the_range_are_taken_longer_alone_and_together():
+    item = Set((1, 0.80), 0.80, 2, (0.24, 0.18, 0.24), 3)
+    assert [found.lengths for found in rating.longer_sets(item)] == [(0.30, 0.18, 0.24), (0.24, 0.18, 0.30),
+                                                                     (0.30, 0.18, 0.30)]
+    assert all(found.tree == 3 for found in rating.longer_sets(item))
+    assert rating.longer_sets(Set((1, 0.80), 0.80, 2, (0.13, 0.18, 0.18))) == []
+    assert rating.longer_sets(item)[2].sizes()["tree"]["l"] == 0.30
 
 
 # LOGIC OF THE CHAINS
@@ -432,3 +445,59 @@ def test_inverter_chain_agrees_with_the_clock_charge_probe_chain(tmp_path):
     assert ours.q_phi_net_fc == pytest.approx(1e15 * flows["PHI"].charge, rel=0.05)
     assert ours.q_vddp_fc == pytest.approx(1e15 * flows["VDDP"].charge, rel=0.05)
     assert ours.q_vssp_fc == pytest.approx(1e15 * flows["VSSP"].charge, rel=0.05)
+
+
+def fake_chain(run, conditions, build):
+    """A chain that passes below a frequency set by the sizes and V_C, with figures that follow them."""
+    sizes = run.sizes
+    speed = 200 + 400 * (run.vc - 0.3) + 100 * sizes["tree"]["l"] / 0.13 - 20 * sizes["header"]["fingers"] \
+        + 30 * sizes["tree"]["fingers"] + (50 if run.stack == "inv" else 0)
+    passed = run.freq_mhz <= speed
+    found = chains.figures(run, values_for(run, high=1.0 if passed else 0.5, low=0.05 if passed else 0.5),
+                           conditions.corners[run.corner])
+    return found
+
+
+def test_sweep_made_again_from_its_results_runs_nothing_new(tmp_path, monkeypatch):
+    calls = []
+
+    def counted(run, conditions, build):
+        calls.append(run.run_id)
+        return fake_chain(run, conditions, build)
+
+    monkeypatch.setattr(chains, "simulate", counted)
+    found = conditions()
+    results = tmp_path / "rating.csv"
+    runner = rating.Runner(found, [], 1, tmp_path, results, "abc")
+    rating.reference(runner)
+    loss = rating.extraction_loss(list(runner.rows.values()), found)
+    rating.sweep(runner, ["and2"], [0.42], loss)
+    first = len(calls)
+    parts = {row["part"] for row in runner.rows.values()}
+    assert {"strengths", "lengths", "retune", "trees", "longer"} <= parts
+    again = rating.Runner(found, rating.read_results(results), 1, tmp_path, results, "abc")
+    rating.sweep(again, ["and2"], [0.42], loss)
+    assert len(calls) == first
+
+
+def choice_at(fpc, total):
+    return energy.BlockChoice(fpc, 0.42, 4, {}, {}, {4: total, 10: total / 2}, 1.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_recommendation_is_the_cheapest_row_that_meets_the_target(reverse):
+    rows = [choice_at(450, 0.5), choice_at(500, 0.9), choice_at(550, 0.7)]
+    found, met = energy.recommend(rows[::-1] if reverse else rows, 500)
+    assert met and found.fpc_mhz == 550
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_recommendation_short_of_the_target_is_the_fastest_row(reverse):
+    rows = [choice_at(300, 0.5), choice_at(350, 0.9)]
+    found, met = energy.recommend(rows[::-1] if reverse else rows, 500)
+    assert not met and found.fpc_mhz == 350
+
+
+def test_recommendation_without_rows_fails():
+    with pytest.raises(energy.NoChoice):
+        energy.recommend([], 500)
