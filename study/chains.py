@@ -1,5 +1,6 @@
 """Chains of Boost stacks for the rating study: conditions from the limits, decks, the logic model and the figures."""
 
+import dataclasses
 import math
 import os
 import shutil
@@ -27,6 +28,7 @@ SETTLE_CYCLES = 4
 JUDGED_CYCLES = 24
 JUDGED_STAGES = (1, 2, 3, 4)
 STEPS_PER_CYCLE = 100
+FIRST_STEP_SHARE = 0.1  # of the largest step, and a tenth of that on the one retry
 INPUT_EDGE = 0.1  # of a period
 SEEDS = {"main": 0x2D, "side": 0x4B, "hold": 0x17}  # PRBS7 seeds of the ideal data
 
@@ -232,7 +234,11 @@ def microns(value):
     return f"{value:.3f}e-6"
 
 
-def param_lines(run, corner):
+def first_step(run, retry=False):
+    return run.period / STEPS_PER_CYCLE * FIRST_STEP_SHARE * (FIRST_STEP_SHARE if retry else 1)
+
+
+def param_lines(run, corner, retry=False):
     period = run.period
     values = {
         "vdd": f"{corner.vdd}",
@@ -241,7 +247,7 @@ def param_lines(run, corner):
         "swing": f"{run.swing_pct / 100 * corner.vdd / 2:.6f}",
         "phase_b": f"{90 - 360 * run.freq_mhz * 1e6 * run.skew_ps * 1e-12:.4f}",
         "c_wire": f"{WIRE_CAP:.3e}",
-        "t_step": f"{period / (10 * STEPS_PER_CYCLE):.6e}",
+        "t_step": f"{first_step(run, retry):.6e}",
         "t_max": f"{period / STEPS_PER_CYCLE:.6e}",
         "t_stop": f"{(SETTLE_CYCLES + JUDGED_CYCLES + 2.25) * period:.6e}",
     }
@@ -369,12 +375,13 @@ def measure_lines(run, stack):
     return lines
 
 
-def deck(run, corner):
+def deck(run, corner, retry=False):
     stack = STACKS[run.stack]
     if run.mode == "extracted" and run.stack != "inv":
         raise ChainError(f"{run.run_id}: only the inverter has extracted masters")
     main, side = streams(stack)
-    lines = [f"* {stack.name} rating chain, {run.mode}", *model_lines(corner), *param_lines(run, corner), ""]
+    title = f"* {stack.name} rating chain, {run.mode}" + (", run again with a finer first step" if retry else "")
+    lines = [title, *model_lines(corner), *param_lines(run, corner, retry), ""]
     if run.mode == "extracted":
         lines.append(".include cells.sp")
     else:
@@ -414,6 +421,7 @@ class Figures:
     q_vddp_fc: float
     q_vssp_fc: float
     i_vddp_peak_ua: float  # greatest draw from VDDP of any cell of the stack
+    first_step_ps: float = 0.0  # the transient's first step
 
 
 def figures(run, values, corner):
@@ -490,16 +498,24 @@ def simulate(run, conditions, build):
     else:
         for name in {INVERTER_FILE, STACKS[run.stack].cell_file}:
             shutil.copyfile(BENCHES / name, folder / name)
-    (folder / "chain.cir").write_text(deck(run, corner))
-
+    # A run that ngspice aborts with "Timestep too small" is run once more
+    # with a tenth of the first step, which has cleared every such case seen.
+    # Its row records the step, and its first log stays beside the deck.
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    log = folder / "ngspice.log"
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", "chain.cir"], cwd=folder, env=environment, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    for retry in (False, True):
+        (folder / "chain.cir").write_text(deck(run, corner, retry))
+        log = folder / "ngspice.log"
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", "chain.cir"], cwd=folder, env=environment, stdout=handle,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        text = log.read_text(errors="replace")
+        if status == 0 or retry or "Timestep too small" not in text:
+            break
+        log.rename(folder / "ngspice_first_step.log")
     if status != 0:
         raise ChainError(f"{run.run_id}: ngspice exited with {status}, see {log}")
     try:
-        return figures(run, parse_measures(log.read_text(errors="replace"), measure_names(run)), corner)
+        found = figures(run, parse_measures(text, measure_names(run)), corner)
+        return dataclasses.replace(found, first_step_ps=1e12 * first_step(run, retry))
     except MeasureError as error:
         raise ChainError(f"{run.run_id}: {error}, see {log}") from None
