@@ -220,11 +220,20 @@ class Runner:
             found = chains.simulate(run, self.conditions, self.build)
             return row_of(run, part, source_vc, point, found, self.conditions.corners[run.corner], self.source)
 
+        # Rows of the runs that worked are kept even when another run fails
+        failure = None
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            for row in pool.map(one, fresh):
+            for future in [pool.submit(one, request) for request in fresh]:
+                try:
+                    row = future.result()
+                except ChainError as error:
+                    failure = failure or error
+                    continue
                 self.rows[row["run_id"]] = row
         if fresh:
             write_results(list(self.rows.values()), self.results)
+        if failure:
+            raise failure
         return [self.rows[run.run_id] for run, *_ in requests]
 
 
