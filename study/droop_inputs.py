@@ -81,10 +81,11 @@ def droop_rows(path, run_ids):
     found = {}
     for process, run_id in run_ids.items():
         row = by_id.get(run_id)
-        if row is None or row.get("part") != "droop":
+        if row is None:
             raise InputError(f"{path} holds no droop row {run_id} for corner {process}; "
                              f"run {rating.COMMAND} --part droop")
-        same = [other for other in rows if other.get("part") == "droop" and other.get("corner") == row["corner"]
+        # At the slow corner the reference's runs are the same chains as the droop part's
+        same = [other for other in rows if other.get("stack") == row["stack"] and other.get("corner") == row["corner"]
                 and other.get("vc_v") == row["vc_v"] and other.get("tag") == row["tag"]
                 and other.get("mode") == row["mode"]]
         for other in same:

@@ -482,8 +482,12 @@ def droop_requests(conditions):
 
 
 def droop_verdicts(rows, corner, vc):
+    """Verdicts of the committed inverter's extracted chain at one corner and V_C, whichever part ran them: at the
+    slow corner the reference's runs are the same chains."""
+    tag = committed_set().tag
     return {float(row["freq_mhz"]): row["passed"] == "pass" for row in rows
-            if row["part"] == "droop" and row["corner"] == corner and row["vc_v"] == f"{vc:.2f}"}
+            if row["stack"] == "inv" and row["mode"] == "extracted" and row["tag"] == tag and row["corner"] == corner
+            and row["vc_v"] == f"{vc:.2f}"}
 
 
 def droop(runner):

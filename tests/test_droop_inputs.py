@@ -237,3 +237,12 @@ def test_a_fast_run_without_the_monitor_fails(tmp_path, monkeypatch):
     with pytest.raises(InputError, match="no extracted boost_inv_1"):
         droop_inputs.run_fast(droop_inputs.droop_rows(CASE, RUN_IDS), droop_inputs.signoff_corners(), netlists,
                               tmp_path / "runs", pdk_root)
+
+
+def test_the_highest_pass_may_be_a_row_of_the_reference(tmp_path):
+    path = tmp_path / "rating.csv"
+    run_id = f"inv-ss-vc370-f0200-{TAG}-ext"
+    path.write_text(case_text(old=f"{run_id},droop,", new=f"{run_id},reference,").replace(
+        f"{run_id},reference,inv,extracted,{TAG},0.38,droop,", f"{run_id},reference,inv,extracted,{TAG},0.38,corner,"))
+    rows = droop_inputs.droop_rows(path, RUN_IDS)
+    assert rows["ss"]["charge_run"] == run_id

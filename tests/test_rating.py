@@ -550,3 +550,15 @@ def test_runner_keeps_the_rows_that_worked_when_one_run_fails(tmp_path, monkeypa
         runner.run(requests)
     kept = {row["freq_mhz"] for row in rating.read_results(tmp_path / "rating.csv")}
     assert kept == {"400", "500"}
+
+
+def test_droop_walks_down_from_a_failing_fpc_through_the_reference_rows(tmp_path, monkeypatch):
+    monkeypatch.setattr(chains, "simulate", fake_chain)
+    found = conditions()
+    runner = rating.Runner(found, [], 1, tmp_path, tmp_path / "rating.csv", "abc")
+    rating.reference(runner)
+    rating.droop(runner)
+    rows = list(runner.rows.values())
+    slow = rating.droop_verdicts(rows, "ss", 0.37)
+    assert slow[500] is False and any(slow.values())
+    assert {row["part"] for row in rows if row["corner"] == "ss"} == {"reference", "droop"}
