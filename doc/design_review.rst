@@ -3,7 +3,7 @@ Design review
 
 The plan of the library was read for failure in ordinary operation, at limits and mode changes, and against its budgets. Each row below is a failing case found that way, with the fix taken into the plan and the test or run that covers it. A cover that does not exist yet says so and names the work that will build it, and its case stands on signoff/pending.
 
-Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 25 to 29 are the five cases that a reading of the changed operating point found in the rating work, and rows 30 and 31 come from the rating study itself. Rows 32 to 36 come from a separate reading of the requirements, the plan and the two notes that describe the changed inverter (Logic-stage study of the Boost inverter, and Cell layout), done without the earlier rows and without simulation. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (the PRBS7 block rules and the cell layout note included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
+Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 25 to 29 are the five cases that a reading of the changed operating point found in the rating work, and rows 30 and 31 come from the rating study itself. Rows 37 to 42 are the six cases of a fresh reading of the second rating push, covered by the rating and energy study of the three stacks. Rows 32 to 36 come from a separate reading of the requirements, the plan and the two notes that describe the changed inverter (Logic-stage study of the Boost inverter, and Cell layout), done without the earlier rows and without simulation. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (the PRBS7 block rules and the cell layout note included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - One rated frequency per corner needs two inductors. A tank forced away from its own frequency swings PHI past both rails and crosses VDD/2 several times a period.
      - serious
      - One f_PC for every corner, met at the slow corner with 20 percent margin. L is sized at typical and kept at every corner, and the bench records the detuning.
-     - The rating study (Logic-stage study, Rating) rates the chosen set at 300 MHz on extracted cells at the slow corner (ext4-ss-vc370-f0400-n22322, ext4-ss-vc350-f0350-n22322), so the specification's 0.5 GHz is not met (release:study:f_pc). The tank swing rows tank_overshoot, tank_undershoot and tank_swing wait for the block bench (PRBS7 block).
+     - The rating study rates the committed set at 150 MHz on extracted cells at the slow corner under the benches' conditions (Logic-stage study, Reference rating), and the three stacks allow at most 200 MHz with the extraction loss taken off (Logic-stage study, Recommendation), so the specification's 0.5 GHz is not met (release:study:f_pc). The tank swing rows tank_overshoot, tank_undershoot and tank_swing wait for the block bench (PRBS7 block).
    * - 3
      - No reset. PRBS7 can power up in its all-zero fixed point, the strobe ring can start in a state that never strobes, and gate-level simulation stays unknown.
      - serious
@@ -143,7 +143,7 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - The first study never met its own two conditions: V_C = 0.35 V was run only on schematics and extraction only at 0.40 V, and by its own data a set at the edge of either reaches only about 465 MHz extracted at 0.35 V.
      - serious
      - The rating needs extracted cells at the slow corner, both masters alternating and phib 20 ps late, to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor.
-     - Logic-stage study, Rating: no finger set passes 600 MHz at 0.37 V and 500 MHz at 0.35 V extracted, and none passes 600 MHz at 0.37 V with the skew even on schematics. The chosen set passes 400 MHz at 0.37 V and 350 MHz at 0.35 V (ext4-ss-vc370-f0400-n22322, ext4-ss-vc350-f0350-n22322), so 300 MHz is the highest rating. Listed as release:study:f_pc. The bench rows boost_high_floor and boost_low_floor judge the cells at vc_floor and fpc, and fail.
+     - Logic-stage study, Full-swing rating study, Rating: no finger set passes 600 MHz at 0.37 V and 500 MHz at 0.35 V extracted at full swing. At the benches' 90 percent swing the committed set passes 200 MHz at both V_C extracted and rates 150 MHz (Logic-stage study, Reference rating). Listed as release:study:f_pc. The bench rows boost_high_floor and boost_low_floor judge the cells at vc_floor and fpc, and fail.
    * - 27
      - The break-even recovery of 57 percent left out the tank share (pi/2) C_ph VDD^2 / Q charged to the block. With it the plan's 0.77 pF per phase breaks even only at about 85 percent with Q = 4 and 61 percent with Q = 10, and never with Q = 4 above about 1.06 pF.
      - serious
@@ -172,13 +172,13 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
    * - 32
      - The cells are rated at 300 MHz, but the specification's f_PC is 0.5 GHz, so every bench row at fpc fails at the slow corner on every run. A block fault judged at 0.5 GHz at the slow corner would count as caught on a block that already has errors.
      - serious
-     - The locked limit stays the specification's, and the misses stand on signoff/pending, so signoff reports OPEN and CI lands. The 300 MHz figure, with the study's runs, goes to the link team as a proposed change of the specification. The block's fault rows are to be judged at a corner and frequency where the unfaulted block is clean. Shorter wiring of the wide cell is the next lever on 0.5 GHz.
+     - The locked limit stays the specification's, and the misses stand on signoff/pending, so signoff reports OPEN and CI lands. The rated figure (now 200 MHz at V_C = 0.50 V, Logic-stage study, Recommendation), with the study's runs, goes to the link team as a proposed change of the specification. The block's fault rows are to be judged at a corner and frequency where the unfaulted block is clean. Shorter wiring of the wide cell is the next lever on 0.5 GHz.
      - release:study:f_pc on signoff/pending. The block fault is not built (release:fault:block_wrong_master).
    * - 33
      - An XOR2 or a latch mux that shares a device between its Y and Y_N trees brings back the path of row 30 while the cell boosts. Unshared trees need two-high stacks of tree fingers, which the row limits (W_tree + W_P <= 1.27 um) and the footer at its limit of three fingers leave weaker than the inverter's tree, in a much wider cell.
      - serious
      - AND2, XOR2 and the latch are drawn with unshared trees, and each is held to the clock-charge check with the clocks held phase by phase (no charge from PHIB into PHI). Their rating is run on the extracted chain before f_PC is settled, and f_PC is the slowest cell's.
-     - Not built yet (the cells). Listed as release:study:rating_load.
+     - The study cells of AND2 and the latch have unshared trees and are rated on schematics with the other stacks (Logic-stage study, Stacks and chains, and f_slow_max of each stack), and f_PC is set on the slowest. The clock-charge check with the clocks held phase by phase is not run on them, and the cells are not drawn. Listed as release:study:rating_load and release:cell:boost_lat_1.
    * - 34
      - The rated load is two tree gates and 2 fF per output rail. At about 0.35 fF per um of in-cell wire, 2 fF is about 6 um of route, and a latch's EN rail alone carries two stacked tree gates, so most block nets would need a buffer stage, about 45 percent more stages.
      - serious
@@ -188,10 +188,40 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - The energy ranking is at 500 MHz on schematics. At the rated 300 MHz on extracted cells the clock load is larger (37.7 fF per gate at 400 MHz against 23.3 fF on schematics), the V_C draw grows with the period, and a coil for 300 MHz differs from the one that Q = 4 was quoted for, so the block may not beat the kit-cell block even at Q = 10.
      - serious
      - The ranking and the comparison are to be redone at the rated frequency on extracted cells, with Q stated for the coil that frequency needs. The note does not claim a break-even at the rated point.
-     - Not run. Listed as release:study:energy.
+     - Redone at every f_PC of the grid at the typical corner on schematics, with the V_C draw measured and Q = 4 and 10 (Logic-stage study, Energy per bit against f_PC). It is still without the extracted clock load and with Q not tied to a coil for the rated frequency, so it stays listed as release:study:energy.
    * - 36
      - The 300 MHz rating was read from the 50 MHz grid: its own points (360 MHz at 0.37 V, 300 MHz at 0.35 V) had not been run on extracted cells.
      - moderate
      - Both points are run once on the committed cells.
      - ext4-ss-vc370-f0360-n22322 (margin 6.4 percent) and ext4-ss-vc350-f0300-n22322 (margin 8.9 percent) pass (Logic-stage study, Rating).
 
+   * - 37
+     - The rating study ran its chains with the clocks from 0 to VDD, while the benches and the specification use the tank's smallest stated swing of 90 percent. At 90 percent the committed cell loses about half its speed.
+     - serious
+     - Every study chain takes V_C, vc_floor, the clock swing, the skew and f_PC from the limits, and the committed cell is rated again at 90 percent as the reference.
+     - study.chains.load_conditions and its tests (a limits file without the swing fails). The committed cell passes 350 and 300 MHz on schematics and 200 and 200 MHz extracted at 0.37 and 0.35 V, so it rates 150 MHz (Logic-stage study, Reference rating).
+   * - 38
+     - The V_C ceiling of 0.40 V rested on an estimate of 15 uA per um of evaluate current at 0.60 V, where the bench measures 0.72 uA per um.
+     - moderate
+     - The specification's text no longer states the estimate. The ceiling stands until the study recommends a V_C on energy.
+     - Rows evaluate_current and evaluate_current_phib in signoff. The study's fast-corner runs of the recommended cells give the net clock charge per cell (Logic-stage study, Evaluate charge at the fast corner). The recommended 0.50 V is above the ceiling and stands on signoff/pending (release:study:vc_recommended).
+   * - 39
+     - The two-high trees of the latch's mux and of AND2 are slower than the inverter at the same sizes, so f_PC is set by them and not by the inverter.
+     - serious
+     - The sizing study covers the inverter, the AND2 stack and the latch's mux together and rates f_PC on the slowest.
+     - Logic-stage study, f_slow_max of each stack: the latch is the slowest stack at every V_C (300 to 400 MHz at the slow corner on schematics). With the committed 2 x 0.80 um header it stores wrong bits even at 100 MHz at 0.37 V (lat-ss-vc370-f0100-h2x80-f3x80-p2-L131313).
+   * - 40
+     - Extraction costs 100 to 150 MHz, more than the 100 MHz allowed for, because the cell's output and foot wiring grew faster than its drive.
+     - serious
+     - Candidates are to be ranked on extracted chains, with the layout's output and foot capacitance a dimension of the study.
+     - Measured on the committed cell at the benches' conditions: 150 MHz at the corner's V_C and 100 MHz at the floor (Logic-stage study, Reference rating), taken off every schematic limit as an estimate. The extracted rating of the recommended sets needs lengths in the layout generator and is not run (release:study:f_pc).
+   * - 41
+     - At a raised V_C the header of the falling output fights its tree for the whole evaluate window, and the V_C draw can keep the block from breaking even with the kit-cell block at any recovery.
+     - serious
+     - V_C stays 0.38 V in the specification. The V_C draw is in the energy estimate, and the study recommends the V_C of least block energy among those that meet the rating.
+     - Logic-stage study, Energy per bit against f_PC: each cell's V_C draw is measured from its own sources, and the least block energy is 0.750 pJ per bit at 100 MHz (V_C 0.38 V) up to 0.875 pJ at 200 MHz (V_C 0.50 V), at Q = 4. The latches' draw is just over half of it.
+   * - 42
+     - The droop bench drew 11 fC with a 57.9 uA peak per gate at both corners, against what the cells draw at each corner's V_C, so a row could pass on half the real charge.
+     - moderate
+     - The droop bench takes its charge and peak per corner from the study's chain of the committed cells at each corner's V_C, with the fast corner run in the study.
+     - The study's part droop, the bench's corner params, ``python3 -m study.droop_inputs --check`` in make droopcheck and its fast-corner run (V_C droop and strap pitch, Draw per gate and Results at 76.8 um). vc_low and vc_high are met at the typical, slow and fast corners. The latch's peak draw (45.9 uA at the fast corner) is larger than the inverter's that the bench is set on.

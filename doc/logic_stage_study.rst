@@ -1,14 +1,326 @@
 Logic-stage study of the Boost inverter
 =======================================
 
-boost_inv_1 has two clocked PMOS headers (gate PHIB) that pull Y and Y_N towards VDDP, two NMOS tree devices on A and A_N, and a cross-coupled boost pair with its NMOS sources on PHI and its PMOS sources on PHIB. Each tree pulls towards VSSP through its own clocked footer (gate PHI), MF0 under MT0 on foot0 and MF1 under MT1 on foot1 (the split footer). The chosen sizes are 2/2/3/2/2 fingers (header, tree, footer, boost_n, boost_p) of 0.80, 0.40, 0.80, 0.80 and 0.80 um per finger, which the layout generator draws in 25 sites.
+boost_inv_1 has two clocked PMOS headers (gate PHIB) that pull Y and Y_N towards VDDP, two NMOS tree devices on A and A_N, and a cross-coupled boost pair with its NMOS sources on PHI and its PMOS sources on PHIB. Each tree pulls towards VSSP through its own clocked footer (gate PHI), MF0 under MT0 on foot0 and MF1 under MT1 on foot1 (the split footer). The committed sizes are 2/2/3/2/2 fingers (header, tree, footer, boost_n, boost_p) of 0.80, 0.40, 0.80, 0.80 and 0.80 um per finger, all at l = 0.13 um, which the layout generator draws in 25 sites. AND2 and the latch's mux are built on the same template of headers, trees, footers and boost pair, with trees two devices high.
 
-The rating needs the slow corner (ss) to pass 600 MHz (1.2 x 0.5 GHz) at V_C = 0.37 V and 500 MHz at V_C = 0.35 V, on extracted cells with phib 20 ps late. No set meets it. The chosen set passes 400 MHz at 0.37 V and 350 MHz at 0.35 V there, which rates the power-clock at 300 MHz. The specification's 0.5 GHz is not met.
+The rating needs extracted cells at the slow corner to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor, with phib 20 ps late and the clocks at the tank's smallest swing. Under these conditions no stack meets the specification's 0.5 GHz, and the latch's mux is the slowest at every V_C. On schematics it passes at most 400 MHz at the slow corner, at a V_C source of 0.50 V. With the committed inverter's measured extraction loss taken off, the highest f_PC that all three stacks allow is 200 MHz, at V_C = 0.50 V, where the block is estimated at 0.875 pJ per bit with Q = 4 and 0.701 pJ with Q = 10, against the kit-cell block's 0.6 pJ. We recommend that V_C, f_PC and the sizes of the energy table (Recommendation, below). The specification still holds 0.38 V and 0.5 GHz, and the layout still draws 0.13 um gates, so the recommendation stands on signoff/pending. The committed inverter itself rates 150 MHz after extraction under these conditions.
 
-The chain figures come from ``python3 -m study.logic_stage``, which writes study/logic_stage.csv (generated and committed). A run id quoted here without a folder is a row of that file, and its deck and log are in build/study/RUN_ID/ (extracted runs in build/study_extracted/runs/RUN_ID/). The clock-charge figures come from ``python3 -m study.clock_charge`` and name their run folder, build/clock_charge_split/ or build/study_energy/. Neither folder is committed.
+Rating at the benches' conditions
+---------------------------------
+
+The figures of this section come from ``python3 -m study.rating`` (``make rating``), which writes study/rating.csv (generated and committed). A run id quoted here is a row of that file, and its deck and log are in build/rating/RUN_ID/, which is not committed. The source column gives the commit that ran each row.
+
+Conditions
+~~~~~~~~~~
+
+Every condition is read from the specification's limits (study.chains.load_conditions), and a limits file without one of them, or with one that is not a number, stops the study. The V_C sweep keeps the specification's tolerance and floor margin around each source setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - from the limits
+   * - V_C source setting
+     - 0.38 V, and 0.42, 0.46 and 0.50 V in the sweep
+     - vc of the typical corner
+   * - V_C at the slow corner
+     - the source setting less 10 mV (0.37 V)
+     - vc of the slow corner
+   * - V_C floor
+     - 20 mV below the slow corner's V_C (0.35 V)
+     - vc_floor
+   * - V_C at the fast corner
+     - the source setting plus 10 mV
+     - the note beside the corners, which the characterisation reads as well
+   * - clock swing
+     - 90 percent of VDD peak to peak, about VDD/2
+     - phi_swing_min_pct
+   * - phase skew
+     - phib 20 ps late against its ideal antiphase
+     - skew_ps
+   * - rating points
+     - 1.2 f_PC at the slow corner's V_C and f_PC at the floor
+     - fpc
+
+The earlier study in this note (Full-swing rating study, below) ran its chains from 0 to VDD. Its chains now take the swing from the limits too, and their run ids carry the swing (suffix -sw90) where it is not full.
+
+Stacks and chains
+~~~~~~~~~~~~~~~~~
+
+Each stack is a schematic study cell in benches/study/ whose devices take their sizes from the deck's parameters, so one size set sizes every cell of a chain.
+
+- Inverter (boost_inv_split.sp), the topology of boost_inv_1.
+- AND2 (boost_and2_split.sp), Y = A & B. Y_N falls through A over B, and Y through A_N or B_N, each tree over a footer of its own. Each input rail drives one tree gate.
+- Latch (boost_lat_split.sp), Y = EN ? D : Y. The mux on PHI has in each tree a load branch (EN over D) and a hold branch (EN_N over the fed-back value), unshared between the trees. Its internal feedback buffer is an inverter on the swapped clocks whose outputs are taken crossed, so that Q carries Y half a cycle later, boosted while the mux evaluates. EN and EN_N each drive two tree gates.
+
+study/chains.py writes each chain. Stage 0 is an inverter that takes ideal full-rail PRBS7 data. For the inverter, stages 1 to 4 are inverters. For AND2 and the latch, stages 1 and 3 are the stack and stages 2 and 4 are inverters, and a side chain of three inverters from a second PRBS7 stream feeds B or EN of stage 1 from side stage 0 and of stage 3 from side stage 2. The latch's enable is the AND of two streams, high in 7 of the 27 cycles of the run, so the latch holds for up to nine judged cycles. Every driven net carries two gate inputs on the other phase (the next stage and load inverters) and 2 fF of wire per rail. Even stages run on net phi and odd stages on net phib, which is 20 ps late, and every judged stage has its own PHI, PHIB, VDDP and VSSP sources.
+
+Only the stack's own stages are judged, at the trough of each stage's own ideal PHI, four cycles after the start and for 24 cycles: 96 samples for the inverter and 48 for the others. A run passes when every high output is above 90 percent of VDD, every low output below 10 percent and Y carries the expected bit from a Python model of the chain. The level margin is the smaller of the two distances to those levels. Per cell and cycle each run also records:
+
+- c_phi_ff and c_phib_ff, the charge that the cell's own PHI source delivers while PHI rises (trough to crest) and its PHIB source while PHIB rises, over VDD;
+- q_phi_net_fc and q_phib_net_fc, the net charge from each clock into the cell over whole cycles, and e_clock_fj, the net energy that both deliver;
+- e_vc_fj, the energy from the cell's own grounded VDDP and VSSP sources (the V_C draw);
+- q_vddp_fc and i_vddp_peak_ua, the charge from VDDP and its greatest current, for the droop bench.
+
+A latch cell holds two gates (the mux and its buffer), and its figures are for both. The kit's models are loaded through its .spiceinit, with one ngspice thread per run and a largest step of a hundredth of a period. One run (lat-tt-vc420-f0100-h2x80-f3x80-p2-L181318) was aborted by ngspice with "Timestep too small" and ran again with a tenth of the first step, which its row records in first_step_ps.
+
+Reference rating
+~~~~~~~~~~~~~~~~
+
+The committed set (tag h2x80-f3x80-p2-L131313, below) is rated on schematics and on the extracted masters of the committed layout, both alternating in the chain (boost_inv_1 on phi, boost_inv_1_r on phib).
+
+.. list-table:: Committed inverter at the slow corner under the benches' conditions, highest grid pass and lowest failure
+   :header-rows: 1
+
+   * - chain
+     - V_C 0.37 V
+     - V_C 0.35 V
+     - allows f_PC
+   * - schematic
+     - 350 MHz, margin 0.5 percent (inv-ss-vc370-f0350-h2x80-f3x80-p2-L131313), 400 MHz fails
+     - 300 MHz, margin 3.2 percent (inv-ss-vc350-f0300-h2x80-f3x80-p2-L131313), 350 MHz fails
+     - 250 MHz
+   * - extracted
+     - 200 MHz, margin 4.3 percent (inv-ss-vc370-f0200-h2x80-f3x80-p2-L131313-ext), 250 MHz fails
+     - 200 MHz, margin 4.0 percent (inv-ss-vc350-f0200-h2x80-f3x80-p2-L131313-ext), 250 MHz fails
+     - 150 MHz
+
+At full swing the same extracted chain passed 400 and 350 MHz and allowed 300 MHz (Full-swing rating study, Rating). The plan quotes 300 MHz on schematics for this point from a sketch, where the study's chain passes 350 MHz by a 0.5 percent margin. Extraction costs 150 MHz at the corner's V_C and 100 MHz at the floor. The ranking below takes these two figures off every schematic limit as an estimate, since the other sets are not drawn. A loss in proportion to the limit (0.57 and 0.67 of it) would cost the faster sets more.
+
+Sweep
+~~~~~
+
+Every point is a stack, a V_C source setting and a size set, swept at the slow corner. The tag of a set names, in order, the header fingers and finger width (h2x80 is two fingers of 0.80 um), the three-finger footer's finger width (f3x100), the boost PMOS fingers (p3), the tree fingers where they are not two (t3) and the lengths of the tree, footer and boost NMOS in units of 10 nm (L182418 is 0.18, 0.24 and 0.18 um). The tree's fingers are 0.40 um, the boost NMOS is two fingers of 0.80 um, and the header and boost PMOS stay at 0.13 um. Lengths pass the length limits of the Boost gates (0.13 to 0.30 um on the 5 nm grid, ibel.circuits.check_lengths).
+
+For each stack and V_C the study runs, in this order, each step planned from the points of the steps before it:
+
+1. strengths, the 16 sets of four header strengths (1 x 0.40, 1 x 0.80, 2 x 0.80 and 3 x 0.80 um), two footer finger widths (0.80 and 1.00 um) and two boost PMOS finger counts (2 and 3), at the committed lengths;
+2. lengths, the 27 sets of 0.13, 0.18 and 0.24 um for the tree, the footer and the boost NMOS, at the best strengths;
+3. retune, the 16 strengths again at the best lengths;
+4. trees, 1 and 3 tree fingers at the best set;
+5. longer, each length of the best set that sits at 0.24 um taken to 0.30 um, alone and together.
+
+The best set is the one with the highest allowed f_PC once the extraction loss is taken off, then the higher limits, then the smaller clock load. Each point's limit at the corner's V_C and at the floor is bisected on the 50 MHz grid from 100 to 1500 MHz, starting at 400 and 350 MHz and stepping 200 MHz until a pass and a failure bracket it, within 12 rounds. The bisection assumes that a set passing one frequency passes every lower one, and this was not scanned here. The sweep holds 715 points in 5,686 runs at the slow corner.
+
+f_slow_max of each stack
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Highest grid pass at the slow corner on schematics, under the benches' conditions. The rating on schematics and the allowed f_PC are those of the best set.
+   :header-rows: 1
+
+   * - stack, V_C source
+     - f_slow_max at the corner's V_C
+     - highest pass at the floor
+     - best rating, schematics
+     - allowed f_PC, extraction loss taken off
+   * - inv, 0.38 V (62 points)
+     - 450 MHz at 0.37 V, h2x80-f3x100-p2-L242418 (inv-ss-vc370-f0450-h2x80-f3x100-p2-L242418)
+     - 450 MHz at 0.35 V, h2x80-f3x100-p2-L242418 (inv-ss-vc350-f0450-h2x80-f3x100-p2-L242418)
+     - 350 MHz, h2x80-f3x100-p2-L242418 (450 and 450 MHz)
+     - 250 MHz
+   * - inv, 0.42 V (59 points)
+     - 450 MHz at 0.41 V, h2x80-f3x100-p2-t1-L181318 (inv-ss-vc410-f0450-h2x80-f3x100-p2-t1-L181318)
+     - 450 MHz at 0.39 V, h2x80-f3x100-p2-t1-L181318 (inv-ss-vc390-f0450-h2x80-f3x100-p2-t1-L181318)
+     - 350 MHz, h2x80-f3x100-p2-t1-L181318 (450 and 450 MHz)
+     - 250 MHz
+   * - inv, 0.46 V (59 points)
+     - 550 MHz at 0.45 V, h2x80-f3x100-p3-L181818 (inv-ss-vc450-f0550-h2x80-f3x100-p3-L181818)
+     - 500 MHz at 0.43 V, h2x80-f3x100-p3-L181818 (inv-ss-vc430-f0500-h2x80-f3x100-p3-L181818)
+     - 450 MHz, h2x80-f3x100-p3-L181818 (550 and 500 MHz)
+     - 300 MHz
+   * - inv, 0.50 V (60 points)
+     - 600 MHz at 0.49 V, h2x80-f3x100-p3-L182418 (inv-ss-vc490-f0600-h2x80-f3x100-p3-L182418)
+     - 550 MHz at 0.47 V, h2x80-f3x100-p3-L182418 (inv-ss-vc470-f0550-h2x80-f3x100-p3-L182418)
+     - 500 MHz, h2x80-f3x100-p3-L182418 (600 and 550 MHz)
+     - 350 MHz
+   * - and2, 0.38 V (60 points)
+     - 400 MHz at 0.37 V, h2x80-f3x100-p2-L241818 (and2-ss-vc370-f0400-h2x80-f3x100-p2-L241818)
+     - 400 MHz at 0.35 V, h2x80-f3x100-p2-L241818 (and2-ss-vc350-f0400-h2x80-f3x100-p2-L241818)
+     - 300 MHz, h2x80-f3x100-p2-L241818 (400 and 400 MHz)
+     - 200 MHz
+   * - and2, 0.42 V (59 points)
+     - 400 MHz at 0.41 V, h2x80-f3x80-p2-L181318 (and2-ss-vc410-f0400-h2x80-f3x80-p2-L181318)
+     - 400 MHz at 0.39 V, h2x80-f3x80-p2-L181318 (and2-ss-vc390-f0400-h2x80-f3x80-p2-L181318)
+     - 300 MHz, h2x80-f3x80-p2-L181318 (400 and 400 MHz)
+     - 200 MHz
+   * - and2, 0.46 V (59 points)
+     - 450 MHz at 0.45 V, h2x80-f3x80-p2-L181818 (and2-ss-vc450-f0450-h2x80-f3x80-p2-L181818)
+     - 450 MHz at 0.43 V, h2x80-f3x80-p2-L181818 (and2-ss-vc430-f0450-h2x80-f3x80-p2-L181818)
+     - 350 MHz, h2x80-f3x80-p2-L181818 (450 and 450 MHz)
+     - 250 MHz
+   * - and2, 0.50 V (59 points)
+     - 450 MHz at 0.49 V, h2x80-f3x100-p2-L131318 (and2-ss-vc490-f0450-h2x80-f3x100-p2-L131318)
+     - 450 MHz at 0.47 V, h2x80-f3x100-p2-L131318 (and2-ss-vc470-f0450-h2x80-f3x100-p2-L131318)
+     - 350 MHz, h2x80-f3x100-p2-L131318 (450 and 450 MHz)
+     - 250 MHz
+   * - lat, 0.38 V (60 points)
+     - 300 MHz at 0.37 V, h2x80-f3x100-p3-L241818 (lat-ss-vc370-f0300-h2x80-f3x100-p3-L241818)
+     - 300 MHz at 0.35 V, h2x80-f3x100-p3-L241818 (lat-ss-vc350-f0300-h2x80-f3x100-p3-L241818)
+     - 250 MHz, h2x80-f3x100-p3-L241818 (300 and 300 MHz)
+     - 100 MHz
+   * - lat, 0.42 V (59 points)
+     - 300 MHz at 0.41 V, h1x80-f3x80-p2-L181318 (lat-ss-vc410-f0300-h1x80-f3x80-p2-L181318)
+     - 300 MHz at 0.39 V, h1x80-f3x80-p2-L181318 (lat-ss-vc390-f0300-h1x80-f3x80-p2-L181318)
+     - 250 MHz, h1x80-f3x80-p2-L181318 (300 and 300 MHz)
+     - 100 MHz
+   * - lat, 0.46 V (60 points)
+     - 350 MHz at 0.45 V, h1x80-f3x80-p2-L181324 (lat-ss-vc450-f0350-h1x80-f3x80-p2-L181324)
+     - 350 MHz at 0.43 V, h1x80-f3x80-p2-L181324 (lat-ss-vc430-f0350-h1x80-f3x80-p2-L181324)
+     - 250 MHz, h1x80-f3x80-p2-L181324 (350 and 350 MHz)
+     - 150 MHz
+   * - lat, 0.50 V (59 points)
+     - 400 MHz at 0.49 V, h1x80-f3x80-p2-L181318 (lat-ss-vc490-f0400-h1x80-f3x80-p2-L181318)
+     - 350 MHz at 0.47 V, h1x80-f3x80-p2-L181318 (lat-ss-vc470-f0350-h1x80-f3x80-p2-L181318)
+     - 300 MHz, h1x80-f3x80-p2-L181318 (400 and 350 MHz)
+     - 200 MHz
+
+Longer devices help every stack. The best sets have the tree, footer and boost NMOS at 0.18 or 0.24 um, where the committed 0.13 um sets reach 350 MHz (inverter), 300 MHz (AND2) and 200 MHz (latch) at the slow corner's 0.37 V in the strengths step. Taking a 0.24 um length to 0.30 um never raised a limit, and one or three tree fingers never raised a limit above that of two, so a wider two-high tree loses on its own gate and drain load what it gains in drive. A higher V_C buys about 50 MHz per 40 mV for the inverter and less for the two-high stacks.
+
+The latch needs a weak header. With the committed 2 x 0.80 um header at 0.13 um it stores wrong bits even at 100 MHz at V_C = 0.37 V (lat-ss-vc370-f0100-h2x80-f3x80-p2-L131313, 24 of 48 bits wrong), because the header of the output that must fall holds it up against the two-high tree. A single 0.80 um header, or longer tree devices, lets the tree win (lat-ss-vc370-f0200-h1x80-f3x100-p2-L131313 passes).
+
+Energy per bit against f_PC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block's core energy per bit is estimated from the measured figures of one cell of each stack at the typical corner, its V_C source setting and f_PC, with SOUT sending one bit per cycle:
+
+    E_bit = sum over stacks of N (E_clock + E_VC + (pi/2) C VDD^2 / Q)
+
+E_clock is the net energy that the cell's clocks deliver over whole cycles (the evaluate and boost loss included), E_VC its V_C draw and C the mean of its PHI and PHIB loads (c_phi_ff and c_phib_ff), so that the last term is the cell's share of the tank's loss. The block is counted as N = 16 inverters, 7 AND2 cells (standing for the AND2 gates of reset and the strobe ring and the XOR2 gates of the four new bits) and 11 latches (seven state bits and four serialiser bits), 45 gate stages in all. That count comes from the block's function, since the block is not built.
+
+For each f_PC from 100 MHz on the 50 MHz grid, every point whose allowed f_PC (extraction loss taken off) reaches it is a candidate, and the twelve with the least clock load at the slow corner for each stack and V_C are run at the typical corner at that f_PC (466 runs). For each V_C each stack takes its candidate of least energy at Q = 4, and the V_C of least block energy wins (study.energy.least_energy). A V_C at which one stack has no candidate is out.
+
+.. list-table:: Least block energy per bit at the typical corner, with the sizes that give it, beside the kit-cell block's estimate of 0.6 pJ per bit. Each cell's energy per cycle is at Q = 4, tank share included.
+   :header-rows: 1
+
+   * - f_PC
+     - V_C
+     - energy per bit, Q = 4 and Q = 10
+     - C_ph
+     - inverter
+     - AND2
+     - latch
+   * - 100 MHz
+     - 0.38 V
+     - 0.750 and 0.558 pJ
+     - 0.566 pF
+     - h1x40-f3x80-p2-L242418, 14.98 fJ (inv-tt-vc380-f0100-h1x40-f3x80-p2-L242418)
+     - h1x40-f3x100-p2-L241818, 14.76 fJ (and2-tt-vc380-f0100-h1x40-f3x100-p2-L241818)
+     - h1x80-f3x100-p2-L181324, 37.01 fJ (lat-tt-vc380-f0100-h1x80-f3x100-p2-L181324)
+   * - 150 MHz
+     - 0.46 V
+     - 0.780 and 0.601 pJ
+     - 0.527 pF
+     - h1x40-f3x80-p2-L181818, 17.35 fJ (inv-tt-vc460-f0150-h1x40-f3x80-p2-L181818)
+     - h1x40-f3x80-p2-L181818, 16.97 fJ (and2-tt-vc460-f0150-h1x40-f3x80-p2-L181818)
+     - h1x80-f3x80-p2-t1-L181324, 34.85 fJ (lat-tt-vc460-f0150-h1x80-f3x80-p2-t1-L181324)
+   * - 200 MHz
+     - 0.50 V
+     - 0.875 and 0.701 pJ
+     - 0.513 pF
+     - h1x40-f3x80-p2-L182418, 18.77 fJ (inv-tt-vc500-f0200-h1x40-f3x80-p2-L182418)
+     - h1x80-f3x80-p2-L131313, 19.31 fJ (and2-tt-vc500-f0200-h1x80-f3x80-p2-L131313)
+     - h1x80-f3x80-p2-L181318, 39.96 fJ (lat-tt-vc500-f0200-h1x80-f3x80-p2-L181318)
+
+No V_C serves every stack above 200 MHz. As a hand check of the 200 MHz row, the cells' clock and V_C energies are 6.16 + 5.82 fJ (inverter), 1.57 + 11.86 fJ (AND2) and 4.39 + 22.80 fJ (latch), so the block takes 16 x 11.98 + 7 x 13.42 + 11 x 27.19 = 585 fJ per cycle. C_ph is (16 x 24.0 + 7 x 20.8 + 11 x 45.2) / 2 fF = 0.513 pF, whose tank share is (pi/2) x 0.513 pF x (1.2 V)^2 / 4 = 0.290 pJ, and the sum is 0.875 pJ.
+
+The V_C draw of the latch is the largest term. The header of the falling output fights its tree for the whole evaluate window, so the draw per cycle grows as f_PC falls, and the latch's two gates draw 16.5 to 22.8 fJ per cycle from V_C. The eleven latches take just over half of the block's energy in every row. Every row costs more than the kit-cell block at Q = 4, and at Q = 10 the 100 MHz row is 7 percent below it and the 150 MHz row equal to it. The figures are on schematics. Extraction adds clock load (about 60 percent on the committed inverter, Full-swing rating study, Clock charge per gate), which this table does not hold.
+
+Recommendation
+~~~~~~~~~~~~~~
+
+No point meets 0.5 GHz, so we recommend the highest f_PC that all three stacks reach, at its least energy:
+
+- V_C source 0.50 V (0.49 V at the slow corner, floor 0.47 V);
+- f_PC 200 MHz;
+- inverter h1x40-f3x80-p2-L182418 (header 1 x 0.40 um, tree 2 x 0.40 um at 0.18 um, footer 3 x 0.80 um at 0.24 um, boost NMOS 2 x 0.80 um at 0.18 um, boost PMOS 2 x 0.80 um);
+- AND2 h1x80-f3x80-p2-L131313 (header 1 x 0.80 um, every length 0.13 um);
+- latch h1x80-f3x80-p2-L181318 (header 1 x 0.80 um, tree and boost NMOS at 0.18 um, footer at 0.13 um).
+
+This costs 0.875 pJ per bit at Q = 4 and 0.701 pJ at Q = 10, 12 percent more than 150 MHz at V_C = 0.46 V and 17 percent more than 100 MHz at V_C = 0.38 V. The recommended V_C is above the specification's ceiling of 0.40 V (row vc_high) and its source setting of 0.38 V, and the inverter and latch need gates longer than the layout draws, so the specification and the layout take neither yet. The 200 MHz rests on the estimated extraction loss. The drawn and extracted rating of these sets is the next step, and signoff/pending keeps release:study:f_pc and release:study:vc_recommended until it is done.
+
+Evaluate charge at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cells of every row of the energy table are run at the fast corner at their f_PC, with V_C 10 mV above the source setting. All pass.
+
+.. list-table:: Net charge per cell and cycle from each clock into the cell over whole cycles at the fast corner (positive into the cell), and the V_C draw
+   :header-rows: 1
+
+   * - run
+     - PHI
+     - PHIB
+     - V_C energy
+   * - inv-ff-vc390-f0100-h1x40-f3x80-p2-L242418
+     - +2.05 fC
+     - +0.94 fC
+     - 10.1 fJ
+   * - and2-ff-vc390-f0100-h1x40-f3x100-p2-L241818
+     - +2.34 fC
+     - +0.54 fC
+     - 9.9 fJ
+   * - lat-ff-vc390-f0100-h1x80-f3x100-p2-L181324
+     - +1.39 fC
+     - +2.03 fC
+     - 37.3 fJ
+   * - inv-ff-vc470-f0150-h1x40-f3x80-p2-L181818
+     - +4.71 fC
+     - +0.03 fC
+     - 11.7 fJ
+   * - and2-ff-vc470-f0150-h1x40-f3x80-p2-L181818
+     - +4.99 fC
+     - -0.52 fC
+     - 11.4 fJ
+   * - lat-ff-vc470-f0150-h1x80-f3x80-p2-t1-L181324
+     - -0.18 fC
+     - +1.28 fC
+     - 31.8 fJ
+   * - inv-ff-vc510-f0200-h1x40-f3x80-p2-L182418
+     - +6.44 fC
+     - -0.50 fC
+     - 11.3 fJ
+   * - and2-ff-vc510-f0200-h1x80-f3x80-p2-L131313
+     - -0.68 fC
+     - -0.08 fC
+     - 21.8 fJ
+   * - lat-ff-vc510-f0200-h1x80-f3x80-p2-L181318
+     - +0.03 fC
+     - +1.47 fC
+     - 42.9 fJ
+
+At the fast corner the recommended inverter takes 6.4 fC per cycle from PHI that does not return, about 0.29 pC per cycle over 45 such stages, where the committed cell's extracted chain returns 4.6 fC more to PHI than it takes (inv-ff-vc390-f0500-h2x80-f3x80-p2-L131313-ext). What sets the sign was not looked into. The latch draws 43 fJ per cycle from V_C at the fast corner, and its peak from VDDP (45.9 uA) is larger than the committed inverter's, on which the droop bench is set (V_C droop and strap pitch, Draw per gate).
+
+Checks
+~~~~~~
+
+- A second simulation of the per-cell figures (tests/test_rating.py, test_inverter_chain_agrees_with_the_clock_charge_probe_chain). The probe chain of the clock-charge check, a separate deck with zero-volt sources in every clock and V_C connection, gives at tt, 0.38 V, 500 MHz and 90 percent swing with no skew 11.64 and 10.60 fF of clock load, 3.506 fJ of net clock energy and 7.472 fC from VDDP per cell, as this chain does to within 0.1 percent. The test fails beyond 5 percent.
+- A second simulation of the verdict and levels at the rating's conditions (test_rating_chain_agrees_with_the_logic_stage_chain_of_masters). The full-swing study's chain of masters, another deck, with phib 20 ps late and the limits' swing, gives the same verdicts for the committed set at 350 and 400 MHz and the same worst levels (90.5 and 81.8 percent high, split4-ss-vc370-f0350-n22322-skew20-sw90 and split4-ss-vc370-f0400-n22322-skew20-sw90).
+- The block energy's hand sum above, and the unit tests of study.energy.least_energy and study.energy.recommend, which hold two points in both orders, a point rated below f_PC, a V_C without every stack, and missing, garbled and doubled records.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+- The extracted rating of any set but the committed one, since the layout draws only 0.13 um gates and no AND2 or latch layout exists. The extraction loss is the committed inverter's, taken off every stack and V_C as an estimate.
+- XOR2. Its trees are two high like the latch's mux, and the AND2 stack stands for it in the energy count.
+- Rating runs at the typical and fast corners. The typical corner was run only for the energy, and the fast corner only for the cells of the energy table.
+- Each stack driven and loaded by inverters at the inverter's own sizes. Every cell of a chain takes the set of the point, so a block that mixes the recommended sets is not run as such.
+- A full factorial of the dimensions, a scan of the grid below each limit, other data seeds, sf and fs corners, mismatch, droop and an LC tank in the chains.
+- The energy ranking at Q = 10 (the cells are chosen at Q = 4 and the table gives both totals).
+
+Runs and commands
+~~~~~~~~~~~~~~~~~
+
+``python3 -m study.rating --jobs 6`` runs the parts reference, sweep, energy, fast and droop in order and reuses every row already in the results file, so a run stopped part way goes on where it stopped. ``--part NAME`` runs one part, ``--stacks`` and ``--vc`` narrow the sweep, and ``--report`` prints the summary from the CSV and runs nothing. The rows here were made with ``--part reference --part sweep`` and then ``--part sweep --part energy --part fast --part droop``, on 6 processes. The part droop is the chain that the droop bench takes its draw from (V_C droop and strap pitch).
+
+Full-swing rating study
+-----------------------
+
+This section is the earlier rating study, run on the inverter alone with the clocks from 0 to VDD, before the chains took the swing from the limits. Its rating needed the slow corner to pass 600 MHz (1.2 x 0.5 GHz) at V_C = 0.37 V and 500 MHz at V_C = 0.35 V, on extracted cells with phib 20 ps late. No set met it, and the committed set passed 400 MHz at 0.37 V and 350 MHz at 0.35 V there, which rated the power-clock at 300 MHz.
+
+The chain figures of this section come from ``python3 -m study.logic_stage``, which writes study/logic_stage.csv (generated and committed). A run id quoted here without a folder is a row of that file, and its deck and log are in build/study/RUN_ID/ (extracted runs in build/study_extracted/runs/RUN_ID/). The clock-charge figures come from ``python3 -m study.clock_charge`` and name their run folder, build/clock_charge_split/ or build/study_energy/. Neither folder is committed. The clock-charge check still runs its chains at full swing, because its hand sum takes each clock from 0 to VDD.
 
 Topology
---------
+~~~~~~~~
 
 We compared the split footer with one footer shared by both trees (the shared foot). On speed they are equal. Over the 162 finger sets that both have, the split footer raises f_slow_max for 13 sets, lowers it for 13 and leaves it equal for 136, and every set that passes both schematic points reaches f_slow_max = 600 MHz with either topology (Finger sweep, below).
 
@@ -35,7 +347,7 @@ The first ranking charged the clocks only the assumed loss (1 - r) C_ph VDD^2 wi
 The first study attributed the cost of a wider tree to the shared foot. The sweep does not bear that out. A 2-finger tree passes with either topology, and a 3-finger tree, which only the split footer has, passes in one set (n33333).
 
 Testbenches
------------
+~~~~~~~~~~~
 
 Two chains are used. Both have five inverters. Stage 0 takes ideal full-rail dual-rail data, and stages 1 to 4 are judged. Even stages run on phase a and odd stages on phase b.
 
@@ -76,7 +388,7 @@ With the study cell under both names and no skew, the chain of masters gives the
 The rating points are read from the specification's limits (slow corner V_C, vc_floor, fpc and skew).
 
 Finger sweep
-------------
+~~~~~~~~~~~~
 
 Every device is l = 0.13 um. Each finger has a fixed width (header 0.80, tree 0.40, footer 0.80, boost_n 0.80 and boost_p 0.80 um), and a device's width is its finger count times that. The sweep runs 1 to 3 fingers for the header, footer, boost_n and boost_p, and 1 to 2 (shared foot) or 1 to 3 (split footer) for the tree. That makes 162 shared-foot sets and 243 split-footer sets. A set's tag lists its finger counts in the order header, tree, footer, boost_n, boost_p (n22322 is 2/2/3/2/2).
 
@@ -190,15 +502,15 @@ No set passes 650 MHz. The best level there is a worst high of 84.7 percent (spl
 The cell width in 0.48 um sites is what the layout generator gives for the set (ibel.layout.inverter.cell_sites). The generator draws the split footer only, so shared-foot sets have no width, and it cannot draw a boost pair whose NMOS and PMOS finger counts differ (n32323). Every skewed run at 500 MHz and 0.35 V passes, with margins from 2.5 to 4.9 percent.
 
 Rating
-------
+~~~~~~
 
 Phase skew on schematics
-~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^
 
 Phib 20 ps late costs about 5 percent of high level at 600 MHz. The chain of masters on the study cell without skew reproduces the schematic chain, so the loss comes from the skew. No passing set keeps 600 MHz at 0.37 V with the skew (best worst high 85.7 percent, split4-ss-vc370-f0600-n22322-skew20), while all pass 500 MHz at 0.35 V (split4-ss-vc350-f0500-n22322-skew20, margin 4.9 percent). The skewed runs sample at the ideal troughs, which costs the late phase a little as well.
 
 Extracted cells
-~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^
 
 The extracted part builds each set in a scratch copy of the committed tree (``git archive HEAD``), with cells/sizes.toml rewritten for the set, by ``make cells`` and then ``signoff extract`` for both masters. The rebuilt schematics are put in place of the committed ones first, because signoff extract checks the layout against them. The commit is the source column of each extracted row (6d7129790be9 for the runs here, the first generator with fingers and the split footer). The runs take the passing schematic sets of the drawn topology in order of energy and stop at the first set that passes both points, or after eight sets. None passed, so every drawable passing split set was extracted. The first study's single-finger set (n11111) is run as a reference. Each extracted set is then bisected on the grid at both V_C.
 
@@ -248,7 +560,7 @@ Extraction costs the most. Split n22322 passes 500 MHz at 0.35 V on schematics w
 The two points of the 300 MHz rating itself are off the grid or below the bisection, so they were run once on the committed cells (``make cells extract`` at the commit that holds the chosen sizes, then the study's extracted chain through its ``Run`` and ``run_all`` into build/study_confirm/, not a row of the CSV). Both pass: 360 MHz at 0.37 V with a worst high of 96.4 percent and margin 6.4 percent (ext4-ss-vc370-f0360-n22322), and 300 MHz at 0.35 V with 98.9 percent and margin 8.9 percent (ext4-ss-vc350-f0300-n22322).
 
 Rated power-clock frequency
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 .. list-table::
    :header-rows: 1
@@ -275,12 +587,12 @@ Rated power-clock frequency
 The chosen set is split n22322. It has the highest extracted limits of the sets drawn and the least measured energy of the sets that pass on schematics. It is kept and marked as not passing. The rating falls short of 0.5 GHz for two reasons. With phib 20 ps late no set passes 600 MHz at 0.37 V even on schematics, and the extracted wiring of Y, Y_N and the foot nets then brings n22322 down to 400 MHz at 0.37 V and 350 MHz at 0.35 V. The finger range on schematics is not the limit.
 
 Load per output
-~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^
 
 The rating holds for the chain's load. Each output rail drives two gate inputs on the swapped clocks (the next stage and a load gate, or two load gates after stage 4), and each input is the gate of one tree device, so a rail carries two tree gates of 0.80 um each at 2/2/3/2/2 (1.60 um of tree-gate width, l = 0.13 um) plus 2 fF of wire to ground. In the extracted runs each input also brings the load cell's own input wiring (1.1 fF on A for n22322). A net with more tree-gate width or wire than this needs a buffer, and the rating must be run again with the two-high trees of AND2, XOR2 and the latch once they exist.
 
 Clock charge per gate
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 For each judged stage and cycle, the chain integrates the current of that stage's own PHI source from the PHI trough to the crest and of its own PHIB source from the PHI crest to the next PHI trough, which is the charge each clock delivers to one gate per cycle while it rises, before any of it returns. The CSV gives the mean over the 96 samples as q_phi_fc and q_phib_fc, and divided by the corner's VDD as c_phi_ff and c_phib_ff.
 
@@ -315,7 +627,7 @@ For each judged stage and cycle, the chain integrates the current of that stage'
 At tt the split footer costs 5.6 fF more on PHI than the shared foot for n22322 (6.4 fF for n32333, inv4- and split4-tt-vc380-f0500-n32333), from the second footer's gate, and about 1 fF less on PHIB. Extraction adds about 60 percent to the charge of n22322, although at 400 MHz against 600 MHz on schematics.
 
 Hand check
-~~~~~~~~~~
+^^^^^^^^^^
 
 The clock-charge check (``python3 -m study.clock_charge``) sums, for each clock as it rises from 0 to VDD, the gate charge of the devices it drives (MF0 and MF1 for PHI, MH0 and MH1 for PHIB), the junction and overlap charge of the boost devices whose sources sit on it, and the charge of the output capacitance (the cell's own diffusion and gate capacitance on Y and Y_N, two tree gates and 2 fF of wire) over the output swing. The capacitances come from the kit's models at five clock levels (Simpson's rule) and at the evaluate and boost bias. The check passes when the hand sum over VDD is within a factor of 1.4 of the chain's c_phi_ff and c_phib_ff, which refuses half or double with room for the nominal swings the sum assumes.
 
@@ -366,7 +678,7 @@ The clock-charge check (``python3 -m study.clock_charge``) sums, for each clock 
 Over the six split sets checked (n21322, n22322 and n32333 in build/clock_charge_split/summary-split-f0500.txt, n11111 at 350 MHz in summary-split-f0350.txt, n32323 and n33333 in build/study_energy/summary-split-f0500.txt) at all three corners, the ratio is 0.89 to 0.93 on PHI and 0.81 to 0.89 on PHIB, and every check passes. With the shared foot the check passes at ss and tt (0.80 to 1.29) but fails at ff for n22322, n32333 and n32323 (PHI 1.64 to 1.89, PHIB 0.70 to 0.71, build/clock_charge_split/summary-shared-f0500.txt and build/study_energy/summary-shared-f0500.txt), as expected when PHIB feeds charge into PHI through the trees within the rising windows.
 
 Evaluate and boost loss at the fast corner
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 V_C = 0.40 V is above the typical and fast thresholds, so the boost pair can conduct. The check measures, over whole cycles (PHI trough to trough), the net charge and energy from each pin into one gate, with the probe copy of the cell in the study's chain. It then holds the clocks at each phase in turn (runs phases-TOPOLOGY-CORNER-...) and compares. With conduction the chain must agree with the held phases within a factor of 1.5. Without it, the clocks' net charge must match what leaves through VDDP and VSSP within a factor of 1.2. The evaluate-current bench of the characterisation (runs bench-TOPOLOGY-CORNER-...) gives a third figure, with ideal inputs.
 
@@ -401,7 +713,7 @@ V_C = 0.40 V is above the typical and fast thresholds, so the boost pair can con
 For the chosen set 3.4 fC per gate per cycle goes into PHI and the net clock energy is 4.3 fJ, about 0.19 pJ per bit over 45 gates. The held phases find no conduction through the cell, and the clocks' net charge matches the V_C rails within 1 percent. With the shared foot PHIB delivers 17.3 fJ per gate per cycle at ff, and the held phases find 19.4 fC flowing through the cell into PHI. They take the driver's outputs at VDDP for the whole boost half-cycle and so overstate the conduction, which is why the shared foot's PHIB check fails (ratio 0.64).
 
 Energy per bit
---------------
+~~~~~~~~~~~~~~
 
 study/energy.py estimates the block's core energy per bit at the typical corner, where the block benches report it, from measured figures of one gate. With half of the 45 gates on each phase, each phase net carries C_ph = 45 (C_PHI + C_PHIB) / 2, from the clock charge while each clock rises. Per PHI cycle, and so per bit (SOUT sends one bit per cycle), the block costs
 
@@ -478,7 +790,7 @@ The figures are on schematics. On the extracted cells only the clock charge at t
 The choice (energy.choose) takes the passing set with the least energy at Q = 4, then at Q = 10, then the tag. A passing set without a measured energy stops it. If no set passes both points it keeps the set with the highest f_slow_max, then the best margin at 600 MHz, and marks it as not passing. For extracted records f_slow_max is the lower of the schematic and extracted limits at 0.37 V, and a point passes only if it passes both on schematics and extracted. A missing or unreadable record or summary stops the choice. On schematics it picks split n22322, and on the extracted sets it keeps split n22322, marked as not passing.
 
 First study
------------
+~~~~~~~~~~~
 
 The first study ran at V_C = 0.30, 0.35 and 0.40 V, before the specification fixed V_C at 0.38 V (0.37 V at the slow corner), on single-finger sizes (header 0.80, tree 0.40, footer 0.80, boost_n 0.80 and boost_p 0.80 um) with the shared foot. Its rows are part first (parts sizes, grid, compare, margin, steps and fast in the CSV). Its rating of 350 MHz at V_C = 0.40 V is replaced by the results above. Two of its results still hold and are kept.
 
@@ -505,7 +817,7 @@ V_C. The slow corner's limit falls steeply with V_C.
 This grid was run on the whole grid from 250 to 2000 MHz with no bisection, and no point above a first failure passed.
 
 Checks on the bench
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 - Time step. In the first study the slow corner's last pass, first failure and margin point were run again with 400 steps a period, and the margins moved by at most 0.4 percent (rows with suffix -steps400). The rating runs were not repeated with a finer step.
 - Chain length. Near the limit stage 4 is the worst stage and the loss shrinks from stage to stage (high_by_stage_pct). In the extracted runs the loss does not shrink, and stage 1 is already short at 500 MHz and 0.35 V (ext4-ss-vc350-f0500-n22322 reaches 67.4, 58.9, 59.9 and 52.6 percent on stages 1 to 4).
@@ -513,14 +825,14 @@ Checks on the bench
 - Clock charge. The hand sum and the conduction check above, for every set whose energy is quoted.
 
 Runs and commands
------------------
+~~~~~~~~~~~~~~~~~
 
 ``python3 -m study.logic_stage --jobs 5`` runs every part in order and rewrites the CSV. One part can be run again alone with ``--part NAME``, which replaces only that part's rows. The part column of a row names its part, except that the first study's rows carry the names of its steps (sizes, grid, compare, margin, steps and fast). The rows here were made part by part with ``--part screen``, ``--part limit``, ``--part scan --part energy``, ``--part skewed --part extracted`` and ``--part first``, in that order, on 5 processes. The extracted part needs the committed layout generator, and its rows follow the commit in the source column.
 
 The clock-charge runs were made with ``python3 -m study.clock_charge --topology TOPOLOGY --sets SETS --build FOLDER`` on 2 processes: build/clock_charge_split/ holds split 21322, 22322 and 32333 and shared 22322 and 32333 at 500 MHz, and split 11111 at 350 MHz (``--mhz 350``), and build/study_energy/ holds shared 21322, 32323 and 31333 and split 32323 and 33333 at 500 MHz. The ranking with measured energy is printed by ``python3 -m study.logic_stage --report`` with one ``--flows`` option per summary file, which runs nothing.
 
 What was not run
-----------------
+~~~~~~~~~~~~~~~~
 
 - A time-step check of the rating runs (only the first study's runs were repeated with a finer step).
 - Rating runs at tt and ff. The rating is judged at ss only, and tt and ff were run for the clock charge and energy at 500 MHz.

@@ -562,3 +562,20 @@ def test_droop_walks_down_from_a_failing_fpc_through_the_reference_rows(tmp_path
     slow = rating.droop_verdicts(rows, "ss", 0.37)
     assert slow[500] is False and any(slow.values())
     assert {row["part"] for row in rows if row["corner"] == "ss"} == {"reference", "droop"}
+
+
+def test_rating_chain_agrees_with_the_logic_stage_chain_of_masters(tmp_path):
+    """A second simulation of the verdict and levels at the rating's conditions: the logic-stage study's chain of
+    masters, a deck written apart from this one, with phib late by the skew and the clocks at the limits' swing."""
+    from study import logic_stage
+
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    found = conditions()
+    sizes = rating.committed_set().sizes()
+    ours = chains.simulate(Run("test", "inv", "ss", found.slow_vc, 350, sizes, "base", found.swing_pct,
+                               found.skew_ps), found, tmp_path / "ours")
+    theirs = logic_stage.simulate(logic_stage.Run("skewed", "split", "ss", found.slow_vc, 350, sizes, "base",
+                                                  mode="skewed", skew_ps=found.skew_ps), tmp_path / "theirs")
+    assert theirs["passed"] == ("pass" if ours.passed else "fail")
+    assert ours.high_min_pct == pytest.approx(float(theirs["high_min_pct"]), abs=0.2)
+    assert ours.low_max_pct == pytest.approx(float(theirs["low_max_pct"]), abs=0.2)
