@@ -12,7 +12,7 @@ from pathlib import Path
 from ibel.char import corners as char_corners
 from study import logic_stage
 from study.judge import HIGH_FRACTION, LOW_FRACTION, MeasureError, Sample, judge, parse_measures
-from study.logic_stage import RunError, boost_sample, crest, kit_models, prbs7
+from study.logic_stage import RunError, boost_sample, crest, dual_rail_pwl, kit_models, prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "study"
@@ -76,12 +76,16 @@ class Conditions:
 REQUIRED = ("vc", "vc_floor", "fpc", "phi_swing_min_pct", "skew_ps")
 
 
-def load_conditions(path=LIMITS):
+def read_limits(path=LIMITS):
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ChainError(f"cannot read the limits {path}: {error}") from None
+
+
+def load_conditions(path=LIMITS):
+    table = read_limits(path)
     by_process = {}
     for entry in table.get("corner", []):
         params = entry.get("params", {})
@@ -181,21 +185,6 @@ def expected(stack, main, side):
                 found.append(stored)
             values[stage] = found
     return values
-
-
-def stimulus(name, nodes, bits, period, vdd):
-    """Full-rail dual-rail PWL, switching at each trough of phase a."""
-    edge = INPUT_EDGE * period
-    lines = []
-    for suffix, node, invert in (("", nodes[0], False), ("N", nodes[1], True)):
-        levels = [vdd if bit != invert else 0.0 for bit in bits]
-        points = [(0.0, levels[0])]
-        for index in range(1, len(levels)):
-            points.append((index * period - edge / 2, levels[index - 1]))
-            points.append((index * period + edge / 2, levels[index]))
-        text = " ".join(f"{time:.10e} {level:.4f}" for time, level in points)
-        lines.append(f"V{name}{suffix} {node} 0 pwl({text})")
-    return lines
 
 
 # SAMPLE TIMES
@@ -389,9 +378,9 @@ def deck(run, corner, retry=False):
         if stack.cell_file != INVERTER_FILE:
             lines.append(f".include {stack.cell_file}")
     lines += ["", "* DATA"]
-    lines += stimulus("A0", ("a0", "a0n"), main, run.period, corner.vdd)
+    lines += dual_rail_pwl("A0", ("a0", "a0n"), main, run.period, corner.vdd)
     if stack.second:
-        lines += stimulus("B0", ("b0", "b0n"), side, run.period, corner.vdd)
+        lines += dual_rail_pwl("B0", ("b0", "b0n"), side, run.period, corner.vdd)
     lines += ["", *chain_lines(run, stack), "", *measure_lines(run, stack), "",
               ".tran {t_step} {t_stop} 0 {t_max}", "", ".control", "set num_threads=1", ".endc", ".end", ""]
     return "\n".join(lines)

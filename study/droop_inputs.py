@@ -123,13 +123,16 @@ def triangle_base(charge, peak):
 
 
 # SIGNOFF CONFIGURATION
+def limits_table(path=LIMITS):
+    try:
+        return chains.read_limits(path)
+    except chains.ChainError as error:
+        raise InputError(str(error)) from None
+
+
 def signoff_corners(path=LIMITS):
     """{process: corner entry} of the specification's limits."""
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"cannot read the limits {path}: {error}") from None
+    table = limits_table(path)
     found = {entry.get("process"): entry for entry in table.get("corner", [])}
     if "tt" not in found or "ss" not in found:
         raise InputError(f"{path} needs a typical (tt) and a slow (ss) corner")
@@ -271,11 +274,7 @@ def run_fast(rows, limits, netlists, build, pdk_root):
 
 def droop_rows_of_limits(path=LIMITS):
     """[(row name, figure, bound, sense)] of the specification rows on the droop bench."""
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"cannot read the limits {path}: {error}") from None
+    table = limits_table(path)
     found = []
     for row in table.get("spec", []):
         bench, _, figure = row.get("figure", "").partition(".")

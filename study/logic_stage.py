@@ -197,19 +197,24 @@ def data_bits():
     return prbs7(SETTLE_CYCLES + JUDGED_CYCLES + 3)
 
 
-def stimulus(bits, period, vdd):
-    """Full-rail dual-rail PWL into stage 0, switching at each trough of its PHI."""
+def dual_rail_pwl(name, nodes, bits, period, vdd):
+    """Sources V{name} and V{name}N of full-rail dual-rail data, switching at each trough of phase a."""
     edge = INPUT_EDGE * period
     rails = []
-    for name, node, invert in (("VA0", "a0", False), ("VA0N", "a0n", True)):
+    for suffix, node, invert in (("", nodes[0], False), ("N", nodes[1], True)):
         levels = [vdd if bit != invert else 0.0 for bit in bits]
         points = [(0.0, levels[0])]
         for index in range(1, len(levels)):
             points.append((index * period - edge / 2, levels[index - 1]))
             points.append((index * period + edge / 2, levels[index]))
         text = " ".join(f"{time:.10e} {level:.4f}" for time, level in points)
-        rails.append(f"{name} {node} 0 pwl({text})")
-    return "\n".join(rails) + "\n"
+        rails.append(f"V{name}{suffix} {node} 0 pwl({text})")
+    return rails
+
+
+def stimulus(bits, period, vdd):
+    """Full-rail dual-rail PWL into stage 0, switching at each trough of its PHI."""
+    return "\n".join(dual_rail_pwl("A0", ("a0", "a0n"), bits, period, vdd)) + "\n"
 
 
 # MEASUREMENTS
