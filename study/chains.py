@@ -204,8 +204,8 @@ class Run:
     freq_mhz: float
     sizes: dict = field(hash=False, compare=False)
     tag: str = ""
-    swing_pct: float = 100.0
-    skew_ps: float = 0.0
+    swing_pct: float = field(default_factory=logic_stage.limits_swing)
+    skew_ps: float = 0.0  # phib late; every rating run gives the limits' skew_ps
     mode: str = "schematic"  # or extracted, the inverter's two extracted masters
     netlists: str = ""
 
