@@ -3,7 +3,7 @@ Design review
 
 The plan of the library was read for failure in ordinary operation, at limits and mode changes, and against its budgets. Each row below is a failing case found that way, with the fix taken into the plan and the test or run that covers it. A cover that does not exist yet says so and names the work that will build it, and its case stands on signoff/pending.
 
-Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 25 to 29 are the five cases that a reading of the changed operating point found in the rating work, and rows 30 and 31 come from the rating study itself. Rows 37 to 42 are the six cases of a fresh reading of the second rating push, covered by the rating and energy study of the three stacks. Rows 32 to 36 come from a separate reading of the requirements, the plan and the two notes that describe the changed inverter (Logic-stage study of the Boost inverter, and Cell layout), done without the earlier rows and without simulation. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (the PRBS7 block rules and the cell layout note included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
+Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 25 to 29 are the five cases that a reading of the changed operating point found in the rating work, and rows 30 and 31 come from the rating study itself. Rows 37 to 42 are the six cases of a fresh reading of the second rating push, covered by the rating and energy study of the three stacks. Rows 43 to 50 come from a separate reading of the requirements, the plan and the study's recommendation, done without the earlier rows, with hand calculation and three single-device operating points in ngspice. Rows 32 to 36 come from a separate reading of the requirements, the plan and the two notes that describe the changed inverter (Logic-stage study of the Boost inverter, and Cell layout), done without the earlier rows and without simulation. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (the PRBS7 block rules and the cell layout note included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +225,43 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - moderate
      - The droop bench takes its charge and peak per corner from the study's chain of the committed cells at each corner's V_C, with the fast corner run in the study.
      - The study's part droop, the bench's corner params, ``python3 -m study.droop_inputs --check`` in make droopcheck and its fast-corner run (V_C droop and strap pitch, Draw per gate and Results at 76.8 um). vc_low and vc_high are met at the typical, slow and fast corners. The latch's peak draw (45.9 uA at the fast corner) is larger than the inverter's that the bench is set on.
+   * - 43
+     - At the recommended point the block costs 0.875 pJ per bit at Q = 4 and 0.701 pJ at Q = 10, above the kit-cell block's 0.6 pJ, and the table leaves out the clock load that extraction adds. With 60 percent more load on the tank share alone, no row breaks even at Q = 10 (about 0.64, 0.67 and 0.77 pJ at 100, 150 and 200 MHz).
+     - serious
+     - The note states that no swept set meets the energy budget once extraction is counted. Stage count and clock load per gate stay the levers, and the block energy is to be measured on extracted cells.
+     - Logic-stage study, Recommendation. Listed as release:study:energy.
+   * - 44
+     - The recommendation takes the highest f_PC and then the V_C of least energy for it, so it picks the costliest row, 17 percent above the 100 MHz row at Q = 4 and 26 percent at Q = 10. Only the 100 MHz row keeps V_C inside the specification's window.
+     - serious
+     - Both rows are given with the rule that picks each, and the specification's owners choose, because either one changes the specification (f_PC to a fifth, or V_C past a locked ceiling).
+     - Logic-stage study, Recommendation. Listed as release:study:vc_recommended.
+   * - 45
+     - 200 MHz rests on one 10 MHz step of margin for the latch (250 MHz left against 240 MHz needed), on an extraction loss known only to the 50 MHz grid and measured on the inverter alone. A loss in proportion to the limit would allow only 150 MHz.
+     - serious
+     - The allowed f_PC is called an estimate, and the extracted rating of the recommended sets is to be run once they are drawn.
+     - Logic-stage study, Recommendation and Reference rating. Listed as release:study:f_pc.
+   * - 46
+     - The boost NMOS at 0.18 um conducts much more during evaluate at V_C = 0.50 V than at 0.13 um and 0.38 V. A single-device operating point (kit models, drain at the 90 percent PHI crest, gate at VDDP, source at VSSP) gave 0.150 against 6.57 uA per um at tt and 0.223 against 9.72 uA per um at ff, which the evaluate-current rows were not run against.
+     - serious
+     - The evaluate-current bench is to be run on the recommended sets at the fast corner once they are drawn, and the fast corner's net clock charge of the recommended inverter (6.4 fC per cycle from PHI) is to be explained.
+     - Not run. The single-device operating points were run in the reading, outside the project's commands, and are not committed. Listed as release:case:evaluate_long.
+   * - 47
+     - XOR2 is in the block, but its trees are two branches of two high like the latch's mux, the slowest stack, and the study counts it as AND2, whose V_C draw is lower.
+     - moderate
+     - An XOR2 stack is to join the sweep and the energy count.
+     - Not run. Listed as release:study:xor2_stack.
+   * - 48
+     - The recommended V_C leaves the locked window, and the latch's peak draw from VDDP (45.9 uA at the fast corner) is larger than the committed inverter's, on which the droop bench and the strap pitch rest. The fast corner's V_C draw of the table's cells sums to about 0.8 pJ per bit.
+     - moderate
+     - The droop bench is to take the draw of the cells that are built, at each corner's V_C, once the recommendation is taken.
+     - V_C droop and strap pitch, Not modelled. Listed as release:study:vc_recommended.
+   * - 49
+     - The chains load each stack with its own sizes, while in the block a 0.13 um AND2 would drive 0.18 um inverter trees, and a strobe into four serialiser latches puts eight tree gates on an EN rail against the chain's two. The buffers this needs are not in the count of 45 stages.
+     - moderate
+     - The rated load is stated, and a mixed chain and the buffers in the stage count are to be run once the block's netlist exists.
+     - Logic-stage study, What was not run. Listed as release:study:rating_load.
+   * - 50
+     - Q = 4 is the paper's whole-system figure at 850 MHz. A coil for 200 MHz on the same 29 pF per phase needs about 43 nH, six times the inductance, and at Q = 2 the tank share doubles.
+     - moderate
+     - Q is to be stated for the coil that the rated frequency needs before the block's energy is compared with the kit-cell block.
+     - Logic-stage study, Recommendation. Listed as release:study:energy.

@@ -3,7 +3,7 @@ Logic-stage study of the Boost inverter
 
 boost_inv_1 has two clocked PMOS headers (gate PHIB) that pull Y and Y_N towards VDDP, two NMOS tree devices on A and A_N, and a cross-coupled boost pair with its NMOS sources on PHI and its PMOS sources on PHIB. Each tree pulls towards VSSP through its own clocked footer (gate PHI), MF0 under MT0 on foot0 and MF1 under MT1 on foot1 (the split footer). The committed sizes are 2/2/3/2/2 fingers (header, tree, footer, boost_n, boost_p) of 0.80, 0.40, 0.80, 0.80 and 0.80 um per finger, all at l = 0.13 um, which the layout generator draws in 25 sites. AND2 and the latch's mux are built on the same template of headers, trees, footers and boost pair, with trees two devices high.
 
-The rating needs extracted cells at the slow corner to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor, with phib 20 ps late and the clocks at the tank's smallest swing. Under these conditions no stack meets the specification's 0.5 GHz, and the latch's mux is the slowest at every V_C. On schematics it passes at most 400 MHz at the slow corner, at a V_C source of 0.50 V. With the committed inverter's measured extraction loss taken off, the highest f_PC that all three stacks allow is 200 MHz, at V_C = 0.50 V, where the block is estimated at 0.875 pJ per bit with Q = 4 and 0.701 pJ with Q = 10, against the kit-cell block's 0.6 pJ. We recommend that V_C, f_PC and the sizes of the energy table (Recommendation, below). The specification still holds 0.38 V and 0.5 GHz, and the layout still draws 0.13 um gates, so the recommendation stands on signoff/pending. The committed inverter itself rates 150 MHz after extraction under these conditions.
+The rating needs extracted cells at the slow corner to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor, with phib 20 ps late and the clocks at the tank's smallest swing. Under these conditions no stack meets the specification's 0.5 GHz, and the latch's mux is the slowest at every V_C. On schematics it passes at most 400 MHz at the slow corner, at a V_C source of 0.50 V. With the committed inverter's measured extraction loss taken off, the highest f_PC that all three stacks allow is 200 MHz, at V_C = 0.50 V, where the block is estimated at 0.875 pJ per bit with Q = 4 and 0.701 pJ with Q = 10, against the kit-cell block's 0.6 pJ. We recommend that V_C and f_PC with the sizes of the energy table, and give beside them the row of least energy, 100 MHz at the specification's 0.38 V, which is 17 percent cheaper (Recommendation, below). The specification still holds 0.38 V and 0.5 GHz, and the layout still draws 0.13 um gates, so the recommendation stands on signoff/pending. The committed inverter itself rates 150 MHz after extraction under these conditions.
 
 Rating at the benches' conditions
 ---------------------------------
@@ -224,12 +224,12 @@ For each f_PC from 100 MHz on the 50 MHz grid, every point whose allowed f_PC (e
 
 No V_C serves every stack above 200 MHz. As a hand check of the 200 MHz row, the cells' clock and V_C energies are 6.16 + 5.82 fJ (inverter), 1.57 + 11.86 fJ (AND2) and 4.39 + 22.80 fJ (latch), so the block takes 16 x 11.98 + 7 x 13.42 + 11 x 27.19 = 585 fJ per cycle. C_ph is (16 x 24.0 + 7 x 20.8 + 11 x 45.2) / 2 fF = 0.513 pF, whose tank share is (pi/2) x 0.513 pF x (1.2 V)^2 / 4 = 0.290 pJ, and the sum is 0.875 pJ.
 
-The V_C draw of the latch is the largest term. The header of the falling output fights its tree for the whole evaluate window, so the draw per cycle grows as f_PC falls, and the latch's two gates draw 16.5 to 22.8 fJ per cycle from V_C. The eleven latches take just over half of the block's energy in every row. Every row costs more than the kit-cell block at Q = 4, and at Q = 10 the 100 MHz row is 7 percent below it and the 150 MHz row equal to it. The figures are on schematics. Extraction adds clock load (about 60 percent on the committed inverter, Full-swing rating study, Clock charge per gate), which this table does not hold.
+The V_C draw of the latch is the largest term. The header of the falling output fights its tree for the whole evaluate window, so the draw per cycle grows as f_PC falls, and the latch's two gates draw 16.5 to 22.8 fJ per cycle from V_C. The eleven latches take about half of the block's energy in every row (49 to 54 percent). At a fixed V_C and set the draw per cycle grows as f_PC falls, at a near constant power (lat-tt-vc500-f0100-h1x80-f3x80-p2-L181318, lat-tt-vc500-f0150-h1x80-f3x80-p2-L181318 and lat-tt-vc500-f0200-h1x80-f3x80-p2-L181318 draw 45.2, 30.3 and 22.8 fJ per cycle, 4.5 uW each), while across the table the rows at a higher f_PC sit at a higher V_C. Every row costs more than the kit-cell block at Q = 4, and at Q = 10 the 100 MHz row is 7 percent below it and the 150 MHz row equal to it. The figures are on schematics. Extraction adds clock load (about 60 percent on the committed inverter, Full-swing rating study, Clock charge per gate), which this table does not hold.
 
 Recommendation
 ~~~~~~~~~~~~~~
 
-No point meets 0.5 GHz, so we recommend the highest f_PC that all three stacks reach, at its least energy:
+No point meets 0.5 GHz. We recommend the rating first and the V_C second: the highest f_PC that all three stacks reach, and among the V_C settings that reach it the one of least block energy, as the plan chooses V_C for a given rating. That gives:
 
 - V_C source 0.50 V (0.49 V at the slow corner, floor 0.47 V);
 - f_PC 200 MHz;
@@ -237,7 +237,13 @@ No point meets 0.5 GHz, so we recommend the highest f_PC that all three stacks r
 - AND2 h1x80-f3x80-p2-L131313 (header 1 x 0.80 um, every length 0.13 um);
 - latch h1x80-f3x80-p2-L181318 (header 1 x 0.80 um, tree and boost NMOS at 0.18 um, footer at 0.13 um).
 
-This costs 0.875 pJ per bit at Q = 4 and 0.701 pJ at Q = 10, 12 percent more than 150 MHz at V_C = 0.46 V and 17 percent more than 100 MHz at V_C = 0.38 V. The recommended V_C is above the specification's ceiling of 0.40 V (row vc_high) and its source setting of 0.38 V, and the inverter and latch need gates longer than the layout draws, so the specification and the layout take neither yet. The 200 MHz rests on the estimated extraction loss. The drawn and extracted rating of these sets is the next step, and signoff/pending keeps release:study:f_pc and release:study:vc_recommended until it is done.
+This costs 0.875 pJ per bit at Q = 4 and 0.701 pJ at Q = 10, 12 percent more than 150 MHz at V_C = 0.46 V and 17 percent more than 100 MHz at V_C = 0.38 V (26 percent at Q = 10). Ranked by energy alone, the 100 MHz row wins, and it is the only row whose V_C stays within the specification's window (source 0.38 V, ceiling 0.40 V). Both choices change the specification, since one lowers f_PC to a fifth and the other also raises V_C past a locked ceiling, so we give both and the specification's owners choose. With the recommended point the specification would need:
+
+- fpc at 200 MHz, and vc, vc_floor and the vc_high ceiling moved to 0.50, 0.47 and about 0.52 V;
+- the layout generator to draw 0.18 and 0.24 um gates;
+- the evaluate-current rows to be met again, because the boost NMOS at 0.18 um conducts far more at V_C = 0.50 V than at 0.38 V.
+
+The 200 MHz is not firm. The latch must pass 240 MHz at 0.49 V once extracted, and its schematic limit less the 150 MHz loss leaves 250 MHz, one 10 MHz step of margin on a 50 MHz grid. The loss itself is known only to the grid (the reference passes 350 and fails 400 MHz on schematics, and passes 200 and fails 250 MHz extracted), it was measured on the inverter and not on a two-high tree with a feedback buffer, and a loss in proportion to the limit (0.57 of it) would leave the latch 229 MHz and allow only 150 MHz. None of the energy rows beats the kit-cell block once extraction is counted, since 60 percent more clock load on the tank share alone takes the 100, 150 and 200 MHz rows at Q = 10 to about 0.64, 0.67 and 0.77 pJ. Q = 4 is the paper's whole-system figure at 850 MHz, and a coil for 200 MHz on the same 29 pF per phase needs about six times the inductance, for which no Q has been stated. The drawn and extracted rating of these sets, an XOR2 stack and the evaluate current of the longer devices are the next steps, and signoff/pending keeps release:study:f_pc and release:study:vc_recommended until they are done.
 
 Evaluate charge at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
