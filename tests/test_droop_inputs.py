@@ -145,25 +145,17 @@ def test_params_equal_to_the_study_pass(tmp_path):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_a_charge_just_past_the_rounding_fails_in_both_senses(tmp_path, sign):
+@pytest.mark.parametrize("key, value, step, scale, unit", [
+    ("tt_charge", 8.975, 0.001, 1e-15, "8.975 fC"), ("tt_peak", 24.99, 0.01, 1e-6, "24.99 uA")])
+def test_a_param_just_past_the_rounding_fails_in_both_senses(tmp_path, sign, key, value, step, scale, unit):
     rows = droop_inputs.droop_rows(CASE, RUN_IDS)
-    inside = settings(tmp_path, tt_charge=f"{(8.975 + sign * 0.00049) * 1e-15:.8e}")
-    past = settings(tmp_path, tt_charge=f"{(8.975 + sign * 0.00051) * 1e-15:.8e}")
+    inside = settings(tmp_path, **{key: f"{(value + sign * 0.49 * step) * scale:.8e}"})
+    past = settings(tmp_path, **{key: f"{(value + sign * 0.51 * step) * scale:.8e}"})
     assert droop_inputs.compare(rows, *inside, NAMES) == []
     messages = droop_inputs.compare(rows, *past, NAMES)
     assert len(messages) == 1
-    assert "typ_1p20V_25C: vddp_charge" in messages[0] and "8.975 fC in the study" in messages[0]
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_a_peak_just_past_the_rounding_fails_in_both_senses(tmp_path, sign):
-    rows = droop_inputs.droop_rows(CASE, RUN_IDS)
-    inside = settings(tmp_path, tt_peak=f"{(24.99 + sign * 0.0049) * 1e-6:.8e}")
-    past = settings(tmp_path, tt_peak=f"{(24.99 + sign * 0.0051) * 1e-6:.8e}")
-    assert droop_inputs.compare(rows, *inside, NAMES) == []
-    messages = droop_inputs.compare(rows, *past, NAMES)
-    assert len(messages) == 1
-    assert "typ_1p20V_25C: vddp_peak" in messages[0] and "24.99 uA in the study" in messages[0]
+    name = "vddp_charge" if key == "tt_charge" else "vddp_peak"
+    assert f"typ_1p20V_25C: {name}" in messages[0] and f"{unit} in the study" in messages[0]
 
 
 def test_a_configuration_without_its_rounding_fails(tmp_path):
