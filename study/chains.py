@@ -12,24 +12,17 @@ from pathlib import Path
 from ibel.char import corners as char_corners
 from study import logic_stage
 from study.judge import HIGH_FRACTION, LOW_FRACTION, MeasureError, Sample, judge, parse_measures
-from study.logic_stage import RunError, boost_sample, crest, dual_rail_pwl, kit_models, prbs7
+from study.logic_stage import (
+    BENCHES, DEVICES, JUDGED_CYCLES, JUDGED_STAGES, KIT, LIMITS, MASTERS, ROOT, SETTLE_CYCLES, STEPS_PER_CYCLE,
+    WIRE_CAP, RunError, boost_sample, crest, dual_rail_pwl, kit_models, prbs7,
+)
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches" / "study"
-LIMITS = ROOT / "signoff" / "boost.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
-KIT = "ihp-sg13g2"
-DEVICES = ("header", "tree", "footer", "boost_n", "boost_p")
-MASTERS = logic_stage.MASTERS
 
 # BENCH
-WIRE_CAP = 2.0e-15  # per driven rail, about 10 um of Metal2 with pin stubs
-SETTLE_CYCLES = 4
-JUDGED_CYCLES = 24
-JUDGED_STAGES = (1, 2, 3, 4)
-STEPS_PER_CYCLE = 100
+# The chain's timing, load and step are the full-swing study's, from which
+# the sample times and the stimulus are taken.
 FIRST_STEP_SHARE = 0.1  # of the largest step, and a tenth of that on the one retry
-INPUT_EDGE = 0.1  # of a period
 SEEDS = {"main": 0x2D, "side": 0x4B, "hold": 0x17}  # PRBS7 seeds of the ideal data
 
 
