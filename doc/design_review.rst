@@ -5,6 +5,8 @@ The plan of the library was read for failure in ordinary operation, at limits an
 
 Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 25 to 29 are the five cases that a reading of the changed operating point found in the rating work, and rows 30 and 31 come from the rating study itself. Rows 37 to 42 are the six cases of a fresh reading of the second rating push, covered by the rating and energy study of the three stacks. Rows 43 to 50 come from a separate reading of the requirements, the plan and the study's recommendation, done without the earlier rows, with hand calculation and three single-device operating points in ngspice. Rows 32 to 36 come from a separate reading of the requirements, the plan and the two notes that describe the changed inverter (Logic-stage study of the Boost inverter, and Cell layout), done without the earlier rows and without simulation. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (the PRBS7 block rules and the cell layout note included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
 
+Row 51 was found while the searches of the inverter benches were put under test, and measured with ``signoff sim`` on the committed cells.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 9 30 23
@@ -265,3 +267,8 @@ Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a se
      - moderate
      - Q is to be stated for the coil that the rated frequency needs before the block's energy is compared with the kit-cell block.
      - Logic-stage study, Recommendation. Listed as release:study:energy.
+   * - 51
+     - The setup and hold deck and the hold-race chain ran their clocks from rail to rail, while the swing rows use the tank's smallest stated swing. At 90 percent swing the stage budget falls from 178.9 to 49.4 ps at typical and from 88.1 to -106.2 ps at slow, and the race chain at slow stores wrong bits with no skew, so both rows passed only on the larger swing.
+     - serious
+     - Both decks take phi_swing_min_pct from the limits, and make benchcheck simulates the setup and hold deck again at the same swing. The evaluate-current rows stay at full swing, where the pair loses more charge (0.39 against 0.33 uA per um at typical).
+     - Inverter benches and planted faults, Results; tests/test_benches.py. Listed as boost:spec:stage_budget and boost:spec:hold_race.

@@ -16,13 +16,13 @@ Benches
      - A chain of five inverters on alternating masters (boost_inv_1 on phase a, boost_inv_1_r on phase b), each output loaded by two gate inputs of the other phase and 2 fF of wire. Clocks are sinusoids at fpc with phi_swing_min_pct of VDD peak to peak. Stage 0 takes ideal data that is 1 in two cycles of every four. One chain runs at the corner's V_C and a second at vc_floor.
      - y_high_pct and y_low_pct (and the _floor pair): the lowest level of the output that should be high and the highest of the one that should be low, at the trough of each judged stage's own PHI, over stages 1 to 4 and cycles 4 to 19; wrong_bits counts samples with the outputs the wrong way round.
    * - inv_setup_hold
-     - One inverter with 4 fF on each output. Edges are half-cosines on the analytic cosine, the measured boost edge that of a tank at fpc.
+     - One inverter with 4 fF on each output. Edges are half-cosines on the analytic cosine, the measured boost edge that of a tank at fpc. PHI and PHIB swing phi_swing_min_pct of VDD about VDD/2, and A swings from rail to rail.
      - setup_ps and hold_ps, each the larger over both data values, found by bisecting the data edge's offset from the clock edge nine times after checking both ends. A step passes where the cell stores !A at full rail with at most 10 percent more delay than with settled data. delay_ps is the clock-to-output delay with settled data, and stage_slack_ps is half a period less delay_ps and setup_ps.
    * - inv_hold_race
-     - The chain of inv_swing on full-swing clocks, with phb shifted against phi.
+     - The chain of inv_swing on its clocks (phi_swing_min_pct of VDD), with phb shifted against phi.
      - margin_ps: the smaller of the skews, phb late and phb early, at which a judged stage first stores a wrong bit (bisected seven times up to 300 ps), less skew_ps. Late phb makes each phase-b load close after its driver has begun to recover, and early phb does the same to the phase-a loads.
    * - inv_evaluate_current
-     - One inverter on full-swing sinusoidal clocks at fpc with the data of inv_swing and 4 fF loads.
+     - One inverter on full-swing sinusoidal clocks at fpc with the data of inv_swing and 4 fF loads. The pair loses more charge at full swing than at the tank's smallest swing, so the rows are held at full swing.
      - phi_ua_per_um and phib_ua_per_um: the mean current of each clock source over cycles 4 to 19, per um of boost NMOS or PMOS width (both devices of the pair, widths from cells/sizes.toml). Over whole cycles a clock's capacitive charge returns, so this is the charge that does not.
 
 The evaluate current is defined over whole cycles because the current at the crest of evaluate is mostly coupling current. On the single-finger cell, with the clocks held at the crest, the pair conducted only about 8 pA per um at the typical corner, since the outputs settle within about 0.1 V of each other near VDDP. The held-clock run has not been repeated on the 2/2/3/2/2 cell, but the rating study's held phases find no conduction through it even at the fast corner and V_C = 0.40 V (Logic-stage study, Evaluate and boost loss at the fast corner). The whole-cycle figure also holds the part of each output's swing that moves between the clocks and VDDP or VSSP, so it bounds the pair's evaluate current from above for the inputs it is given. Inputs that move as in a chain lose more (Clock charge below).
@@ -85,50 +85,29 @@ Clock charge
 
 The bench's inputs are static full-rail sources, so it never has both tree inputs near VDDP while the cell boosts, as a chain does when the driving stage evaluates. It therefore misses the charge that the clocks lose through the trees. For the chosen set at 500 MHz the bench reads 0.46 to 0.76 of the net PHI charge per gate per cycle of the study's chain, and 0.73 to 0.98 of the PHIB charge, over the three corners (bench-split-CORNER-vcVC-f0500-n22322 against split4-CORNER-vcVC-f0500-probe-n22322, build/clock_charge_split/summary-split-f0500.txt). The worst is the fast corner, with 1.58 fC against 3.43 fC on PHI. With the shared foot of the previous layout it missed the path through the foot altogether. The study's clock-charge check measures the chain figure instead (Logic-stage study, Clock charge per gate), and the bench stands as release:case:evaluate_bench. The chain's PHI charge is 3.4 to 3.7 fC per cycle, or 0.54 to 0.58 uA per um of boost NMOS width at 500 MHz, still within the evaluate_current limit.
 
+Tests of the searches
+---------------------
+
+The searches and worst picks inside the setup, hold and hold-race decks run in ngspice's control language, so they are tested there. tests/test_bench_searches.py takes each deck as ``python3 -m ibel.benches`` writes it, puts a stand-in in place of the cells (tests/cases/bench/stand_in_cell.inc and stand_in_chain.inc, B-sources whose setup, hold, delays and tolerated skews the test sets) and runs the deck's own control code at the typical corner of the limits.
+
+- Each pick of the larger of two values (the two outputs' delays, both data values' delay, setup and hold, and the late and early skews of the race) is run with the unequal values in both orders.
+- A stage budget 0.5 ps short and a race margin 0.1 ps short of the rows' 0 ps give figures under the row, and 4 ps and 3 ps to spare give figures over it.
+- A step whose delay grows 11 percent fails the 10 percent push-out, and one that grows 9 percent passes.
+- Each of the four bracket ends, and data that fails even when settled, print no figure. So do outputs that never cross their delay level, and our bench-log reader then fails.
+- In the race, equal outputs count as a wrong bit, and a chain that still works at 300 ps is given 300 ps.
+
+Outputs that never crossed their delay level used to pass a step with a delay of 0, because a failed measure leaves no vector and the step went on with its starting value. Each crossing now starts at -1 and a step passes only where all three were found.
+
 Second simulations
 ------------------
 
 ``make benchcheck`` (``python3 -m ibel.benchcheck``) runs after signoff in the main job and compares, at both corners, the figures that only the benches give with a second simulation.
 
-- setup_ps and hold_ps against the characteriser's Liberty (a 20 ps grid at 3 fF), within 15 percent plus 20 ps for setup and 30 ps for hold;
-- delay_ps against the slowest Liberty entry at the rated edge and 4 fF, within 5 percent or 2 ps;
+- delay_ps against benches/char/boost_edge.sp, which drives the same cell from B-sources on the analytic cosine with the deck's clock edge, load and swing, within 5 percent or 2 ps of the slower output over both data values;
+- setup_ps and hold_ps on the same deck, which must store both data values just past the bench's figure and fail at least one of them clearly short of it, with the margins of make crosscheck (5 percent, 2 ps or 3 percent of the delay past, 30 percent, a tenth of the delay or 20 ps short);
 - the two clock currents against benches/char/evaluate_current.sp, which drives the same cell from B-sources on the analytic cosine and integrates each source's charge, within a factor of 1.2, with the sense of PHI's current checked apart.
 
-In the run of ``make benchcheck`` after the signoff run above (decks and logs in build/benchcheck/) all 12 comparisons pass. The reference is the committed Liberty for the first three rows and benches/char/evaluate_current.sp for the clock currents.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - typical, bench
-     - typical, reference
-     - slow, bench
-     - slow, reference
-   * - setup_ps against Liberty (ps)
-     - 464.1
-     - 480
-     - 490.6
-     - 500
-   * - hold_ps against Liberty (ps)
-     - -50.6
-     - -40
-     - -22.7
-     - -20
-   * - delay_ps against Liberty (ps)
-     - 357.1
-     - 357.8
-     - 421.3
-     - 422.3
-   * - PHI current (uA per um)
-     - 0.389
-     - 0.390
-     - 0.474
-     - 0.475
-   * - PHIB current (uA per um)
-     - 0.370
-     - 0.370
-     - 0.376
-     - 0.376
+Before the decks took the limits' swing, the setup and hold figures were compared with the Liberty, whose clocks swing from rail to rail. The Liberty is still compared with its own second simulation by make crosscheck.
 
 Faults
 ------

@@ -33,6 +33,8 @@ Every run follows the same sequence, with PHIB and A_N the exact complements of 
 
 Edges follow a half-cosine, the shape of the power-clock. ibel/char/waveform.py holds the 21 points of the shape, and the same list is given to signoff as ``models.waveform`` in signoff/boost.toml (a unit test keeps the two equal). An edge is scaled so that its slew, measured between the library's slew thresholds, is the table's index. Edges that only lead up to a measurement have a slew of 50 ps, as signoff's own lead-in edges do.
 
+Every edge, the clocks' included, runs from rail to rail, because that is the waveform that Liberty gives each pin and that signoff's liberty check simulates again. The tank's smallest swing (phi_swing_min_pct, 90 percent of VDD) makes the boost slower, so a path timed on these views at f_PC is only as good as the benches' stage budget and swing rows, which run at that swing (Inverter benches and planted faults).
+
 .. list-table:: Library thresholds (percent of VDD)
    :header-rows: 1
 

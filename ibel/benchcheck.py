@@ -4,12 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from ibel.benches import boost_widths
+from ibel.benches import EDGE_AT, LOAD, boost_widths
 from ibel.char import corners as corner_table
 from ibel.char import crosscheck
-from ibel.char.crosscheck import CORNERS, near_arc, near_factor
+from ibel.char.crosscheck import CORNERS, edge_run, near_arc, near_factor, safe_of, short_of, stored
 from ibel.char.ngspice import SpiceError
-from ibel.char.liberty import LibertyError, file_name, parse, values
+from ibel.char.waveform import slew_of_tank
 from ibel.circuits import ROOT, load_sizes
 from study.judge import MeasureError, parse_measures
 
@@ -18,11 +18,11 @@ RUNS = ROOT / "build" / "signoff" / "boost" / "spec"
 CELL = "boost_inv_1"
 
 # TOLERANCES
-# The bench searches setup and hold to 3 ps at 4 fF, the characteriser to a
-# 20 ps grid at 3 fF, so they may differ by one grid step and a little more.
-# The two clock-current runs model the same circuit in different ways.
-SETUP_SHARE, SETUP_PS = 0.15, 20e-12
-HOLD_PS = 30e-12
+# The setup and hold deck is simulated again with boost_edge.sp at its clock
+# edge (a tank at fpc), load and swing. A constraint holds where both data
+# values store just past it and at least one is disturbed clearly short of it,
+# with the margins of make crosscheck. The two clock-current runs model the
+# same circuit in different ways.
 CURRENT_FACTOR = 1.2
 CYCLES = 16
 
@@ -42,23 +42,44 @@ def printed(log, names):
         raise CheckError(f"{path}: {error}") from None
 
 
-def constraint(library, kind):
-    for group in library.one("cell", CELL).one("pin", "A").all("timing"):
-        if group.attributes.get("timing_type") == f"{kind}_falling":
-            return max(values(group.one(edge))[0][0] for edge in ("rise_constraint", "fall_constraint")) * 1e-9
-    raise LibertyError(f"{CELL}/A has no {kind}_falling")
+def worst_delay(edges):
+    """The slowest of Y and Y_N over both data values."""
+    return max(result[name] for result in edges.values() for name in ("delay_y", "delay_n"))
 
 
-def worst_delay(library):
-    """The slowest of Y and Y_N, both edges, at the rated clock edge and 4 fF."""
-    found = []
-    for output in ("Y", "Y_N"):
-        for group in library.one("cell", CELL).one("pin", output).all("timing"):
-            if group.attributes.get("timing_type") == "falling_edge":
-                found += [values(group.one(kind))[-1][1] * 1e-9 for kind in ("cell_rise", "cell_fall")]
-    if not found:
-        raise LibertyError(f"{CELL} has no falling_edge arc")
-    return max(found)
+def bracketed(past, short):
+    """Outcomes (stored or not) for each data value just past a constraint and clearly short of it."""
+    return all(past) and not all(short)
+
+
+def second_timing(corner, netlist, folder, pdk_root, timing):
+    """The deck's delay, setup and hold against boost_edge.sp at the same clock edge, load and swing."""
+    if corner.swing_pct is None:
+        raise CheckError(f"{corner.name} has no phi_swing_min_pct")
+    slew, swing = slew_of_tank(corner.fpc), corner.swing_pct / 100
+    folder = Path(folder)
+
+    def edges(tag, **offsets):
+        return {data: edge_run(CELL, corner, netlist, folder / f"{tag}_a{data}", pdk_root, slew, LOAD, data, swing=swing,
+                               **offsets) for data in (0, 1)}
+
+    settled = edges("settled")
+    reference = {data: max(result["delay_y"], result["delay_n"]) for data, result in settled.items()}
+    delay = worst_delay(settled)
+    findings = [(f"{corner.name}/delay", near_arc(timing["delay_ps"] * 1e-12, delay),
+                 f"bench {timing['delay_ps']:.4g} ps, second simulation {delay * 1e12:.4g} ps")]
+    for kind in ("setup", "hold"):
+        stated = timing[f"{kind}_ps"] * 1e-12
+        offsets = (safe_of(stated, delay), short_of(stated, delay))
+        outcomes = []
+        for offset in offsets:
+            moved = {"tdata": EDGE_AT - offset} if kind == "setup" else {"treturn": EDGE_AT + offset}
+            runs = edges(f"{kind}_{offset * 1e12:+.0f}ps", **moved)
+            outcomes.append([stored(runs[data], data, corner.vdd, reference[data]) for data in (0, 1)])
+        findings.append((f"{corner.name}/{kind}", bracketed(*outcomes),
+                         f"bench {stated * 1e12:.4g} ps: stored for A = 0 and 1 {outcomes[0]} at {offsets[0] * 1e12:.4g} ps "
+                         f"and {outcomes[1]} at {offsets[1] * 1e12:.4g} ps"))
+    return findings
 
 
 def clock_currents(corner, netlist, folder, pdk_root, widths):
@@ -68,23 +89,9 @@ def clock_currents(corner, netlist, folder, pdk_root, widths):
     return {pin: found[f"q_{pin}"] * corner.fpc / CYCLES * 1e6 / width for pin, width in zip(("phi", "phib"), widths)}
 
 
-def within_setup(bench, stated):
-    return abs(bench - stated) <= SETUP_SHARE * abs(stated) + SETUP_PS
-
-
-def within_hold(bench, stated):
-    return abs(bench - stated) <= HOLD_PS
-
-
-def check_corner(corner, library, second, runs):
-    findings = []
+def check_corner(corner, netlist, folder, pdk_root, second, runs):
     timing = printed(Path(runs) / "inv_setup_hold" / corner.name / "run.log", ("delay_ps", "setup_ps", "hold_ps"))
-    for name, bench, stated, passed in (
-            ("delay", timing["delay_ps"] * 1e-12, worst_delay(library), near_arc),
-            ("setup", timing["setup_ps"] * 1e-12, constraint(library, "setup"), within_setup),
-            ("hold", timing["hold_ps"] * 1e-12, constraint(library, "hold"), within_hold)):
-        findings.append((f"{corner.name}/{name}", passed(stated, bench) if name == "delay" else passed(bench, stated),
-                         f"bench {bench * 1e12:.4g} ps, Liberty {stated * 1e12:.4g} ps"))
+    findings = second_timing(corner, netlist, Path(folder) / "edges", pdk_root, timing)
     current = printed(Path(runs) / "inv_evaluate_current" / corner.name / "run.log", ("phi_ua_per_um", "phib_ua_per_um", "phi_mean"))
     bench = {"phi": current["phi_ua_per_um"], "phib": current["phib_ua_per_um"]}
     for pin in ("phi", "phib"):
@@ -109,7 +116,6 @@ def report(check, findings):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
-    parser.add_argument("--lib", default=str(ROOT / "lib"))
     parser.add_argument("--runs", default=str(RUNS))
     parser.add_argument("--out", default=str(ROOT / "build" / "benchcheck"))
     corner_table.add_arguments(parser)
@@ -120,10 +126,9 @@ def main(argv=None):
         widths = boost_widths(load_sizes())
         netlist = Path(args.netlists) / f"{CELL}.spice"
         for name in CORNERS:
-            library = parse((Path(args.lib) / file_name(name)).read_text())
             second = clock_currents(table[name], netlist, Path(args.out) / name, args.pdk_root, widths)
-            findings += check_corner(table[name], library, second, args.runs)
-    except (OSError, KeyError, ValueError, LibertyError, CheckError, MeasureError, SpiceError) as error:
+            findings += check_corner(table[name], netlist, Path(args.out) / name, args.pdk_root, second, args.runs)
+    except (OSError, KeyError, ValueError, CheckError, MeasureError, SpiceError) as error:
         parser.exit(1, f"error: {error}\n")
     return report("benchcheck", findings)
 

@@ -109,12 +109,13 @@ print y_high_pct y_low_pct wrong_bits y_high_floor_pct y_low_floor_pct wrong_bit
 
 
 # ONE LOADED CELL
-ONE_CELL = """vvdd vdd 0 {vdd}
-vvddp vddp 0 {vdd / 2 + vc / 2}
-vvssp vssp 0 {vdd / 2 - vc / 2}
+LOAD = 4e-15
+ONE_CELL = f"""vvdd vdd 0 {{vdd}}
+vvddp vddp 0 {{vdd / 2 + vc / 2}}
+vvssp vssp 0 {{vdd / 2 - vc / 2}}
 xdut a a_n y y_n phi phib vddp vssp vdd 0 boost_inv_1
-cy y 0 4f
-cy_n y_n 0 4f"""
+cy y 0 {LOAD * 1e15:g}f
+cy_n y_n 0 {LOAD * 1e15:g}f"""
 
 
 # EVALUATE CURRENT
@@ -135,7 +136,8 @@ def inv_evaluate_current(sizes):
 {HEADER}
 
 * One inverter on full-swing sinusoidal clocks at fpc, with ideal dual-rail
-* data and 4 fF on each output. Over whole cycles the capacitive charge of a
+* data and 4 fF on each output. The pair loses more charge at full swing than
+* at the tank's smallest swing, so the rows are held at full swing. Over whole cycles the capacitive charge of a
 * clock comes back, so its mean current is the charge that does not: what the
 * boost pair conducts while the cell evaluates, and the part of each output's
 * swing that moves between the clocks and VDDP or VSSP. That bounds the
@@ -176,7 +178,11 @@ EDGE_AT, STOP = 6e-9, 8e-9
 
 
 def judge_block(data):
-    """Control lines that run once and leave passed at 1 where the edge stored !A at full rail within the push-out."""
+    """Control lines that run once and leave passed at 1 where the edge stored !A at full rail within the push-out.
+
+    A failed measure leaves its vector as it was, so each crossing starts at -1
+    and a step whose crossing was not found fails.
+    """
     y_ok, n_ok = ("y_end < low_level", "n_end > high_level") if data else ("y_end > high_level", "n_end < low_level")
     y_level, n_level = ("low_delay", "high_delay") if data else ("high_delay", "low_delay")
     return f"""  run
@@ -185,15 +191,20 @@ def judge_block(data):
   let passed = 0
   let delay = 0
   if ({y_ok}) & ({n_ok})
+    let t_clock = -1
+    let t_y = -1
+    let t_n = -1
     meas tran t_clock when v(phi) = $&half_rail fall = last
     meas tran t_y when v(y) = $&{y_level} cross = last
     meas tran t_n when v(y_n) = $&{n_level} cross = last
-    let delay = t_y - t_clock
-    if t_n - t_clock > delay
-      let delay = t_n - t_clock
-    end
-    if delay <= $limit
-      let passed = 1
+    if (t_clock > 0) & (t_y > 0) & (t_n > 0)
+      let delay = t_y - t_clock
+      if t_n - t_clock > delay
+        let delay = t_n - t_clock
+      end
+      if delay <= $limit
+        let passed = 1
+      end
     end
   end"""
 
@@ -249,17 +260,20 @@ def inv_setup_hold(sizes):
 * EDGES
 * Half-cosine edges on the analytic cosine. The measured boost edge is that of
 * a tank at fpc, half a period long; the edges before it have a 50 ps slew.
+* PHI and PHIB swing phi_swing_min_pct of VDD about VDD/2, as in inv_swing,
+* and A swings from rail to rail.
 .param half_turn = {{4 * atan(1)}}
 .param ratio = {{half_turn / (acos(-0.8) - acos(-0.6))}}
 .param span = {{0.5 / fpc}}
 .param quick = {{50p * ratio}}
 .param t1 = 2n t2 = 4n t3 = {EDGE_AT:g}
 .param data = 1 tdata = 4n treturn = 1
+.param swing = {{phi_swing_min_pct / 100}}
 .func down(tc, width) {{time < tc - width / 2 ? 1 : time > tc + width / 2 ? 0 : 0.5 * (1 + cos(half_turn * (time - tc + width / 2) / width))}}
 
 * PHI boosts at t1, recovers at t2 and makes the measured boost edge at t3.
 * A goes from 1-data to data at tdata and back at treturn.
-bphi phi 0 v = {{vdd}} * (down(t1, quick) - down(t2, quick) + down(t3, span))
+bphi phi 0 v = {{vdd}} * (0.5 + swing * (down(t1, quick) - down(t2, quick) + down(t3, span) - 0.5))
 bphib phib 0 v = {{vdd}} - v(phi)
 ba a 0 v = {{vdd}} * ((1 - data) + (2 * data - 1) * (down(treturn, quick) - down(tdata, quick)))
 ba_n a_n 0 v = {{vdd}} - v(a)
@@ -367,13 +381,15 @@ def inv_hold_race(sizes):
 .include inv_chain.inc
 
 * POWER-CLOCKS
-* Full-swing sinusoids at fpc. phb is shifted by phb_phase, which the search
-* below sets from the skew it tries; late phb means that each phase-b load
-* closes after its driver on phase a has begun to recover, and early phb the
-* same for the phase-a loads of phase-b drivers.
+* Sinusoids at fpc with the tank's smallest swing, as in inv_swing. phb is
+* shifted by phb_phase, which the search below sets from the skew it tries;
+* late phb means that each phase-b load closes after its driver on phase a has
+* begun to recover, and early phb the same for the phase-a loads of phase-b
+* drivers.
+.param swing = {{phi_swing_min_pct / 100 * vdd / 2}}
 .param phb_phase = -90
-vpha pha 0 sin({{vdd / 2}} {{vdd / 2}} {{fpc}} 0 0 90)
-vphb phb 0 sin({{vdd / 2}} {{vdd / 2}} {{fpc}} 0 0 {{phb_phase}})
+vpha pha 0 sin({{vdd / 2}} {{swing}} {{fpc}} 0 0 90)
+vphb phb 0 sin({{vdd / 2}} {{swing}} {{fpc}} 0 0 {{phb_phase}})
 
 * DATA
 va a 0 pulse(0 {{vdd}} {{0.5 / fpc}} 50p 50p {{2 / fpc - 50p}} {{4 / fpc}})

@@ -43,24 +43,40 @@ def test_missing_twice_printed_or_garbled_figures_fail(name):
         benchcheck.printed(CASES / name, ("setup_ps",))
 
 
-# COMPARISONS
-@pytest.mark.parametrize("sign", [1, -1])
-def test_setup_just_past_its_bound_fails_in_both_senses(sign):
-    stated = 400 * PS
-    bound = 0.15 * stated + 20 * PS
-    assert not benchcheck.within_setup(stated + sign * (bound + 0.01 * PS), stated)
-    assert benchcheck.within_setup(stated + sign * (bound - 0.01 * PS), stated)
+# SECOND SIMULATION OF THE SETUP AND HOLD DECK
+def edges(first, second):
+    return {0: {"delay_y": first[0], "delay_n": first[1]}, 1: {"delay_y": second[0], "delay_n": second[1]}}
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_hold_just_past_thirty_picoseconds_fails_in_both_senses(sign):
-    assert not benchcheck.within_hold(sign * 30.01 * PS, 0.0)
-    assert benchcheck.within_hold(sign * 29.99 * PS, 0.0)
+@pytest.mark.parametrize("runs", [edges((350 * PS, 410 * PS), (380 * PS, 360 * PS)), edges((380 * PS, 360 * PS), (410 * PS, 350 * PS))])
+def test_the_second_simulation_takes_the_slowest_output_in_either_order(runs):
+    assert benchcheck.worst_delay(runs) == pytest.approx(410 * PS)
 
 
-def test_a_doubled_setup_fails():
-    assert not benchcheck.within_setup(840 * PS, 420 * PS)
-    assert not benchcheck.within_setup(210 * PS, 420 * PS)
+@pytest.mark.parametrize("past, short, holds", [
+    ([True, True], [True, False], True),
+    ([True, True], [False, True], True),
+    ([True, False], [False, False], False),
+    ([False, True], [False, False], False),
+    ([True, True], [True, True], False),
+])
+def test_a_constraint_holds_where_both_store_past_it_and_one_fails_short_of_it(past, short, holds):
+    assert benchcheck.bracketed(past, short) == holds
+
+
+def test_a_corner_without_the_swing_fails():
+    from tests.test_char import CORNER
+
+    timing = {"delay_ps": 400.0, "setup_ps": 500.0, "hold_ps": -20.0}
+    with pytest.raises(benchcheck.CheckError, match="phi_swing_min_pct"):
+        benchcheck.second_timing(CORNER, "none.spice", "build/none", "/nowhere", timing)
+
+
+@pytest.mark.parametrize("name", ["inv_swing.sp", "inv_setup_hold.sp", "inv_hold_race.sp"])
+def test_timing_decks_take_the_clock_swing_from_the_limits(name):
+    text = benches.DECKS[name](load_sizes())
+    assert "phi_swing_min_pct / 100" in text
+    assert "{vdd / 2} {vdd / 2}" not in text
 
 
 # THE SWING DECK'S JUDGING, ON SET LEVELS
@@ -100,26 +116,3 @@ def test_swing_counts_a_wrong_bit(tmp_path):
     found = swing_judge({("c", 3): (0.0, 1.2)}, tmp_path)
     assert found["wrong_bits"] == 1
     assert found["y_high_pct"] == pytest.approx(0.0)
-
-
-# WORST PICKS OF THE LIBERTY ENTRIES
-def library(swap):
-    from ibel.char import characterise, liberty
-    from tests.test_char import CORNER, result
-
-    results = [result(cell) for cell in characterise.MASTERS]
-    for entry in results if swap else []:
-        entry["arcs"]["a0"], entry["arcs"]["a1"] = entry["arcs"]["a1"], entry["arcs"]["a0"]
-        entry["constraints"]["setup_a0"], entry["constraints"]["setup_a1"] = entry["constraints"]["setup_a1"], entry["constraints"]["setup_a0"]
-    lefs = {cell: ROOT / "lef" / f"{cell}.lef" for cell in characterise.MASTERS}
-    return liberty.parse(liberty.library(CORNER, results, lefs))
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_worst_delay_is_the_slowest_entry_in_either_order(swap):
-    assert benchcheck.worst_delay(library(swap)) == pytest.approx(540 * PS)
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_setup_is_the_larger_of_both_edges_in_either_order(swap):
-    assert benchcheck.constraint(library(swap), "setup") == pytest.approx(420 * PS)

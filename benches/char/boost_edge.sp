@@ -11,9 +11,10 @@
 .param t1 = 2n t2 = 4n t3 = 6n tstop = 8n
 .func down(tc, width) {time < tc - width / 2 ? 1 : time > tc + width / 2 ? 0 : 0.5 * (1 + cos(half_turn * (time - tc + width / 2) / width))}
 
-* PHI boosts at t1, recovers at t2 and makes the measured boost edge at t3.
-* A goes from 1-data to data at tdata and back at treturn.
-bphi phi 0 v = {vdd} * (down(t1, quick) - down(t2, quick) + down(t3, span))
+* PHI boosts at t1, recovers at t2 and makes the measured boost edge at t3,
+* swinging swing times VDD about VDD/2 (1 for the Liberty's entries). A goes
+* from 1-data to data at tdata and back at treturn, from rail to rail.
+bphi phi 0 v = {vdd} * (0.5 + swing * (down(t1, quick) - down(t2, quick) + down(t3, span) - 0.5))
 bphib phib 0 v = {vdd} - v(phi)
 ba a 0 v = {vdd} * ((1 - data) + (2 * data - 1) * (down(treturn, quick) - down(tdata, quick)))
 ba_n a_n 0 v = {vdd} - v(a)

@@ -22,6 +22,7 @@ class Corner:
     vc: float
     vc_floor: float
     fpc: float
+    swing_pct: float | None = None  # phi_swing_min_pct, for the benches' second simulations
 
     @property
     def vddp(self):
@@ -56,11 +57,11 @@ def load(path=LIMITS):
         params = entry.get("params", {})
         found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                                       entry["res"], entry["cap"], float(params["vc"]), float(params["vc_floor"]),
-                                      float(params["fpc"]))
+                                      float(params["fpc"]), float(params["phi_swing_min_pct"]))
     if not found:
         raise ValueError(f"{path} has no [[corner]]")
     typical = next(corner for corner in found.values() if corner.process == "tt")
-    found[FAST["name"]] = Corner(**FAST, vc_floor=typical.vc_floor, fpc=typical.fpc)
+    found[FAST["name"]] = Corner(**FAST, vc_floor=typical.vc_floor, fpc=typical.fpc, swing_pct=typical.swing_pct)
     return found
 
 

@@ -98,8 +98,9 @@ def simulate(bench, names, cell, corner, netlist, folder, pdk_root, params):
 EDGE = ("delay_y", "slew_y", "delay_n", "slew_n", "y_end", "n_end", "energy", "q_phi", "q_phib")
 
 
-def edge_run(cell, corner, netlist, folder, pdk_root, slew, load, data, tdata=4e-9, treturn=1.0):
-    params = {"slew": slew, "load": load, "data": data, "tdata": tdata, "treturn": treturn}
+def edge_run(cell, corner, netlist, folder, pdk_root, slew, load, data, tdata=4e-9, treturn=1.0, swing=1.0):
+    """One boost edge of boost_edge.sp; swing is the clock's share of the full rail, 1 for the Liberty's entries."""
+    params = {"slew": slew, "load": load, "data": data, "tdata": tdata, "treturn": treturn, "swing": swing}
     return simulate("boost_edge.sp", EDGE, cell, corner, netlist, folder, pdk_root, params)
 
 
