@@ -5,7 +5,7 @@ CI must end within 60 minutes on a machine of two cores, and we plan for 45. Eve
 
 The runs were made on 2026-12-22 on this machine (8 cores), all held to cores 0 and 1 with ``taskset -c 0,1``, which holds a run and every process it starts to two cores. The single run is at commit 469c646 (/tmp/budget_alone.csv). The two runs that shared the same two cores were started together at commit aaa4f48 (/tmp/budget_shared_a.csv and /tmp/budget_shared_b.csv). The two commits differ only in documents and the study's scripts, which no step of the main job runs. Other work can run on cores 2 to 7 at the same time and shares the memory, disk and caches with a run. When the single run started, another clone's unit tests were running there, pinned to cores 2 to 7, and the cores were not sampled during that run. During the shared runs the busy fraction of every core was sampled every 15 s, from six minutes after their start to their end, and no core from 2 to 7 was busier than 8 percent in any sample. The last column holds the single-finger cell's run (68d2524) for comparison.
 
-The rating study added five ngspice chains to the unit tests. The clean-clone ``bash .ci/run`` at commit 372161e, held to cores 0 and 1 with an empty HOME, took 825 s in all (13.8 minutes), with 62 s of unit tests, and was not split by step.
+The rating study added five ngspice chains to the unit tests. The clean-clone ``bash .ci/run`` at commit 372161e, held to cores 0 and 1 with an empty HOME, took 825 s in all (13.8 minutes), with 62 s of unit tests, and was not split by step. The tests of the benches' searches and the second simulation of the setup and hold deck followed. The clean-clone ``bash .ci/run`` at commit b08dcbe, held the same way, took 724 s in all (12.1 minutes), with 64 s of unit tests, and was not split by step either.
 
 .. list-table:: Wall time of each step (s)
    :header-rows: 1

@@ -30,7 +30,7 @@ The evaluate current is defined over whole cycles because the current at the cre
 Results
 -------
 
-From the signoff run of the main job on commit f731259, with the views of the 2/2/3/2/2 cell (values in build/signoff/boost/spec/values.csv, logs beside it). The wrong bits are those of each chain's 64 judged samples.
+From the signoff run of the main job in a clean-clone ``bash .ci/run`` on commit b08dcbe, with the views of the 2/2/3/2/2 cell (values in build/signoff/boost/spec/values.csv, logs beside it). The swing, evaluate-current and droop figures are unchanged from the run before the decks took the limits' swing. The wrong bits are those of each chain's 64 judged samples.
 
 .. list-table::
    :header-rows: 1
@@ -57,12 +57,12 @@ From the signoff run of the main job on commit f731259, with the views of the 2/
      - 89.7 % (fails, 32 wrong bits)
    * - stage_budget
      - at least 0 ps
-     - 178.9 ps
-     - 88.1 ps
+     - 49.4 ps
+     - -106.2 ps (fails)
    * - hold_race
      - at least 0 ps
-     - 249.5 ps
-     - 87.8 ps
+     - 162.8 ps
+     - none printed (fails, the chain stores wrong bits with no skew)
    * - evaluate_current
      - at most 1.5 uA per um
      - 0.39
@@ -72,11 +72,11 @@ From the signoff run of the main job on commit f731259, with the views of the 2/
      - 0.37
      - 0.38
 
-The benches run at fpc = 0.5 GHz, and the cells are rated at 300 MHz by the rating study (Logic-stage study, Rating), so the swing rows are expected to fail at the slow corner. The study's extracted chain of the chosen set passes only up to 400 MHz at V_C = 0.37 V and 350 MHz at 0.35 V there. At the typical corner both chains keep every bit. The high output reaches 85.5 percent of VDD at the corner's V_C and 73.0 percent at vc_floor, and the low output stays within the row at 8.7 percent but not at vc_floor (21.1 percent). At the slow corner both chains store wrong bits in 32 of 64 samples. The full-swing run that took the single-finger chain to 97.6 percent at typical (``signoff sim signoff/boost.toml inv_swing --at phi_swing_min_pct=100``) has not been run on this cell. The swing rows stand on signoff/pending with the rating (release:study:f_pc).
+The benches run at fpc = 0.5 GHz, and the committed cells rate 150 MHz under the benches' conditions (Logic-stage study, Reference rating), so the swing rows are expected to fail at the slow corner. The study's extracted chain of the committed set passes only up to 200 MHz at V_C = 0.37 V and at 0.35 V there. At the typical corner both chains keep every bit. The high output reaches 85.5 percent of VDD at the corner's V_C and 73.0 percent at vc_floor, and the low output stays within the row at 8.7 percent but not at vc_floor (21.1 percent). At the slow corner both chains store wrong bits in 32 of 64 samples. The full-swing run that took the single-finger chain to 97.6 percent at typical (``signoff sim signoff/boost.toml inv_swing --at phi_swing_min_pct=100``) has not been run on this cell. The swing rows stand on signoff/pending with the rating (release:study:f_pc).
 
-hold_race now passes at both corners, with 249.5 ps at typical and 87.8 ps at slow. Its chain runs on full-swing clocks and keeps every bit without skew at the slow corner, which the single-finger chain did not, so the margin could be bisected there for the first time.
+The setup, hold and race decks ran their clocks from rail to rail until this run. There stage_budget gave 178.9 and 88.1 ps and hold_race 249.5 and 87.8 ps, and both passed at the slow corner only on the larger swing (design review, row 51). At the tank's smallest swing the boost edge is slower, the budget at the slow corner is 106 ps short, and the race chain at the slow corner stores wrong bits before any skew is applied, as the swing chain does. Both rows stand on signoff/pending with the rating.
 
-stage_budget passes at both corners, but it takes the data as a sharp edge with a whole settled evaluate before it. The chain at fpc fails where the budget says there is 88 ps to spare at the slow corner, so the budget is no proof that a pipeline works at speed. The swing and race rows are the ones that show it.
+stage_budget takes the data as a sharp edge with a whole settled evaluate before it, so even where it passes it is no proof that a pipeline works at speed. The swing and race rows are the ones that show it.
 
 Both evaluate-current rows pass with room. The chain of the rating study loses more clock charge than this bench reads (Clock charge below), but its figure would pass as well. On the single-finger cell, at V_C = 0.60 V, the bench gave 0.72 uA per um at the typical corner (``--at vc=0.6``), not the 15 uA per um that the plan's review estimated for that V_C. The review's figure assumed outputs that settle to VDDP and VSSP, which the clocked headers of this topology never allow. The run at 0.60 V has not been repeated on the 2/2/3/2/2 cell.
 
@@ -108,6 +108,42 @@ Second simulations
 - the two clock currents against benches/char/evaluate_current.sp, which drives the same cell from B-sources on the analytic cosine and integrates each source's charge, within a factor of 1.2, with the sense of PHI's current checked apart.
 
 Before the decks took the limits' swing, the setup and hold figures were compared with the Liberty, whose clocks swing from rail to rail. The Liberty is still compared with its own second simulation by make crosscheck.
+
+In the run of ``make benchcheck`` after the signoff run above (decks and logs in build/benchcheck/) all 12 comparisons pass. Setup and hold are given as the bench's figure and the outcome for A = 0 and A = 1 on the second deck just past it and clearly short of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical, bench
+     - typical, second simulation
+     - slow, bench
+     - slow, second simulation
+   * - delay_ps (ps)
+     - 393.6
+     - 394.0
+     - 472.8
+     - 473.2
+   * - setup_ps (ps)
+     - 557.0
+     - both store at 584.9, neither at 389.9
+     - 633.4
+     - both store at 665.1, neither at 443.4
+   * - hold_ps (ps)
+     - -73.4
+     - both store at -61.6, neither at -112.8
+     - -20.1
+     - both store at -5.9, neither at -67.4
+   * - PHI current (uA per um)
+     - 0.389
+     - 0.390
+     - 0.474
+     - 0.475
+   * - PHIB current (uA per um)
+     - 0.370
+     - 0.370
+     - 0.376
+     - 0.376
 
 Faults
 ------
