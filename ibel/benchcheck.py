@@ -11,7 +11,7 @@ from ibel.char.crosscheck import CORNERS, edge_run, near_arc, near_factor, safe_
 from ibel.char.ngspice import SpiceError
 from ibel.char.waveform import slew_of_tank
 from ibel.circuits import ROOT, load_sizes
-from study.judge import MeasureError, parse_measures
+from ibel.char.measure import MeasureError, parse_measures
 
 COMMAND = "python3 -m ibel.benchcheck"
 RUNS = ROOT / "build" / "signoff" / "boost" / "spec"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ibel.benchcheck import report
 from ibel.circuits import ROOT
-from study.judge import MeasureError, parse_measures
+from ibel.char.measure import MeasureError, parse_measures
 
 COMMAND = "python3 -m ibel.droopcheck"
 RUNS = ROOT / "build" / "signoff" / "boost" / "spec" / "vc_droop"

@@ -1,16 +1,9 @@
-import math
-import re
 from dataclasses import dataclass
+
+from ibel.char.measure import MeasureError, finite_number, parse_measures  # noqa: F401, used through this module
 
 HIGH_FRACTION = 0.9
 LOW_FRACTION = 0.1
-
-MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-FAILED_LINE = re.compile(r"^\s*\.meas\w*\s+\w+\s+(\w+)\b.*\bfailed!", re.IGNORECASE)
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -39,42 +32,6 @@ class Verdict:
     low_max_at: tuple
     logic_errors: int
     samples: int
-
-
-# NGSPICE OUTPUT
-def finite_number(text, error, what):
-    """The number in text, or error when there is none or it is not finite."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise error(f"{what} has no number: '{text}'") from None
-    if not math.isfinite(value):
-        raise error(f"{what} is not finite: '{text}'")
-    return value
-
-
-def parse_measures(text, names):
-    """Values of the named .meas results in an ngspice log, which must all be there exactly once."""
-    wanted = set(names)
-    failed = sorted({match.group(1).lower() for match in map(FAILED_LINE.match, text.splitlines()) if match} & wanted)
-    if failed:
-        raise MeasureError(f"ngspice failed {len(failed)} measures, first {failed[0]}")
-
-    values = {}
-    for line in text.splitlines():
-        match = MEASURE_LINE.match(line)
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        name = match.group(1).lower()
-        value = finite_number(match.group(2), MeasureError, f"measure {name}")
-        if name in values:
-            raise MeasureError(f"measure {name} printed twice")
-        values[name] = value
-
-    missing = sorted(wanted - values.keys())
-    if missing:
-        raise MeasureError(f"{len(missing)} measures missing from the ngspice output, first {missing[0]}")
-    return values
 
 
 # PASS CRITERION

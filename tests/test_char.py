@@ -399,3 +399,10 @@ def test_crosscheck_stored_takes_the_slower_output(slower):
     reference = 400 * PS
     run = {"y_end": 0.0, "n_end": VDD, "delay_y": reference, "delay_n": reference, slower: 1.11 * reference}
     assert not crosscheck.stored(run, 1, VDD, reference)
+
+
+# PACKAGE BOUNDARY
+def test_the_library_code_does_not_import_the_study():
+    found = [f"{path.relative_to(ROOT)}: {line}" for path in sorted((ROOT / "ibel").rglob("*.py"))
+             for line in path.read_text().splitlines() if line.startswith(("from study", "import study"))]
+    assert found == []

@@ -13,7 +13,7 @@ from ibel.char.characterise import MASTERS, NODES, ports_of
 from ibel.char.ngspice import SpiceError
 from ibel.char.liberty import LibertyError, file_name, index, parse, values
 from ibel.circuits import ROOT
-from study.judge import MeasureError, parse_measures
+from ibel.char.measure import MeasureError, parse_measures
 
 COMMAND = "python3 -m ibel.char.crosscheck"
 BENCHES = ROOT / "benches" / "char"
