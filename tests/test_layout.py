@@ -1,11 +1,12 @@
 import os
+import re
 import subprocess
 import sys
 
 import pytest
 
 from ibel.circuits import ROOT, circuit, load_sizes
-from ibel.layout import inverter, lef, magic
+from ibel.layout import inverter, lef, magic, template
 from ibel.layout.shapes import GeometryError
 
 CELLS = ("boost_inv_1", "boost_inv_1_r")
@@ -77,8 +78,7 @@ def test_every_finger_count_of_every_group_draws(group, fingers):
     groups = ("boost_n", "boost_p") if group == "boost" else (group,)
     sizes = sized(**{name: (fingers, table[name]["w"] / table[name]["fingers"]) for name in groups})
     drawing = inverter.draw("boost_inv_1", sizes)
-    gates = sum(1 for rect in drawing.rects if rect.layer == "poly" and rect.x1 - rect.x0 == 130
-                and rect.y0 < inverter.NMOS_BOTTOM)
+    gates = sum(1 for rect in drawing.rects if rect.layer == "poly" and rect.y0 < template.NMOS_BOTTOM)
     counts = {name: sizes["boost_inv_1"][name]["fingers"] for name in ("tree", "footer", "boost_n")}
     assert gates == 2 * (counts["tree"] + counts["footer"] + counts["boost_n"])
     assert drawing.width % 480 == 0
@@ -145,23 +145,74 @@ def test_diffusion_too_narrow_for_a_contact_fails():
         inverter.draw("boost_inv_1", single(tree=0.295))
 
 
-@pytest.mark.parametrize("group", inverter.GROUPS)
-def test_length_other_than_013_fails_naming_the_group(group):
+# LENGTHS
+def lengthened(**lengths):
     sizes = load_sizes()
-    sizes["boost_inv_1"][group]["l"] = 0.18
-    with pytest.raises(GeometryError, match=f"boost_inv_1: {group} l = 0.18 um; .* every Boost gate at 0.13 um"):
-        inverter.draw("boost_inv_1", sizes)
+    for group, length in lengths.items():
+        sizes["boost_inv_1"][group]["l"] = length
+    return sizes
 
 
-def test_length_other_than_013_fails_on_the_command_line(tmp_path):
+def gate_lengths(drawing, pmos):
+    """Widths of the poly over each diffusion, by the diffusion's layer."""
+    layer = "pdiff" if pmos else "ndiff"
+    spans = [rect for rect in drawing.rects if rect.layer == layer]
+    found = set()
+    for rect in drawing.rects:
+        if rect.layer == "poly" and any(rect.y0 < span.y0 and rect.y1 > span.y1 and span.x0 < rect.x0 < span.x1
+                                        for span in spans):
+            found.add(rect.x1 - rect.x0)
+    return found
+
+
+@pytest.mark.parametrize("length", [0.13, 0.18, 0.24, 0.30])
+@pytest.mark.parametrize("group", inverter.GROUPS)
+def test_every_length_of_every_group_draws(group, length):
+    drawing = inverter.draw("boost_inv_1", lengthened(**{group: length}))
+    pmos = group in ("header", "boost_p")
+    assert round(length * 1000) in gate_lengths(drawing, pmos)
+    assert gate_lengths(drawing, not pmos) == {130}
+    assert drawing.width % 480 == 0
+
+
+def test_the_pitch_follows_the_longest_gate():
+    short = template.Floorplan(inverter.INVERTER, "boost_inv_1", lengthened(tree=0.18))
+    long = template.Floorplan(inverter.INVERTER, "boost_inv_1", lengthened(tree=0.18, header=0.30))
+    assert (short.pitch, long.pitch) == (180 + 390, 300 + 390)
+    assert long.width > short.width
+
+
+@pytest.mark.parametrize("length, limit", [(0.125, "shortest length of the Boost gates, 0.13 um"),
+                                           (0.305, "longest length of the Boost gates, 0.30 um"),
+                                           (0.1825, "off the kit's 5 nm grid")])
+@pytest.mark.parametrize("group", inverter.GROUPS)
+def test_length_just_past_each_limit_fails_naming_it(group, length, limit):
+    with pytest.raises(GeometryError, match=f"boost_inv_1: {group}: l = {length} um is .*{limit}"):
+        inverter.draw("boost_inv_1", lengthened(**{group: length}))
+
+
+def test_length_past_its_limit_fails_on_the_command_line(tmp_path):
     table = (ROOT / "cells" / "sizes.toml").read_text()
-    table = table.replace("footer  = { w = 2.40, l = 0.13,", "footer  = { w = 2.40, l = 0.18,")
-    assert "l = 0.18" in table
+    table, count = re.subn(r"^(footer\s*=\s*{ w = [0-9.]+, l = )[0-9.]+", r"\g<1>0.305", table, flags=re.MULTILINE)
+    assert count == 1
     (tmp_path / "sizes.toml").write_text(table)
     result = generator("--out", str(tmp_path / "out"), "--sizes", str(tmp_path / "sizes.toml"), "--tcl-only", *CELLS)
     assert result.returncode == 1
-    message = "boost_inv_1: footer l = 0.18 um; the layout generator draws every Boost gate at 0.13 um"
-    assert f"error: {message}" in result.stderr
+    assert "error: boost_inv_1: footer: l = 0.305 um is above the longest length of the Boost gates" in result.stderr
+
+
+def test_a_cell_of_several_lengths_gives_identical_tcl_twice(tmp_path):
+    table = (ROOT / "cells" / "sizes.toml").read_text()
+    for group, length in (("tree", "0.24"), ("footer", "0.3"), ("boost_n", "0.18")):
+        table = re.sub(rf"^({group}\s*=\s*{{ w = [0-9.]+, l = )[0-9.]+", rf"\g<1>{length}", table, flags=re.MULTILINE)
+    (tmp_path / "sizes.toml").write_text(table)
+    texts = []
+    for run in range(2):
+        result = generator("--out", str(tmp_path / f"out{run}"), "--sizes", str(tmp_path / "sizes.toml"), "--tcl-only",
+                           "boost_inv_1")
+        assert result.returncode == 0, result.stderr
+        texts.append((tmp_path / f"out{run}" / "tcl" / "boost_inv_1.tcl").read_text().replace(f"out{run}", "out"))
+    assert texts[0] == texts[1]
 
 
 def test_missing_length_fails():
@@ -212,7 +263,7 @@ def test_no_metal2_near_the_row_edges_but_the_rails_own_net():
         drawing = inverter.draw(cell)
         for rect in drawing.rects:
             if rect.layer == "m2":
-                assert rect.y0 >= inverter.EDGE_M2_GAP and rect.y1 <= drawing.height - inverter.EDGE_M2_GAP
+                assert rect.y0 >= template.EDGE_M2_GAP and rect.y1 <= drawing.height - template.EDGE_M2_GAP
 
 
 # VIEWS

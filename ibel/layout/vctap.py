@@ -20,7 +20,7 @@ from ibel.layout.rules import (
     NWELL_SPACE_NDIFF, PC_ACTIV_SPACE, POLY_ACTIV_SPACE, POLY_SPACE, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
     TAP_FET_SPACE, TAP_HALF, VIA3_ENDCAP, VIA3_SPACE,
 )
-from ibel.layout.inverter import (
+from ibel.layout.template import (
     CONT_HALF, EDGE_M2_GAP, M3_RAIL_HALF, PAD_HALF, POLY_PAD_HALF, VDDP_VIA2_Y, VIA_HALF, VIA_M2_END, VIA_M2_HALF,
     VSSP_VIA2_Y, cut_centres, nm, row_frame,
 )
