@@ -323,7 +323,7 @@ class Floorplan:
         tops = {"PHI": max(TRACKS.values()) + VIA_M2_END}
         for description in self.gate.sides.values():
             tops[description.foot] = FOOT_Y + VIA_M2_END
-            tops[description.output] = self.row_c + VIA_M2_END
+            tops[description.output] = self.output_row(description.output) + VIA_M2_END
         if net not in tops:
             raise GeometryError(f"{self.cell}: the template has no wiring for NMOS column net {net}")
         return top_cut - VIA_M2_END, tops[net]
@@ -336,7 +336,14 @@ class Floorplan:
             return cuts[-1] - VIA_M2_END, ROW_HEIGHT - EDGE_M2_GAP
         if net == "PHIB":
             return None  # reaches the PHIB wire above on Metal1
-        return self.row_b - VIA_M2_END, cuts[0] + VIA_M2_END
+        return self.output_row(net) - VIA_M2_END, cuts[0] + VIA_M2_END
+
+    def output_row(self, net):
+        """The left side's output runs on row C and the right side's on row B."""
+        rows = {self.gate.sides[-1].output: self.row_c, self.gate.sides[1].output: self.row_b}
+        if net not in rows:
+            raise GeometryError(f"{self.cell}: the template has no wiring for column net {net}")
+        return rows[net]
 
     def nmos_poly_top(self, device):
         if device.role == "tree":
@@ -545,7 +552,9 @@ class Floorplan:
                 if net not in (below, above):
                     continue
                 x = self.x(side, index)
-                bottom, top = self.row_b - VIA_M2_END, self.row_c + VIA_M2_END
+                # Each riser stops at its own output row, so that it crosses the
+                # other output's row only where drains above and below need it.
+                bottom, top = rows[net] - VIA_M2_END, rows[net] + VIA_M2_END
                 if below == net:
                     self.via1(drawing, x, n_cuts[index][1], net)
                     bottom = n_cuts[index][1] - VIA_M2_END
