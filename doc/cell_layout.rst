@@ -59,6 +59,13 @@ Rules for every cell
 - The well and substrate ties are drawn as plain tap diffusion (Magic's nsd and psd). Magic's ntap and ptap types stand for the kit's ntap1 and ptap1 tie resistors, and ntap also grows nBuLay under the well.
 - Signal pins are on Metal1 with a column of Metal1 that a Via1 can land on, and outputs also carry their Metal2. The Metal2 stubs and risers of VDDP, VSSP, PHI and PHIB are obstructions in the LEF, so the router only ever reaches these nets on Metal3.
 
+Template of the Boost gates
+---------------------------
+
+Every Boost gate is drawn by one template (ibel/layout/template.py) from a short description of its two sides: for each side the output, the input of its tree, its foot, and its NMOS and PMOS devices from the centre outwards, each with its schematic name, its role (boost_n, tree, footer, boost_p or header), its two diffusion nets and its gate net. The sizes of each device group come from cells/sizes.toml, and the row frame, rails, clock tracks, Metal3 rules and pins below are the template's. The inverter (ibel/layout/inverter.py) is its first description. The template wires one input net per side, on the input row described below. A gate with more tree inputs on one side, such as a tree two devices high, needs a second input route that is not built yet, and the chain of such a side would also need its internal node joined wherever it falls on more than one column.
+
+Each device group is drawn at its own length from cells/sizes.toml. The column pitch follows the longest gate of the cell, the gate and a contact between gates with 10 nm to spare, so that the NMOS and PMOS columns stay one above the other. A boost pair of two lengths changes poly width under its gate contact, between the NMOS and the PMOS. Where two devices share a contact column, the diffusion of the wider one runs past the column only as far as its own source/drain extension needs, which a shorter gate in a longer pitch does not.
+
 Inverter
 --------
 
@@ -67,9 +74,7 @@ The inverter is drawn about a centre column that holds the boost sources, PHI in
     NMOS  VSSP |MF0 PHI| foot0 |MT0 A| Y |MBN0 Y_N| PHI |MBN1 Y| Y_N |MT1 A_N| foot1 |MF1 PHI| VSSP
     PMOS                VDDP |MH0 PHIB| Y |MBP0 Y_N| PHIB |MBP1 Y| Y_N |MH1 PHIB| VDDP
 
-A device of several fingers alternates its two nets along the chain, so three boost fingers read PHI, Y, PHI, Y outwards from the centre. Where the next device cannot share the last contact column (after two boost fingers, which end on PHI), a diffusion break takes one gate position. The generator tries every such arrangement of each side and keeps the narrowest one whose wiring does not collide, and it stops with a message when none fits. Each finger count adds one column of 0.52 um, and the cell grows by whole sites. At the chosen sizes (2/2/3/2/2 fingers) both masters are 12.00 um wide (25 sites), against 7.20 um (15 sites) with one finger each. The PHI riser, the A or A_N pin column and the PHIB riser beyond the chains take 1.84 um on each side.
-
-Columns are 0.52 um apart, 10 nm more than the contact rules need, so that the A and A_N gate contacts can sit just above the tree beside taller neighbours. The NMOS chain is bottom-aligned at 0.48 um, the nearest its gates may come to the substrate tap's pSD (pSD.j), and the PMOS chain is top-aligned at 2.99 um. Where two devices of different width share a contact column, the wider diffusion runs 0.035 um past the contact so that it keeps its own source/drain extension (Act.c).
+A device of several fingers alternates its two nets along the chain, so three boost fingers read PHI, Y, PHI, Y outwards from the centre. Where the next device cannot share the last contact column (after two boost fingers, which end on PHI), a diffusion break takes one gate position. The generator tries every such arrangement of each side and keeps the narrowest one whose wiring does not collide, and it stops with a message when none fits. Each finger count adds one column, and the cell grows by whole sites. At the chosen sizes (2/2/3/2/2 fingers, the tree and footer at 0.24 um and the boost NMOS at 0.18 um) the pitch is 0.63 um and both masters are 14.40 um wide (30 sites). The same fingers at 0.13 um gave 0.52 um and 12.00 um (25 sites). The PHI riser, the A or A_N pin column and the PHIB riser beyond the chains take one pitch and 1.32 um on each side. The NMOS chain is bottom-aligned at 0.48 um, the nearest its gates may come to the substrate tap's pSD (pSD.j), and the PMOS chain is top-aligned at 2.99 um. Where two devices of different width share a contact column, the wider diffusion runs 0.035 um past the contact so that it keeps its own source/drain extension (Act.c).
 
 Wiring:
 
@@ -147,14 +152,15 @@ Pins
 Sizes the floorplan can take
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every device is 1 to 3 fingers of length 0.13 um, and its width in cells/sizes.toml is the total over its fingers, which must split into equal fingers on the 5 nm grid. The sizes table may give each device group a length from 0.13 to 0.30 um on the 5 nm grid, and the schematic writer and the study take it. The layout generator still draws 0.13 um gates only and refuses any other length, naming the group. W_N is the widest NMOS finger, W_P the widest PMOS finger and W_tree the tree's finger:
+Every device is 1 to 3 fingers, and its width in cells/sizes.toml is the total over its fingers, which must split into equal fingers on the 5 nm grid. Each device group takes a length from 0.13 to 0.30 um on the 5 nm grid, and the groups may differ. Lengths move only the pitch, so the limits on widths below hold at every length. W_N is the widest NMOS finger, W_P the widest PMOS finger and W_tree the tree's finger:
 
 - W_N + W_P <= 1.605 um and W_tree + W_P <= 1.27 um, so that rows B and C fit between the NMOS and the PMOS;
 - W_N <= 0.96 um, to keep 0.31 um from the N-well (NW.d), and W_P <= 0.93 um, to stay 0.31 um inside it (NW.c);
 - every finger at least 0.30 um, so that a contact fits;
-- boost_n and boost_p with the same number of fingers, because their gates are one straight poly line each.
+- boost_n and boost_p with the same number of fingers, because their gates are one straight poly line each;
+- every length from 0.13 to 0.30 um, on the 5 nm grid.
 
-The generator stops with a message naming the limit when a sizes table breaks one of these, and tests/test_layout.py holds a table just past each of them. Each finger count of each group, varied one at a time from 3/2/3/3/3, and the sets 1/1/1/1/1, 2/2/2/2/2 and 2/2/3/2/2 were built with Magic in scratch copies and passed signoff's drc, abutment and lvs. That sweep is not part of CI, which checks the committed sizes. Cell widths for the rating study's sets come from ``ibel.layout.inverter.cell_sites``, which draws the set without Magic.
+The generator stops with a message naming the limit when a sizes table breaks one of these, and tests/test_layout.py holds a table just past each of them. A footer finger of 1.00 um, the widest of the rating study's sweep, breaks the first of them (W_N + W_P is 1.80 um with the 0.80 um PMOS). Each finger count of each group, varied one at a time from 3/2/3/3/3, and the sets 1/1/1/1/1, 2/2/2/2/2 and 2/2/3/2/2 were built with Magic in scratch copies and passed signoff's drc, abutment and lvs. With lengths, five sets were built the same way at 2/2/3/2/2 fingers: every group at 0.30 um, the boost PMOS alone at 0.30 um, the header alone at 0.30 um, the tree at 0.18 um with the boost NMOS at 0.24 um, and the footer at 0.30 um with the boost NMOS at 0.18 um and the boost PMOS at 0.24 um. All passed signoff's drc, abutment and lvs, as does the chosen set in every CI run, and lvs failed on a schematic whose tree length differed from the drawn one. That sweep is not part of CI, which checks the committed sizes. Cell widths for the rating study's sets come from ``ibel.layout.inverter.cell_sites``, which draws the set without Magic.
 
 V_C tap
 -------

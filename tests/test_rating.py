@@ -74,8 +74,8 @@ def test_deck_takes_the_swing_and_skew_of_the_run():
 # SIZE SETS
 def test_committed_sizes_are_a_set_of_the_sweep():
     base = rating.committed_set()
-    assert base.tag == "h2x80-f3x80-p2-L131313"
-    assert base.sizes()["footer"] == {"w": 2.4, "l": 0.13, "fingers": 3}
+    assert base.tag == "h2x80-f3x80-p2-L242418"
+    assert base.sizes()["footer"] == {"w": 2.4, "l": 0.24, "fingers": 3}
 
 
 @pytest.mark.parametrize("item", [Set((1, 0.40), 1.00, 3, (0.24, 0.18, 0.13)), Set((3, 0.80), 0.80, 2, (0.13, 0.24, 0.24)),
@@ -98,7 +98,7 @@ def test_length_past_the_limits_fails_naming_it(length):
 
 
 def test_sweep_plans_every_length_and_strength():
-    base = rating.committed_set()
+    base = rating.set_of("h2x80-f3x80-p2-L131313")
     assert len({item.tag for item in rating.length_sets(base)}) == 27
     assert len({item.tag for item in rating.strength_sets(base.lengths)}) == 16
     assert base in rating.strength_sets(base.lengths)
@@ -265,33 +265,35 @@ def test_no_points_fail():
         rating.best([])
 
 
-def row(stack="inv", tag="h2x80-f3x80-p2-L131313", vc=0.37, freq=400, passed="pass", point="corner", mode="schematic"):
+BASE = rating.set_of("h2x80-f3x80-p2-L131313")
+
+
+def row(stack="inv", tag=BASE.tag, vc=0.37, freq=400, passed="pass", point="corner", mode="schematic"):
     return {"stack": stack, "tag": tag, "mode": mode, "corner": "ss", "vc_v": f"{vc:.2f}", "freq_mhz": f"{freq:g}",
             "passed": passed, "point": point}
 
 
 def test_limit_is_the_pass_below_the_lowest_failure():
     rows = [row(freq=400), row(freq=450, passed="fail"), row(freq=200)]
-    point = Point("inv", 0.38, rating.committed_set())
+    point = Point("inv", 0.38, BASE)
     assert rating.limit(rows, point, 0.37) == 400
 
 
 def test_limit_with_a_gap_below_the_failure_fails():
     rows = [row(freq=350), row(freq=450, passed="fail")]
     with pytest.raises(StudyError, match="grid step below"):
-        rating.limit(rows, Point("inv", 0.38, rating.committed_set()), 0.37)
+        rating.limit(rows, Point("inv", 0.38, BASE), 0.37)
 
 
 def test_limit_is_zero_when_the_bottom_of_the_grid_fails():
     rows = [row(freq=100, passed="fail")]
-    assert rating.limit(rows, Point("inv", 0.38, rating.committed_set()), 0.37) == 0
+    assert rating.limit(rows, Point("inv", 0.38, BASE), 0.37) == 0
 
 
 def test_extracted_rows_are_kept_apart():
     rows = [row(freq=400), row(freq=450, passed="fail"), row(freq=200, mode="extracted"),
             row(freq=250, mode="extracted", passed="fail")]
-    base = rating.committed_set()
-    assert rating.limit(rows, Point("inv", 0.38, base, "extracted"), 0.37) == 200
+    assert rating.limit(rows, Point("inv", 0.38, BASE, "extracted"), 0.37) == 200
 
 
 # RESULTS FILE AND RUNNER
@@ -553,7 +555,9 @@ def test_runner_keeps_the_rows_that_worked_when_one_run_fails(tmp_path, monkeypa
 
 
 def test_droop_walks_down_from_a_failing_fpc_through_the_reference_rows(tmp_path, monkeypatch):
+    # A committed set whose reference never reaches fpc, so that the droop part runs rows of its own
     monkeypatch.setattr(chains, "simulate", fake_chain)
+    monkeypatch.setattr(rating, "committed_set", lambda *args: BASE)
     found = conditions()
     runner = rating.Runner(found, [], 1, tmp_path, tmp_path / "rating.csv", "abc")
     rating.reference(runner)

@@ -19,9 +19,9 @@ module boost_inv_1 (Y, Y_N, A, A_N, PHI, PHIB);
   assign Y_N = !state;
 
   specify
-    (negedge PHI => (Y +: !A)) = (0.353988, 0.34585);
-    (negedge PHI => (Y_N +: A)) = (0.357759, 0.341864);
-    $setuphold(negedge PHI, A, 0.48, -0.04, notifier);
-    $setuphold(negedge PHI, A_N, 0.48, -0.04, notifier);
+    (negedge PHI => (Y +: !A)) = (0.318592, 0.299228);
+    (negedge PHI => (Y_N +: A)) = (0.321609, 0.295779);
+    $setuphold(negedge PHI, A, 0.48, -0.08, notifier);
+    $setuphold(negedge PHI, A_N, 0.48, -0.08, notifier);
   endspecify
 endmodule

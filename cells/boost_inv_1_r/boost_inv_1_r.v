@@ -19,9 +19,9 @@ module boost_inv_1_r (Y, Y_N, A, A_N, PHI, PHIB);
   assign Y_N = !state;
 
   specify
-    (negedge PHI => (Y +: !A)) = (0.354062, 0.345665);
-    (negedge PHI => (Y_N +: A)) = (0.357557, 0.341961);
-    $setuphold(negedge PHI, A, 0.48, -0.04, notifier);
-    $setuphold(negedge PHI, A_N, 0.48, -0.04, notifier);
+    (negedge PHI => (Y +: !A)) = (0.318568, 0.29894);
+    (negedge PHI => (Y_N +: A)) = (0.321323, 0.295775);
+    $setuphold(negedge PHI, A, 0.48, -0.08, notifier);
+    $setuphold(negedge PHI, A_N, 0.48, -0.08, notifier);
   endspecify
 endmodule

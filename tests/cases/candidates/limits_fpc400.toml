@@ -1,0 +1,31 @@
+# limits.toml with f_PC at 400 MHz, a smaller swing, a longer skew and a lower PHIB bound
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.20
+temp = 25
+res = "typ"
+cap = "typ"
+params = { vc = 0.38, vc_floor = 0.35, fpc = 0.4e9, phi_swing_min_pct = 80, skew_ps = 30 }
+
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+vdd = 1.08
+temp = 125
+res = "wcs"
+cap = "wcs"
+params = { vc = 0.37, vc_floor = 0.35, fpc = 0.4e9, phi_swing_min_pct = 80, skew_ps = 30 }
+
+[[spec]]
+name = "evaluate_current"
+figure = "inv_evaluate_current.phi_ua_per_um"
+max = 1.5
+
+[[spec]]
+name = "evaluate_current_phib"
+figure = "inv_evaluate_current.phib_ua_per_um"
+max = 1.2
