@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 from ibel.benches import EDGE_AT, LOAD, boost_widths
@@ -25,6 +26,11 @@ CELL = "boost_inv_1"
 # same circuit in different ways.
 CURRENT_FACTOR = 1.2
 CYCLES = 16
+# A clock's net charge is the small difference of large flows in and out, and
+# two simulations of it agree only to a fraction of a percent of those flows.
+# Below this share of the row's limit both figures can only say that the net is
+# nearly nothing, so there they must both stay under it.
+CURRENT_FLOOR_SHARE = 0.01
 
 
 class CheckError(RuntimeError):
@@ -89,16 +95,38 @@ def clock_currents(corner, netlist, folder, pdk_root, widths):
     return {pin: found[f"q_{pin}"] * corner.fpc / CYCLES * 1e6 / width for pin, width in zip(("phi", "phib"), widths)}
 
 
+def current_floor(path=corner_table.LIMITS):
+    """CURRENT_FLOOR_SHARE of the evaluate_current row's bound, in uA per um."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"cannot read {path}: {error}") from None
+    found = [row.get("max") for row in rows if row.get("name") == "evaluate_current"]
+    if len(found) != 1 or isinstance(found[0], bool) or not isinstance(found[0], (int, float)) or found[0] <= 0:
+        raise CheckError(f"{path} has no single evaluate_current row with a positive max")
+    return CURRENT_FLOOR_SHARE * found[0]
+
+
+def near_current(bench, second, floor):
+    """Within CURRENT_FACTOR of each other, or both under the floor."""
+    if max(abs(bench), abs(second)) < floor:
+        return True
+    return near_factor(abs(bench), abs(second), CURRENT_FACTOR)
+
+
 def check_corner(corner, netlist, folder, pdk_root, second, runs):
     timing = printed(Path(runs) / "inv_setup_hold" / corner.name / "run.log", ("delay_ps", "setup_ps", "hold_ps"))
     findings = second_timing(corner, netlist, Path(folder) / "edges", pdk_root, timing)
     current = printed(Path(runs) / "inv_evaluate_current" / corner.name / "run.log", ("phi_ua_per_um", "phib_ua_per_um", "phi_mean"))
     bench = {"phi": current["phi_ua_per_um"], "phib": current["phib_ua_per_um"]}
+    floor = current_floor()
     for pin in ("phi", "phib"):
         # The bench prints magnitudes; the sense is checked on PHI, which takes charge in.
-        findings.append((f"{corner.name}/{pin}_current", near_factor(bench[pin], abs(second[pin]), CURRENT_FACTOR),
-                         f"bench {bench[pin]:.4g} uA per um, second simulation {abs(second[pin]):.4g} uA per um"))
-    same_sense = (current["phi_mean"] > 0) == (second["phi"] < 0)
+        findings.append((f"{corner.name}/{pin}_current", near_current(bench[pin], second[pin], floor),
+                         f"bench {bench[pin]:.4g} uA per um, second simulation {abs(second[pin]):.4g} uA per um "
+                         f"(both under {floor:.4g} counts as agreeing)"))
+    same_sense = (current["phi_mean"] > 0) == (second["phi"] < 0) or max(bench["phi"], abs(second["phi"])) < floor
     findings.append((f"{corner.name}/phi_current_sense", same_sense,
                      f"the bench's mean current into PHI's source is {current['phi_mean'] * 1e6:.4g} uA, "
                      f"the second simulation's delivered {second['phi']:.4g} uA per um"))

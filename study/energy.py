@@ -2,22 +2,45 @@
 
 import math
 import re
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from study.judge import finite_number
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "boost.limits.toml"
 
 # BLOCK ESTIMATE
 GATES = 45  # Boost stages of the PRBS7 block after balancing
 VDD = 1.20  # typical corner, where the block benches report energy
 Q_VALUES = (4, 10)
 BITS_PER_CYCLE = 1  # SOUT carries one bit per PHI cycle
-KIT_BLOCK_PJ = 0.6  # kit-cell block of 13 flip-flops with its clock tree
+PLAN_KIT_BLOCK_PJ = 0.6  # the plan's first estimate of the kit-cell block, for its break-even arithmetic
 RECOVERY = 0.60  # the recovered row's stretch figure, for the plan's form only
 PLAN_GATE_FF = 17.0  # clock load per gate per phase in the plan's budget
 
 
 class RankError(ValueError):
     pass
+
+
+def kit_block_pj(path=LIMITS):
+    """The kit-cell block's energy per bit, the core_energy row's bound in the specification's limits."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RankError(f"cannot read {path}: {error}") from None
+    found = [row for row in rows if row.get("name") == "core_energy"]
+    if len(found) != 1 or found[0].get("unit") != "fJ per bit":
+        raise RankError(f"{path} has no single core_energy row in fJ per bit")
+    value = found[0].get("max")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise RankError(f"{path}: core_energy max is {value!r}, not a positive number")
+    return value / 1000
+
+
+KIT_BLOCK_PJ = kit_block_pj()
 
 
 def phase_load_pf(c_phi_ff, c_phib_ff, gates=GATES):

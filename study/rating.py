@@ -37,7 +37,7 @@ MIN_FPC_MHZ = 100  # lowest f_PC of the energy table, the bottom of the grid
 
 STACK_ORDER = ("inv", "and2", "lat")
 DROOP_CORNERS = ("tt", "ss", "ff")
-PARTS = ("reference", "strengths", "lengths", "retune", "trees", "longer", "energy", "fast", "droop")
+PARTS = ("reference", "strengths", "lengths", "retune", "trees", "longer", "energy", "fast", "droop", "committed")
 SWEEP_PARTS = ("strengths", "lengths", "retune", "trees", "longer")
 
 
@@ -514,6 +514,78 @@ def droop(runner):
     raise StudyError(f"droop: limits not bracketed within {MAX_ROUNDS} rounds")
 
 
+# COMMITTED INVERTER AT THE SPECIFICATION'S V_C
+def committed_rating(rows, conditions):
+    """f_PC that the committed inverter allows: the lower of its schematic and extracted ratings, no loss taken off."""
+    base = committed_set()
+    return min(limits_of(rows, conditions, Point("inv", conditions.source_vc, base, mode), (0.0, 0.0)).rated_mhz
+               for mode in ("schematic", "extracted"))
+
+
+def committed_requests(rows, conditions):
+    """tt runs of the committed inverter at the limits' V_C, on schematics and extracted, at each f_PC it allows."""
+    base = committed_set()
+    rated = committed_rating(rows, conditions)
+    requests = []
+    for fpc in (freq for freq in GRID_MHZ if MIN_FPC_MHZ <= freq <= rated):
+        for mode in ("schematic", "extracted"):
+            netlists = str(chains.EXTRACTED) if mode == "extracted" else ""
+            run = Run("committed", "inv", "tt", conditions.vc_at("tt", conditions.source_vc), fpc, base.sizes(),
+                      base.tag, conditions.swing_pct, conditions.skew_ps, mode, netlists)
+            requests.append((run, "committed", conditions.source_vc, mode))
+    return requests
+
+
+@dataclass(frozen=True)
+class CommittedEnergy:
+    fpc_mhz: float
+    schematic: dict  # energy record of the committed inverter on schematics
+    extracted: dict
+    load_ratio: float  # extracted over schematic clock load of the committed inverter
+    block: energy.BlockChoice | None  # None where a stack has no point rated at f_PC at the limits' V_C
+
+
+def committed_energy(rows, conditions, loss):
+    """The block's energy per bit at the limits' V_C with the committed inverter extracted.
+
+    The two-high stacks are not drawn, so each takes its least-energy schematic
+    point with its clock load and net clock energy scaled by the inverter's
+    measured ratio of extracted to schematic clock load.
+    """
+    base = committed_set()
+    rated = committed_rating(rows, conditions)
+    source = f"{conditions.source_vc:.2f}"
+    found = {}
+    for row in rows:
+        # a schematic run may have been made by the energy part already
+        if row["stack"] == "inv" and row["corner"] == "tt" and row["tag"] == base.tag \
+                and row["vc_v"] == f"{conditions.vc_at('tt', conditions.source_vc):.2f}" and row["passed"] == "pass":
+            found[(float(row["freq_mhz"]), row["mode"])] = row
+    others = [record for record in energy_records(rows, conditions, loss)
+              if record["source_vc"] == source and record["stack"] != "inv"]
+    table = []
+    for fpc in (freq for freq in GRID_MHZ if MIN_FPC_MHZ <= freq <= rated):
+        pair = [found.get((float(fpc), mode)) for mode in ("schematic", "extracted")]
+        if None in pair:
+            raise StudyError(f"committed: no passing {' and '.join(mode for mode, row in zip(('schematic', 'extracted'), pair) if row is None)} "
+                             f"run of {base.tag} at {fpc:g} MHz and V_C {source} V at tt")
+        schematic, extracted = ({"stack": "inv", "source_vc": source, "tag": row["tag"], "run_id": row["run_id"],
+                                 "freq_mhz": row["freq_mhz"], "rated_mhz": f"{rated:g}", "e_clock_fj": row["e_clock_fj"],
+                                 "e_vc_fj": row["e_vc_fj"], "c_phi_ff": row["c_phi_ff"], "c_phib_ff": row["c_phib_ff"]}
+                                for row in pair)
+        parsed = [energy.energy_record(record) for record in (schematic, extracted)]
+        ratio = (parsed[1]["c_phi_ff"] + parsed[1]["c_phib_ff"]) / (parsed[0]["c_phi_ff"] + parsed[0]["c_phib_ff"])
+        scaled = [dict(record, c_phi_ff=f"{float(record['c_phi_ff']) * ratio:.4f}",
+                       c_phib_ff=f"{float(record['c_phib_ff']) * ratio:.4f}",
+                       e_clock_fj=f"{float(record['e_clock_fj']) * ratio:.4f}") for record in others]
+        try:
+            block = energy.least_energy([extracted] + scaled, fpc, energy.Q_VALUES[0], vdd=conditions.corners["tt"].vdd)
+        except energy.NoChoice:
+            block = None
+        table.append(CommittedEnergy(fpc, schematic, extracted, ratio, block))
+    return table
+
+
 # REPORT
 def runs_at(rows, point, vc):
     """Run ids of the highest pass and the lowest failure of a point at one V_C."""
@@ -591,6 +663,23 @@ def report(rows, conditions, stacks, source_vcs):
                               f"{record['run_id']})" for stack, record in choice.cells.items())
             lines.append(f"  f_PC {choice.fpc_mhz:g} MHz: V_C {choice.source_vc:.2f}, {choice.total_pj[4]:.3f} pJ at "
                          f"Q=4, {choice.total_pj[10]:.3f} pJ at Q=10, C_ph {choice.c_ph_pf:.3f} pF; {cells}")
+        if any(row["part"] == "committed" for row in rows):
+            lines.append(f"committed inverter {base.tag} at V_C {conditions.source_vc:.2f} and tt, allows f_PC "
+                         f"{committed_rating(rows, conditions):g} MHz; AND2 and latch on schematics with the inverter's "
+                         f"extracted to schematic load ratio")
+            for item in committed_energy(rows, conditions, loss):
+                parts = []
+                for mode, record in (("schematic", item.schematic), ("extracted", item.extracted)):
+                    parts.append(f"{mode} load {record['c_phi_ff']}/{record['c_phib_ff']} fF, clock "
+                                 f"{record['e_clock_fj']} fJ, V_C {record['e_vc_fj']} fJ ({record['run_id']})")
+                block = "no AND2 or latch point rated here" if item.block is None else \
+                    (f"block {item.block.total_pj[4]:.3f} pJ at Q=4, {item.block.total_pj[10]:.3f} pJ at Q=10, C_ph "
+                     f"{item.block.c_ph_pf:.3f} pF, and2 {item.block.cells['and2']['tag']}, lat "
+                     f"{item.block.cells['lat']['tag']}")
+                lines.append(f"  f_PC {item.fpc_mhz:g} MHz: {'; '.join(parts)}; load ratio {item.load_ratio:.3f}; "
+                             f"{block}")
+        else:
+            lines.append(f"committed inverter {base.tag} at V_C {conditions.source_vc:.2f} and tt: not run")
         if table:
             found, met = energy.recommend(table, conditions.fpc_mhz)
             lines.append(f"recommendation: f_PC {found.fpc_mhz:g} MHz at V_C {found.source_vc:.2f} "
@@ -604,7 +693,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help=f"ngspice processes at once (1 to {MAX_JOBS})")
     parser.add_argument("--build", default=str(BUILD), help="folder for the run folders")
     parser.add_argument("--results", default=str(RESULTS), help="CSV file to read and extend")
-    parser.add_argument("--part", action="append", choices=("reference", "sweep", "energy", "fast", "droop"),
+    parser.add_argument("--part", action="append", choices=("reference", "sweep", "energy", "fast", "droop", "committed"),
                         help="run this part (repeatable); all parts in order by default")
     parser.add_argument("--stacks", default=",".join(STACK_ORDER))
     parser.add_argument("--vc", default=",".join(f"{value:.2f}" for value in SOURCE_VC),
@@ -620,7 +709,7 @@ def main(argv=None):
         source_vcs = [float(value) for value in args.vc.split(",") if value]
     except ValueError:
         parser.error("--vc takes numbers such as 0.38,0.42")
-    parts = [] if args.report else (args.part or ["reference", "sweep", "energy", "fast", "droop"])
+    parts = [] if args.report else (args.part or ["reference", "sweep", "energy", "fast", "droop", "committed"])
 
     try:
         conditions = chains.load_conditions()
@@ -638,6 +727,8 @@ def main(argv=None):
                 current = list(runner.rows.values())
                 runner.run(energy_requests(current, conditions, stacks, source_vcs,
                                            extraction_loss(current, conditions)))
+            elif part == "committed":
+                runner.run(committed_requests(list(runner.rows.values()), conditions))
             elif part == "fast":
                 current = list(runner.rows.values())
                 table = trade(energy_records(current, conditions, extraction_loss(current, conditions)), conditions)

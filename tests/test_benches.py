@@ -72,6 +72,30 @@ def test_a_corner_without_the_swing_fails():
         benchcheck.second_timing(CORNER, "none.spice", "build/none", "/nowhere", timing)
 
 
+# CLOCK CURRENTS
+def test_the_current_floor_is_a_share_of_the_row():
+    assert benchcheck.current_floor() == pytest.approx(0.015)
+
+
+@pytest.mark.parametrize("bench, second, agree", [
+    (0.014, 0.001, True),  # both under the floor
+    (0.016, 0.001, False),  # just past it
+    (0.001, 0.016, False),
+    (0.40, 0.47, True),
+    (0.40, 0.49, False),  # just past the factor
+    (0.49, 0.40, False),
+])
+def test_clock_currents_agree_within_the_factor_or_under_the_floor(bench, second, agree):
+    assert benchcheck.near_current(bench, second, 0.015) == agree
+
+
+def test_a_limits_file_without_the_current_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(benchcheck.corner_table.LIMITS.read_text().replace('name = "evaluate_current"', 'name = "other"'))
+    with pytest.raises(benchcheck.CheckError):
+        benchcheck.current_floor(path)
+
+
 @pytest.mark.parametrize("name", ["inv_swing.sp", "inv_setup_hold.sp", "inv_hold_race.sp"])
 def test_timing_decks_take_the_clock_swing_from_the_limits(name):
     text = benches.DECKS[name](load_sizes())

@@ -270,7 +270,7 @@ BASE = rating.set_of("h2x80-f3x80-p2-L131313")
 
 def row(stack="inv", tag=BASE.tag, vc=0.37, freq=400, passed="pass", point="corner", mode="schematic"):
     return {"stack": stack, "tag": tag, "mode": mode, "corner": "ss", "vc_v": f"{vc:.2f}", "freq_mhz": f"{freq:g}",
-            "passed": passed, "point": point}
+            "passed": passed, "point": point, "c_phi_ff": "10.0", "c_phib_ff": "8.0"}
 
 
 def test_limit_is_the_pass_below_the_lowest_failure():
@@ -583,3 +583,70 @@ def test_rating_chain_agrees_with_the_logic_stage_chain_of_masters(tmp_path):
     assert theirs["passed"] == ("pass" if ours.passed else "fail")
     assert ours.high_min_pct == pytest.approx(float(theirs["high_min_pct"]), abs=0.2)
     assert ours.low_max_pct == pytest.approx(float(theirs["low_max_pct"]), abs=0.2)
+
+
+# COMMITTED INVERTER AT THE LIMITS' V_C
+def committed_row(freq, mode, c_phi, c_phib, passed="pass", e_clock="2.0"):
+    return dict.fromkeys(rating.COLUMNS, "") | {
+        "run_id": f"inv-tt-f{freq}-{mode}", "part": "committed", "stack": "inv", "mode": mode, "tag": BASE.tag,
+        "source_vc_v": "0.38", "corner": "tt", "vc_v": "0.38", "freq_mhz": f"{freq}", "passed": passed,
+        "c_phi_ff": c_phi, "c_phib_ff": c_phib, "e_clock_fj": e_clock, "e_vc_fj": "3.0"}
+
+
+def other_stack(stack, tag, e_vc="5.0"):
+    return {"stack": stack, "source_vc": "0.38", "tag": tag, "run_id": f"{stack}-{tag}", "freq_mhz": "100",
+            "rated_mhz": "100", "e_clock_fj": "1.0", "e_vc_fj": e_vc, "c_phi_ff": "10.0", "c_phib_ff": "8.0"}
+
+
+@pytest.fixture
+def committed(monkeypatch):
+    monkeypatch.setattr(rating, "committed_set", lambda *args: BASE)
+    monkeypatch.setattr(rating, "committed_rating", lambda rows, found: 100.0)
+    records = [other_stack("and2", "h1x40-f3x100-p2-L241818"), other_stack("lat", "h1x80-f3x100-p2-L181324")]
+    monkeypatch.setattr(rating, "energy_records", lambda rows, found, loss: records)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_committed_energy_takes_the_extracted_inverter_and_scales_the_other_stacks(committed, reverse):
+    rows = [committed_row(100, "schematic", "10.0", "10.0"), committed_row(100, "extracted", "16.0", "14.0")]
+    found = rating.committed_energy(rows[::-1] if reverse else rows, conditions(), (0.0, 0.0))
+    assert len(found) == 1 and found[0].load_ratio == pytest.approx(1.5)
+    block = found[0].block
+    assert block.cells["inv"]["run_id"] == "inv-tt-f100-extracted"
+    assert float(block.cells["and2"]["c_phi_ff"]) == pytest.approx(15.0)
+    assert float(block.cells["lat"]["c_phib_ff"]) == pytest.approx(12.0)
+    assert float(block.cells["lat"]["e_clock_fj"]) == pytest.approx(1.5)
+    assert float(block.cells["lat"]["e_vc_fj"]) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("rows", [[committed_row(100, "schematic", "10.0", "10.0")],
+                                  [committed_row(100, "schematic", "10.0", "10.0"),
+                                   committed_row(100, "extracted", "16.0", "14.0", passed="fail")]])
+def test_committed_energy_without_a_passing_extracted_run_fails(committed, rows):
+    with pytest.raises(StudyError, match="no passing extracted run"):
+        rating.committed_energy(rows, conditions(), (0.0, 0.0))
+
+
+def test_committed_energy_with_a_garbled_load_fails(committed):
+    rows = [committed_row(100, "schematic", "10.0", "ten"), committed_row(100, "extracted", "16.0", "14.0")]
+    with pytest.raises(energy.RankError):
+        rating.committed_energy(rows, conditions(), (0.0, 0.0))
+
+
+def test_committed_runs_cover_each_rated_fpc_in_both_modes(monkeypatch):
+    monkeypatch.setattr(rating, "committed_set", lambda *args: BASE)
+    monkeypatch.setattr(rating, "committed_rating", lambda rows, found: 200.0)
+    requests = rating.committed_requests([], conditions())
+    assert [(run.freq_mhz, run.mode, run.corner, run.vc) for run, *_ in requests] == [
+        (freq, mode, "tt", 0.38) for freq in (100, 150, 200) for mode in ("schematic", "extracted")]
+
+
+@pytest.mark.parametrize("faster", ["schematic", "extracted"])
+def test_committed_rating_is_the_lower_of_schematic_and_extracted(monkeypatch, faster):
+    monkeypatch.setattr(rating, "committed_set", lambda *args: BASE)
+    slower = "extracted" if faster == "schematic" else "schematic"
+    rows = []
+    for mode, top in ((faster, 450), (slower, 300)):
+        for vc in (0.37, 0.35):
+            rows += [row(freq=top, vc=vc, mode=mode), row(freq=top + 50, vc=vc, mode=mode, passed="fail")]
+    assert rating.committed_rating(rows, conditions()) == 250

@@ -594,9 +594,10 @@ def test_plan_budget_is_reproduced_at_1v2_and_one_bit_a_cycle():
     assert at_q4.cycled_pj == pytest.approx(1.10, abs=0.01)
     assert at_q4.tank_pj == pytest.approx(0.43, abs=0.005)
     assert energy.budget(c_ph, 10).tank_pj == pytest.approx(0.17, abs=0.005)
-    assert energy.break_even(c_ph, 4) == pytest.approx(0.85, abs=0.01)
-    assert energy.break_even(c_ph, 10) == pytest.approx(0.61, abs=0.01)
-    assert energy.largest_phase_load_pf(4) == pytest.approx(1.06, abs=0.005)
+    plan = energy.PLAN_KIT_BLOCK_PJ
+    assert energy.break_even(c_ph, 4, kit_pj=plan) == pytest.approx(0.85, abs=0.01)
+    assert energy.break_even(c_ph, 10, kit_pj=plan) == pytest.approx(0.61, abs=0.01)
+    assert energy.largest_phase_load_pf(4, kit_pj=plan) == pytest.approx(1.06, abs=0.005)
 
 
 def test_break_even_just_past_the_largest_load_is_none():
@@ -969,3 +970,19 @@ def test_extracted_record_without_its_limit_bracketed_fails():
     ]
     with pytest.raises(RunError, match="extracted n21322"):
         logic_stage.set_records(rows, logic_stage.load_rating(), "extracted")
+
+
+# KIT-CELL BLOCK FROM THE LIMITS
+def test_the_kit_cell_block_comes_from_the_core_energy_row():
+    assert energy.KIT_BLOCK_PJ == pytest.approx(0.39)
+
+
+@pytest.mark.parametrize("change", [('max = 390', 'max = "390"'), ('name = "core_energy"', 'name = "core"'),
+                                    ('max = 390', 'max = -390')])
+def test_a_missing_or_garbled_core_energy_row_fails(tmp_path, change):
+    text = energy.LIMITS.read_text()
+    assert change[0] in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(energy.RankError):
+        energy.kit_block_pj(path)
