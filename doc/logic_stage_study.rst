@@ -1,9 +1,9 @@
 Logic-stage study of the Boost inverter
 =======================================
 
-boost_inv_1 has two clocked PMOS headers (gate PHIB) that pull Y and Y_N towards VDDP, two NMOS tree devices on A and A_N, and a cross-coupled boost pair with its NMOS sources on PHI and its PMOS sources on PHIB. Each tree pulls towards VSSP through its own clocked footer (gate PHI), MF0 under MT0 on foot0 and MF1 under MT1 on foot1 (the split footer). The committed sizes are 2/2/3/2/2 fingers (header, tree, footer, boost_n, boost_p) of 0.80, 0.40, 0.80, 0.80 and 0.80 um per finger, all at l = 0.13 um, which the layout generator draws in 25 sites. AND2 and the latch's mux are built on the same template of headers, trees, footers and boost pair, with trees two devices high.
+boost_inv_1 has two clocked PMOS headers (gate PHIB) that pull Y and Y_N towards VDDP, two NMOS tree devices on A and A_N, and a cross-coupled boost pair with its NMOS sources on PHI and its PMOS sources on PHIB. Each tree pulls towards VSSP through its own clocked footer (gate PHI), MF0 under MT0 on foot0 and MF1 under MT1 on foot1 (the split footer). The committed sizes are 2/2/3/2/2 fingers (header, tree, footer, boost_n, boost_p) of 0.80, 0.40, 0.80, 0.80 and 0.80 um per finger, with the tree and footer at l = 0.24 um, the boost NMOS at 0.18 um and the PMOS at 0.13 um (tag h2x80-f3x80-p2-L242418), which the layout template draws in 30 sites. They were chosen at the specification's V_C of 0.38 V (Choice at the specification's V_C, below). The earlier committed set had every length at 0.13 um (h2x80-f3x80-p2-L131313, 25 sites). AND2 and the latch's mux are to be built on the same template of headers, trees, footers and boost pair, with trees two devices high.
 
-The rating needs extracted cells at the slow corner to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor, with phib 20 ps late and the clocks at the tank's smallest swing. Under these conditions no stack meets the specification's 0.5 GHz, and the latch's mux is the slowest at every V_C. On schematics it passes at most 400 MHz at the slow corner, at a V_C source of 0.50 V. With the committed inverter's measured extraction loss taken off, the highest f_PC that all three stacks allow is 200 MHz, at V_C = 0.50 V, where the block is estimated at 0.875 pJ per bit with Q = 4 and 0.701 pJ with Q = 10, against the kit-cell block's 0.6 pJ. We recommend that V_C and f_PC with the sizes of the energy table, and give beside them the row of least energy, 100 MHz at the specification's 0.38 V, which is 17 percent cheaper (Recommendation, below). The specification still holds 0.38 V and 0.5 GHz, and the layout still draws 0.13 um gates, so the recommendation stands on signoff/pending. The committed inverter itself rates 150 MHz after extraction under these conditions.
+The rating needs extracted cells at the slow corner to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor, with phib 20 ps late and the clocks at the tank's smallest swing. Under these conditions no stack meets the specification's 0.5 GHz, and the latch's mux is the slowest at every V_C. On schematics it passes at most 400 MHz at the slow corner, at a V_C source of 0.50 V. With the committed inverter's measured extraction loss taken off, the highest f_PC that all three stacks allow is 200 MHz, at V_C = 0.50 V, where the block is estimated at 0.875 pJ per bit with Q = 4 and 0.701 pJ with Q = 10 on schematics. The study recommended that V_C and f_PC with the sizes of the energy table, and gave beside it the row of least energy, 100 MHz at the specification's 0.38 V, which is 17 percent cheaper (Recommendation, below). The specification keeps 0.38 V and 0.5 GHz, so the inverter was chosen at 0.38 V instead. It rates 250 MHz under these conditions, extracted, against 150 MHz for the earlier 0.13 um cell, and extraction costs it 150 MHz at the corner's V_C and 100 MHz at the floor, as it did the earlier cell. With it drawn and extracted the block's estimate at 0.38 V and 100 MHz is 1.163 pJ per bit with Q = 4 and 0.864 pJ with Q = 10, against the kit-cell block's 0.39 pJ, the specification's core_energy figure (Energy at the specification's V_C, below).
 
 Rating at the benches' conditions
 ---------------------------------
@@ -68,9 +68,9 @@ A latch cell holds two gates (the mux and its buffer), and its figures are for b
 Reference rating
 ~~~~~~~~~~~~~~~~
 
-The committed set (tag h2x80-f3x80-p2-L131313, below) is rated on schematics and on the extracted masters of the committed layout, both alternating in the chain (boost_inv_1 on phi, boost_inv_1_r on phib).
+The committed set is rated on schematics and on the extracted masters of the committed layout, both alternating in the chain (boost_inv_1 on phi, boost_inv_1_r on phib). The sweep below was ranked with the loss of the earlier committed set, h2x80-f3x80-p2-L131313, which is the first table.
 
-.. list-table:: Committed inverter at the slow corner under the benches' conditions, highest grid pass and lowest failure
+.. list-table:: Earlier committed inverter (L131313) at the slow corner under the benches' conditions, highest grid pass and lowest failure
    :header-rows: 1
 
    * - chain
@@ -87,6 +87,24 @@ The committed set (tag h2x80-f3x80-p2-L131313, below) is rated on schematics and
      - 150 MHz
 
 At full swing the same extracted chain passed 400 and 350 MHz and allowed 300 MHz (Full-swing rating study, Rating). The plan quotes 300 MHz on schematics for this point from a sketch, where the study's chain passes 350 MHz by a 0.5 percent margin. Extraction costs 150 MHz at the corner's V_C and 100 MHz at the floor. The ranking below takes these two figures off every schematic limit as an estimate, since the other sets are not drawn. A loss in proportion to the limit (0.57 and 0.67 of it) would cost the faster sets more.
+
+.. list-table:: Chosen inverter (h2x80-f3x80-p2-L242418) at the slow corner under the benches' conditions, from ``--part reference`` on commit fb979c6
+   :header-rows: 1
+
+   * - chain
+     - V_C 0.37 V
+     - V_C 0.35 V
+     - allows f_PC
+   * - schematic
+     - 450 MHz, margin 0.5 percent (inv-ss-vc370-f0450-h2x80-f3x80-p2-L242418), 500 MHz fails
+     - 400 MHz, margin 2.4 percent (inv-ss-vc350-f0400-h2x80-f3x80-p2-L242418), 450 MHz fails
+     - 350 MHz
+   * - extracted
+     - 300 MHz, margin 3.2 percent (inv-ss-vc370-f0300-h2x80-f3x80-p2-L242418-ext), 350 MHz fails
+     - 300 MHz, margin 2.8 percent (inv-ss-vc350-f0300-h2x80-f3x80-p2-L242418-ext), 350 MHz fails
+     - 250 MHz
+
+The chosen cell rates 250 MHz, the lower of the two. Extraction costs it 150 MHz at the corner's V_C and 100 MHz at the floor, the same as the earlier cell on the 50 MHz grid, although its 30 sites are wider than 25. In proportion that is a third of its schematic limit, not 0.43. The study now takes this measured loss off every schematic limit (study.rating.extraction_loss reads the committed set's rows), which leaves every allowed f_PC of the sweep as it was.
 
 Sweep
 ~~~~~
@@ -190,7 +208,7 @@ E_clock is the net energy that the cell's clocks deliver over whole cycles (the 
 
 For each f_PC from 100 MHz on the 50 MHz grid, every point whose allowed f_PC (extraction loss taken off) reaches it is a candidate, and the twelve with the least clock load at the slow corner for each stack and V_C are run at the typical corner at that f_PC (466 runs). For each V_C each stack takes its candidate of least energy at Q = 4, and the V_C of least block energy wins (study.energy.least_energy). A V_C at which one stack has no candidate is out.
 
-.. list-table:: Least block energy per bit at the typical corner, with the sizes that give it, beside the kit-cell block's estimate of 0.6 pJ per bit. Each cell's energy per cycle is at Q = 4, tank share included.
+.. list-table:: Least block energy per bit at the typical corner, with the sizes that give it. Each cell's energy per cycle is at Q = 4, tank share included.
    :header-rows: 1
 
    * - f_PC
@@ -224,7 +242,7 @@ For each f_PC from 100 MHz on the 50 MHz grid, every point whose allowed f_PC (e
 
 No V_C serves every stack above 200 MHz. As a hand check of the 200 MHz row, the cells' clock and V_C energies are 6.16 + 5.82 fJ (inverter), 1.57 + 11.86 fJ (AND2) and 4.39 + 22.80 fJ (latch), so the block takes 16 x 11.98 + 7 x 13.42 + 11 x 27.19 = 585 fJ per cycle. C_ph is (16 x 24.0 + 7 x 20.8 + 11 x 45.2) / 2 fF = 0.513 pF, whose tank share is (pi/2) x 0.513 pF x (1.2 V)^2 / 4 = 0.290 pJ, and the sum is 0.875 pJ.
 
-The V_C draw of the latch is the largest term. The header of the falling output fights its tree for the whole evaluate window, so the draw per cycle grows as f_PC falls, and the latch's two gates draw 16.5 to 22.8 fJ per cycle from V_C. The eleven latches take about half of the block's energy in every row (49 to 54 percent). At a fixed V_C and set the draw per cycle grows as f_PC falls, at a near constant power (lat-tt-vc500-f0100-h1x80-f3x80-p2-L181318, lat-tt-vc500-f0150-h1x80-f3x80-p2-L181318 and lat-tt-vc500-f0200-h1x80-f3x80-p2-L181318 draw 45.2, 30.3 and 22.8 fJ per cycle, 4.5 uW each), while across the table the rows at a higher f_PC sit at a higher V_C. Every row costs more than the kit-cell block at Q = 4, and at Q = 10 the 100 MHz row is 7 percent below it and the 150 MHz row equal to it. The figures are on schematics. Extraction adds clock load (about 60 percent on the committed inverter, Full-swing rating study, Clock charge per gate), which this table does not hold.
+The V_C draw of the latch is the largest term. The header of the falling output fights its tree for the whole evaluate window, so the draw per cycle grows as f_PC falls, and the latch's two gates draw 16.5 to 22.8 fJ per cycle from V_C. The eleven latches take about half of the block's energy in every row (49 to 54 percent). At a fixed V_C and set the draw per cycle grows as f_PC falls, at a near constant power (lat-tt-vc500-f0100-h1x80-f3x80-p2-L181318, lat-tt-vc500-f0150-h1x80-f3x80-p2-L181318 and lat-tt-vc500-f0200-h1x80-f3x80-p2-L181318 draw 45.2, 30.3 and 22.8 fJ per cycle, 4.5 uW each), while across the table the rows at a higher f_PC sit at a higher V_C. The table was first set against the plan's estimate of the kit-cell block, 0.6 pJ per bit, beside which the 100 MHz row at Q = 10 was 7 percent cheaper. The specification's core_energy row now holds the measured 0.39 pJ, and every row costs more than that at either Q. The figures are on schematics. Extraction adds clock load (50 percent on the chosen inverter, Energy at the specification's V_C, and about 60 percent on the earlier cell, Full-swing rating study, Clock charge per gate), which this table does not hold.
 
 Recommendation
 ~~~~~~~~~~~~~~
@@ -296,17 +314,149 @@ The cells of every row of the energy table are run at the fast corner at their f
 
 At the fast corner the recommended inverter takes 6.4 fC per cycle from PHI that does not return, about 0.29 pC per cycle over 45 such stages, where the committed cell's extracted chain returns 4.6 fC more to PHI than it takes (inv-ff-vc390-f0500-h2x80-f3x80-p2-L131313-ext). What sets the sign was not looked into. The latch draws 43 fJ per cycle from V_C at the fast corner, and its peak from VDDP (45.9 uA) is larger than the committed inverter's, on which the droop bench is set (V_C droop and strap pitch, Draw per gate).
 
+Choice at the specification's V_C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m study.candidates`` chose the committed set from the sweep's inverter points at the V_C source setting of 0.38 V, and writes study/candidates.csv (generated and committed, run on commit 0b168bd). Its conditions are read from the limits: the V_C settings, f_PC 500 MHz, the 90 percent swing and the 20 ps skew, and the bounds of the rows evaluate_current and evaluate_current_phib.
+
+The pool is the sweep's points in the study's order (allowed f_PC with the extraction loss taken off, then the corner limit, the floor limit, the smaller clock load and the tag), and the candidates are the first four that the layout template can draw. It refused 40 of the first 43. Thirty-four have a 1.00 um footer finger, with which the NMOS and the 0.80 um PMOS do not leave room for the gate-contact rows (PMOS contacts from 2.210 um where the rows need 2.405 um). Six have three boost PMOS fingers against two boost NMOS fingers, which the sweep pairs but the template cannot draw, since each boost gate is one straight poly line. The refused sets allow no more than the first candidate: the best of them passes 450 MHz at the floor against 400 MHz, and both allow 250 MHz with the loss taken off.
+
+.. list-table:: Candidates, in the study's order (rank among the 62 points)
+   :header-rows: 1
+
+   * - rank
+     - set
+     - limits at 0.37 and 0.35 V
+     - allows f_PC
+     - clock load at the corner limit
+     - sites
+   * - 6
+     - h2x80-f3x80-p2-L242418
+     - 450 and 400 MHz
+     - 250 MHz
+     - 24.42 fF
+     - 30
+   * - 29
+     - h3x80-f3x80-p2-L242418
+     - 400 and 400 MHz
+     - 200 MHz
+     - 26.55 fF
+     - 32
+   * - 34
+     - h1x80-f3x80-p2-L242418
+     - 400 and 350 MHz
+     - 200 MHz
+     - 23.40 fF
+     - 30
+   * - 44
+     - h2x80-f3x80-p2-L131313
+     - 350 and 300 MHz
+     - 150 MHz
+     - 20.95 fF
+     - 25
+
+Each candidate ran the evaluate-current bench (inv_evaluate_current as ``python3 -m ibel.benches`` writes it for the set) on its schematic at the typical, slow and fast corners, at 500 MHz and each corner's V_C. The fast corner is reported only, because the locked limits judge typical and slow.
+
+.. list-table:: Evaluate current on schematics, PHI and PHIB in uA per um of boost width (rows at most 1.5)
+   :header-rows: 1
+
+   * - set
+     - typical
+     - slow
+     - fast
+   * - h2x80-f3x80-p2-L242418
+     - 0.024 and 0.249
+     - 0.089 and 0.256
+     - 0.108 and 0.226
+   * - h3x80-f3x80-p2-L242418
+     - 0.116 and 0.258
+     - 0.258 and 0.270
+     - 0.006 and 0.228
+   * - h1x80-f3x80-p2-L242418
+     - 0.130 and 0.246
+     - 0.060 and 0.285
+     - 0.192 and 0.227
+   * - h2x80-f3x80-p2-L131313
+     - 0.357 and 0.226
+     - 0.437 and 0.233
+     - 0.253 and 0.195
+
+.. list-table:: The study's chain at the fast corner, V_C 0.39 V and 500 MHz: net charge per cell and cycle from each clock (positive into the cell) and the V_C draw
+   :header-rows: 1
+
+   * - run
+     - verdict
+     - PHI
+     - PHIB
+     - V_C energy
+   * - inv-ff-vc390-f0500-h2x80-f3x80-p2-L242418
+     - pass
+     - -0.561 fC
+     - +1.801 fC
+     - 6.54 fJ
+   * - inv-ff-vc390-f0500-h3x80-f3x80-p2-L242418
+     - pass
+     - -1.979 fC
+     - +1.910 fC
+     - 8.27 fJ
+   * - inv-ff-vc390-f0500-h1x80-f3x80-p2-L242418
+     - pass
+     - +0.660 fC
+     - +1.619 fC
+     - 3.58 fJ
+   * - inv-ff-vc390-f0500-h2x80-f3x80-p2-L131313
+     - pass
+     - -3.515 fC
+     - +1.570 fC
+     - 6.29 fJ
+
+The rule keeps the candidates that meet both rows at the typical and slow corners and takes the first of them in the study's order. All four meet both rows with room, and the first, h2x80-f3x80-p2-L242418, went into cells/sizes.toml. The longer boost NMOS takes less from PHI than the 0.13 um pair at 0.38 V, not more, so the concern of design review row 46 does not arise at the specification's V_C. It was raised for 0.50 V, which no run here reached. The choice rule is tested with two candidates in both orders, a candidate just past a row at one corner, and missing and garbled records (tests/test_candidates.py).
+
+Energy at the specification's V_C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``--part committed`` runs the committed inverter at the typical corner and 0.38 V, on schematics and extracted, at each f_PC that it allows (100 to 250 MHz). These are rows of study/rating.csv, run on commit 4441372.
+
+.. list-table:: Committed inverter per cell and cycle at the typical corner and 0.38 V: PHI and PHIB load, net clock energy and V_C draw
+   :header-rows: 1
+
+   * - f_PC
+     - schematic
+     - extracted
+     - load ratio
+   * - 100 MHz
+     - 15.76 and 11.34 fF, 2.54 fJ, 17.22 fJ
+     - 22.24 and 18.41 fF, 3.16 fJ, 17.13 fJ (inv-tt-vc380-f0100-h2x80-f3x80-p2-L242418-ext)
+     - 1.500
+   * - 150 MHz
+     - 15.66 and 11.36 fF, 2.77 fJ, 11.36 fJ
+     - 22.11 and 18.38 fF, 3.49 fJ, 11.27 fJ
+     - 1.499
+   * - 200 MHz
+     - 15.59 and 11.31 fF, 2.97 fJ, 8.42 fJ
+     - 22.01 and 18.29 fF, 3.76 fJ, 8.34 fJ
+     - 1.498
+   * - 250 MHz
+     - 15.54 and 11.26 fF, 3.16 fJ, 6.66 fJ
+     - 21.92 and 18.25 fF, 4.06 fJ, 6.60 fJ
+     - 1.499
+
+Extraction adds half again to the clock load and 25 to 29 percent to the net clock energy, and leaves the V_C draw as it is. The draw per cycle falls as f_PC rises, at about 1.7 uW, because the headers fight the tree for the whole evaluate window, and the two 0.80 um headers of this set draw nearly four times what the 0.40 um header of the energy table's 100 MHz inverter draws (17.1 against 4.6 fJ per cycle).
+
+The block estimate at 0.38 V takes this inverter extracted, and for AND2 and the latch the least-energy schematic points of the energy table (h1x40-f3x100-p2-L241818 and h1x80-f3x100-p2-L181324) with their clock load and net clock energy scaled by the inverter's load ratio, since neither is drawn. Their V_C draw is taken as measured. Only 100 MHz has a latch set rated at 0.38 V. There the block costs 1.163 pJ per bit with Q = 4 and 0.864 pJ with Q = 10, on 0.882 pF per phase, against 0.750 and 0.558 pJ for the schematic row of the table above. As a hand check at Q = 4, the extracted inverter costs 3.16 + 17.13 + (pi/2) x 20.33 fF x (1.2 V)^2 / 4 = 31.78 fJ per cycle, the scaled AND2 5.05 + 4.39 + 10.51 = 19.95 fJ and the scaled latch 7.50 + 17.39 + 21.93 = 46.82 fJ, and 16 x 31.78 + 7 x 19.95 + 11 x 46.82 fJ is 1.163 pJ. That is three times the kit-cell block's 0.39 pJ at Q = 4 and more than twice at Q = 10, so with these cells the block does not break even at the specification's V_C. The V_C draw alone is 0.50 pJ of the 1.16 pJ.
+
 Checks
 ~~~~~~
 
-- A second simulation of the per-cell figures (tests/test_rating.py, test_inverter_chain_agrees_with_the_clock_charge_probe_chain). The probe chain of the clock-charge check, a separate deck with zero-volt sources in every clock and V_C connection, gives at tt, 0.38 V, 500 MHz and 90 percent swing with no skew 11.64 and 10.60 fF of clock load, 3.506 fJ of net clock energy and 7.472 fC from VDDP per cell, as this chain does to within 0.1 percent. The test fails beyond 5 percent.
-- A second simulation of the verdict and levels at the rating's conditions (test_rating_chain_agrees_with_the_logic_stage_chain_of_masters). The full-swing study's chain of masters, another deck, with phib 20 ps late and the limits' swing, gives the same verdicts for the committed set at 350 and 400 MHz and the same worst levels (90.5 and 81.8 percent high, split4-ss-vc370-f0350-n22322-skew20-sw90 and split4-ss-vc370-f0400-n22322-skew20-sw90).
-- The block energy's hand sum above, and the unit tests of study.energy.least_energy and study.energy.recommend, which hold two points in both orders, a point rated below f_PC, a V_C without every stack, and missing, garbled and doubled records.
+- A second simulation of the per-cell figures (tests/test_rating.py, test_inverter_chain_agrees_with_the_clock_charge_probe_chain). The probe chain of the clock-charge check, a separate deck with zero-volt sources in every clock and V_C connection, runs the committed set at tt, 0.38 V, 500 MHz and 90 percent swing with no skew, and the test fails where its clock load, net clock energy or charge from VDDP per cell differ from this chain's by more than 5 percent. For the earlier 0.13 um set they agreed within 0.1 percent (11.64 and 10.60 fF, 3.506 fJ and 7.472 fC).
+- A second simulation of the verdict and levels at the rating's conditions (test_rating_chain_agrees_with_the_logic_stage_chain_of_masters). The full-swing study's chain of masters, another deck, with phib 20 ps late and the limits' swing, runs the committed set at 350 MHz at the slow corner, and the test fails on a different verdict or worst levels more than 0.2 percent of VDD apart. For the earlier 0.13 um set it gave the same verdicts at 350 and 400 MHz and the same worst levels (90.5 and 81.8 percent high, split4-ss-vc370-f0350-n22322-skew20-sw90 and split4-ss-vc370-f0400-n22322-skew20-sw90).
+- The block energy's hand sums above, and the unit tests of study.energy.least_energy and study.energy.recommend, which hold two points in both orders, a point rated below f_PC, a V_C without every stack, and missing, garbled and doubled records. study.rating.committed_energy is tested with the schematic and extracted rows in both orders, a missing or failing extracted run and a garbled load.
 
 What was not run
 ~~~~~~~~~~~~~~~~
 
-- The extracted rating of any set but the committed one, since the layout draws only 0.13 um gates and no AND2 or latch layout exists. The extraction loss is the committed inverter's, taken off every stack and V_C as an estimate.
+- The extracted rating of any set but the committed one and the earlier 0.13 um one, since no AND2 or latch layout exists and the other inverter sets were not drawn. The extraction loss is the committed inverter's, taken off every stack and V_C as an estimate.
+- The evaluate-current bench on the recommended sets at V_C 0.50 V (design review row 46). The candidates at 0.38 V ran it, and the fast corner's net PHI charge of the recommended inverter at 0.50 V is not explained.
 - XOR2. Its trees are two high like the latch's mux, and the AND2 stack stands for it in the energy count.
 - Rating runs at the typical and fast corners. The typical corner was run only for the energy, and the fast corner only for the cells of the energy table.
 - Each stack driven and loaded by inverters at the inverter's own sizes. Every cell of a chain takes the set of the point, so a block that mixes the recommended sets is not run as such.
@@ -316,7 +466,7 @@ What was not run
 Runs and commands
 ~~~~~~~~~~~~~~~~~
 
-``python3 -m study.rating --jobs 6`` runs the parts reference, sweep, energy, fast and droop in order and reuses every row already in the results file, so a run stopped part way goes on where it stopped. ``--part NAME`` runs one part, ``--stacks`` and ``--vc`` narrow the sweep, and ``--report`` prints the summary from the CSV and runs nothing. The rows here were made with ``--part reference --part sweep`` and then ``--part sweep --part energy --part fast --part droop``, on 6 processes. The part droop is the chain that the droop bench takes its draw from (V_C droop and strap pitch).
+``python3 -m study.rating --jobs 6`` runs the parts reference, sweep, energy, fast, droop and committed in order and reuses every row already in the results file, so a run stopped part way goes on where it stopped. ``--part NAME`` runs one part, ``--stacks`` and ``--vc`` narrow the sweep, and ``--report`` prints the summary from the CSV and runs nothing. The rows here were made with ``--part reference --part sweep`` and then ``--part sweep --part energy --part fast --part droop``, on 6 processes. The part droop is the chain that the droop bench takes its draw from (V_C droop and strap pitch). After the choice of the set, ``--part reference --part droop`` and then ``--part committed`` ran on 3 processes.
 
 Full-swing rating study
 -----------------------
@@ -731,7 +881,7 @@ study/energy.py estimates the block's core energy per bit at the typical corner,
 
 Both E terms are the mean over the judged stages of the probe chain (PREFIX-tt-vc380-f0500-probe-TAG). The study's CSV also has e_vc_fj, the V_C energy of the whole deck over its 11 gates, six of which are load gates with open outputs, so it reads about 10 percent lower (4.38 fJ against 4.92 fJ for split n22322). The ranking uses the probe figure.
 
-We keep the plan's form beside it for comparison, (1 - r) C_ph VDD^2 + (pi/2) C_ph VDD^2 / Q + 45 E_VC, and give the recovered fraction r at which it equals the kit-cell block's 0.6 pJ per bit, with the measured C_ph and E_VC in place of the plan's 17 fF per gate. In this form the evaluate loss sits inside r. The equivalent recovery is the r that the measured E_clock amounts to, 1 - 45 E_clock / (C_ph VDD^2). With the plan's 17 fF per gate per phase, C_ph = 0.765 pF, the cycled energy is 1.10 pJ and the tank share 0.43 pJ at Q = 4 and 0.17 pJ at Q = 10, so the plan breaks even at 85 and 61 percent recovery, and never at Q = 4 above C_ph = 1.06 pF. The unit tests hold these figures.
+We keep the plan's form beside it for comparison, (1 - r) C_ph VDD^2 + (pi/2) C_ph VDD^2 / Q + 45 E_VC, and give the recovered fraction r at which it equals the kit-cell block's 0.6 pJ per bit (the plan's estimate, which these runs used; ``make study`` now takes the specification's 0.39 pJ), with the measured C_ph and E_VC in place of the plan's 17 fF per gate. In this form the evaluate loss sits inside r. The equivalent recovery is the r that the measured E_clock amounts to, 1 - 45 E_clock / (C_ph VDD^2). With the plan's 17 fF per gate per phase, C_ph = 0.765 pF, the cycled energy is 1.10 pJ and the tank share 0.43 pJ at Q = 4 and 0.17 pJ at Q = 10, so the plan breaks even at 85 and 61 percent recovery, and never at Q = 4 above C_ph = 1.06 pF. The unit tests hold these figures.
 
 .. list-table:: Energy at tt, V_C = 0.38 V, 500 MHz, VDD = 1.20 V, 45 gates, one bit per cycle. Charge from run PREFIX-tt-vc380-f0500-TAG (CSV). Net energies from PREFIX-CORNER-vcVC-f0500-probe-TAG in build/clock_charge_split/ (summary-shared-f0500.txt and summary-split-f0500.txt). PREFIX is inv4 for the shared foot and split4 for the split footer.
    :header-rows: 1
@@ -787,7 +937,7 @@ We keep the plan's form beside it for comparison, (1 - r) C_ph VDD^2 + (pi/2) C_
      - 42 %
      - 76 %
 
-The split footer loses about half the clock energy of the shared foot at tt and a quarter at ff, which more than pays for its larger tank share. The chosen set costs 0.73 pJ per bit at Q = 4 and 0.54 pJ at Q = 10 on schematics at 500 MHz, below the kit-cell block's 0.6 pJ at Q = 10 and above it at Q = 4. That is not a claim for the rated point: at 300 MHz on extracted cells the clock load is larger and the V_C draw grows with the period, and that ranking has not been run (Design review, row 35). In the plan's form the shared foot looks cheaper because it breaks even at a lower r, but it recovers only about 43 percent, against 78 percent for the split footer.
+The split footer loses about half the clock energy of the shared foot at tt and a quarter at ff, which more than pays for its larger tank share. The chosen set costs 0.73 pJ per bit at Q = 4 and 0.54 pJ at Q = 10 on schematics at 500 MHz, below the plan's 0.6 pJ estimate of the kit-cell block at Q = 10 and above it at Q = 4, and above the measured 0.39 pJ at both. That is not a claim for the rated point: at 300 MHz on extracted cells the clock load is larger and the V_C draw grows with the period, and that ranking has not been run (Design review, row 35). In the plan's form the shared foot looks cheaper because it breaks even at a lower r, but it recovers only about 43 percent, against 78 percent for the split footer.
 
 The same ranking over the nine sets that pass on schematics is in the passing-set table above. The five sets not in this table were measured by ``python3 -m study.clock_charge`` in build/study_energy/ (summary-shared-f0500.txt and summary-split-f0500.txt).
 

@@ -147,9 +147,10 @@ def test_diffusion_too_narrow_for_a_contact_fails():
 
 # LENGTHS
 def lengthened(**lengths):
+    """The committed sizes with every length at 0.13 um but those given."""
     sizes = load_sizes()
-    for group, length in lengths.items():
-        sizes["boost_inv_1"][group]["l"] = length
+    for group in sizes["boost_inv_1"]:
+        sizes["boost_inv_1"][group]["l"] = lengths.get(group, 0.13)
     return sizes
 
 

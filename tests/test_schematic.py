@@ -46,8 +46,10 @@ def test_committed_sizes_give_the_committed_schematics():
 
 # LENGTHS
 def with_length(group, length):
+    """The committed sizes with every length at 0.13 um but one group's."""
     sizes = circuits.load_sizes()
-    sizes["boost_inv_1"][group] = dict(sizes["boost_inv_1"][group], l=length)
+    for name in sizes["boost_inv_1"]:
+        sizes["boost_inv_1"][name] = dict(sizes["boost_inv_1"][name], l=length if name == group else 0.13)
     return sizes
 
 
@@ -103,8 +105,8 @@ def test_unknown_family_fails_with_its_name():
 
 def test_length_past_a_limit_fails_on_the_command_line(tmp_path):
     table = (ROOT / "cells" / "sizes.toml").read_text()
-    table = table.replace("tree    = { w = 0.80, l = 0.13,", "tree    = { w = 0.80, l = 0.305,")
-    assert "l = 0.305" in table
+    table, count = re.subn(r"^(tree\s*=\s*{ w = [0-9.]+, l = )[0-9.]+", r"\g<1>0.305", table, flags=re.MULTILINE)
+    assert count == 1
     (tmp_path / "sizes.toml").write_text(table)
     result = subprocess.run([sys.executable, "-m", "ibel.schematic", "--sizes", str(tmp_path / "sizes.toml"),
                              "--out", str(tmp_path / "cells"), "boost_inv_1"],
