@@ -12,7 +12,7 @@ BLOCK_NETLIST := flow/block/ring.v
 BLOCK_TOP := boost_ring
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all cells block extract coupling char crosscheck views signoff benchcheck droopcheck test check study rating route-probe clean
+.PHONY: all cells block extract coupling char crosscheck views signoff benchcheck droopcheck test check study rating candidates route-probe clean
 
 all: cells block extract coupling char crosscheck signoff benchcheck droopcheck
 
@@ -58,13 +58,13 @@ char: $(SETUP)
 crosscheck: $(SETUP)
 	$(PYTHON) -m ibel.char.crosscheck --jobs $(JOBS)
 
-# Refresh the committed views from a build.
-views: cells extract char
+# Refresh the committed views from a build. The schematics go first, because
+# signoff extract holds the layout to the committed schematic.
+views: cells
+	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.spice cells/$$cell/ ; done
+	$(MAKE) extract char
 	mkdir -p lef lib
-	for cell in $(CELLS); do \
-	  cp build/cells/$$cell/$$cell.spice cells/$$cell/ ; \
-	  cp build/lef/$$cell.lef lef/ ; \
-	done
+	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/ ; done
 	for cell in $(MASTERS); do cp build/cells/$$cell/$$cell.v cells/$$cell/ ; done
 	cp build/lib/*.lib lib/
 	cp build/benches/inv_*.sp benches/
@@ -96,6 +96,11 @@ study: $(SETUP)
 # need make cells extract first.
 rating: $(SETUP)
 	$(PYTHON) -m study.rating --jobs $(JOBS)
+
+# The inverter's candidate sets at the limits' V_C, from the rating study's
+# rows: evaluate current at three corners and the fast chain, and the choice.
+candidates: $(SETUP)
+	$(PYTHON) -m study.candidates --jobs $(JOBS)
 
 # BLOCK
 # The routed block for signoff's routed check, from the committed LEF and the

@@ -62,7 +62,15 @@ Rules for every cell
 Template of the Boost gates
 ---------------------------
 
-Every Boost gate is drawn by one template (ibel/layout/template.py) from a short description of its two sides: for each side the output, the input of its tree, its foot, and its NMOS and PMOS devices from the centre outwards, each with its schematic name, its role (boost_n, tree, footer, boost_p or header), its two diffusion nets and its gate net. The sizes of each device group come from cells/sizes.toml, and the row frame, rails, clock tracks, Metal3 rules and pins below are the template's. The inverter (ibel/layout/inverter.py) is its first description. The template wires one input net per side, on the input row described below. A gate with more tree inputs on one side, such as a tree two devices high, needs a second input route that is not built yet, and the chain of such a side would also need its internal node joined wherever it falls on more than one column.
+Every Boost gate is drawn by one template (ibel/layout/template.py) from a short description of its two sides: for each side the output, its foot, and its NMOS and PMOS devices from the centre outwards, each with its schematic name, its role (boost_n, tree, footer, boost_p or header), its two diffusion nets and its gate net. The gate nets of a side's tree devices are its inputs. The sizes of each device group come from cells/sizes.toml, and the row frame, rails, clock tracks, Metal3 rules and pins below are the template's. The inverter (ibel/layout/inverter.py) is its first description.
+
+A tree may be one device high, or two in series, and may hold devices in parallel, with one or two inputs a side:
+
+- The inner input (the first tree device's) is contacted on the input row just above the tree and runs out to the outer pin column. The outer input is contacted on row B, beyond the last column that row B already uses on that side, and runs out on row B to the inner pin column, which starts at row B so that the inner input's wire passes under it.
+- A node inside a tree (between two devices in series) has no wire, so it must fall on one column. Series devices of one finger each do this.
+- The generator refuses a side with three or more inputs, an arrangement whose tree node falls on several columns, and an outer input that would meet row B, each with a message.
+
+An AND2-shaped description (Y falls through A_N or B_N in parallel, Y_N through A over B, single-finger tree devices and a single-finger header), built in a scratch copy with a schematic of its own, passed signoff's drc, lvs and abutment. Its description is kept in tests/test_layout.py, whose tests draw it without Magic. With a header of two fingers its right side had no arrangement, because the header's second drain column put Y_N's row B over the outer input. The latch and XOR2 hold four tree gates a side and need more than this.
 
 Each device group is drawn at its own length from cells/sizes.toml. The column pitch follows the longest gate of the cell, the gate and a contact between gates with 10 nm to spare, so that the NMOS and PMOS columns stay one above the other. A boost pair of two lengths changes poly width under its gate contact, between the NMOS and the PMOS. Where two devices share a contact column, the diffusion of the wider one runs past the column only as far as its own source/drain extension needs, which a shorter gate in a longer pitch does not.
 
@@ -95,7 +103,7 @@ The layout is symmetric about the centre column apart from the two output rows, 
 
 ``python3 -m ibel.layout.coupling`` (``make coupling``, in every CI run) reads both extracted netlists and fails when Y and Y_N differ by more than 20 percent of the larger in their coupling to one clock, or when a foot's coupling to one clock differs by more than 20 percent between the masters. The layout of the previous release (one finger, a shared foot on Metal3 beside track 1) had 0.36 against 0.46 fF to PHI and 0.38 against 0.24 fF to PHIB, and would fail it.
 
-.. list-table:: Extracted coupling to the clocks at the chosen sizes (fF), from ``make extract coupling`` on this commit (build/coupling/report.txt)
+.. list-table:: Extracted coupling to the clocks at the chosen sizes (fF), from ``make extract coupling`` on commit a267e6e (build/coupling/report.txt)
    :header-rows: 1
 
    * - net
@@ -104,25 +112,67 @@ The layout is symmetric about the centre column apart from the two output rows, 
      - boost_inv_1_r, PHI
      - boost_inv_1_r, PHIB
    * - Y
-     - 0.792
-     - 0.459
-     - 0.789
-     - 0.462
+     - 0.609
+     - 0.431
+     - 0.607
+     - 0.435
    * - Y_N
-     - 0.819
-     - 0.391
-     - 0.813
-     - 0.398
+     - 0.638
+     - 0.351
+     - 0.631
+     - 0.359
    * - foot0
-     - 0.638
-     - 0.269
-     - 0.637
-     - 0.269
+     - 0.603
+     - 0.318
+     - 0.608
+     - 0.312
    * - foot1
-     - 0.638
-     - 0.269
-     - 0.638
-     - 0.269
+     - 0.604
+     - 0.318
+     - 0.609
+     - 0.313
+
+Y and Y_N differ by 18.6 percent in their coupling to PHIB in boost_inv_1, close to the 20 percent that make coupling allows. Row C (Y) lies next to the PMOS and its PHIB source diffusion.
+
+Output and foot wiring
+~~~~~~~~~~~~~~~~~~~~~~
+
+The wiring that extraction puts on each output and foot is the sum of its extracted capacitors, to every other net. The devices' own gate and junction capacitance is not in it. The 0.13 um cell is the previous committed layout, extracted in the clean-clone run at b08dcbe, and the chosen cell was extracted by ``make extract`` on commit a267e6e.
+
+.. list-table:: Extracted wiring of boost_inv_1 beside the gate and diffusion width that the devices put on each net
+   :header-rows: 1
+
+   * - net
+     - gate width
+     - diffusion width
+     - wiring, 2/2/3/2/2 at 0.13 um
+     - wiring, chosen set
+   * - Y
+     - 3.2 um
+     - 5.6 um
+     - 3.35 fF
+     - 3.00 fF
+   * - Y_N
+     - 3.2 um
+     - 5.6 um
+     - 3.30 fF
+     - 2.95 fF
+   * - foot0
+     - none
+     - 3.2 um
+     - 2.27 fF
+     - 2.03 fF
+   * - foot1
+     - none
+     - 3.2 um
+     - 2.28 fF
+     - 2.04 fF
+
+The chosen cell is five sites wider and carries a tenth less wiring on each net, because its 0.63 um pitch moves the wires and risers further apart and more of the diffusion between gates belongs to the devices. Of Y's 3.00 fF, 0.71 fF is to Y_N, 0.61 fF to PHI, 0.44 fF to foot0, 0.43 fF to PHIB and 0.75 fF to VSS, VDD and VDDP together. Of foot0's 2.03 fF, 0.60 fF is to PHI, 0.44 fF to Y and 0.32 fF to PHIB.
+
+One change took out wiring that the devices did not need. An output column with drains on one side of the cell only used to carry its Metal2 riser across both output rows. Each riser now stops at its own output row, so it crosses the other output's row only where it joins an NMOS drain below to a PMOS drain above. At the chosen sizes every output column has both, so the change leaves this cell's shapes as they were. With a single-finger tree (h2x80-f3x80-p2-t1-L131313) it takes 4 percent off the outputs' Metal2.
+
+The rest is set by the floorplan. The two output rows must run side by side across the centre, each from its own drains to the boost gates of the other side, and the risers that join each NMOS drain to the PMOS drain above it cross the other row there, which gives the coupling between Y and Y_N. Every PHI column rises past both clock tracks, so that the two masters differ only in Via2, and the output risers cross clock track 1, which gives the coupling to the clocks. Each foot has three columns (the two outer columns of the tree and the middle one of the footer) joined on Metal3 between the clock tracks, where the Metal3 balances the foot's coupling between the masters, and that wire lies over row C, which gives foot0 its coupling to Y. make coupling still passes.
 
 Pins
 ~~~~

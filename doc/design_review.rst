@@ -216,7 +216,7 @@ Row 51 was found while the searches of the inverter benches were put under test,
      - Extraction costs 100 to 150 MHz, more than the 100 MHz allowed for, because the cell's output and foot wiring grew faster than its drive.
      - serious
      - Candidates are to be ranked on extracted chains, with the layout's output and foot capacitance a dimension of the study.
-     - Measured on the committed cell at the benches' conditions: 150 MHz at the corner's V_C and 100 MHz at the floor (Logic-stage study, Reference rating), taken off every schematic limit as an estimate. The extracted rating of the recommended sets needs lengths in the layout generator and is not run (release:study:f_pc).
+     - Measured again on the chosen set at 0.38 V, drawn with its lengths by the layout template: 450 and 400 MHz on schematics, 300 and 300 MHz extracted, so 150 MHz at the corner's V_C and 100 MHz at the floor as before (inv-ss-vc370-f0300-h2x80-f3x80-p2-L242418-ext and its neighbours, Logic-stage study, Reference rating). The chosen cell's wiring on Y, Y_N and the feet is in Cell layout, Output and foot wiring. The other sets are not drawn, so the loss is still taken off their schematic limits as an estimate (release:study:f_pc).
    * - 41
      - At a raised V_C the header of the falling output fights its tree for the whole evaluate window, and the V_C draw can keep the block from breaking even with the kit-cell block at any recovery.
      - serious
@@ -241,12 +241,12 @@ Row 51 was found while the searches of the inverter benches were put under test,
      - 200 MHz rests on one 10 MHz step of margin for the latch (250 MHz left against 240 MHz needed), on an extraction loss known only to the 50 MHz grid and measured on the inverter alone. A loss in proportion to the limit would allow only 150 MHz.
      - serious
      - The allowed f_PC is called an estimate, and the extracted rating of the recommended sets is to be run once they are drawn.
-     - Logic-stage study, Recommendation and Reference rating. Listed as release:study:f_pc.
+     - The recommendation was not taken, and the set chosen at 0.38 V is extracted and rated: 250 MHz, the lower of 350 MHz on schematics and 250 MHz extracted (Logic-stage study, Reference rating). No latch set is drawn, so the latch's margin is still the estimate. Listed as release:study:f_pc.
    * - 46
      - The boost NMOS at 0.18 um conducts much more during evaluate at V_C = 0.50 V than at 0.13 um and 0.38 V. A single-device operating point (kit models, drain at the 90 percent PHI crest, gate at VDDP, source at VSSP) gave 0.150 against 6.57 uA per um at tt and 0.223 against 9.72 uA per um at ff, which the evaluate-current rows were not run against.
      - serious
      - The evaluate-current bench is to be run on the recommended sets at the fast corner once they are drawn, and the fast corner's net clock charge of the recommended inverter (6.4 fC per cycle from PHI) is to be explained.
-     - Not run. The single-device operating points were run in the reading, outside the project's commands, and are not committed. Listed as release:case:evaluate_long.
+     - At the specification's V_C the evaluate-current bench ran on the four candidate sets at the typical, slow and fast corners (study/candidates.csv). The chosen set, with the boost NMOS at 0.18 um, takes 0.024, 0.089 and 0.108 uA per um from PHI, less than the 0.13 um set's 0.357, 0.437 and 0.253, and the signoff run's extracted bench gives 0.002 and 0.133 uA per um at typical and slow. At 0.50 V the bench was not run, since no set was drawn there, and the single-device operating points of the reading are not committed. Listed as release:case:evaluate_long.
    * - 47
      - XOR2 is in the block, but its trees are two branches of two high like the latch's mux, the slowest stack, and the study counts it as AND2, whose V_C draw is lower.
      - moderate

@@ -79,7 +79,7 @@ The energy that matters for a charge-recovery library, drawn from and returned t
 Results
 -------
 
-The figures below are read from the committed Liberty files, which ``make char`` wrote on the layout of commit f731259 (2/2/3/2/2 fingers for header, tree, footer, boost_n and boost_p, a clocked footer under each tree, 25 sites for both masters). The delays are at the rated clock edge (90.5 ps) and 4 fF.
+The figures below are read from the committed Liberty files, which ``make char`` wrote on the layout of commit fb979c6 (2/2/3/2/2 fingers for header, tree, footer, boost_n and boost_p, the tree and footer at 0.24 um, the boost NMOS at 0.18 um, a clocked footer under each tree, 30 sites for both masters). The delays are at the rated clock edge (90.5 ps) and 4 fF.
 
 .. list-table:: boost_inv_1 and boost_inv_1_r
    :header-rows: 1
@@ -90,42 +90,42 @@ The figures below are read from the committed Liberty files, which ``make char``
      - slow, boost_inv_1
      - slow, _r
    * - PHI to Y rise / fall (ps)
-     - 354 / 346
-     - 354 / 346
-     - 417 / 408
-     - 417 / 408
+     - 319 / 299
+     - 319 / 299
+     - 371 / 350
+     - 371 / 350
    * - PHI to Y_N rise / fall (ps)
-     - 358 / 342
-     - 358 / 342
-     - 422 / 403
-     - 422 / 403
+     - 322 / 296
+     - 321 / 296
+     - 376 / 345
+     - 375 / 345
    * - setup of A rising / falling (ps)
-     - 480 / 460
-     - 480 / 460
-     - 500 / 480
-     - 500 / 480
+     - 480 / 480
+     - 480 / 480
+     - 520 / 520
+     - 520 / 520
    * - hold of A rising / falling (ps)
-     - -40 / -40
-     - -40 / -40
-     - -20 / -20
-     - -20 / -20
+     - -80 / -80
+     - -80 / -80
+     - -60 / -60
+     - -60 / -60
    * - capacitance of A (fF)
-     - 2.02
-     - 2.02
-     - 1.98
-     - 1.98
+     - 2.48
+     - 2.48
+     - 2.40
+     - 2.40
    * - PHI, boost edge / recovery edge (fF)
-     - 20.9 / 19.3
-     - 21.0 / 19.4
-     - 21.1 / 18.7
-     - 21.3 / 18.8
+     - 23.5 / 24.0
+     - 23.7 / 24.1
+     - 23.4 / 23.0
+     - 23.6 / 23.2
    * - leakage, mean of four states (pW)
-     - 236
-     - 236
-     - 1322
-     - 1322
+     - 424
+     - 424
+     - 2318
+     - 2318
 
-The two masters now agree within 0.5 ps in every delay and have the same constraints, because the balanced layout gives both masters the same coupling of Y, Y_N and the foot nets to the clocks within 2 percent (Cell layout, Clock coupling). Only the clock pins of _r read 0.1 to 0.2 fF higher. Against the single-finger cell the delays are 18 to 58 ps shorter, and A carries 2.02 against 0.87 fF at the typical corner, from the tree of twice the width (0.80 um in two fingers) and its longer input wire. At the slow corner the slowest delay at the rated edge (422 ps) plus the setup time (500 ps) leaves 78 ps of the 1 ns half-period at 0.5 GHz, which the stage_budget row judges (Inverter benches and planted faults, Results). The rating study rates the power-clock at 300 MHz (Logic-stage study, Rating), where the half-period is 1.67 ns.
+The two masters agree within 1 ps in every delay and have the same constraints, because the balanced layout gives both masters the same coupling of Y, Y_N and the foot nets to the clocks within 2 percent (Cell layout, Clock coupling). Only the clock pins of _r read 0.1 to 0.2 fF higher. Against the earlier 0.13 um cell the delays are 35 to 58 ps shorter, A carries 2.48 against 2.02 fF at the typical corner, from the tree's 0.24 um gates, and the clock pins 2.3 to 4.7 fF more, from the longer footer and boost gates and the wider cell. The leakage is 1.75 to 1.8 times the earlier cell's, and which device carries the difference was not looked into. At the slow corner the slowest delay at the rated edge (376 ps) plus the setup time (520 ps) leaves 104 ps of the 1 ns half-period at 0.5 GHz, with the clocks from rail to rail. The stage_budget row measures the same at the tank's smallest swing and finds it 58 ps short (Inverter benches and planted faults, Results). The cell rates 250 MHz (Logic-stage study, Reference rating), where the half-period is 2 ns.
 
 Sign-off of the views
 ---------------------
@@ -163,7 +163,7 @@ A second simulation stands in for it. ``make crosscheck`` (``python3 -m ibel.cha
 
 The last row is the hand calculation. Its sum takes each device at two bias points only, so its bound is looser, but it still refuses a figure off by a factor of two.
 
-In the run of ``make crosscheck`` on the views of commit f731259 (decks and logs in build/crosscheck/) all 64 comparisons pass. Every delay and transition of the second simulation is within 0.6 ps of Liberty, and the energies within 1 percent.
+In the run of ``make crosscheck`` on the views of commit fb979c6 (decks and logs in build/crosscheck/) all 64 comparisons pass.
 
 .. list-table:: Examples from that run, boost_inv_1
    :header-rows: 1
@@ -174,36 +174,36 @@ In the run of ``make crosscheck`` on the views of commit f731259 (decks and logs
      - second simulation
    * - Y rise
      - typical
-     - 354.0 ps
-     - 353.7 ps
+     - 318.6 ps
+     - 318.4 ps
    * - Y_N rise
      - slow
-     - 422.3 ps
-     - 421.7 ps
+     - 375.9 ps
+     - 375.5 ps
    * - energy of a boost edge, A = 0
      - typical
-     - -2.37 fJ
-     - -2.36 fJ
+     - -2.17 fJ
+     - -2.15 fJ
    * - PHI fall_capacitance
      - typical
-     - 20.89 fF
-     - 21.44 fF
+     - 23.52 fF
+     - 23.96 fF
    * - setup of A rising
      - typical
      - 480 ps
      - stores at 504 ps, disturbed at 336 ps
    * - hold of A rising
      - slow
-     - -20 ps
-     - stores at -7.6 ps, disturbed at -61.4 ps
+     - -60 ps
+     - stores at -48.9 ps, disturbed at -96.9 ps
    * - leakage, A = 1 and Y = 0
      - typical
-     - 249.4 pW
-     - 249.5 pW after 100 us
+     - 496.2 pW
+     - 496.3 pW after 100 us
    * - capacitance of A
      - typical
-     - 2.016 fF
-     - 2.069 fF by the hand sum
+     - 2.48 fF
+     - 2.76 fF by the hand sum
 
 On the single-finger cell a transient of 100 us with a 1 us step let the latch drift by 50 mV and read 58 uW, so the standing bench holds a 10 ns step and a tight tolerance.
 

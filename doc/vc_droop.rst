@@ -67,7 +67,7 @@ Draw per gate
 
 The rating study runs, in its part droop (``python3 -m study.rating --part droop``), the extracted chain of the committed inverter masters at f_PC = 0.5 GHz with each corner's V_C, the clocks at 90 percent swing and phib 20 ps late. It records per cell and cycle the charge taken from VDDP (q_vddp_fc) and the greatest VDDP current of any judged cell (i_vddp_peak_ua).
 
-A chain that fails does not switch every gate every cycle, and the committed cells fail at 0.5 GHz at the typical and slow corners. Where the chain fails at f_PC the study therefore also runs it down to its highest passing frequency on the 50 MHz grid, and the bench takes the larger charge and the larger peak of the two runs. The charge per cycle grows as the frequency falls, because the header of the falling output fights its tree for the whole evaluate window, while the peak falls. Taking the larger of each overstates the draw of a gate that works at f_PC.
+A chain that fails does not switch every gate every cycle, and the committed cells fail at 0.5 GHz at the slow corner. Where the chain fails at f_PC the study therefore also runs it down to its highest passing frequency on the 50 MHz grid, and the bench takes the larger charge and the larger peak of the two runs. The charge per cycle grows as the frequency falls, because the header of the falling output fights its tree for the whole evaluate window, while the peak falls. Taking the larger of each overstates the draw of a gate that works at f_PC. The figures below are those of the chosen inverter (h2x80-f3x80-p2-L242418). The earlier 0.13 um cell drew 8.975 and 9.485 fC with peaks of 24.99 and 20.69 uA at typical and slow.
 
 .. list-table::
    :header-rows: 1
@@ -78,26 +78,26 @@ A chain that fails does not switch every gate every cycle, and the committed cel
      - pulse_base
      - chain at 0.5 GHz
    * - typical, V_C 0.38 V
-     - 8.975 fC at 400 MHz (inv-tt-vc380-f0400-h2x80-f3x80-p2-L131313-ext), 7.368 fC at 0.5 GHz
-     - 24.99 uA at 0.5 GHz (inv-tt-vc380-f0500-h2x80-f3x80-p2-L131313-ext)
-     - 718.3 ps
-     - fails, worst high 80.0 percent, no wrong bit
+     - 8.973 fC at 0.5 GHz (inv-tt-vc380-f0500-h2x80-f3x80-p2-L242418-ext)
+     - 32.79 uA, the same run
+     - 547.3 ps
+     - passes, worst high 92.8 percent
    * - slow, V_C 0.37 V
-     - 9.485 fC at 200 MHz (inv-ss-vc370-f0200-h2x80-f3x80-p2-L131313-ext), 4.556 fC at 0.5 GHz
-     - 20.69 uA at 0.5 GHz (inv-ss-vc370-f0500-h2x80-f3x80-p2-L131313-ext)
-     - 916.9 ps
-     - fails, 47 wrong bits of 96 samples
+     - 8.344 fC at 300 MHz (inv-ss-vc370-f0300-h2x80-f3x80-p2-L242418-ext), 4.727 fC at 0.5 GHz
+     - 24.69 uA at 0.5 GHz (inv-ss-vc370-f0500-h2x80-f3x80-p2-L242418-ext)
+     - 675.9 ps
+     - fails, 22 wrong bits of 96 samples
    * - fast, V_C 0.39 V
-     - 13.864 fC at 0.5 GHz (inv-ff-vc390-f0500-h2x80-f3x80-p2-L131313-ext)
-     - 40.06 uA, the same run
-     - 692.2 ps
+     - 18.013 fC at 0.5 GHz (inv-ff-vc390-f0500-h2x80-f3x80-p2-L242418-ext)
+     - 54.77 uA, the same run
+     - 657.8 ps
      - passes
 
 ``python3 -m study.droop_inputs`` prints these figures with their runs, and with ``--check`` it fails when the typical or slow params of the signoff configuration differ from them by more than half the rounding step stated there (0.001 fC and 0.01 uA). ``make droopcheck`` runs that check in every CI run. A missing file or row, a failing chain with no passing run below it, or a value that is not a positive number fails the command.
 
-The earlier bench drew 11 fC in a 380 ps triangle (57.9 uA) at both corners. The chain's peaks are 0.36 to 0.69 of that, and its charge is 0.82 to 1.26 of it.
+The earlier bench drew 11 fC in a 380 ps triangle (57.9 uA) at both corners. The chosen cell's peaks are 0.43 to 0.95 of that, and its charge is 0.76 to 1.64 of it.
 
-The rail's RC time constant over a period is below a picosecond, so the rails act as plain resistors and the peak current sets the droop. The source sees every strap period of the block at once, so in a one-period bench its output impedance is multiplied by the number of periods it feeds (block_gates over the gates in one period). Its drop at the peak is then 45 x vddp_peak x 1 ohm per rail, whatever the pitch. That is 1.12 mV at typical, 0.93 mV at slow and 1.80 mV at fast, and twice as much on V_C. The block draws 0.4 to 0.6 pC per cycle, and its tap decoupling at 76.8 um (about 0.14 pF per rail) would droop by volts on its own, so the source and the rails carry the pulse and the decoupling barely moves the figures.
+The rail's RC time constant over a period is below a picosecond, so the rails act as plain resistors and the peak current sets the droop. The source sees every strap period of the block at once, so in a one-period bench its output impedance is multiplied by the number of periods it feeds (block_gates over the gates in one period). Its drop at the peak is then 45 x vddp_peak x 1 ohm per rail, whatever the pitch. That is 1.48 mV at typical, 1.11 mV at slow and 2.46 mV at fast, and twice as much on V_C. The block draws 0.4 to 0.6 pC per cycle, and its tap decoupling at 76.8 um (about 0.14 pF per rail) would droop by volts on its own, so the source and the rails carry the pulse and the decoupling barely moves the figures.
 
 One extracted boost_inv_1 sits at the middle of the rails on top of the modelled load, so that signoff runs the bench on a cell of the library. Its supply currents are measured for the hand check.
 
@@ -123,7 +123,7 @@ Figures
 Results at 76.8 um
 ------------------
 
-The typical and slow figures are from ``signoff sim signoff/boost.toml vc_droop -j 2 --out build/droop_new`` on the extracted cells of the main build, with the params above (runs typ_1p20V_25C and slow_1p08V_125C under build/droop_new/spec/vc_droop). The fast figures are from ``python3 -m study.droop_inputs --fast``, which runs the same deck once in build/droop_fast/fast_1p32V_m40C with the fast corner of the characterisation (mos_ff, res_bcs, cap_bcs, 1.32 V, -40 C, V_C 0.39 V), the study's fast draw and Metal3 at 0.073 ohm/sq, the low-end figure of the kit's Magic extraction rules. signoff does not judge the fast corner.
+The typical and slow figures are from the signoff run of the main job in the clean-clone ``bash .ci/run`` on commit 32a5223, with the params above (runs under build/signoff/boost/spec/vc_droop). The fast figures are from ``python3 -m study.droop_inputs --fast``, which runs the same deck once in build/droop_fast/fast_1p32V_m40C with the fast corner of the characterisation (mos_ff, res_bcs, cap_bcs, 1.32 V, -40 C, V_C 0.39 V), the study's fast draw and Metal3 at 0.073 ohm/sq, the low-end figure of the kit's Magic extraction rules. signoff does not judge the fast corner.
 
 .. list-table::
    :header-rows: 1
@@ -134,27 +134,27 @@ The typical and slow figures are from ``signoff sim signoff/boost.toml vc_droop 
      - vc_low (at least 0.35 V)
      - vc_high (at most 0.40 V)
    * - typical
-     - 0.3742 V
+     - 0.3724 V
      - 0.3801 V
      - met
      - met
    * - slow
-     - 0.3652 V
+     - 0.3642 V
      - 0.3701 V
      - met
      - met
    * - fast
-     - 0.3810 V
-     - 0.3901 V
+     - 0.3778 V
+     - 0.3902 V
      - met
      - met
 
-With the fixed 11 fC triangle the main job's signoff run gave vc_min_v of 0.3673 V at typical and 0.3571 V at slow (clean-clone run of .ci/run at commit f9f0722). The slow corner now keeps 15.2 mV above the floor instead of 7.1 mV. The fast corner loses 9.0 mV of its 0.39 V and keeps 9.9 mV below the ceiling.
+With the fixed 11 fC triangle the main job's signoff run gave vc_min_v of 0.3673 V at typical and 0.3571 V at slow (clean-clone run of .ci/run at commit f9f0722), and with the earlier 0.13 um cell's draw 0.3742 and 0.3652 V. The slow corner now keeps 14.2 mV above the floor. The fast corner loses 12.2 mV of its 0.39 V and keeps 9.8 mV below the ceiling.
 
 Sweep
 -----
 
-Runs of ``signoff sim signoff/boost.toml vc_droop -j 2 --at strap_pitch=19.2,38.4,76.8,153.6,307.2 --out build/droop_sweep_new`` on the extracted cells, with the study's draw, the tap's landings and its decoupling. Each run is named CORNER_strap_pitch_P under build/droop_sweep_new/spec/vc_droop. The pitches are multiples of the 0.48 um site.
+Runs of ``signoff sim signoff/boost.toml vc_droop -j 2 --at strap_pitch=19.2,38.4,76.8,153.6,307.2 --out build/droop_sweep_new`` on the extracted cells of commit a267e6e, with the chosen inverter's draw, the tap's landings and its decoupling. Each run is named CORNER_strap_pitch_P under build/droop_sweep_new/spec/vc_droop. The pitches are multiples of the 0.48 um site.
 
 .. list-table::
    :header-rows: 1
@@ -166,37 +166,37 @@ Runs of ``signoff sim signoff/boost.toml vc_droop -j 2 --at strap_pitch=19.2,38.
      - slow vc_max_v
      - slow peak drop of VDDP
    * - 19.2 um
-     - 0.3762 V
-     - 0.3802 V
-     - 0.3670 V
+     - 0.3750 V
+     - 0.3803 V
+     - 0.3663 V
      - 0.3702 V
-     - 0.044 mV
+     - 0.053 mV
    * - 38.4 um
-     - 0.3758 V
-     - 0.3801 V
-     - 0.3666 V
-     - 0.3701 V
-     - 0.14 mV
-   * - 76.8 um
-     - 0.3742 V
-     - 0.3801 V
-     - 0.3652 V
-     - 0.3701 V
-     - 0.49 mV
-   * - 153.6 um
-     - 0.3694 V
-     - 0.3801 V
-     - 0.3608 V
-     - 0.3701 V
-     - 1.83 mV
-   * - 307.2 um
-     - 0.3545 V
+     - 0.3745 V
      - 0.3802 V
-     - 0.3470 V (fails)
+     - 0.3659 V
+     - 0.3701 V
+     - 0.17 mV
+   * - 76.8 um
+     - 0.3724 V
+     - 0.3801 V
+     - 0.3642 V
+     - 0.3701 V
+     - 0.59 mV
+   * - 153.6 um
+     - 0.3662 V
+     - 0.3801 V
+     - 0.3590 V
+     - 0.3701 V
+     - 2.18 mV
+   * - 307.2 um
+     - 0.3466 V (fails)
+     - 0.3802 V
+     - 0.3425 V (fails)
      - 0.3702 V
-     - 7.01 mV
+     - 8.37 mV
 
-Below 40 um the source and the landings set the droop and the rails add almost nothing. The rail term grows with the square of the pitch and passes the source's at about 110 um. At 76.8 um the slow corner loses 4.8 mV of V_C, of which about 1 mV is rail droop, so twice the rail resistance, or twice the current through rails, landings and source together, still passes. 153.6 um would also pass at both corners, with 10.8 mV left at slow, and 307.2 um fails there. We keep 76.8 um, the default of the bench, on which the block's straps are placed. vc_max_v stays within 0.2 mV of the source setting at every pitch, because the modelled load only draws.
+Below 40 um the source and the landings set the droop and the rails add almost nothing. The rail term grows with the square of the pitch and passes the source's at about 110 um. At 76.8 um the slow corner loses 5.8 mV of V_C, of which about 1.2 mV is rail droop, so twice the rail resistance, or twice the current through rails, landings and source together, still passes. 153.6 um would also pass at both corners, with 9.0 mV left at slow, and 307.2 um fails at both. We keep 76.8 um, the default of the bench, on which the block's straps are placed. vc_max_v stays within 0.2 mV of the source setting at every pitch, because the modelled load only draws.
 
 Hand check
 ----------

@@ -7,7 +7,7 @@ import pytest
 
 from ibel.circuits import ROOT, circuit, load_sizes
 from ibel.layout import inverter, lef, magic, template
-from ibel.layout.shapes import GeometryError
+from ibel.layout.shapes import GeometryError, Pin
 
 CELLS = ("boost_inv_1", "boost_inv_1_r")
 
@@ -309,3 +309,69 @@ def test_via_cuts_are_obstructions_at_their_own_size():
     cut = " ".join(lef.microns(value) for value in (via.x0 + border, via.y0 + border, via.x1 - border, via.y1 - border))
     assert "LAYER Via1 ;" in obstructions and f"RECT {cut} ;" in obstructions
     assert "LAYER Via2 ;" in obstructions
+
+
+# TWO INPUTS A SIDE
+# A gate shaped like AND2, for the template's tests only: Y falls through A_N
+# or B_N, Y_N through A over B.
+def two_input_gate(monkeypatch, tree_fingers=1, extra=False):
+    from ibel import circuits
+    from ibel.circuits import NMOS, PMOS, Circuit, Device
+
+    tree = [("MT0", "Y", "A_N", "foot0"), ("MT1", "Y", "B_N", "foot0"), ("MT2", "Y_N", "A", "stack"),
+            ("MT3", "stack", "B", "foot1")] + ([("MT4", "Y_N", "C", "foot1")] if extra else [])
+    devices = (Device("MH0", PMOS, "Y", "PHIB", "VDDP", "VDD", "header"),
+               Device("MH1", PMOS, "Y_N", "PHIB", "VDDP", "VDD", "header"),
+               *(Device(name, NMOS, drain, gate, source, "VSS", "tree") for name, drain, gate, source in tree),
+               Device("MF0", NMOS, "foot0", "PHI", "VSSP", "VSS", "footer"),
+               Device("MF1", NMOS, "foot1", "PHI", "VSSP", "VSS", "footer"),
+               Device("MBN0", NMOS, "Y", "Y_N", "PHI", "VSS", "boost_n"),
+               Device("MBN1", NMOS, "Y_N", "Y", "PHI", "VSS", "boost_n"),
+               Device("MBP0", PMOS, "Y", "Y_N", "PHIB", "VDD", "boost_p"),
+               Device("MBP1", PMOS, "Y_N", "Y", "PHIB", "VDD", "boost_p"))
+    inputs = ("A", "A_N", "B", "B_N") + (("C",) if extra else ())
+    ports = (*inputs, "Y", "Y_N", "PHI", "PHIB", "VDDP", "VSSP", "VDD", "VSS")
+    monkeypatch.setitem(circuits.CIRCUITS, "test_two", Circuit("test_two", ports, devices))
+    monkeypatch.setitem(circuits.SIZE_FAMILY, "test_two", "test_two")
+    monkeypatch.setattr(circuits, "BOOST_FAMILIES", circuits.BOOST_FAMILIES + ("test_two",))
+    right = [template.Part("MBN1", "boost_n", ("PHI", "Y_N"), "Y"), template.Part("MT2", "tree", ("Y_N", "stack"), "A"),
+             template.Part("MT3", "tree", ("stack", "foot1"), "B")]
+    right += [template.Part("MT4", "tree", ("Y_N", "foot1"), "C")] if extra else []
+    right += [template.Part("MF1", "footer", ("foot1", "VSSP"), "PHI")]
+    gate = template.Gate("test_two", {"test_two": 1}, tuple(Pin(name, "INPUT", "SIGNAL") for name in inputs)
+                         + inverter.PINS[2:], {
+        -1: template.Side("Y", "foot0", (template.Part("MBN0", "boost_n", ("PHI", "Y"), "Y_N"),
+                                         template.Part("MT0", "tree", ("Y", "foot0"), "A_N"),
+                                         template.Part("MT1", "tree", ("foot0", "Y"), "B_N"),
+                                         template.Part("MF0", "footer", ("foot0", "VSSP"), "PHI")),
+                          (template.Part("MBP0", "boost_p", ("PHIB", "Y"), "Y_N"),
+                           template.Part("MH0", "header", ("Y", "VDDP"), "PHIB"))),
+        1: template.Side("Y_N", "foot1", tuple(right),
+                         (template.Part("MBP1", "boost_p", ("PHIB", "Y_N"), "Y"),
+                          template.Part("MH1", "header", ("Y_N", "VDDP"), "PHIB")))})
+    table = {"header": {"w": 0.8, "l": 0.13, "fingers": 1}, "tree": {"w": 0.4 * tree_fingers, "l": 0.24, "fingers": tree_fingers},
+             "footer": {"w": 2.4, "l": 0.24, "fingers": 3}, "boost_n": {"w": 1.6, "l": 0.18, "fingers": 2},
+             "boost_p": {"w": 1.6, "l": 0.13, "fingers": 2}}
+    return gate, {"test_two": table}
+
+
+def test_two_inputs_a_side_each_get_a_pin_column_the_inner_one_outermost(monkeypatch):
+    gate, sizes = two_input_gate(monkeypatch)
+    floorplan = template.Floorplan(gate, "test_two", sizes)
+    drawing = floorplan.draw()
+    labels = {name: rect for name, rect in drawing.labels}
+    assert [name for name, _ in drawing.labels][:4] == ["A", "A_N", "B", "B_N"]
+    assert labels["A_N"].x0 < labels["B_N"].x0 < floorplan.centre < labels["B"].x0 < labels["A"].x0
+    assert labels["B_N"].y0 > labels["A_N"].y0 and labels["B"].y0 > labels["A"].y0  # the outer input starts on row B
+
+
+def test_three_inputs_a_side_fail_naming_the_limit(monkeypatch):
+    gate, sizes = two_input_gate(monkeypatch, extra=True)
+    with pytest.raises(GeometryError, match="right tree has 3 inputs; the template wires one or two"):
+        template.Floorplan(gate, "test_two", sizes)
+
+
+def test_a_tree_node_on_two_columns_fails_naming_it(monkeypatch):
+    gate, sizes = two_input_gate(monkeypatch, tree_fingers=2)
+    with pytest.raises(GeometryError, match="node stack falls on"):
+        template.Floorplan(gate, "test_two", sizes)

@@ -25,7 +25,7 @@ PINS = (
 def side(number, output, other, data):
     foot = f"foot{number}"
     return Side(
-        output=output, input=data, foot=foot,
+        output=output, foot=foot,
         nmos=(Part(f"MBN{number}", "boost_n", ("PHI", output), other),
               Part(f"MT{number}", "tree", (output, foot), data),
               Part(f"MF{number}", "footer", (foot, "VSSP"), "PHI")),

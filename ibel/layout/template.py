@@ -13,7 +13,6 @@ contacts can sit just above the tree beside taller neighbours.
 """
 
 import itertools
-import math
 from dataclasses import dataclass
 
 from ibel import circuits
@@ -23,7 +22,7 @@ from ibel.layout.rules import (
     NWELL_OVERHANG, NWELL_SPACE_NDIFF, NWELL_TOP, POLY_SPACE, PSD_NFET_GATE_SPACE, RAIL_HALF,
     ROW_HEIGHT, SITE_WIDTH, TAP_FIRST, TAP_HALF, TAP_PITCH, TAP_PSD_GROWTH, VIA,
 )
-from ibel.layout.shapes import Drawing, GeometryError, Pin, snap_down
+from ibel.layout.shapes import Drawing, GeometryError, snap_down
 
 MAX_FINGERS = 3
 PITCH_SPARE = 10  # nm on top of the longest gate and its contact clearances
@@ -105,10 +104,14 @@ class Part:
 @dataclass(frozen=True)
 class Side:
     output: str
-    input: str  # the tree's gate net, wired out to a pin column beyond the chains
     foot: str
     nmos: tuple  # Parts from the centre outwards
     pmos: tuple
+
+    @property
+    def inputs(self):
+        """The tree's gate nets, from the centre outwards, each wired out to a pin column beyond the chains."""
+        return tuple(dict.fromkeys(part.gate for part in self.nmos if part.role == "tree"))
 
 
 @dataclass(frozen=True)
@@ -233,6 +236,12 @@ class Floorplan:
                 f"{cell}: boost_n has {min(boost['boost_n'])} fingers and boost_p {min(boost['boost_p'])}; "
                 f"the boost pair's gates run as straight poly from NMOS to PMOS, so both need the same count")
 
+        for side, description in gate.sides.items():
+            if len(description.inputs) not in (1, 2):
+                raise GeometryError(f"{cell}: the {'left' if side < 0 else 'right'} tree has {len(description.inputs)} "
+                                    f"inputs; the template wires one or two tree inputs a side")
+        self.input_count = max(len(description.inputs) for description in gate.sides.values())
+
         self.width_of = {role: max(device.width for device in self.of_role(role)) for role in NMOS_ROLES + PMOS_ROLES}
         self.nmos_top = NMOS_BOTTOM + max(self.width_of[role] for role in NMOS_ROLES)
         self.tree_top = NMOS_BOTTOM + self.width_of["tree"]
@@ -249,12 +258,19 @@ class Floorplan:
             self.sides[side] = self.choose(side)
         reach = max(max(len(chain.nets) for chain in pair) - 1 for pair in self.sides.values())
         self.reach = reach
-        half = reach * self.pitch + self.pitch + PIN_STEP + PHIB_STEP + SIDE_MARGIN
+        half = reach * self.pitch + self.pitch + self.input_count * PIN_STEP + PHIB_STEP + SIDE_MARGIN
         self.width = -(-(2 * half) // SITE_WIDTH) * SITE_WIDTH
         self.centre = self.width // 2
         self.phi_riser = {side: self.centre + side * (reach + 1) * self.pitch for side in (-1, 1)}
-        self.pin_column = {side: self.phi_riser[side] + side * PIN_STEP for side in (-1, 1)}
-        self.phib_riser = {side: self.pin_column[side] + side * PHIB_STEP for side in (-1, 1)}
+        # The inner input runs on the input row to the outer pin column, under
+        # the inner pin column, which the outer input reaches on row B.
+        self.pin_column = {}
+        for side, description in gate.sides.items():
+            inputs = description.inputs
+            for rank, net in enumerate(inputs):
+                self.pin_column[side, net] = self.phi_riser[side] + side * (len(inputs) - rank) * PIN_STEP
+        self.phib_riser = {side: self.phi_riser[side] + side * (self.input_count * PIN_STEP + PHIB_STEP)
+                           for side in (-1, 1)}
 
     # SIDES
     def side_devices(self, side):
@@ -280,7 +296,7 @@ class Floorplan:
         candidates = []
         for order, (n_chain, p_chain) in enumerate(itertools.product(chain_options(nmos, "PHI"),
                                                                      chain_options(pmos, "PHIB"))):
-            problem = self.collision(n_chain, p_chain)
+            problem = self.collision(side, n_chain, p_chain)
             if problem:
                 problems.append(problem)
                 continue
@@ -325,7 +341,7 @@ class Floorplan:
             tops[description.foot] = FOOT_Y + VIA_M2_END
             tops[description.output] = self.output_row(description.output) + VIA_M2_END
         if net not in tops:
-            raise GeometryError(f"{self.cell}: the template has no wiring for NMOS column net {net}")
+            return None  # a node inside a tree, on a column of its own
         return top_cut - VIA_M2_END, tops[net]
 
     def pmos_metal2(self, chain, index):
@@ -345,21 +361,32 @@ class Floorplan:
             raise GeometryError(f"{self.cell}: the template has no wiring for column net {net}")
         return rows[net]
 
-    def nmos_poly_top(self, device):
+    def input_row(self, side, net):
+        """The inner input's contact sits on the input row, the outer one's on row B."""
+        return (self.row_input, self.row_b)[self.gate.sides[side].inputs.index(net)]
+
+    def nmos_poly_top(self, device, side):
         if device.role == "tree":
-            return self.row_input + POLY_PAD_HALF
+            return self.input_row(side, device.gate) + POLY_PAD_HALF
         if device.role == "footer":
             return self.row_c + POLY_PAD_HALF
         return PMOS_TOP + GATE_ENDCAP  # boost gates run straight up
 
-    def collision(self, n_chain, p_chain):
+    def collision(self, side, n_chain, p_chain):
+        # a node inside a tree has no wiring, so it may take one column only
+        description = self.gate.sides[side]
+        wired = {"PHI", "VSSP", description.output, description.foot}
+        for net in set(n_chain.nets) - wired:
+            if n_chain.nets.count(net) > 1:
+                return f"the tree's node {net} falls on {n_chain.nets.count(net)} columns"
+
         # Metal2 in the same column
         for index in range(min(len(n_chain.nets), len(p_chain.nets))):
             if index == 0:
                 continue
             lower = self.nmos_metal2(n_chain, index)
             upper = self.pmos_metal2(p_chain, index)
-            if upper is None or n_chain.nets[index] == p_chain.nets[index]:
+            if lower is None or upper is None or n_chain.nets[index] == p_chain.nets[index]:
                 continue
             if upper[0] - lower[1] < M2_SPACE:
                 return (f"column {index} needs Metal2 for {n_chain.nets[index]} below and "
@@ -373,13 +400,27 @@ class Floorplan:
                 continue
             if below.role == "boost_n" or above.role == "boost_p":
                 return f"gate {index} has a boost gate over or under another gate"
-            if PMOS_TOP - above.width - GATE_ENDCAP - self.nmos_poly_top(below) < POLY_SPACE:
+            if PMOS_TOP - above.width - GATE_ENDCAP - self.nmos_poly_top(below, side) < POLY_SPACE:
                 return f"gate {index} has {below.name} poly under {above.name} poly"
         # the boost gates must line up
         boost_n = [k for k, slot in enumerate(n_chain.slots) if slot and slot.role == "boost_n"]
         boost_p = [k for k, slot in enumerate(p_chain.slots) if slot and slot.role == "boost_p"]
         if boost_n != boost_p:
             return "the boost gates do not line up"
+
+        # the outer input's wire on row B must clear what row B already carries on this side
+        if len(description.inputs) == 2:
+            outer = description.inputs[1]
+            contact = max(index for index, slot in enumerate(n_chain.slots) if slot and slot.gate == outer)
+            start = (2 * contact + 1) * self.pitch // 2 - GATE_M1_HALF[0]
+            if side < 0:
+                taken = [(2 * index + 1) * self.pitch // 2 + GATE_M1_HALF[0]
+                         for index, slot in enumerate(n_chain.slots) if slot and slot.role == "boost_n"]
+            else:
+                taken = [index * self.pitch + VIA_M1_HALF[0] for chain in (n_chain, p_chain)
+                         for index, net in enumerate(chain.nets) if net == description.output]
+            if taken and start - max(taken) < M1_SPACE:
+                return f"input {outer} on row B meets the {'right' if side < 0 else 'own'} output's row"
         return None
 
     # LIMITS
@@ -500,19 +541,21 @@ class Floorplan:
                     drawing.add("poly", x - half, poly_bottom, x + half, PMOS_TOP + GATE_ENDCAP if same else row)
                     self.poly_contact(drawing, x, row, slot.gate)
                     continue
-                drawing.add("poly", x - half, poly_bottom, x + half, self.nmos_poly_top(slot))
+                drawing.add("poly", x - half, poly_bottom, x + half, self.nmos_poly_top(slot, side))
                 if slot.role == "tree":
-                    tree_gates.append(x)
+                    tree_gates.append((slot.gate, x))
                 else:
                     self.poly_contact(drawing, x, self.row_c, "PHI")
                     footer_contacts[side].append(x)
-            # the tree's fingers share a poly bar with one contact at the outer end
-            net = self.gate.sides[side].input
-            inner, outer = min(tree_gates, key=abs_from(self.centre)), max(tree_gates, key=abs_from(self.centre))
-            drawing.add("poly", min(inner, outer) - POLY_PAD_HALF, self.row_input - POLY_PAD_HALF,
-                        max(inner, outer) + POLY_PAD_HALF, self.row_input + POLY_PAD_HALF)
-            self.poly_contact(drawing, outer, self.row_input, net)
-            tree_contact[side] = outer
+            # each input's fingers share a poly bar with one contact at the outer end
+            for net in self.gate.sides[side].inputs:
+                xs = [x for gate, x in tree_gates if gate == net]
+                inner, outer = min(xs, key=abs_from(self.centre)), max(xs, key=abs_from(self.centre))
+                row = self.input_row(side, net)
+                drawing.add("poly", min(inner, outer) - POLY_PAD_HALF, row - POLY_PAD_HALF,
+                            max(inner, outer) + POLY_PAD_HALF, row + POLY_PAD_HALF)
+                self.poly_contact(drawing, outer, row, net)
+                tree_contact[side, net] = outer
             for index, slot in enumerate(p_chain.slots):
                 if slot is None:
                     continue
@@ -527,16 +570,17 @@ class Floorplan:
                             self.row_top + POLY_PAD_HALF)
                 self.poly_contact(drawing, x, self.row_top, "PHIB")
 
-        # inputs: along the top of the tree out to a pin column
+        # inputs: along their rows out to a pin column each
         for side in (-1, 1):
-            net = self.gate.sides[side].input
-            low, high = self.row_input - WIRE_HALF, self.row_input + WIRE_HALF
-            x0, x1 = sorted((tree_contact[side], self.pin_column[side] + side * PAD_HALF))
-            drawing.add("m1", x0, low, x1, high, net)
-            top = self.row_top - WIRE_HALF - M1_SPACE
-            column = (self.pin_column[side] - PAD_HALF, low, self.pin_column[side] + PAD_HALF, top)
-            drawing.add("m1", *column, net)
-            drawing.label(net, "m1", *column)
+            for net in self.gate.sides[side].inputs:
+                row = self.input_row(side, net)
+                low, high = row - WIRE_HALF, row + WIRE_HALF
+                x0, x1 = sorted((tree_contact[side, net], self.pin_column[side, net] + side * PAD_HALF))
+                drawing.add("m1", x0, low, x1, high, net)
+                top = self.row_top - WIRE_HALF - M1_SPACE
+                column = (self.pin_column[side, net] - PAD_HALF, low, self.pin_column[side, net] + PAD_HALF, top)
+                drawing.add("m1", *column, net)
+                drawing.label(net, "m1", *column)
 
         # outputs: a Metal1 row each, the left output on row C and the right one
         # on row B, joined to every drain column by Metal2

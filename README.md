@@ -13,7 +13,7 @@ The cells so far are the Boost inverter in its two masters, boost_inv_1 (PHI on 
 
 Both set up what they need: the first run makes a venv in build/venv over `$PYTHON_EXE` (or python3) with the pinned packages of requirements.txt. `bash .ci/run` adds the Debian packages it uses, runs `make check` and prints signoff/pending.
 
-Other targets: `make cells`, `make extract`, `make coupling`, `make char`, `make crosscheck`, `make signoff` and `make benchcheck` run the steps of the main job one at a time, each on what the step before it built (notes Timing views of the Boost masters, and Inverter benches and planted faults), `make views` copies freshly built schematics, LEF, Liberty and Verilog over the committed ones, `make study` reruns the logic-stage study (note Logic-stage study of the Boost inverter; the rating's clock-charge check is `python3 -m study.clock_charge`), `make rating` runs the rating and energy study of the inverter, AND2 and latch stacks into study/rating.csv (same note, hours of ngspice, reusing the rows already there), and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout and its rules for later cells are in the note Cell layout.
+Other targets: `make cells`, `make extract`, `make coupling`, `make char`, `make crosscheck`, `make signoff` and `make benchcheck` run the steps of the main job one at a time, each on what the step before it built (notes Timing views of the Boost masters, and Inverter benches and planted faults), `make views` copies freshly built schematics, LEF, Liberty and Verilog over the committed ones, `make study` reruns the logic-stage study (note Logic-stage study of the Boost inverter; the rating's clock-charge check is `python3 -m study.clock_charge`), `make rating` runs the rating and energy study of the inverter, AND2 and latch stacks into study/rating.csv (same note, hours of ngspice, reusing the rows already there), `make candidates` runs the choice of the inverter's sizes at the specification's V_C into study/candidates.csv (same note, Choice at the specification's V_C), and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout template, on which every Boost gate is a short description, and its rules for later cells are in the note Cell layout.
 
 ## Tools
 
