@@ -5,7 +5,7 @@ The plan of the library was read for failure in ordinary operation, at limits an
 
 Rows 1 to 11 come from the first reading of the plan and rows 12 to 15 from a second reading of the plan and the specification. Rows 25 to 29 are the five cases that a reading of the changed operating point found in the rating work, and rows 30 and 31 come from the rating study itself. Rows 37 to 42 are the six cases of a fresh reading of the second rating push, covered by the rating and energy study of the three stacks. Rows 43 to 50 come from a separate reading of the requirements, the plan and the study's recommendation, done without the earlier rows, with hand calculation and three single-device operating points in ngspice. Rows 32 to 36 come from a separate reading of the requirements, the plan and the two notes that describe the changed inverter (Logic-stage study of the Boost inverter, and Cell layout), done without the earlier rows and without simulation. Rows 16 to 23 come from a separate reading of the requirements together with the plan as it stood after the first cell (the PRBS7 block rules and the cell layout note included), done without the earlier rows. Those cases were shown by hand calculation and reasoning, with one script that counted free Metal3 tracks, and no simulation.
 
-Row 51 was found while the searches of the inverter benches were put under test, and measured with ``signoff sim`` on the committed cells.
+Row 51 was found while the searches of the inverter benches were put under test, and measured with ``signoff sim`` on the committed cells. Rows 52 and 53 were found while the inverter was chosen and drawn at the specification's V_C.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,13 @@ Row 51 was found while the searches of the inverter benches were put under test,
      - serious
      - Both decks take phi_swing_min_pct from the limits, and make benchcheck simulates the setup and hold deck again at the same swing. The evaluate-current rows stay at full swing, where the pair loses more charge (0.39 against 0.33 uA per um at typical).
      - Inverter benches and planted faults, Results; tests/test_benches.py. Listed as boost:spec:stage_budget and boost:spec:hold_race.
+   * - 52
+     - The rating study ranked 62 inverter sets at 0.38 V, but 40 of the first 43 cannot be drawn in the row: a 1.00 um footer finger leaves no room for the gate-contact rows beside the 0.80 um PMOS, and three boost PMOS fingers cannot face two boost NMOS fingers on straight poly. A set chosen from the ranking alone could not have been built.
+     - moderate
+     - The candidates are the first four sets that the layout template draws, and the refused ones are listed with the template's message. The refused sets allow no more f_PC than the first drawable one.
+     - Logic-stage study, Choice at the specification's V_C; study/candidates.csv; tests/test_candidates.py.
+   * - 53
+     - With the chosen cell the evaluate-current bench reads 0.002 uA per um from PHI at the typical corner, the small difference of large flows, and the second simulation 0.0006. The factor of 1.2 that make benchcheck held the two to failed on numbers that both say nothing flows.
+     - minor
+     - Below 1 percent of the row's bound (0.015 uA per um) both figures must stay under it, and above it the factor holds as before, so a factor of two above the floor or a reversed sense is still caught.
+     - Inverter benches and planted faults, Second simulations; tests/test_benches.py.

@@ -105,7 +105,7 @@ Second simulations
 
 - delay_ps against benches/char/boost_edge.sp, which drives the same cell from B-sources on the analytic cosine with the deck's clock edge, load and swing, within 5 percent or 2 ps of the slower output over both data values;
 - setup_ps and hold_ps on the same deck, which must store both data values just past the bench's figure and fail at least one of them clearly short of it, with the margins of make crosscheck (5 percent, 2 ps or 3 percent of the delay past, 30 percent, a tenth of the delay or 20 ps short);
-- the two clock currents against benches/char/evaluate_current.sp, which drives the same cell from B-sources on the analytic cosine and integrates each source's charge, within a factor of 1.2, with the sense of PHI's current checked apart.
+- the two clock currents against benches/char/evaluate_current.sp, which drives the same cell from B-sources on the analytic cosine and integrates each source's charge, within a factor of 1.2, with the sense of PHI's current checked apart. A clock's net charge is the small difference of large flows, so below 1 percent of the row's bound (0.015 uA per um) the two runs only agree that almost nothing flows, and there both must stay under that floor.
 
 Before the decks took the limits' swing, the setup and hold figures were compared with the Liberty, whose clocks swing from rail to rail. The Liberty is still compared with its own second simulation by make crosscheck.
 
