@@ -30,7 +30,7 @@ The evaluate current is defined over whole cycles because the current at the cre
 Results
 -------
 
-From the signoff run of the main job in a clean-clone ``bash .ci/run`` on commit b08dcbe, with the views of the 2/2/3/2/2 cell (values in build/signoff/boost/spec/values.csv, logs beside it). The swing, evaluate-current and droop figures are unchanged from the run before the decks took the limits' swing. The wrong bits are those of each chain's 64 judged samples.
+From the signoff run of the main job in a clean-clone ``bash .ci/run`` on commit 32a5223, with the views of the chosen cell (2/2/3/2/2 fingers, the tree and footer at 0.24 um and the boost NMOS at 0.18 um; values in build/signoff/boost/spec/values.csv, logs beside it). The wrong bits are those of each chain's 64 judged samples.
 
 .. list-table::
    :header-rows: 1
@@ -41,44 +41,44 @@ From the signoff run of the main job in a clean-clone ``bash .ci/run`` on commit
      - slow
    * - boost_high
      - at least 90 %
-     - 85.5 % (fails)
-     - 7.0 % (fails, 32 wrong bits)
+     - 93.6 %
+     - 6.3 % (fails, 16 wrong bits)
    * - boost_low
      - at most 10 %
-     - 8.7 %
-     - 89.8 % (fails, 32 wrong bits)
+     - 5.4 %
+     - 91.9 % (fails)
    * - boost_high_floor
      - at least 90 %
-     - 73.0 % (fails)
-     - 7.0 % (fails, 32 wrong bits)
+     - 93.2 %
+     - 6.0 % (fails, 24 wrong bits)
    * - boost_low_floor
      - at most 10 %
-     - 21.1 % (fails)
-     - 89.7 % (fails, 32 wrong bits)
+     - 5.6 %
+     - 92.7 % (fails)
    * - stage_budget
      - at least 0 ps
-     - 49.4 ps
-     - -106.2 ps (fails)
+     - 123.2 ps
+     - -58.4 ps (fails)
    * - hold_race
      - at least 0 ps
-     - 162.8 ps
+     - 244.8 ps
      - none printed (fails, the chain stores wrong bits with no skew)
    * - evaluate_current
      - at most 1.5 uA per um
-     - 0.39
-     - 0.47
+     - 0.002
+     - 0.133
    * - evaluate_current_phib
      - at most 1.5 uA per um
-     - 0.37
-     - 0.38
+     - 0.384
+     - 0.392
 
-The benches run at fpc = 0.5 GHz, and the committed cells rate 150 MHz under the benches' conditions (Logic-stage study, Reference rating), so the swing rows are expected to fail at the slow corner. The study's extracted chain of the committed set passes only up to 200 MHz at V_C = 0.37 V and at 0.35 V there. At the typical corner both chains keep every bit. The high output reaches 85.5 percent of VDD at the corner's V_C and 73.0 percent at vc_floor, and the low output stays within the row at 8.7 percent but not at vc_floor (21.1 percent). At the slow corner both chains store wrong bits in 32 of 64 samples. The full-swing run that took the single-finger chain to 97.6 percent at typical (``signoff sim signoff/boost.toml inv_swing --at phi_swing_min_pct=100``) has not been run on this cell. The swing rows stand on signoff/pending with the rating (release:study:f_pc).
+The benches run at fpc = 0.5 GHz, and the committed cells rate 250 MHz under the benches' conditions (Logic-stage study, Reference rating), so the swing rows are expected to fail at the slow corner. The study's extracted chain of the committed set passes only up to 300 MHz at V_C = 0.37 V and at 0.35 V there. At the typical corner both chains keep every bit, and every swing row is met there, at the corner's V_C and at vc_floor. The earlier 0.13 um cell reached only 85.5 and 73.0 percent high at typical.
 
-The setup, hold and race decks ran their clocks from rail to rail until this run. There stage_budget gave 178.9 and 88.1 ps and hold_race 249.5 and 87.8 ps, and both passed at the slow corner only on the larger swing (design review, row 51). At the tank's smallest swing the boost edge is slower, the budget at the slow corner is 106 ps short, and the race chain at the slow corner stores wrong bits before any skew is applied, as the swing chain does. Both rows stand on signoff/pending with the rating.
+The setup, hold and race decks ran their clocks from rail to rail until commit b08dcbe. There the 0.13 um cell's stage_budget gave 178.9 and 88.1 ps and its hold_race 249.5 and 87.8 ps, and both passed at the slow corner only on the larger swing (design review, row 51). At the tank's smallest swing the boost edge is slower, the budget at the slow corner is 58 ps short with the chosen cell, and the race chain at the slow corner stores wrong bits before any skew is applied, as the swing chain does. Both rows stand on signoff/pending with the rating.
 
 stage_budget takes the data as a sharp edge with a whole settled evaluate before it, so even where it passes it is no proof that a pipeline works at speed. The swing and race rows are the ones that show it.
 
-Both evaluate-current rows pass with room. The chain of the rating study loses more clock charge than this bench reads (Clock charge below), but its figure would pass as well. On the single-finger cell, at V_C = 0.60 V, the bench gave 0.72 uA per um at the typical corner (``--at vc=0.6``), not the 15 uA per um that the plan's review estimated for that V_C. The review's figure assumed outputs that settle to VDDP and VSSP, which the clocked headers of this topology never allow. The run at 0.60 V has not been repeated on the 2/2/3/2/2 cell.
+Both evaluate-current rows pass with room. With its 0.18 um boost NMOS the chosen cell takes almost nothing net from PHI at the typical corner (0.002 uA per um) and 0.133 at slow, against 0.39 and 0.47 for the 0.13 um cell. The chain of the rating study loses more clock charge than this bench reads (Clock charge below), but its figure would pass as well. On the single-finger cell, at V_C = 0.60 V, the bench gave 0.72 uA per um at the typical corner (``--at vc=0.6``), not the 15 uA per um that the plan's review estimated for that V_C. The review's figure assumed outputs that settle to VDDP and VSSP, which the clocked headers of this topology never allow. The run at 0.60 V has not been repeated on the 2/2/3/2/2 cell.
 
 Clock charge
 ~~~~~~~~~~~~
@@ -120,35 +120,35 @@ In the run of ``make benchcheck`` after the signoff run above (decks and logs in
      - slow, bench
      - slow, second simulation
    * - delay_ps (ps)
-     - 393.6
-     - 394.0
-     - 472.8
-     - 473.2
+     - 353.0
+     - 353.4
+     - 408.4
+     - 408.8
    * - setup_ps (ps)
-     - 557.0
-     - both store at 584.9, neither at 389.9
-     - 633.4
-     - both store at 665.1, neither at 443.4
+     - 523.8
+     - both store at 550.0, neither at 366.7
+     - 650.0
+     - both store at 682.5, neither at 455.0
    * - hold_ps (ps)
-     - -73.4
-     - both store at -61.6, neither at -112.8
-     - -20.1
-     - both store at -5.9, neither at -67.4
+     - -109.0
+     - both store at -98.4, neither at -144.3
+     - -86.1
+     - both store at -73.9, neither at -127.0
    * - PHI current (uA per um)
-     - 0.389
-     - 0.390
-     - 0.474
-     - 0.475
+     - 0.0019
+     - 0.0006, both under the 0.015 floor
+     - 0.133
+     - 0.133
    * - PHIB current (uA per um)
-     - 0.370
-     - 0.370
-     - 0.376
-     - 0.376
+     - 0.384
+     - 0.384
+     - 0.392
+     - 0.392
 
 Faults
 ------
 
-Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. Its build remakes the schematics, layouts and LEF of the patched copy, and never the committed Liberty. The figures are from the faults check of the same signoff run, which passes all four (logs in build/signoff/boost/faults/).
+Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. Its build remakes the schematics, layouts and LEF of the patched copy, and never the committed Liberty. The figures are from the faults check of the same signoff run, which catches all five entries (logs in build/signoff/boost/faults/).
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +158,15 @@ Each fault is a patch in tests/faults whose first lines say that it is a deliber
      - caught by
    * - inv_phi_swapped
      - PHI and PHIB exchanged inside boost_inv_1, in its schematic and layout alike
-     - logic: the judged boost steps find the cell evaluating, with Y at 0.68 V and Y_N at 0.79 V at the typical corner
+     - logic: the judged boost steps find the cell evaluating, 8 of 8 steps differ, with Y at 0.613 V where the model says 0 at the typical corner
    * - inv_vc_contact
      - the Via2 that ties the first VSSP column of the left-hand footer to the VSSP rail left out of boost_inv_1
-     - lvs: that column is a net of its own, so the layout has 13 nets and 7 NMOS devices against 12 and 6 in the schematic
+     - lvs: that column is a net of its own, so the layout has 13 nets and 7 NMOS devices against 12 and 6 in the schematic, and foot0 and foot1 go unmatched
    * - inv_half_width
      - the boost pair at half width, 0.80 um in all and 0.40 um a finger, in cells/sizes.toml, so in both masters' schematics and layouts
-     - arcs: leakage in the states A = 0, Y = 1 and A = 1, Y = 0 is 139 pW against Liberty's 249.4 pW at the typical corner, and 810 against 1353 pW at slow
+     - arcs: leakage in the state A = 0, Y = 1 is 320.8 pW against Liberty's 496.2 pW at the typical corner
    * - inv_half_width_crosscheck
      - the same patch
-     - make crosscheck, which prints FAIL on the delays (21 of 64 pass, Y rise of boost_inv_1 at typical 384.8 against 354.0 ps)
+     - make crosscheck, which prints FAIL on the delays (18 of 64 pass, Y rise of boost_inv_1 at typical 343.3 against 318.6 ps)
 
-The halved width is not caught by the swing bench, which fails with or without it, and it is listed as release:case:half_width_bench. Whether that bench would let the halved width pass once the rating is met has not been run.
+At the typical corner the swing bench would catch the halved width too: a clone at a267e6e with the patch applied gave boost_high 87.3 percent against 93.6 percent without it (``signoff sim signoff/boost.toml inv_swing``). The row already fails at the slow corner without the fault, so a fault entry on it would prove nothing until the rating is met, and the case stays listed as release:case:half_width_bench.

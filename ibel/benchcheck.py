@@ -125,7 +125,7 @@ def check_corner(corner, netlist, folder, pdk_root, second, runs):
         # The bench prints magnitudes; the sense is checked on PHI, which takes charge in.
         findings.append((f"{corner.name}/{pin}_current", near_current(bench[pin], second[pin], floor),
                          f"bench {bench[pin]:.4g} uA per um, second simulation {abs(second[pin]):.4g} uA per um "
-                         f"(both under {floor:.4g} counts as agreeing)"))
+                         f"(both under {floor:.4g} would also agree)"))
     same_sense = (current["phi_mean"] > 0) == (second["phi"] < 0) or max(bench["phi"], abs(second["phi"])) < floor
     findings.append((f"{corner.name}/phi_current_sense", same_sense,
                      f"the bench's mean current into PHI's source is {current['phi_mean'] * 1e6:.4g} uA, "
