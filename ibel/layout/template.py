@@ -444,6 +444,13 @@ class Floorplan:
     def gate_x(self, side, index):
         return self.centre + side * (2 * index + 1) * self.pitch // 2
 
+    def placed_gates(self, side, chain):
+        """Each gate of a chain with its index, centre, half length and the row of the side's boost gate contacts."""
+        row = self.row_b if side < 0 else self.row_c
+        for index, slot in enumerate(chain.slots):
+            if slot is not None:
+                yield index, slot, self.gate_x(side, index), slot.length // 2, row
+
     def via1(self, drawing, x, y, net):
         drawing.box("m1", x, y, *VIA_M1_HALF, net)
         drawing.box("via1", x, y, VIA_HALF, VIA_HALF, net)
@@ -529,14 +536,9 @@ class Floorplan:
         tree_contact = {}
         for side, (n_chain, p_chain) in self.sides.items():
             tree_gates = []
-            for index, slot in enumerate(n_chain.slots):
-                if slot is None:
-                    continue
-                x = self.gate_x(side, index)
-                half = slot.length // 2
+            for index, slot, x, half, row in self.placed_gates(side, n_chain):
                 if slot.role == "boost_n":
                     # A boost pair of two lengths changes width under its gate contact
-                    row = self.row_b if side < 0 else self.row_c
                     same = p_chain.slots[index].length == slot.length
                     drawing.add("poly", x - half, poly_bottom, x + half, PMOS_TOP + GATE_ENDCAP if same else row)
                     self.poly_contact(drawing, x, row, slot.gate)
@@ -556,13 +558,8 @@ class Floorplan:
                             max(inner, outer) + POLY_PAD_HALF, row + POLY_PAD_HALF)
                 self.poly_contact(drawing, outer, row, net)
                 tree_contact[side, net] = outer
-            for index, slot in enumerate(p_chain.slots):
-                if slot is None:
-                    continue
-                x = self.gate_x(side, index)
-                half = slot.length // 2
+            for index, slot, x, half, row in self.placed_gates(side, p_chain):
                 if slot.role == "boost_p":
-                    row = self.row_b if side < 0 else self.row_c
                     if n_chain.slots[index].length != slot.length:
                         drawing.add("poly", x - half, row, x + half, PMOS_TOP + GATE_ENDCAP)
                     continue
