@@ -115,3 +115,30 @@ The main job then gained ``make block`` after ``cells`` and ``make droopcheck`` 
 
 The new steps cost about 30 s, and the stamp saves about as much. Two runs sharing the cores were not measured again at this commit.
 
+
+With the chosen cell and the tests of the benches' searches
+-----------------------------------------------------------
+
+The inverter was then drawn at its chosen lengths (30 sites), the unit tests gained the ngspice runs of the benches' searches on stand-in cells, and make benchcheck gained the second simulation of the setup and hold deck at the limits' swing. One run of flow/budget/measure.sh on cores 0 and 1 at commit 6cca35d (/work/budget.csv), with cores 2 to 7 idle, took:
+
+.. list-table:: Wall time of each step (s), one run on two cores (6cca35d)
+   :header-rows: 1
+
+   * - step
+     - seconds
+   * - venv and unit tests
+     - 69.2
+   * - cells, block, extract, coupling
+     - 10.1
+   * - characterisation
+     - 264.2
+   * - cross-check of the Liberty
+     - 33.6
+   * - signoff run (logic 114 s, arcs 197 s, spec 216 s, faults 88 s, overlapping)
+     - 305.0
+   * - bench and droop cross-checks
+     - 48.4
+   * - whole
+     - 730.5 (12.2 min)
+
+The unit tests now take 65 s, of which about 25 s are the searches' ngspice runs, and the bench cross-check 48 s against 11 s before, the difference being its ten edge runs at each corner. The longer gates did not slow the characterisation. The clean-clone ``bash .ci/run`` at commit 32a5223, held to the same cores, took 702 s in all. Two runs sharing the cores were not measured.
