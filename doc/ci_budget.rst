@@ -141,4 +141,4 @@ The inverter was then drawn at its chosen lengths (30 sites), the unit tests gai
    * - whole
      - 730.5 (12.2 min)
 
-The unit tests now take 65 s, of which about 25 s are the searches' ngspice runs, and the bench cross-check 48 s against 11 s before, the difference being its ten edge runs at each corner. The longer gates did not slow the characterisation. The clean-clone ``bash .ci/run`` at commit 32a5223, held to the same cores, took 702 s in all. Two runs sharing the cores were not measured.
+The unit tests now take 65 s, of which about 25 s are the searches' ngspice runs, and the bench cross-check 48 s against 11 s before, the difference being its ten edge runs at each corner. The longer gates did not slow the characterisation. The clean-clone ``bash .ci/run`` at commit 32a5223, held to the same cores, took 702 s in all, and at commit 9aae455, with the two-input template and the budget note, 816 s. Two runs sharing the cores were not measured.

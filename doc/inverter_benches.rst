@@ -83,7 +83,7 @@ Both evaluate-current rows pass with room. With its 0.18 um boost NMOS the chose
 Clock charge
 ~~~~~~~~~~~~
 
-The bench's inputs are static full-rail sources, so it never has both tree inputs near VDDP while the cell boosts, as a chain does when the driving stage evaluates. It therefore misses the charge that the clocks lose through the trees. For the chosen set at 500 MHz the bench reads 0.46 to 0.76 of the net PHI charge per gate per cycle of the study's chain, and 0.73 to 0.98 of the PHIB charge, over the three corners (bench-split-CORNER-vcVC-f0500-n22322 against split4-CORNER-vcVC-f0500-probe-n22322, build/clock_charge_split/summary-split-f0500.txt). The worst is the fast corner, with 1.58 fC against 3.43 fC on PHI. With the shared foot of the previous layout it missed the path through the foot altogether. The study's clock-charge check measures the chain figure instead (Logic-stage study, Clock charge per gate), and the bench stands as release:case:evaluate_bench. The chain's PHI charge is 3.4 to 3.7 fC per cycle, or 0.54 to 0.58 uA per um of boost NMOS width at 500 MHz, still within the evaluate_current limit.
+The bench's inputs are static full-rail sources, so it never has both tree inputs near VDDP while the cell boosts, as a chain does when the driving stage evaluates. It therefore misses the charge that the clocks lose through the trees. For the earlier 0.13 um set at 500 MHz the bench read 0.46 to 0.76 of the net PHI charge per gate per cycle of the study's chain, and 0.73 to 0.98 of the PHIB charge, over the three corners, and this comparison has not been run on the chosen cell (bench-split-CORNER-vcVC-f0500-n22322 against split4-CORNER-vcVC-f0500-probe-n22322, build/clock_charge_split/summary-split-f0500.txt). The worst is the fast corner, with 1.58 fC against 3.43 fC on PHI. With the shared foot of the previous layout it missed the path through the foot altogether. The study's clock-charge check measures the chain figure instead (Logic-stage study, Clock charge per gate), and the bench stands as release:case:evaluate_bench. The chain's PHI charge is 3.4 to 3.7 fC per cycle, or 0.54 to 0.58 uA per um of boost NMOS width at 500 MHz, still within the evaluate_current limit.
 
 Tests of the searches
 ---------------------
