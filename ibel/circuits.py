@@ -51,6 +51,50 @@ INV_DEVICES = (
     Device("MBP1", PMOS, "Y_N", "Y", "PHIB", "VDD", "boost_p"),
 )
 
+# BOOST LATCH
+# Y = EN ? D : Y at the boost edge, held for any number of cycles. A mux
+# stage on PHI has in each tree a load branch (EN over the data rail) and a
+# hold branch (EN_N over the stored rail), each tree over a clocked footer of
+# its own. Its stored value comes from a feedback buffer on PHIB: an inverter
+# on the swapped clocks whose outputs are taken crossed, so that Q carries Y
+# one half-cycle later and is boosted while the mux evaluates. The latch
+# cannot rely on the recovered differential of Y and Y_N alone, because the
+# clocked headers pull both outputs towards VDDP in every evaluate
+# half-cycle. The load and hold branches meet at the foot, so that each tree
+# node between two series gates is one diffusion in the layout.
+LAT_PORTS = ("D", "D_N", "EN", "EN_N", "Y", "Y_N", "PHI", "PHIB", "VDDP", "VSSP", "VDD", "VSS")
+
+LAT_DEVICES = (
+    # mux stage on PHI
+    Device("MH0", PMOS, "Y", "PHIB", "VDDP", "VDD", "header"),
+    Device("MH1", PMOS, "Y_N", "PHIB", "VDDP", "VDD", "header"),
+    Device("MT0", NMOS, "Y", "EN", "load0", "VSS", "tree"),
+    Device("MT1", NMOS, "load0", "D_N", "foot0", "VSS", "tree"),
+    Device("MT2", NMOS, "Y", "EN_N", "hold0", "VSS", "tree"),
+    Device("MT3", NMOS, "hold0", "Q_N", "foot0", "VSS", "tree"),
+    Device("MT4", NMOS, "Y_N", "EN", "load1", "VSS", "tree"),
+    Device("MT5", NMOS, "load1", "D", "foot1", "VSS", "tree"),
+    Device("MT6", NMOS, "Y_N", "EN_N", "hold1", "VSS", "tree"),
+    Device("MT7", NMOS, "hold1", "Q", "foot1", "VSS", "tree"),
+    Device("MF0", NMOS, "foot0", "PHI", "VSSP", "VSS", "footer"),
+    Device("MF1", NMOS, "foot1", "PHI", "VSSP", "VSS", "footer"),
+    Device("MBN0", NMOS, "Y", "Y_N", "PHI", "VSS", "boost_n"),
+    Device("MBN1", NMOS, "Y_N", "Y", "PHI", "VSS", "boost_n"),
+    Device("MBP0", PMOS, "Y", "Y_N", "PHIB", "VDD", "boost_p"),
+    Device("MBP1", PMOS, "Y_N", "Y", "PHIB", "VDD", "boost_p"),
+    # feedback buffer on PHIB
+    Device("MH2", PMOS, "Q_N", "PHI", "VDDP", "VDD", "header"),
+    Device("MH3", PMOS, "Q", "PHI", "VDDP", "VDD", "header"),
+    Device("MT8", NMOS, "Q_N", "Y", "foot2", "VSS", "tree"),
+    Device("MT9", NMOS, "Q", "Y_N", "foot3", "VSS", "tree"),
+    Device("MF2", NMOS, "foot2", "PHIB", "VSSP", "VSS", "footer"),
+    Device("MF3", NMOS, "foot3", "PHIB", "VSSP", "VSS", "footer"),
+    Device("MBN2", NMOS, "Q_N", "Q", "PHIB", "VSS", "boost_n"),
+    Device("MBN3", NMOS, "Q", "Q_N", "PHIB", "VSS", "boost_n"),
+    Device("MBP2", PMOS, "Q_N", "Q", "PHI", "VDD", "boost_p"),
+    Device("MBP3", PMOS, "Q", "Q_N", "PHI", "VDD", "boost_p"),
+)
+
 # V_C TAP
 # No logic. Decoupling from VDDP to VSS and from VSSP to VDD, each a MOS with
 # its gate on the Boost supply and its channel, drain and source on the
@@ -71,11 +115,16 @@ CIRCUITS = {
     "boost_inv_1_r": Circuit("boost_inv_1_r", INV_PORTS, INV_DEVICES),
     "boost_vctap_1": Circuit("boost_vctap_1", VCTAP_PORTS, VCTAP_DEVICES),
 }
+SIZE_FAMILY.update({"boost_lat_1": "boost_lat_1", "boost_lat_1_r": "boost_lat_1"})
+CIRCUITS.update({
+    "boost_lat_1": Circuit("boost_lat_1", LAT_PORTS, LAT_DEVICES),
+    "boost_lat_1_r": Circuit("boost_lat_1_r", LAT_PORTS, LAT_DEVICES),
+})
 
 
 # LENGTHS OF THE BOOST GATES
 # The V_C tap is not a Boost gate; its generator checks its own lengths.
-BOOST_FAMILIES = ("boost_inv_1",)
+BOOST_FAMILIES = ("boost_inv_1", "boost_lat_1")
 SHORTEST_LENGTH = 0.13  # um
 LONGEST_LENGTH = 0.30  # um
 LENGTH_GRID = 5  # nm, the kit's grid
