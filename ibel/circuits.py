@@ -54,14 +54,14 @@ INV_DEVICES = (
 # BOOST LATCH
 # Y = EN ? D : Y at the boost edge, held for any number of cycles. A mux
 # stage on PHI has in each tree a load branch (EN over the data rail) and a
-# hold branch (EN_N over the stored rail), each tree over a clocked footer of
-# its own. Its stored value comes from a feedback buffer on PHIB: an inverter
-# on the swapped clocks whose outputs are taken crossed, so that Q carries Y
-# one half-cycle later and is boosted while the mux evaluates. The latch
-# cannot rely on the recovered differential of Y and Y_N alone, because the
-# clocked headers pull both outputs towards VDDP in every evaluate
-# half-cycle. The load and hold branches meet at the foot, so that each tree
-# node between two series gates is one diffusion in the layout.
+# hold branch (EN_N over the stored rail), each branch over a clocked footer
+# of its own. The stored value comes from a feedback buffer on PHIB: an
+# inverter on the swapped clocks whose outputs are taken crossed, so that Q
+# carries Y one half-cycle later and is boosted while the mux evaluates. The
+# latch cannot rely on the recovered differential of Y and Y_N alone, because
+# the clocked headers pull both outputs towards VDDP in every evaluate
+# half-cycle. With a footer for each branch, every node below an output is a
+# single diffusion in the layout and needs no wire.
 LAT_PORTS = ("D", "D_N", "EN", "EN_N", "Y", "Y_N", "PHI", "PHIB", "VDDP", "VSSP", "VDD", "VSS")
 
 LAT_DEVICES = (
@@ -71,28 +71,30 @@ LAT_DEVICES = (
     Device("MT0", NMOS, "Y", "EN", "load0", "VSS", "tree"),
     Device("MT1", NMOS, "load0", "D_N", "foot0", "VSS", "tree"),
     Device("MT2", NMOS, "Y", "EN_N", "hold0", "VSS", "tree"),
-    Device("MT3", NMOS, "hold0", "Q_N", "foot0", "VSS", "tree"),
+    Device("MT3", NMOS, "hold0", "Q_N", "foot4", "VSS", "tree"),
     Device("MT4", NMOS, "Y_N", "EN", "load1", "VSS", "tree"),
     Device("MT5", NMOS, "load1", "D", "foot1", "VSS", "tree"),
     Device("MT6", NMOS, "Y_N", "EN_N", "hold1", "VSS", "tree"),
-    Device("MT7", NMOS, "hold1", "Q", "foot1", "VSS", "tree"),
+    Device("MT7", NMOS, "hold1", "Q", "foot5", "VSS", "tree"),
     Device("MF0", NMOS, "foot0", "PHI", "VSSP", "VSS", "footer"),
     Device("MF1", NMOS, "foot1", "PHI", "VSSP", "VSS", "footer"),
+    Device("MF4", NMOS, "foot4", "PHI", "VSSP", "VSS", "footer"),
+    Device("MF5", NMOS, "foot5", "PHI", "VSSP", "VSS", "footer"),
     Device("MBN0", NMOS, "Y", "Y_N", "PHI", "VSS", "boost_n"),
     Device("MBN1", NMOS, "Y_N", "Y", "PHI", "VSS", "boost_n"),
     Device("MBP0", PMOS, "Y", "Y_N", "PHIB", "VDD", "boost_p"),
     Device("MBP1", PMOS, "Y_N", "Y", "PHIB", "VDD", "boost_p"),
     # feedback buffer on PHIB
-    Device("MH2", PMOS, "Q_N", "PHI", "VDDP", "VDD", "header"),
-    Device("MH3", PMOS, "Q", "PHI", "VDDP", "VDD", "header"),
-    Device("MT8", NMOS, "Q_N", "Y", "foot2", "VSS", "tree"),
-    Device("MT9", NMOS, "Q", "Y_N", "foot3", "VSS", "tree"),
+    Device("MH2", PMOS, "Q", "PHI", "VDDP", "VDD", "header"),
+    Device("MH3", PMOS, "Q_N", "PHI", "VDDP", "VDD", "header"),
+    Device("MT8", NMOS, "Q", "Y_N", "foot2", "VSS", "tree"),
+    Device("MT9", NMOS, "Q_N", "Y", "foot3", "VSS", "tree"),
     Device("MF2", NMOS, "foot2", "PHIB", "VSSP", "VSS", "footer"),
     Device("MF3", NMOS, "foot3", "PHIB", "VSSP", "VSS", "footer"),
-    Device("MBN2", NMOS, "Q_N", "Q", "PHIB", "VSS", "boost_n"),
-    Device("MBN3", NMOS, "Q", "Q_N", "PHIB", "VSS", "boost_n"),
-    Device("MBP2", PMOS, "Q_N", "Q", "PHI", "VDD", "boost_p"),
-    Device("MBP3", PMOS, "Q", "Q_N", "PHI", "VDD", "boost_p"),
+    Device("MBN2", NMOS, "Q", "Q_N", "PHIB", "VSS", "boost_n"),
+    Device("MBN3", NMOS, "Q_N", "Q", "PHIB", "VSS", "boost_n"),
+    Device("MBP2", PMOS, "Q", "Q_N", "PHI", "VDD", "boost_p"),
+    Device("MBP3", PMOS, "Q_N", "Q", "PHI", "VDD", "boost_p"),
 )
 
 # V_C TAP
