@@ -194,7 +194,8 @@ def test_length_just_past_each_limit_fails_naming_it(group, length, limit):
 
 def test_length_past_its_limit_fails_on_the_command_line(tmp_path):
     table = (ROOT / "cells" / "sizes.toml").read_text()
-    table, count = re.subn(r"^(footer\s*=\s*{ w = [0-9.]+, l = )[0-9.]+", r"\g<1>0.305", table, flags=re.MULTILINE)
+    table, count = re.subn(r"^(footer\s*=\s*{ w = [0-9.]+, l = )[0-9.]+", r"\g<1>0.305", table, count=1,
+                          flags=re.MULTILINE)
     assert count == 1
     (tmp_path / "sizes.toml").write_text(table)
     result = generator("--out", str(tmp_path / "out"), "--sizes", str(tmp_path / "sizes.toml"), "--tcl-only", *CELLS)

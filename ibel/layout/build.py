@@ -6,12 +6,13 @@ import sys
 from pathlib import Path
 
 from ibel import circuits
-from ibel.layout import inverter, lef, magic, vctap
+from ibel.layout import inverter, latch, lef, magic, vctap
 from ibel.layout.shapes import GeometryError
 
 KITS = ("ihp-sg13g2",)
 
-DRAWERS = {**{cell: inverter.draw for cell in inverter.MASTERS}, **{cell: vctap.draw for cell in vctap.CELLS}}
+DRAWERS = {**{cell: inverter.draw for cell in inverter.MASTERS}, **{cell: latch.draw for cell in latch.MASTERS},
+           **{cell: vctap.draw for cell in vctap.CELLS}}
 
 
 def generate(cells, out, pdk_root, run_magic=True, sizes=None):

@@ -13,7 +13,7 @@ contacts can sit just above the tree beside taller neighbours.
 """
 
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ibel import circuits
 from ibel.layout.rules import (
@@ -54,6 +54,20 @@ ROW_C = 640
 ROW_INPUT = 240
 ROW_TOP = 240  # above PMOS_TOP
 
+# Tree gates of a side with routes may take their contacts on two lanes above
+# row C, where no PMOS lies over them, and leave the side along them.
+LANES = {"lane1": 2300, "lane2": 2680}
+# Metal3 channels between the rails and the clock tracks, for nets that cross
+# a stage's centre: one below track 1, two between the tracks and one above
+# track 2.
+CHANNELS = {"low": 730, "middle_low": 1680, "middle_high": 2090, "top": 3050}
+CHANNEL_HALF = 100
+PIN_BOTTOM = 400  # a pin column of a side with routes runs down to here
+M2_MIN_LENGTH = 720  # a Metal2 stub of one wire width meets the area rule
+# A side with routes drops Metal2 between its gates, which needs this pitch
+# whatever its gates' lengths.
+ROUTED_PITCH = 630
+
 # HALF SIZES
 PAD_HALF = 145  # Metal1 over diffusion contacts, wide enough for the area rule
 VIA_M1_HALF = (145, 105)  # Metal1 endcap along x
@@ -64,6 +78,7 @@ GATE_M1_HALF = (130, 80)
 WIRE_HALF = 80
 CONT_HALF = CONT // 2
 VIA_HALF = VIA // 2 + MAGIC_VIA_BORDER
+VIA_SPACE = 220  # V1.b, V2.b
 
 # Columns outside the chains on each side: the PHI riser one gate pitch out,
 # the A or A_N pin column a pitch beyond it, and the PHIB riser outermost.
@@ -102,11 +117,24 @@ class Part:
 
 
 @dataclass(frozen=True)
+class Route:
+    """Where a tree input of a side with routes takes its gate contact, and how it leaves it."""
+    row: str  # "input", "lane1" or "lane2"
+    exit: str  # "pin", "drop" (to a Metal3 channel or up to a lane), "out" (joined by the cell) or "connector"
+    rank: int = 0  # the pin-region column of a pin or connector, counted outwards
+    channel: str = ""  # of a drop: a channel, or a lane that the cell joins further
+
+
+@dataclass(frozen=True)
 class Side:
     output: str
-    foot: str
+    foot: str  # None where every foot is a single diffusion column and needs no wire
     nmos: tuple  # Parts from the centre outwards
     pmos: tuple
+    routes: dict = field(default_factory=dict)  # input net: Route; empty for the two-input wiring
+    clock_row: str = "row_c"  # the row of the footer contacts and their clock wire
+    extra_pins: tuple = ()  # (net, rank, channel) pins that reach a Metal3 channel only
+    columns: int = 0  # pin-region columns of a side with routes
 
     @property
     def inputs(self):
@@ -121,6 +149,7 @@ class Gate:
     masters: dict  # cell name: the clock track that PHI taps
     pins: tuple
     sides: dict
+    clocks: tuple = ("PHI", "PHIB")  # of the boost NMOS sources and footers, and of the boost PMOS and headers
 
 
 @dataclass(frozen=True)
@@ -216,13 +245,17 @@ def cut_centres(low, high, what):
 
 
 class Floorplan:
-    def __init__(self, gate, cell, sizes=None):
+    def __init__(self, gate, cell, sizes=None, origin=0):
         if cell not in gate.masters:
             raise KeyError(f"unknown cell '{cell}'; known cells: {', '.join(sorted(gate.masters))}")
         self.gate = gate
         self.cell = cell
-        self.phi_track = TRACKS[gate.masters[cell]]
-        self.phib_track = TRACKS[3 - gate.masters[cell]]
+        self.nc, self.pc = gate.clocks
+        tracks = {"PHI": TRACKS[gate.masters[cell]], "PHIB": TRACKS[3 - gate.masters[cell]]}
+        self.phi_track = tracks[self.nc]
+        self.phib_track = tracks[self.pc]
+        self.channel_points = {}  # (net, channel): Metal2 drop positions
+        self.route_ends = {}  # (side, net): (x, y) where a route leaves for the cell to join
         self.groups = group_sizes(cell, gate.family, sizes)
         self.devices = {side: self.side_devices(side) for side in (-1, 1)}
 
@@ -230,6 +263,8 @@ class Floorplan:
         # columns stay one above the other.
         self.longest = max(size[2] for size in self.groups.values())
         self.pitch = 2 * CONT_GATE_SPACE + CONT + self.longest + PITCH_SPARE
+        if any(description.routes for description in gate.sides.values()):
+            self.pitch = max(self.pitch, ROUTED_PITCH)
         boost = {role: {device.fingers for device in self.of_role(role)} for role in ("boost_n", "boost_p")}
         if len(boost["boost_n"] | boost["boost_p"]) != 1:
             raise GeometryError(
@@ -237,10 +272,17 @@ class Floorplan:
                 f"the boost pair's gates run as straight poly from NMOS to PMOS, so both need the same count")
 
         for side, description in gate.sides.items():
+            if description.routes:
+                missing = [net for net in description.inputs if net not in description.routes]
+                if missing:
+                    raise GeometryError(f"{cell}: the {'left' if side < 0 else 'right'} side gives no route for "
+                                        f"{missing[0]}")
+                continue
             if len(description.inputs) not in (1, 2):
                 raise GeometryError(f"{cell}: the {'left' if side < 0 else 'right'} tree has {len(description.inputs)} "
                                     f"inputs; the template wires one or two tree inputs a side")
-        self.input_count = max(len(description.inputs) for description in gate.sides.values())
+        self.input_count = max(description.columns if description.routes else len(description.inputs)
+                               for description in gate.sides.values())
 
         self.width_of = {role: max(device.width for device in self.of_role(role)) for role in NMOS_ROLES + PMOS_ROLES}
         self.nmos_top = NMOS_BOTTOM + max(self.width_of[role] for role in NMOS_ROLES)
@@ -260,17 +302,30 @@ class Floorplan:
         self.reach = reach
         half = reach * self.pitch + self.pitch + self.input_count * PIN_STEP + PHIB_STEP + SIDE_MARGIN
         self.width = -(-(2 * half) // SITE_WIDTH) * SITE_WIDTH
-        self.centre = self.width // 2
+        self.origin = origin
+        self.centre = origin + self.width // 2
         self.phi_riser = {side: self.centre + side * (reach + 1) * self.pitch for side in (-1, 1)}
         # The inner input runs on the input row to the outer pin column, under
         # the inner pin column, which the outer input reaches on row B.
         self.pin_column = {}
         for side, description in gate.sides.items():
             inputs = description.inputs
+            if description.routes:
+                for net, route in description.routes.items():
+                    if route.exit in ("pin", "connector"):
+                        self.pin_column[side, net] = self.rank_column(side, route.rank)
+                for net, rank, _ in description.extra_pins:
+                    self.pin_column[side, net] = self.rank_column(side, rank)
+                continue
             for rank, net in enumerate(inputs):
                 self.pin_column[side, net] = self.phi_riser[side] + side * (len(inputs) - rank) * PIN_STEP
         self.phib_riser = {side: self.phi_riser[side] + side * (self.input_count * PIN_STEP + PHIB_STEP)
                            for side in (-1, 1)}
+
+    def rank_column(self, side, rank):
+        if not 0 <= rank < self.input_count:
+            raise GeometryError(f"{self.cell}: pin-region column {rank} is past the {self.input_count} columns a side")
+        return self.phi_riser[side] + side * (rank + 1) * PIN_STEP
 
     # SIDES
     def side_devices(self, side):
@@ -294,8 +349,8 @@ class Floorplan:
         nmos, pmos = self.devices[side]
         problems = []
         candidates = []
-        for order, (n_chain, p_chain) in enumerate(itertools.product(chain_options(nmos, "PHI"),
-                                                                     chain_options(pmos, "PHIB"))):
+        for order, (n_chain, p_chain) in enumerate(itertools.product(chain_options(nmos, self.nc),
+                                                                     chain_options(pmos, self.pc))):
             problem = self.collision(side, n_chain, p_chain)
             if problem:
                 problems.append(problem)
@@ -314,13 +369,13 @@ class Floorplan:
         if "boost_n" not in roles:
             # The input wires cross the tree and footer columns just above the tree
             width = min(width, self.width_of["tree"])
-        if chain.nets[index] == "PHI":
+        if chain.nets[index] == self.nc:
             width = min(width, CLOCK_CONTACT_SPAN)
         return NMOS_BOTTOM, NMOS_BOTTOM + width
 
     def pmos_span(self, chain, index):
         width = min(slot.width for slot in self.adjacent(chain, index))
-        if chain.nets[index] == "PHIB":
+        if chain.nets[index] == self.pc:
             width = min(width, CLOCK_CONTACT_SPAN)
         return PMOS_TOP - width, PMOS_TOP
 
@@ -336,9 +391,10 @@ class Floorplan:
         top_cut, low_cut = cuts[-1], cuts[0]
         if net == "VSSP":
             return EDGE_M2_GAP, low_cut + VIA_M2_END
-        tops = {"PHI": max(TRACKS.values()) + VIA_M2_END}
+        tops = {self.nc: max(TRACKS.values()) + VIA_M2_END}
         for description in self.gate.sides.values():
-            tops[description.foot] = FOOT_Y + VIA_M2_END
+            if description.foot:
+                tops[description.foot] = FOOT_Y + VIA_M2_END
             tops[description.output] = self.output_row(description.output) + VIA_M2_END
         if net not in tops:
             return None  # a node inside a tree, on a column of its own
@@ -350,7 +406,7 @@ class Floorplan:
         cuts = cut_centres(low, high, f"{self.cell} PMOS {net}")
         if net == "VDDP":
             return cuts[-1] - VIA_M2_END, ROW_HEIGHT - EDGE_M2_GAP
-        if net == "PHIB":
+        if net == self.pc:
             return None  # reaches the PHIB wire above on Metal1
         return self.output_row(net) - VIA_M2_END, cuts[0] + VIA_M2_END
 
@@ -363,21 +419,38 @@ class Floorplan:
 
     def input_row(self, side, net):
         """The inner input's contact sits on the input row, the outer one's on row B."""
-        return (self.row_input, self.row_b)[self.gate.sides[side].inputs.index(net)]
+        description = self.gate.sides[side]
+        if description.routes:
+            row = description.routes[net].row
+            if row == "input":
+                return self.row_input
+            if row not in LANES:
+                raise GeometryError(f"{self.cell}: input {net} asks for row {row}; the rows are input, "
+                                    f"{', '.join(LANES)}")
+            return LANES[row]
+        return (self.row_input, self.row_b)[description.inputs.index(net)]
+
+    def clock_row(self, side):
+        """Footer contacts sit on row C, or on row B where a side asks for it."""
+        rows = {"row_c": self.row_c, "row_b": self.row_b}
+        name = self.gate.sides[side].clock_row
+        if name not in rows:
+            raise GeometryError(f"{self.cell}: clock_row {name!r} is neither row_c nor row_b")
+        return rows[name]
 
     def nmos_poly_top(self, device, side):
         if device.role == "tree":
             return self.input_row(side, device.gate) + POLY_PAD_HALF
         if device.role == "footer":
-            return self.row_c + POLY_PAD_HALF
+            return self.clock_row(side) + POLY_PAD_HALF
         return PMOS_TOP + GATE_ENDCAP  # boost gates run straight up
 
     def collision(self, side, n_chain, p_chain):
         # a node inside a tree has no wiring, so it may take one column only
         description = self.gate.sides[side]
-        wired = {"PHI", "VSSP", description.output, description.foot}
-        for net in set(n_chain.nets) - wired:
-            if n_chain.nets.count(net) > 1:
+        wired = {self.nc, "VSSP", description.output} | ({description.foot} if description.foot else set())
+        for net in dict.fromkeys(n_chain.nets):
+            if net not in wired and n_chain.nets.count(net) > 1:
                 return f"the tree's node {net} falls on {n_chain.nets.count(net)} columns"
 
         # Metal2 in the same column
@@ -409,7 +482,7 @@ class Floorplan:
             return "the boost gates do not line up"
 
         # the outer input's wire on row B must clear what row B already carries on this side
-        if len(description.inputs) == 2:
+        if len(description.inputs) == 2 and not description.routes:
             outer = description.inputs[1]
             contact = max(index for index, slot in enumerate(n_chain.slots) if slot and slot.gate == outer)
             start = (2 * contact + 1) * self.pitch // 2 - GATE_M1_HALF[0]
@@ -516,11 +589,14 @@ class Floorplan:
         return centres[0], centres[-1], pad
 
     # DRAWING
-    def draw(self):
+    def draw(self, drawing=None):
+        """The whole cell, or with a drawing given, this stage's shapes only, for a cell of several stages."""
         width = self.width
-        drawing = Drawing(self.cell, width, ROW_HEIGHT, list(self.gate.pins))
-
-        row_frame(drawing)
+        standalone = drawing is None
+        if standalone:
+            drawing = Drawing(self.cell, width, ROW_HEIGHT, list(self.gate.pins))
+            row_frame(drawing)
+        pin_names = {pin.name for pin in self.gate.pins}
 
         # diffusion, contacts and their Metal1
         cuts = {}
@@ -547,7 +623,7 @@ class Floorplan:
                 if slot.role == "tree":
                     tree_gates.append((slot.gate, x))
                 else:
-                    self.poly_contact(drawing, x, self.row_c, "PHI")
+                    self.poly_contact(drawing, x, self.clock_row(side), self.nc)
                     footer_contacts[side].append(x)
             # each input's fingers share a poly bar with one contact at the outer end
             for net in self.gate.sides[side].inputs:
@@ -565,10 +641,12 @@ class Floorplan:
                     continue
                 drawing.add("poly", x - half, PMOS_TOP - slot.width - GATE_ENDCAP, x + half,
                             self.row_top + POLY_PAD_HALF)
-                self.poly_contact(drawing, x, self.row_top, "PHIB")
+                self.poly_contact(drawing, x, self.row_top, self.pc)
 
         # inputs: along their rows out to a pin column each
         for side in (-1, 1):
+            if self.gate.sides[side].routes:
+                continue
             for net in self.gate.sides[side].inputs:
                 row = self.input_row(side, net)
                 low, high = row - WIRE_HALF, row + WIRE_HALF
@@ -615,13 +693,16 @@ class Floorplan:
             row = rows[net]
             drawing.add("m1", min(xs) - VIA_M1_HALF[0], row - WIRE_HALF, max(xs) + VIA_M1_HALF[0],
                         row + WIRE_HALF, net)
-            drawing.label(net, "m1", self.centre - self.pitch // 2, row - WIRE_HALF, self.centre + self.pitch // 2,
-                          row + WIRE_HALF)
+            if net in pin_names:
+                drawing.label(net, "m1", self.centre - self.pitch // 2, row - WIRE_HALF,
+                              self.centre + self.pitch // 2, row + WIRE_HALF)
 
         # feet: every foot column of a side up to its own Metal3 wire between the clock tracks
         for side, (n_chain, _) in self.sides.items():
             n_cuts = cuts[side][0]
             net = self.gate.sides[side].foot
+            if not net:
+                continue
             feet = []
             for index, column_net in enumerate(n_chain.nets):
                 if column_net != net:
@@ -673,42 +754,50 @@ class Floorplan:
         for side, (n_chain, _) in self.sides.items():
             n_cuts = cuts[side][0]
             for index, net in enumerate(n_chain.nets):
-                if net != "PHI" or (index == 0 and side > 0):
+                if net != self.nc or (index == 0 and side > 0):
                     continue
                 x = self.x(side, index)
-                self.via1(drawing, x, n_cuts[index][1], "PHI")
-                drawing.add("m2", x - VIA_M2_HALF, n_cuts[index][1] - VIA_M2_END, x + VIA_M2_HALF, top, "PHI")
+                self.via1(drawing, x, n_cuts[index][1], self.nc)
+                drawing.add("m2", x - VIA_M2_HALF, n_cuts[index][1] - VIA_M2_END, x + VIA_M2_HALF, top, self.nc)
                 phi_columns.append(x)
         bottom = min(self.row_c, min(TRACKS.values())) - VIA_M2_END
         for side in (-1, 1):
             x = self.phi_riser[side]
-            drawing.add("m2", x - VIA_M2_HALF, bottom, x + VIA_M2_HALF, top, "PHI")
+            drawing.add("m2", x - VIA_M2_HALF, bottom, x + VIA_M2_HALF, top, self.nc)
             phi_columns.append(x)
             if footer_contacts[side]:
+                row = self.clock_row(side)
                 inner = min(footer_contacts[side], key=abs_from(self.centre))
                 x0, x1 = sorted((inner - side * GATE_M1_HALF[0], x + side * VIA_M1_HALF[0]))
-                drawing.add("m1", x0, self.row_c - WIRE_HALF, x1, self.row_c + WIRE_HALF, "PHI")
-                self.via1(drawing, x, self.row_c, "PHI")
+                drawing.add("m1", x0, row - WIRE_HALF, x1, row + WIRE_HALF, self.nc)
+                self.via1(drawing, x, row, self.nc)
         for x in phi_columns:
-            self.via2(drawing, x, self.phi_track, "PHI")
+            self.via2(drawing, x, self.phi_track, self.nc)
 
         # PHIB: boost sources up to a Metal1 wire over the PMOS that joins the
         # header gates, with a riser at each end
         for side, (_, p_chain) in self.sides.items():
             p_cuts = cuts[side][1]
             for index, net in enumerate(p_chain.nets):
-                if net != "PHIB" or (index == 0 and side > 0):
+                if net != self.pc or (index == 0 and side > 0):
                     continue
                 x = self.x(side, index)
-                drawing.add("m1", x - PAD_HALF, p_cuts[index][2][0], x + PAD_HALF, self.row_top, "PHIB")
+                drawing.add("m1", x - PAD_HALF, p_cuts[index][2][0], x + PAD_HALF, self.row_top, self.pc)
         drawing.add("m1", self.phib_riser[-1] - VIA_M1_HALF[0], self.row_top - WIRE_HALF,
-                    self.phib_riser[1] + VIA_M1_HALF[0], self.row_top + WIRE_HALF, "PHIB")
+                    self.phib_riser[1] + VIA_M1_HALF[0], self.row_top + WIRE_HALF, self.pc)
         for side in (-1, 1):
             x = self.phib_riser[side]
-            self.via1(drawing, x, self.row_top, "PHIB")
+            self.via1(drawing, x, self.row_top, self.pc)
             drawing.add("m2", x - VIA_M2_HALF, min(TRACKS.values()) - VIA_M2_END, x + VIA_M2_HALF,
-                        self.row_top + VIA_M2_END, "PHIB")
-            self.via2(drawing, x, self.phib_track, "PHIB")
+                        self.row_top + VIA_M2_END, self.pc)
+            self.via2(drawing, x, self.phib_track, self.pc)
+
+        # inputs of sides with routes, once every riser is in place
+        for side in (-1, 1):
+            if self.gate.sides[side].routes:
+                self.draw_routes(drawing, side, tree_contact)
+        if not standalone:
+            return drawing
 
         # Metal3 rails and clock tracks
         drawing.add("m3", 0, -M3_RAIL_HALF, width, M3_RAIL_HALF, "VSSP")
@@ -727,6 +816,157 @@ class Floorplan:
         drawing.labels.sort(key=lambda item: order.index(item[0]))
         return drawing
 
+
+    # ROUTES
+    def draw_routes(self, drawing, side, tree_contact):
+        """Each tree input of a side with routes from its gate contact: to a pin, a channel, a connector or the cell."""
+        description = self.gate.sides[side]
+        for net in description.inputs:
+            route = description.routes[net]
+            x, row = tree_contact[side, net], self.input_row(side, net)
+            if route.exit == "drop":
+                column = self.drop(drawing, net, x, row, route.channel)
+                if route.channel in LANES:
+                    self.route_ends[side, net] = (column, LANES[route.channel])
+            elif route.exit in ("pin", "connector"):
+                column = self.pin_column[side, net]
+                x0, x1 = sorted((x, column + side * PAD_HALF))
+                drawing.add("m1", x0, row - WIRE_HALF, x1, row + WIRE_HALF, net)
+                if route.exit == "pin":
+                    if route.row != "input":
+                        raise GeometryError(f"{self.cell}: pin {net} must leave on the input row")
+                    pin = (column - PAD_HALF, PIN_BOTTOM, column + PAD_HALF, row + WIRE_HALF)
+                    drawing.add("m1", *pin, net)
+                    drawing.label(net, "m1", *pin)
+                else:
+                    self.route_ends[side, net] = (column, row)
+            elif route.exit == "out":
+                self.route_ends[side, net] = (x, row)
+            else:
+                raise GeometryError(f"{self.cell}: input {net} has exit {route.exit!r}; the exits are pin, drop, "
+                                    f"connector and out")
+        for net, rank, channel in description.extra_pins:
+            self.channel_pin(drawing, net, self.pin_column[side, net], channel)
+
+    def channel_pin(self, drawing, net, x, channel):
+        """A pin column in the pin region that reaches a channel on Metal2 alone."""
+        y = self.channel_y(channel)
+        if y < FOOT_Y:
+            pin, via = (PIN_BOTTOM, y + VIA + 2 * VIA_M2_END), y + VIA_M2_END + VIA_HALF + 60
+        else:
+            pin, via = (LANES["lane1"], self.row_top - WIRE_HALF - M1_SPACE), LANES["lane1"] + VIA_M1_HALF[1]
+            pin = (pin[0] - WIRE_HALF, pin[1])
+        drawing.add("m1", x - PAD_HALF, pin[0], x + PAD_HALF, pin[1], net)
+        drawing.label(net, "m1", x - PAD_HALF, pin[0], x + PAD_HALF, pin[1])
+        self.stub(drawing, x, via, y, net, channel)
+
+    @staticmethod
+    def channel_y(channel):
+        if channel in LANES:
+            return LANES[channel]
+        if channel not in CHANNELS:
+            raise GeometryError(f"no Metal3 channel or lane {channel!r}; the channels are {', '.join(CHANNELS)} "
+                                f"and the lanes {', '.join(LANES)}")
+        return CHANNELS[channel]
+
+    @staticmethod
+    def spans(y_via1, y_channel):
+        """Metal2 spans from a via to a channel, long enough for the area rule, grown away from the channel first."""
+        low, high = sorted((y_via1, y_channel))
+        low, high = low - VIA_M2_END, high + VIA_M2_END
+        short = M2_MIN_LENGTH - (high - low)
+        if short <= 0:
+            return [(low, high)]
+        away = [(low, high + short), (low - short, high)]
+        return away if y_via1 > y_channel else away[::-1]
+
+    def stub(self, drawing, x, y_via1, y_channel, net, channel, span=None):
+        """Via1 at y_via1, Metal2 to the channel and Via2 onto it; Metal2 long enough for the area rule."""
+        self.via1(drawing, x, y_via1, net)
+        low, high = span or self.spans(y_via1, y_channel)[0]
+        drawing.add("m2", x - VIA_M2_HALF, low, x + VIA_M2_HALF, high, net)
+        if channel in LANES:
+            self.via1(drawing, x, y_channel, net)
+            return
+        self.via2(drawing, x, y_channel, net)
+        self.channel_points.setdefault((net, channel), []).append(x)
+
+    def drop(self, drawing, net, x, row, channel, reach=None):
+        """From Metal1 on a row at x to a channel, at the nearest column where its Metal2 and via pad fit."""
+        y = self.channel_y(channel)
+        reach = self.pitch if reach is None else reach
+        # the via pad may sit a little off the row, clear of the contact pads below it
+        for lift in (0, 25, 50, -25, -50):
+            via = row + lift
+            for step, (low, high) in itertools.product(range(0, reach // GRID + 1), self.spans(via, y)):
+                for sign in ((1,) if step == 0 else (1, -1)):
+                    column = x + sign * step * GRID
+                    pad = (min(x, column) - VIA_M1_HALF[0], via - VIA_M1_HALF[1], max(x, column) + VIA_M1_HALF[0],
+                           via + VIA_M1_HALF[1])
+                    # a pad of one via grows along the row to the area rule
+                    short = -(-M1_MIN_AREA // (2 * VIA_M1_HALF[1])) - (pad[2] - pad[0])
+                    if short > 0:
+                        grow = -(-short // (2 * GRID)) * GRID
+                        pad = (pad[0] - grow, pad[1], pad[2] + grow, pad[3])
+                    landing = (column - VIA_M1_HALF[0], y - VIA_M1_HALF[1], column + VIA_M1_HALF[0], y + VIA_M1_HALF[1])
+                    cuts = [(column, via, "via1"), (column, y, "via1" if channel in LANES else "via2")]
+                    if self.clear(drawing, "m1", pad, M1_SPACE, net) and self.clear(
+                            drawing, "m2", (column - VIA_M2_HALF, low, column + VIA_M2_HALF, high), M2_SPACE, net) \
+                            and (channel not in LANES or self.clear(drawing, "m1", landing, M1_SPACE, net)) \
+                            and all(self.clear(drawing, layer, (cx - VIA_HALF, cy - VIA_HALF, cx + VIA_HALF, cy + VIA_HALF),
+                                               VIA_SPACE, None) for cx, cy, layer in cuts):
+                        drawing.add("m1", *pad, net)
+                        self.stub(drawing, column, via, y, net, channel, (low, high))
+                        return column
+        raise GeometryError(f"{self.cell}: no column within {reach / 1000:.3f} um of x = {x / 1000:.3f} um takes "
+                            f"{net} from its row down or up to the {channel} channel")
+
+    @staticmethod
+    def clear(drawing, layer, box, space, net):
+        """True where the box keeps its spacing from every shape of the layer; shapes of its own net may overlap it."""
+        x0, y0, x1, y1 = box
+        for rect in drawing.rects:
+            if rect.layer != layer:
+                continue
+            if rect.net == net and rect.x0 < x1 and x0 < rect.x1 and rect.y0 < y1 and y0 < rect.y1:
+                continue
+            if rect.x0 < x1 + space and x0 < rect.x1 + space and rect.y0 < y1 + space and y0 < rect.y1 + space:
+                return False
+        return True
+
+
+def channel_wires(drawing, floorplans):
+    """One Metal3 wire along each channel from the first to the last drop of its net."""
+    points = {}
+    for floorplan in floorplans:
+        for key, xs in floorplan.channel_points.items():
+            points.setdefault(key, []).extend(xs)
+    taken = {}
+    for (net, channel), xs in sorted(points.items()):
+        if len(xs) < 2:
+            raise GeometryError(f"{drawing.name}: {net} reaches the {channel} channel at one point only")
+        span = (min(xs) - VIA_M2_END, max(xs) + VIA_M2_END)
+        for other, other_span in taken.get(channel, []):
+            if span[0] < other_span[1] + M2_SPACE and other_span[0] < span[1] + M2_SPACE:
+                raise GeometryError(f"{drawing.name}: {net} and {other} both need the {channel} channel")
+        taken.setdefault(channel, []).append((net, span))
+        y = CHANNELS[channel]
+        drawing.add("m3", span[0], y - CHANNEL_HALF, span[1], y + CHANNEL_HALF, net)
+
+
+def rails(drawing, phi_track, phib_track):
+    """The Metal3 rails and clock tracks of a row cell, with their port labels."""
+    width = drawing.width
+    drawing.add("m3", 0, -M3_RAIL_HALF, width, M3_RAIL_HALF, "VSSP")
+    drawing.add("m3", 0, ROW_HEIGHT - M3_RAIL_HALF, width, ROW_HEIGHT + M3_RAIL_HALF, "VDDP")
+    drawing.add("m3", 0, phi_track - TRACK_HALF, width, phi_track + TRACK_HALF, "PHI")
+    drawing.add("m3", 0, phib_track - TRACK_HALF, width, phib_track + TRACK_HALF, "PHIB")
+    drawing.label("PHI", "m3", 0, phi_track - TRACK_HALF, width, phi_track + TRACK_HALF)
+    drawing.label("PHIB", "m3", 0, phib_track - TRACK_HALF, width, phib_track + TRACK_HALF)
+    drawing.label("VDDP", "m3", 0, ROW_HEIGHT - M3_RAIL_HALF, width, ROW_HEIGHT)
+    drawing.label("VSSP", "m3", 0, 0, width, M3_RAIL_HALF)
+    drawing.label("VDD", "m1", 0, ROW_HEIGHT - RAIL_HALF, width, ROW_HEIGHT)
+    drawing.label("VSS", "m1", 0, 0, width, RAIL_HALF)
 
 def row_frame(drawing):
     """N-well, well and substrate taps and the Metal1 rails of a row cell."""

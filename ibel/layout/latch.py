@@ -1,0 +1,133 @@
+"""boost_lat_1 and boost_lat_1_r on the row template: a mux stage on PHI beside its feedback buffer on PHIB.
+
+    mux, each side from the centre outwards
+    NMOS  PHI |MBN| out |MBN| PHI  VSSP |MF hold| foot |EN_N| hold |stored| out |EN| load |data| foot |MF load| VSSP
+    PMOS  PHIB |MBP| out |MBP| PHIB  VDDP |MH| out
+
+    buffer, each side from the centre outwards
+    NMOS  PHIB |MBN| out |MBN| PHIB  out |MT| foot |MF| VSSP
+    PMOS  PHI |MBP| out |MBP| PHI  VDDP |MH| out
+"""
+
+from ibel.layout.rules import ROW_HEIGHT, SITE_WIDTH
+from ibel.layout.shapes import Drawing, Pin
+from ibel.layout.template import (
+    LANES, PAD_HALF, VIA_M1_HALF, WIRE_HALF, Floorplan, Gate, Part, Route, Side, channel_wires, rails, row_frame,
+)
+
+PINS = (
+    Pin("D", "INPUT", "SIGNAL"),
+    Pin("D_N", "INPUT", "SIGNAL"),
+    Pin("EN", "INPUT", "SIGNAL"),
+    Pin("EN_N", "INPUT", "SIGNAL"),
+    Pin("Y", "OUTPUT", "SIGNAL"),
+    Pin("Y_N", "OUTPUT", "SIGNAL"),
+    Pin("PHI", "INPUT", "CLOCK"),
+    Pin("PHIB", "INPUT", "CLOCK"),
+    Pin("VDDP", "INOUT", "POWER"),
+    Pin("VSSP", "INOUT", "GROUND"),
+    Pin("VDD", "INOUT", "POWER", "ABUTMENT"),
+    Pin("VSS", "INOUT", "GROUND", "ABUTMENT"),
+)
+MASTERS = {"boost_lat_1": 1, "boost_lat_1_r": 2}  # the clock track that PHI taps
+GROUPS = ("header", "tree", "footer", "boost_n", "boost_p")
+
+
+# MUX ON PHI
+# EN and EN_N cross the centre on the top and low channels, and Q_N comes
+# from the far end of the buffer on a middle one; Q rises to lane 1 and
+# arrives from the buffer next door along it.
+def mux_side(number, output, other, data, stored):
+    first = 4 * number
+    load, hold = f"load{number}", f"hold{number}"
+    load_foot, hold_foot = f"foot{number}", f"foot{number + 4}"
+    stored_route = Route("input", "drop", channel="middle_high" if number == 0 else "lane1")
+    extra = ("EN", 1, "top") if number == 0 else ("EN_N", 1, "low")
+    return Side(
+        output=output, foot=None,
+        nmos=(Part(f"MBN{number}", "boost_n", ("PHI", output), other),
+              Part(f"MT{first + 2}", "tree", (output, hold), "EN_N"),
+              Part(f"MT{first + 3}", "tree", (hold, hold_foot), stored),
+              Part(f"MF{number + 4}", "footer", (hold_foot, "VSSP"), "PHI"),
+              Part(f"MF{number}", "footer", ("VSSP", load_foot), "PHI"),
+              Part(f"MT{first + 1}", "tree", (load_foot, load), data),
+              Part(f"MT{first}", "tree", (load, output), "EN")),
+        pmos=(Part(f"MBP{number}", "boost_p", ("PHIB", output), other),
+              Part(f"MH{number}", "header", (output, "VDDP"), "PHIB")),
+        routes={"EN_N": Route("input", "drop", channel="low"), stored: stored_route, data: Route("input", "pin"),
+                "EN": Route("lane2", "drop", channel="top")},
+        clock_row="row_b" if number == 0 else "row_c", extra_pins=(extra,), columns=2,
+    )
+
+
+MUX = Gate("boost_lat_1", MASTERS, PINS, {-1: mux_side(0, "Y", "Y_N", "D_N", "Q_N"), 1: mux_side(1, "Y_N", "Y", "D", "Q")})
+
+
+# BUFFER ON PHIB
+# Its left side drives Q back into the mux on lane 1 and takes Y_N on row B;
+# its right side takes Y and sends Q_N on the middle channels.
+def buffer_side(number, output, other, data, clock_row, route):
+    foot = f"foot{number}"
+    return Side(
+        output=output, foot=None,
+        nmos=(Part(f"MBN{number}", "boost_n", ("PHIB", output), other),
+              Part(f"MT{number + 6}", "tree", (output, foot), data),
+              Part(f"MF{number}", "footer", (foot, "VSSP"), "PHIB")),
+        pmos=(Part(f"MBP{number}", "boost_p", ("PHI", output), other),
+              Part(f"MH{number}", "header", (output, "VDDP"), "PHI")),
+        routes={data: route}, clock_row=clock_row, columns=2,
+    )
+
+
+BUFFER = Gate("boost_lat_1", MASTERS, PINS, {
+    -1: buffer_side(2, "Q", "Q_N", "Y_N", "row_b", Route("input", "connector", rank=0)),
+    1: buffer_side(3, "Q_N", "Q", "Y", "row_c", Route("input", "connector", rank=1)),
+}, clocks=("PHIB", "PHI"))
+
+
+def floorplans(cell, sizes=None):
+    mux = Floorplan(MUX, cell, sizes)
+    return mux, Floorplan(BUFFER, cell, sizes, origin=mux.width)
+
+
+def draw(cell, sizes=None):
+    mux, buffer = floorplans(cell, sizes)
+    drawing = Drawing(cell, mux.width + buffer.width, ROW_HEIGHT, list(PINS))
+    row_frame(drawing)
+    mux.draw(drawing)
+    buffer.draw(drawing)
+
+    # Y down from its row to a middle channel, and up from the buffer's right connector
+    mux.drop(drawing, "Y", mux.centre - 3 * mux.pitch, mux.row_c, "middle_low", reach=2 * mux.pitch)
+    x, row = buffer.route_ends[1, "Y"]
+    buffer.drop(drawing, "Y", x, row, "middle_low", reach=0)
+
+    # Q_N along its row B to the buffer's inner right column, up to the other middle channel
+    column = buffer.rank_column(1, 0)
+    drawing.add("m1", buffer.centre, buffer.row_b - WIRE_HALF, column + VIA_M1_HALF[0], buffer.row_b + WIRE_HALF,
+                "Q_N")
+    buffer.drop(drawing, "Q_N", column, buffer.row_b, "middle_high", reach=0)
+
+    # Y_N along row B into the buffer's left connector, down to its input row
+    x, row = buffer.route_ends[-1, "Y_N"]
+    drawing.add("m1", mux.centre, mux.row_b - WIRE_HALF, x + PAD_HALF, mux.row_b + WIRE_HALF, "Y_N")
+    drawing.add("m1", x - PAD_HALF, row - WIRE_HALF, x + PAD_HALF, mux.row_b + WIRE_HALF, "Y_N")
+
+    # Q along the buffer's row C to the same column, up to lane 1 and back into the mux
+    lane = LANES["lane1"]
+    drawing.add("m1", x - PAD_HALF, buffer.row_c - WIRE_HALF, buffer.centre, buffer.row_c + WIRE_HALF, "Q")
+    drawing.add("m1", x - PAD_HALF, buffer.row_c - WIRE_HALF, x + PAD_HALF, lane + WIRE_HALF, "Q")
+    start, _ = mux.route_ends[1, "Q"]
+    drawing.add("m1", start, lane - WIRE_HALF, x + PAD_HALF, lane + WIRE_HALF, "Q")
+
+    channel_wires(drawing, (mux, buffer))
+    rails(drawing, mux.phi_track, mux.phib_track)
+    order = [pin.name for pin in PINS]
+    drawing.labels.sort(key=lambda item: order.index(item[0]))
+    return drawing
+
+
+def cell_sites(table):
+    """Width of boost_lat_1 in sites for one [boost_lat_1] sizes table."""
+    mux, buffer = floorplans("boost_lat_1", {"boost_lat_1": table})
+    return (mux.width + buffer.width) // SITE_WIDTH
