@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 SETUP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
-CELLS := boost_inv_1 boost_inv_1_r boost_vctap_1
+CELLS := boost_inv_1 boost_inv_1_r boost_lat_1 boost_lat_1_r boost_vctap_1
 # The clocked masters; the V_C tap has no logic and no timing view.
 MASTERS := boost_inv_1 boost_inv_1_r
 JOBS ?= 2

@@ -7,7 +7,7 @@ proc setting {name default} {
 set netlist [setting BLOCK_NETLIST flow/block/ring.v]
 set top [setting BLOCK_TOP boost_ring]
 set out [setting BLOCK_OUT build/block]
-set rows [setting BLOCK_ROWS 4]
+set rows [setting BLOCK_ROWS 6]
 set sites [setting BLOCK_SITES 90]
 set strap_pitch [setting BLOCK_STRAP_PITCH 76.8]
 set tap_master boost_vctap_1
