@@ -34,15 +34,16 @@ GROUPS = ("header", "tree", "footer", "boost_n", "boost_p")
 
 
 # MUX ON PHI
-# EN and EN_N cross the centre on the top and low channels, and Q_N comes
-# from the far end of the buffer on a middle one; Q rises to lane 1 and
-# arrives from the buffer next door along it.
+# EN and EN_N cross the centre on the middle channels, one beside each clock
+# track, so that they load their drivers alike. Q_N comes from the far end of
+# the buffer on the low channel; Q rises to lane 1 and arrives from the
+# buffer next door along it.
 def mux_side(number, output, other, data, stored):
     first = 4 * number
     load, hold = f"load{number}", f"hold{number}"
     load_foot, hold_foot = f"foot{number}", f"foot{number + 4}"
-    stored_route = Route("input", "drop", channel="middle_high" if number == 0 else "lane1")
-    extra = ("EN", 1, "top") if number == 0 else ("EN_N", 1, "low")
+    stored_route = Route("input", "drop", channel="low" if number == 0 else "lane1")
+    extra = ("EN", 1, "middle_low") if number == 0 else ("EN_N", 1, "middle_high")
     return Side(
         output=output, foot=None,
         nmos=(Part(f"MBN{number}", "boost_n", ("PHI", output), other),
@@ -54,8 +55,8 @@ def mux_side(number, output, other, data, stored):
               Part(f"MT{first}", "tree", (load, output), "EN")),
         pmos=(Part(f"MBP{number}", "boost_p", ("PHIB", output), other),
               Part(f"MH{number}", "header", (output, "VDDP"), "PHIB")),
-        routes={"EN_N": Route("input", "drop", channel="low"), stored: stored_route, data: Route("input", "pin"),
-                "EN": Route("lane2", "drop", channel="top")},
+        routes={"EN_N": Route("input", "drop", channel="middle_high"), stored: stored_route,
+                data: Route("input", "pin"), "EN": Route("lane2", "drop", channel="middle_low")},
         clock_row="row_b" if number == 0 else "row_c", extra_pins=(extra,), columns=2,
     )
 
@@ -65,7 +66,9 @@ MUX = Gate("boost_lat_1", MASTERS, PINS, {-1: mux_side(0, "Y", "Y_N", "D_N", "Q_
 
 # BUFFER ON PHIB
 # Its left side drives Q back into the mux on lane 1 and takes Y_N on row B;
-# its right side takes Y and sends Q_N on the middle channels.
+# its right side takes Y on the top channel and sends Q_N on the low one.
+# The outer channels lie beside the rails, away from the clock tracks, so
+# that Y and Q_N see little more clock than Y_N and Q.
 def buffer_side(number, output, other, data, clock_row, route):
     foot = f"foot{number}"
     return Side(
@@ -97,16 +100,16 @@ def draw(cell, sizes=None):
     mux.draw(drawing)
     buffer.draw(drawing)
 
-    # Y down from its row to a middle channel, and up from the buffer's right connector
-    mux.drop(drawing, "Y", mux.centre - 3 * mux.pitch, mux.row_c, "middle_low", reach=2 * mux.pitch)
+    # Y up from its row past the PMOS to the top channel, and from the buffer's right connector
+    mux.drop(drawing, "Y", mux.centre - 13 * mux.pitch // 2, mux.row_c, "top", reach=2 * mux.pitch)
     x, row = buffer.route_ends[1, "Y"]
-    buffer.drop(drawing, "Y", x, row, "middle_low", reach=0)
+    buffer.drop(drawing, "Y", x, row, "top", reach=0)
 
-    # Q_N along its row B to the buffer's inner right column, up to the other middle channel
+    # Q_N along its row B to the buffer's inner right column, down to the low channel
     column = buffer.rank_column(1, 0)
     drawing.add("m1", buffer.centre, buffer.row_b - WIRE_HALF, column + VIA_M1_HALF[0], buffer.row_b + WIRE_HALF,
                 "Q_N")
-    buffer.drop(drawing, "Q_N", column, buffer.row_b, "middle_high", reach=0)
+    buffer.drop(drawing, "Q_N", column, buffer.row_b, "low", reach=0)
 
     # Y_N along row B into the buffer's left connector, down to its input row
     x, row = buffer.route_ends[-1, "Y_N"]

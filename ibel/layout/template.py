@@ -849,15 +849,12 @@ class Floorplan:
             self.channel_pin(drawing, net, self.pin_column[side, net], channel)
 
     def channel_pin(self, drawing, net, x, channel):
-        """A pin column in the pin region that reaches a channel on Metal2 alone."""
+        """A pin column in the pin region, as low as the data pins, that reaches a channel on Metal2."""
+        pin = (x - PAD_HALF, PIN_BOTTOM, x + PAD_HALF, self.row_input + WIRE_HALF)
+        drawing.add("m1", *pin, net)
+        drawing.label(net, "m1", *pin)
+        via = self.row_input + WIRE_HALF - VIA_M1_HALF[1]
         y = self.channel_y(channel)
-        if y < FOOT_Y:
-            pin, via = (PIN_BOTTOM, y + VIA + 2 * VIA_M2_END), y + VIA_M2_END + VIA_HALF + 60
-        else:
-            pin, via = (LANES["lane1"], self.row_top - WIRE_HALF - M1_SPACE), LANES["lane1"] + VIA_M1_HALF[1]
-            pin = (pin[0] - WIRE_HALF, pin[1])
-        drawing.add("m1", x - PAD_HALF, pin[0], x + PAD_HALF, pin[1], net)
-        drawing.label(net, "m1", x - PAD_HALF, pin[0], x + PAD_HALF, pin[1])
         self.stub(drawing, x, via, y, net, channel)
 
     @staticmethod
