@@ -71,7 +71,7 @@ def test_footer_fingers_past_one_fail_naming_the_node():
 
 def test_tree_just_past_its_widest_fails_naming_the_drop_then_the_row():
     latch.draw("boost_lat_1", sizes_with(tree={"w": 0.40}))
-    with pytest.raises(GeometryError, match="takes EN_N from its row down or up to the low channel"):
+    with pytest.raises(GeometryError, match="takes EN_N from its row down or up to the middle_high channel"):
         latch.draw("boost_lat_1", sizes_with(tree={"w": 0.42}))
     with pytest.raises(GeometryError, match="do not fit the 3.78 um row"):
         latch.draw("boost_lat_1", sizes_with(tree={"w": 0.50}))
