@@ -70,7 +70,16 @@ A tree may be one device high, or two in series, and may hold devices in paralle
 - A node inside a tree (between two devices in series) has no wire, so it must fall on one column. Series devices of one finger each do this.
 - The generator refuses a side with three or more inputs, an arrangement whose tree node falls on several columns, and an outer input that would meet row B, each with a message.
 
-An AND2-shaped description (Y falls through A_N or B_N in parallel, Y_N through A over B, single-finger tree devices and a single-finger header), built in a scratch copy with a schematic of its own, passed signoff's drc, lvs and abutment. Its description is kept in tests/test_layout.py, whose tests draw it without Magic. With a header of two fingers its right side had no arrangement, because the header's second drain column put Y_N's row B over the outer input. The latch and XOR2 hold four tree gates a side and need more than this.
+An AND2-shaped description (Y falls through A_N or B_N in parallel, Y_N through A over B, single-finger tree devices and a single-finger header), built in a scratch copy with a schematic of its own, passed signoff's drc, lvs and abutment. Its description is kept in tests/test_layout.py, whose tests draw it without Magic. With a header of two fingers its right side had no arrangement, because the header's second drain column put Y_N's row B over the outer input.
+
+A side with more inputs gives each tree input a route instead (``Route`` in the template):
+
+- the row of its gate contact: the input row, or one of two lanes above row C (2.30 and 2.68 um), which only gates with no PMOS above them can reach;
+- how it leaves the contact: to a pin column in the pin region (``pin``), on Metal2 up or down to a Metal3 channel or a lane (``drop``), along its row to a column in the pin region that the cell joins further (``connector``), or not at all, where the cell draws the rest (``out``).
+
+Pin columns of such a side run down from the input row to 0.40 um, so that rows B and C and the lanes pass over the pin region to the next stage. A pin that only a channel reaches (``extra_pins``) is the same low column with a Metal2 stub up to its channel. There are four Metal3 channels, each 0.20 um wide and 0.21 um or more from the rails and clock tracks: 0.73 um (low), 1.68 and 2.09 um (middle) and 3.05 um (top). A drop takes the nearest column within a pitch where its Metal2, its Via1 and Via2 and its Metal1 pad keep their spacing to everything drawn before it, and stops with a message naming the net and the channel when there is none. A side with routes keeps a pitch of at least 0.63 um, because its drops sit between gates.
+
+A cell may hold several stages side by side (``Floorplan(gate, cell, origin=...)`` draws one stage into a shared drawing), and a stage's ``clocks`` name the clock of its boost NMOS sources and footers and that of its boost PMOS and headers. A stage on PHIB takes its Via2 cuts to the other track from a stage on PHI in the same master. A foot given as None is a single diffusion column and gets no wire. ``clock_row`` puts a side's footer contacts and their clock wire on row B, where its own output's row C would cross them.
 
 Each device group is drawn at its own length from cells/sizes.toml. The column pitch follows the longest gate of the cell, the gate and a contact between gates with 10 nm to spare, so that the NMOS and PMOS columns stay one above the other. A boost pair of two lengths changes poly width under its gate contact, between the NMOS and the PMOS. Where two devices share a contact column, the diffusion of the wider one runs past the column only as far as its own source/drain extension needs, which a shorter gate in a longer pitch does not.
 
@@ -212,6 +221,63 @@ Every device is 1 to 3 fingers, and its width in cells/sizes.toml is the total o
 
 The generator stops with a message naming the limit when a sizes table breaks one of these, and tests/test_layout.py holds a table just past each of them. A footer finger of 1.00 um, the widest of the rating study's sweep, breaks the first of them (W_N + W_P is 1.80 um with the 0.80 um PMOS). Each finger count of each group, varied one at a time from 3/2/3/3/3, and the sets 1/1/1/1/1, 2/2/2/2/2 and 2/2/3/2/2 were built with Magic in scratch copies and passed signoff's drc, abutment and lvs. With lengths, five sets were built the same way at 2/2/3/2/2 fingers: every group at 0.30 um, the boost PMOS alone at 0.30 um, the header alone at 0.30 um, the tree at 0.18 um with the boost NMOS at 0.24 um, and the footer at 0.30 um with the boost NMOS at 0.18 um and the boost PMOS at 0.24 um. All passed signoff's drc, abutment and lvs, as does the chosen set in every CI run, and lvs failed on a schematic whose tree length differed from the drawn one. That sweep is not part of CI, which checks the committed sizes. Cell widths for the rating study's sets come from ``ibel.layout.inverter.cell_sites``, which draws the set without Magic.
 
+Latch
+-----
+
+boost_lat_1 is two stages on the template: the mux on PHI (34 sites) and its feedback buffer on PHIB (24 sites) to its right, 27.84 um in all (58 sites) at the provisional sizes of cells/sizes.toml. Each mux tree holds a load branch and a hold branch, each over a one-finger footer of its own, so that every node below an output is one diffusion column and needs no wire::
+
+    mux, left side from the centre outwards (the right side mirrors it with Y_N, D and Q)
+    NMOS  PHI |MBN0| Y |MBN0| PHI   Y |EN_N| hold0 |Q_N| foot4 |MF4| VSSP |MF0| foot0 |D_N| load0 |EN| Y
+    PMOS  PHIB |MBP0| Y |MBP0| PHIB   Y |MH0| VDDP
+
+    buffer, left side (the right side mirrors it with Q_N and Y)
+    NMOS  PHIB |MBN2| Q |MBN2| PHIB   Q |Y_N| foot2 |MF2| VSSP
+    PMOS  PHI |MBP2| Q |MBP2| PHI   Q |MH2| VDDP
+
+The study's latch stack shares one three-finger footer between the branches of a tree, and its feet then fall on several columns with no free Metal3 to join them (design review row 54).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - from
+     - to
+     - route
+   * - D, D_N
+     - pin column (low, in the mux's pin region)
+     - outermost tree gate
+     - input row
+   * - EN
+     - pin column in the mux's left pin region
+     - both sides' EN gates (lane 2)
+     - middle channel at 1.68 um, beside track 1
+   * - EN_N
+     - pin column in the mux's right pin region
+     - both sides' EN_N gates (input row)
+     - middle channel at 2.09 um, beside track 2
+   * - Y
+     - row C of the mux, left side
+     - the buffer's right tree gate
+     - top channel
+   * - Y_N
+     - row B of the mux, right side
+     - the buffer's left tree gate
+     - row B over the pin regions, down a connector to the input row
+   * - Q
+     - row C of the buffer, left side
+     - the mux's right hold gate
+     - row C to the connector column, up to lane 1, along lane 1 to a Metal2 riser from the gate
+   * - Q_N
+     - row B of the buffer, right side
+     - the mux's left hold gate
+     - low channel
+
+EN and EN_N each lie beside one clock track, so that they load their drivers alike. Y and Q_N cross the whole cell, and the outer channels keep them away from the clock tracks, but they still carry more wire than Y_N and Q, which reach the buffer next door on Metal1. On the extracted provisional cell Y has 12.7 fF and Y_N 5.9 fF, of which 5.8 fF and 2.2 fF are to the clocks, and Q_N has 10.2 fF against Q's 5.3 fF (design review row 55). EN has 7.1 fF and EN_N 6.2 fF, D and D_N under 1 fF each.
+
+The four channels take the four Metal3 routing tracks that stay free over kit cells and inverters (0.84, 1.68, 2.10 and 2.94 um), so no signal crosses a latch on Metal3. The routed test block (six rows, with both latch masters) routes with no violation, and its Metal3 report shows no free track along the rows that hold a latch.
+
+The latch's own tests (tests/test_latch_layout.py) check that the two stages hold every device of the schematic once with its nets and size group, draw every group at each length from 0.13 to 0.30 um, refuse a length just past each limit, a second tree or footer finger (a node on several columns) and a tree too wide for its drops and rows, each with a message, and give identical Magic Tcl from two runs. They also refuse an input with no route, a pin column past the pin region, an unknown row, channel or exit, a drop with no room, two nets in one channel and a channel net with one drop.
+
 V_C tap
 -------
 
@@ -287,4 +353,4 @@ tests/test_vctap.py holds a table just past each of these.
 Checks
 ------
 
-signoff's drc, abutment, lvs, pex, lef and original checks run on both masters and the V_C tap in every ``make`` run, and ``make coupling`` checks the clock balance of the extracted masters. The generator's own tests (tests/test_layout.py) cover its command line (a missing PDK, an unknown cell and the kit name nokit), identical Magic Tcl from two runs, every finger count of every device group, each of the size limits above with a table just past it, that the two masters differ only in Via2 and clock nets, the port order of the labels and the LEF, and that every metal shape is in the LEF as a pin or an obstruction.
+signoff's drc, abutment, lvs, pex, lef and original checks run on both masters of the inverter and the latch and on the V_C tap in every ``make`` run, and ``make coupling`` checks the clock balance of the extracted masters. The generator's own tests (tests/test_layout.py) cover its command line (a missing PDK, an unknown cell and the kit name nokit), identical Magic Tcl from two runs, every finger count of every device group, each of the size limits above with a table just past it, that the two masters differ only in Via2 and clock nets, the port order of the labels and the LEF, and that every metal shape is in the LEF as a pin or an obstruction.

@@ -282,3 +282,13 @@ Row 51 was found while the searches of the inverter benches were put under test,
      - minor
      - Below 1 percent of the row's bound (0.015 uA per um) both figures must stay under it, and above it the factor holds as before, so a factor of two above the floor or a reversed sense is still caught.
      - Inverter benches and planted faults, Second simulations; tests/test_benches.py.
+   * - 54
+     - The study's latch stack shares one three-finger footer between the load and hold branches of each tree. Drawn in a row, that foot falls on three columns, and with four tree inputs a side, two of them crossing to the other side and two more to the feedback buffer, no Metal3 is left between the clock tracks to join them. Two-finger series trees put each node between them on two columns as well.
+     - serious
+     - Each branch has a one-finger footer of its own (each tree device one finger), so that every node below an output is one diffusion column. The tree inputs leave on routes over two lanes above row C and four Metal3 channels. The arrangement is rated against the study's stack on the study's chain.
+     - Cell layout, Latch; tests/test_latch_layout.py; Logic-stage study, Latch arrangement.
+   * - 55
+     - In the latch, Y and Q_N cross the whole cell on Metal3 to reach the far side of the buffer and the mux, while Y_N and Q reach the stage next door on Metal1. Extracted, Y carries 12.7 fF against Y_N's 5.9 fF, and 5.8 against 2.2 fF of it to the clocks, well outside the 20 percent that make coupling holds the inverter to. A probe of the extracted latch at the slow corner (V_C 0.37 V, 90 percent swing, ideal inputs) holds and loads at 100 MHz and fails to load a 0 over a stored 1 at 150 and 200 MHz, where the schematic passes 250 MHz. Loading Y_N with 7 fF more changed nothing, so the margin is lost on Y's own load.
+     - serious
+     - The outer channels keep Y and Q_N away from the clock tracks (a first layout on the middle channels put 6.4 fF of Y on PHI). Every arrangement of the two stages found leaves two of the four crossing nets long. make coupling is not run on the latch, and the imbalance is listed.
+     - Cell layout, Latch. Listed as release:case:latch_balance.
