@@ -224,15 +224,17 @@ The generator stops with a message naming the limit when a sizes table breaks on
 Latch
 -----
 
-boost_lat_1 is two stages on the template: the mux on PHI (34 sites) and its feedback buffer on PHIB (24 sites) to its right, 27.84 um in all (58 sites) at the provisional sizes of cells/sizes.toml. Each mux tree holds a load branch and a hold branch, each over a one-finger footer of its own, so that every node below an output is one diffusion column and needs no wire::
+boost_lat_1 is two stages on the template: the mux on PHI (34 sites) and its feedback buffer on PHIB (22 sites) to its right, 26.88 um in all (56 sites) at the sizes of cells/sizes.toml. Each mux tree holds a load branch and a hold branch, each over a one-finger footer of its own, so that every node below an output is one diffusion column and needs no wire. The load branch lies under the header and the hold branch beyond the footers, where no PMOS lies over its gates and they can reach the lanes::
 
     mux, left side from the centre outwards (the right side mirrors it with Y_N, D and Q)
-    NMOS  PHI |MBN0| Y |MBN0| PHI   Y |EN_N| hold0 |Q_N| foot4 |MF4| VSSP |MF0| foot0 |D_N| load0 |EN| Y
+    NMOS  PHI |MBN0| Y |MBN0| PHI   Y |EN| load0 |D_N| foot0 |MF0| VSSP |MF4| foot4 |Q_N| hold0 |EN_N| Y
     PMOS  PHIB |MBP0| Y |MBP0| PHIB   Y |MH0| VDDP
 
     buffer, left side (the right side mirrors it with Q_N and Y)
     NMOS  PHIB |MBN2| Q |MBN2| PHIB   Q |Y_N| foot2 |MF2| VSSP
     PMOS  PHI |MBP2| Q |MBP2| PHI   Q |MH2| VDDP
+
+With a header of two fingers, the buffer's right side moves its tree and footer two gate positions out (a break of two positions, ``breaks = 2``), so that the footer's contact on row C clears the second header gate, and the cell grows by two sites. Footer contacts on a side's own output row must lie beyond every column of that output, which the generator checks.
 
 The study's latch stack shares one three-finger footer between the branches of a tree, and its feet then fall on several columns with no free Metal3 to join them (design review row 54).
 
@@ -249,11 +251,11 @@ The study's latch stack shares one three-finger footer between the branches of a
      - input row
    * - EN
      - pin column in the mux's left pin region
-     - both sides' EN gates (lane 2)
+     - both sides' EN gates (input row)
      - middle channel at 1.68 um, beside track 1
    * - EN_N
      - pin column in the mux's right pin region
-     - both sides' EN_N gates (input row)
+     - both sides' EN_N gates (lane 2)
      - middle channel at 2.09 um, beside track 2
    * - Y
      - row C of the mux, left side
@@ -265,11 +267,11 @@ The study's latch stack shares one three-finger footer between the branches of a
      - row B over the pin regions, down a connector to the input row
    * - Q
      - row C of the buffer, left side
-     - the mux's right hold gate
-     - row C to the connector column, up to lane 1, along lane 1 to a Metal2 riser from the gate
+     - the mux's right hold gate (lane 1)
+     - row C to the connector column, up to lane 1 and along it
    * - Q_N
      - row B of the buffer, right side
-     - the mux's left hold gate
+     - the mux's left hold gate (lane 1)
      - low channel
 
 EN and EN_N each lie beside one clock track, so that they load their drivers alike. Y and Q_N cross the whole cell, and the outer channels keep them away from the clock tracks, but they still carry more wire than Y_N and Q, which reach the buffer next door on Metal1. On the extracted provisional cell Y has 12.7 fF and Y_N 5.9 fF, of which 5.8 fF and 2.2 fF are to the clocks, and Q_N has 10.2 fF against Q's 5.3 fF (design review row 55). EN has 7.1 fF and EN_N 6.2 fF, D and D_N under 1 fF each.

@@ -60,7 +60,7 @@ def test_length_just_past_each_limit_fails_naming_it(group, length, limit):
 
 
 def test_two_tree_fingers_fail_naming_the_node():
-    with pytest.raises(GeometryError, match="node hold0 falls on 3 columns"):
+    with pytest.raises(GeometryError, match="node load0 falls on 3 columns"):
         latch.draw("boost_lat_1", sizes_with(tree={"w": 0.8, "fingers": 2}))
 
 
@@ -71,7 +71,7 @@ def test_footer_fingers_past_one_fail_naming_the_node():
 
 def test_tree_just_past_its_widest_fails_naming_the_drop_then_the_row():
     latch.draw("boost_lat_1", sizes_with(tree={"w": 0.40}))
-    with pytest.raises(GeometryError, match="takes EN_N from its row down or up to the middle_high channel"):
+    with pytest.raises(GeometryError, match="takes EN from its row down or up to the middle_low channel"):
         latch.draw("boost_lat_1", sizes_with(tree={"w": 0.42}))
     with pytest.raises(GeometryError, match="do not fit the 3.78 um row"):
         latch.draw("boost_lat_1", sizes_with(tree={"w": 0.50}))
@@ -115,15 +115,14 @@ def test_an_unknown_row_channel_or_exit_fails_naming_it():
                            (template.Route("lane2", "drop", channel="middle"), "no Metal3 channel or lane 'middle'"),
                            (template.Route("lane2", "jump"), "exit 'jump'")):
         with pytest.raises(GeometryError, match=message):
-            template.Floorplan(with_route(-1, "EN", route), "boost_lat_1").draw()
+            template.Floorplan(with_route(-1, "EN_N", route), "boost_lat_1").draw()
 
 
 def test_a_drop_with_no_room_fails_naming_the_net():
     floorplan = template.Floorplan(latch.MUX, "boost_lat_1")
     drawing = floorplan.draw()
-    column = floorplan.centre + floorplan.pitch  # the right side's boost column
     with pytest.raises(GeometryError, match="takes Y_N from its row down or up to the low channel"):
-        floorplan.drop(drawing, "Y_N", column, floorplan.row_b, "low", reach=0)
+        floorplan.drop(drawing, "Y_N", floorplan.centre, floorplan.row_b, "low", reach=0)  # on the PHI riser
 
 
 def test_two_nets_in_one_channel_fail_naming_both():
@@ -143,6 +142,23 @@ def test_a_channel_net_with_one_drop_fails():
 
 
 # CELL
+@pytest.mark.parametrize("header", [1, 2])
+def test_both_header_finger_counts_draw_and_a_long_break_leaves_an_empty_column(header):
+    floorplan = template.Floorplan(latch.BUFFER, "boost_lat_1",
+                                   sizes_with(header={"w": 0.8 * header, "fingers": header}))
+    nets = floorplan.sides[1][0].nets
+    assert (None in nets) == (header == 2)
+    latch.draw("boost_lat_1", sizes_with(header={"w": 0.8 * header, "fingers": header}))
+
+
+def test_a_footer_contact_on_its_own_output_row_inside_the_output_fails():
+    sides = dict(latch.BUFFER.sides)
+    sides[1] = template.Side(**{**sides[1].__dict__, "clock_row": "row_b", "breaks": 1})
+    gate = template.Gate(latch.BUFFER.family, latch.BUFFER.masters, latch.BUFFER.pins, sides, latch.BUFFER.clocks)
+    with pytest.raises(GeometryError, match="MF3's gate contact meets Q_N's row"):
+        template.Floorplan(gate, "boost_lat_1", sizes_with(header={"w": 1.6, "fingers": 2}))
+
+
 def test_masters_differ_only_in_via2_and_clock_nets():
     plain, swapped = (latch.draw(cell) for cell in CELLS)
 

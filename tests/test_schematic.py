@@ -105,7 +105,8 @@ def test_unknown_family_fails_with_its_name():
 
 def test_length_past_a_limit_fails_on_the_command_line(tmp_path):
     table = (ROOT / "cells" / "sizes.toml").read_text()
-    table, count = re.subn(r"^(tree\s*=\s*{ w = [0-9.]+, l = )[0-9.]+", r"\g<1>0.305", table, flags=re.MULTILINE)
+    table, count = re.subn(r"^(tree\s*=\s*{ w = [0-9.]+, l = )[0-9.]+", r"\g<1>0.305", table, count=1,
+                          flags=re.MULTILINE)
     assert count == 1
     (tmp_path / "sizes.toml").write_text(table)
     result = subprocess.run([sys.executable, "-m", "ibel.schematic", "--sizes", str(tmp_path / "sizes.toml"),

@@ -1,18 +1,18 @@
 """boost_lat_1 and boost_lat_1_r on the row template: a mux stage on PHI beside its feedback buffer on PHIB.
 
     mux, each side from the centre outwards
-    NMOS  PHI |MBN| out |MBN| PHI  VSSP |MF hold| foot |EN_N| hold |stored| out |EN| load |data| foot |MF load| VSSP
-    PMOS  PHIB |MBP| out |MBP| PHIB  VDDP |MH| out
+    NMOS  PHI |MBN| out |MBN| PHI  out |EN| load |data| foot |MF| VSSP |MF| foot |stored| hold |EN_N| out
+    PMOS  PHIB |MBP| out |MBP| PHIB  out |MH| VDDP
 
     buffer, each side from the centre outwards
     NMOS  PHIB |MBN| out |MBN| PHIB  out |MT| foot |MF| VSSP
-    PMOS  PHI |MBP| out |MBP| PHI  VDDP |MH| out
+    PMOS  PHI |MBP| out |MBP| PHI  out |MH| VDDP
 """
 
 from ibel.layout.rules import ROW_HEIGHT, SITE_WIDTH
 from ibel.layout.shapes import Drawing, Pin
 from ibel.layout.template import (
-    LANES, PAD_HALF, VIA_M1_HALF, WIRE_HALF, Floorplan, Gate, Part, Route, Side, channel_wires, rails, row_frame,
+    LANES, PAD_HALF, WIRE_HALF, Floorplan, Gate, Part, Route, Side, channel_wires, rails, row_frame,
 )
 
 PINS = (
@@ -34,29 +34,30 @@ GROUPS = ("header", "tree", "footer", "boost_n", "boost_p")
 
 
 # MUX ON PHI
-# EN and EN_N cross the centre on the middle channels, one beside each clock
-# track, so that they load their drivers alike. Q_N comes from the far end of
-# the buffer on the low channel; Q rises to lane 1 and arrives from the
-# buffer next door along it.
+# The load branch lies under the header and the hold branch beyond the
+# footers, where its gates reach the lanes. EN and EN_N cross the centre on
+# the middle channels, one beside each clock track, so that they load their
+# drivers alike. Q_N comes from the far end of the buffer on the low
+# channel, and Q arrives from the buffer next door along lane 1.
 def mux_side(number, output, other, data, stored):
     first = 4 * number
     load, hold = f"load{number}", f"hold{number}"
     load_foot, hold_foot = f"foot{number}", f"foot{number + 4}"
-    stored_route = Route("input", "drop", channel="low" if number == 0 else "lane1")
+    stored_route = Route("lane1", "drop", channel="low") if number == 0 else Route("lane1", "out")
     extra = ("EN", 1, "middle_low") if number == 0 else ("EN_N", 1, "middle_high")
     return Side(
         output=output, foot=None,
         nmos=(Part(f"MBN{number}", "boost_n", ("PHI", output), other),
-              Part(f"MT{first + 2}", "tree", (output, hold), "EN_N"),
-              Part(f"MT{first + 3}", "tree", (hold, hold_foot), stored),
-              Part(f"MF{number + 4}", "footer", (hold_foot, "VSSP"), "PHI"),
-              Part(f"MF{number}", "footer", ("VSSP", load_foot), "PHI"),
-              Part(f"MT{first + 1}", "tree", (load_foot, load), data),
-              Part(f"MT{first}", "tree", (load, output), "EN")),
+              Part(f"MT{first}", "tree", (output, load), "EN"),
+              Part(f"MT{first + 1}", "tree", (load, load_foot), data),
+              Part(f"MF{number}", "footer", (load_foot, "VSSP"), "PHI"),
+              Part(f"MF{number + 4}", "footer", ("VSSP", hold_foot), "PHI"),
+              Part(f"MT{first + 3}", "tree", (hold_foot, hold), stored),
+              Part(f"MT{first + 2}", "tree", (hold, output), "EN_N")),
         pmos=(Part(f"MBP{number}", "boost_p", ("PHIB", output), other),
               Part(f"MH{number}", "header", (output, "VDDP"), "PHIB")),
-        routes={"EN_N": Route("input", "drop", channel="middle_high"), stored: stored_route,
-                data: Route("input", "pin"), "EN": Route("lane2", "drop", channel="middle_low")},
+        routes={"EN": Route("input", "drop", channel="middle_low"), data: Route("input", "pin"),
+                stored: stored_route, "EN_N": Route("lane2", "drop", channel="middle_high")},
         clock_row="row_b" if number == 0 else "row_c", extra_pins=(extra,), columns=2,
     )
 
@@ -66,7 +67,9 @@ MUX = Gate("boost_lat_1", MASTERS, PINS, {-1: mux_side(0, "Y", "Y_N", "D_N", "Q_
 
 # BUFFER ON PHIB
 # Its left side drives Q back into the mux on lane 1 and takes Y_N on row B;
-# its right side takes Y on the top channel and sends Q_N on the low one.
+# its right side takes Y on the top channel and drops Q_N from row B beside
+# its tree to the low one. A break of two gate positions may move a side's
+# tree and footer out from under a second header finger.
 # The outer channels lie beside the rails, away from the clock tracks, so
 # that Y and Q_N see little more clock than Y_N and Q.
 def buffer_side(number, output, other, data, clock_row, route):
@@ -78,13 +81,13 @@ def buffer_side(number, output, other, data, clock_row, route):
               Part(f"MF{number}", "footer", (foot, "VSSP"), "PHIB")),
         pmos=(Part(f"MBP{number}", "boost_p", ("PHI", output), other),
               Part(f"MH{number}", "header", (output, "VDDP"), "PHI")),
-        routes={data: route}, clock_row=clock_row, columns=2,
+        routes={data: route}, clock_row=clock_row, columns=1, breaks=2,
     )
 
 
 BUFFER = Gate("boost_lat_1", MASTERS, PINS, {
-    -1: buffer_side(2, "Q", "Q_N", "Y_N", "row_b", Route("input", "connector", rank=0)),
-    1: buffer_side(3, "Q_N", "Q", "Y", "row_c", Route("input", "connector", rank=1)),
+    -1: buffer_side(2, "Q", "Q_N", "Y_N", "row_b", Route("input", "connector")),
+    1: buffer_side(3, "Q_N", "Q", "Y", "row_c", Route("input", "connector")),
 }, clocks=("PHIB", "PHI"))
 
 
@@ -105,11 +108,8 @@ def draw(cell, sizes=None):
     x, row = buffer.route_ends[1, "Y"]
     buffer.drop(drawing, "Y", x, row, "top", reach=0)
 
-    # Q_N along its row B to the buffer's inner right column, down to the low channel
-    column = buffer.rank_column(1, 0)
-    drawing.add("m1", buffer.centre, buffer.row_b - WIRE_HALF, column + VIA_M1_HALF[0], buffer.row_b + WIRE_HALF,
-                "Q_N")
-    buffer.drop(drawing, "Q_N", column, buffer.row_b, "low", reach=0)
+    # Q_N down from row B beside the buffer's right tree to the low channel
+    buffer.drop(drawing, "Q_N", buffer.centre + 3 * buffer.pitch, buffer.row_b, "low", reach=2 * buffer.pitch)
 
     # Y_N along row B into the buffer's left connector, down to its input row
     x, row = buffer.route_ends[-1, "Y_N"]

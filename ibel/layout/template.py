@@ -135,6 +135,7 @@ class Side:
     clock_row: str = "row_c"  # the row of the footer contacts and their clock wire
     extra_pins: tuple = ()  # (net, rank, channel) pins that reach a Metal3 channel only
     columns: int = 0  # pin-region columns of a side with routes
+    breaks: int = 1  # the longest diffusion break, in gate positions
 
     @property
     def inputs(self):
@@ -198,13 +199,14 @@ def group_sizes(cell, family, sizes=None):
     return groups
 
 
-def chain_options(devices, start):
+def chain_options(devices, start, breaks=1):
     """Every way to lay a side's devices out from the centre net `start`.
 
     A device whose nets include the last column's net continues the
     diffusion; any other starts after a break, from either of its nets. A
     break may also be put in on purpose before the tree, the header or the
-    footer, to move it one column out.
+    footer, to move it one column out. With breaks = 2 a break may be two gate
+    positions long, with an empty column (net None) in it.
     """
     results = []
 
@@ -216,12 +218,12 @@ def chain_options(devices, start):
         current = nets[-1]
         starts = [(False, current)] if current in device.nets else []
         if index > 0:
-            starts += [(True, net) for net in device.nets]
+            starts += [(length, net) for length in range(1, breaks + 1) for net in device.nets]
         for broken, first in starts:
             new_nets, new_slots = list(nets), list(slots)
-            if broken:
+            for gap in range(broken):
                 new_slots.append(None)
-                new_nets.append(first)
+                new_nets.append(first if gap == broken - 1 else None)
             net = first
             for _ in range(device.fingers):
                 net = device.nets[1] if net == device.nets[0] else device.nets[0]
@@ -349,8 +351,9 @@ class Floorplan:
         nmos, pmos = self.devices[side]
         problems = []
         candidates = []
-        for order, (n_chain, p_chain) in enumerate(itertools.product(chain_options(nmos, self.nc),
-                                                                     chain_options(pmos, self.pc))):
+        breaks = self.gate.sides[side].breaks
+        for order, (n_chain, p_chain) in enumerate(itertools.product(chain_options(nmos, self.nc, breaks),
+                                                                     chain_options(pmos, self.pc, breaks))):
             problem = self.collision(side, n_chain, p_chain)
             if problem:
                 problems.append(problem)
@@ -386,6 +389,8 @@ class Floorplan:
     def nmos_metal2(self, chain, index):
         """Metal2 that a NMOS column needs, as (bottom, top), or None."""
         net = chain.nets[index]
+        if net is None:
+            return None  # the empty column of a long break
         low, high = self.nmos_span(chain, index)
         cuts = cut_centres(low, high, f"{self.cell} NMOS {net}")
         top_cut, low_cut = cuts[-1], cuts[0]
@@ -402,6 +407,8 @@ class Floorplan:
 
     def pmos_metal2(self, chain, index):
         net = chain.nets[index]
+        if net is None:
+            return None
         low, high = self.pmos_span(chain, index)
         cuts = cut_centres(low, high, f"{self.cell} PMOS {net}")
         if net == "VDDP":
@@ -475,6 +482,14 @@ class Floorplan:
                 return f"gate {index} has a boost gate over or under another gate"
             if PMOS_TOP - above.width - GATE_ENDCAP - self.nmos_poly_top(below, side) < POLY_SPACE:
                 return f"gate {index} has {below.name} poly under {above.name} poly"
+        # footer contacts on the side's own output row must lie beyond every output column
+        if self.clock_row(side) == self.output_row(description.output):
+            outer = max(index for chain in (n_chain, p_chain) for index, net in enumerate(chain.nets)
+                        if net == description.output)
+            for index, slot in enumerate(n_chain.slots):
+                if slot and slot.role == "footer" and index <= outer:
+                    return f"{slot.name}'s gate contact meets {description.output}'s row"
+
         # the boost gates must line up
         boost_n = [k for k, slot in enumerate(n_chain.slots) if slot and slot.role == "boost_n"]
         boost_p = [k for k, slot in enumerate(p_chain.slots) if slot and slot.role == "boost_p"]
@@ -560,6 +575,8 @@ class Floorplan:
         contact = "pdc" if pmos else "ndc"
         found = {}
         for index, net in enumerate(chain.nets):
+            if net is None:
+                continue
             if index == 0 and side > 0:
                 found[index] = self.centre_cuts(pmos)
                 continue
@@ -825,7 +842,9 @@ class Floorplan:
             route = description.routes[net]
             x, row = tree_contact[side, net], self.input_row(side, net)
             if route.exit == "drop":
-                column = self.drop(drawing, net, x, row, route.channel)
+                # a riser to a lane may have to clear a second header finger
+                reach = 2 * self.pitch if route.channel in LANES else self.pitch
+                column = self.drop(drawing, net, x, row, route.channel, reach)
                 if route.channel in LANES:
                     self.route_ends[side, net] = (column, LANES[route.channel])
             elif route.exit in ("pin", "connector"):
@@ -911,7 +930,7 @@ class Floorplan:
                             drawing, "m2", (column - VIA_M2_HALF, low, column + VIA_M2_HALF, high), M2_SPACE, net) \
                             and (channel not in LANES or self.clear(drawing, "m1", landing, M1_SPACE, net)) \
                             and all(self.clear(drawing, layer, (cx - VIA_HALF, cy - VIA_HALF, cx + VIA_HALF, cy + VIA_HALF),
-                                               VIA_SPACE, None) for cx, cy, layer in cuts):
+                                               VIA_SPACE, net) for cx, cy, layer in cuts):
                         drawing.add("m1", *pad, net)
                         self.stub(drawing, column, via, y, net, channel, (low, high))
                         return column
