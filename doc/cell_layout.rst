@@ -274,7 +274,7 @@ The study's latch stack shares one three-finger footer between the branches of a
      - the mux's left hold gate (lane 1)
      - low channel
 
-EN and EN_N each lie beside one clock track, so that they load their drivers alike. Y and Q_N cross the whole cell, and the outer channels keep them away from the clock tracks, but they still carry more wire than Y_N and Q, which reach the buffer next door on Metal1. On the extracted provisional cell Y has 12.7 fF and Y_N 5.9 fF, of which 5.8 fF and 2.2 fF are to the clocks, and Q_N has 10.2 fF against Q's 5.3 fF (design review row 55). EN has 7.1 fF and EN_N 6.2 fF, D and D_N under 1 fF each.
+EN and EN_N each lie beside one clock track, so that they load their drivers alike. Y and Q_N cross the whole cell, and the outer channels keep them away from the clock tracks, but they still carry more wire than Y_N and Q, which reach the buffer next door on Metal1. On the extracted cell (``signoff extract``, typical capacitance) Y has 12.1 fF and Y_N 5.8 fF, of which 5.9 fF and 2.2 fF are to the clocks, and Q_N has 9.4 fF against Q's 4.5 fF (design review row 55). EN has 5.8 fF and EN_N 7.0 fF, D and D_N 1.5 fF each.
 
 The four channels take the four Metal3 routing tracks that stay free over kit cells and inverters (0.84, 1.68, 2.10 and 2.94 um), so no signal crosses a latch on Metal3. The routed test block (six rows, with both latch masters) routes with no violation, and its Metal3 report shows no free track along the rows that hold a latch.
 

@@ -288,7 +288,7 @@ Row 51 was found while the searches of the inverter benches were put under test,
      - Each branch has a one-finger footer of its own (each tree device one finger), so that every node below an output is one diffusion column. The tree inputs leave on routes over two lanes above row C and four Metal3 channels. The arrangement is rated against the study's stack on the study's chain.
      - Cell layout, Latch; tests/test_latch_layout.py; Logic-stage study, Latch arrangement.
    * - 55
-     - In the latch, Y and Q_N cross the whole cell on Metal3 to reach the far side of the buffer and the mux, while Y_N and Q reach the stage next door on Metal1. Extracted, Y carries 12.7 fF against Y_N's 5.9 fF, and 5.8 against 2.2 fF of it to the clocks, well outside the 20 percent that make coupling holds the inverter to. A probe of the extracted latch at the slow corner (V_C 0.37 V, 90 percent swing, ideal inputs) holds and loads at 100 MHz and fails to load a 0 over a stored 1 at 150 and 200 MHz, where the schematic passes 250 MHz. Loading Y_N with 7 fF more changed nothing, so the margin is lost on Y's own load.
+     - In the latch, Y and Q_N cross the whole cell on Metal3 to reach the far side of the buffer and the mux, while Y_N and Q reach the stage next door on Metal1. Extracted, Y carries 12.1 fF against Y_N's 5.8 fF, and 5.9 against 2.2 fF of it to the clocks, well outside the 20 percent that make coupling holds the inverter to. A probe of the extracted latch at the slow corner (V_C 0.37 V, 90 percent swing, ideal inputs) holds and loads at 100 MHz and fails to load a 0 over a stored 1 at 150 and 200 MHz, where the schematic passes 250 MHz. Loading Y_N with 7 fF more changed nothing, so the margin is lost on Y's own load.
      - serious
      - The outer channels keep Y and Q_N away from the clock tracks (a first layout on the middle channels put 6.4 fF of Y on PHI). Every arrangement of the two stages found leaves two of the four crossing nets long. make coupling is not run on the latch, and the imbalance is listed.
      - Cell layout, Latch. Listed as release:case:latch_balance.
