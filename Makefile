@@ -12,7 +12,7 @@ BLOCK_NETLIST := flow/block/ring.v
 BLOCK_TOP := boost_ring
 KIT_CELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all cells block extract coupling char crosscheck views signoff benchcheck droopcheck test check study rating candidates route-probe clean
+.PHONY: all cells block extract coupling char crosscheck views signoff benchcheck droopcheck test check study rating candidates lat-candidates route-probe clean
 
 all: cells block extract coupling char crosscheck signoff benchcheck droopcheck
 
@@ -101,6 +101,10 @@ rating: $(SETUP)
 # rows: evaluate current at three corners and the fast chain, and the choice.
 candidates: $(SETUP)
 	$(PYTHON) -m study.candidates --jobs $(JOBS)
+
+# The same for the latch, from its rows of the rating study.
+lat-candidates: $(SETUP)
+	$(PYTHON) -m study.candidates --stack lat --jobs $(JOBS)
 
 # BLOCK
 # The routed block for signoff's routed check, from the committed LEF and the

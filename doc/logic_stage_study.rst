@@ -445,6 +445,205 @@ Extraction adds half again to the clock load and 25 to 29 percent to the net clo
 
 The block estimate at 0.38 V takes this inverter extracted, and for AND2 and the latch the least-energy schematic points of the energy table (h1x40-f3x100-p2-L241818 and h1x80-f3x100-p2-L181324) with their clock load and net clock energy scaled by the inverter's load ratio, since neither is drawn. Their V_C draw is taken as measured. Only 100 MHz has a latch set rated at 0.38 V. There the block costs 1.163 pJ per bit with Q = 4 and 0.864 pJ with Q = 10, on 0.882 pF per phase, against 0.750 and 0.558 pJ for the schematic row of the table above. As a hand check at Q = 4, the extracted inverter costs 3.16 + 17.13 + (pi/2) x 20.33 fF x (1.2 V)^2 / 4 = 31.78 fJ per cycle, the scaled AND2 5.05 + 4.39 + 10.51 = 19.95 fJ and the scaled latch 7.50 + 17.39 + 21.93 = 46.82 fJ, and 16 x 31.78 + 7 x 19.95 + 11 x 46.82 fJ is 1.163 pJ. That is three times the kit-cell block's 0.39 pJ at Q = 4 and more than twice at Q = 10, so with these cells the block does not break even at the specification's V_C. The V_C draw alone is 0.50 pJ of the 1.16 pJ.
 
+Drawn latch sets at the specification's V_C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The study's best latch sets at 0.38 V have a three-finger footer of 1.00 um fingers, three boost PMOS fingers or two tree fingers, and the latch's layout template draws none of these. It draws a tree device as one 0.40 um finger, so that each node between two series gates is one diffusion, footer fingers of at most 0.80 um, a boost pair of two fingers of each type and a header of one or two 0.80 um fingers. ``--part latch`` of the rating study takes the tree, footer and boost NMOS lengths of the study's latch points at 0.38 V in the study's order, the first five distinct ones (L241818, L181324, L241324, L242418 and L181824), and rates each with both headers, one tree finger, f3x80 and p2. Each limit is bisected as in the sweep. The ten sets took 80 runs at the slow corner, rows of part latch in study/rating.csv, run on commit 2528d24, with their decks and logs in build/rating_latch/.
+
+These are sets of the study's latch stack, whose load and hold branches share one footer in each tree. Every cell of the chain takes the set of the point, so the chain's inverters have one tree finger as well.
+
+.. list-table:: Drawn latch sets at the slow corner under the benches' conditions, in the study's order. Every set is f3x80-p2-t1. A limit is the highest grid pass below the lowest failure, and the run at each limit is lat-ss-vc370-fFREQ-TAG or lat-ss-vc350-fFREQ-TAG.
+   :header-rows: 1
+
+   * - set
+     - limits at 0.37 and 0.35 V
+     - allows f_PC on schematics
+     - allows f_PC, extraction loss taken off
+     - clock load at the corner limit
+   * - h2x80 L242418
+     - 300 MHz (margin 0.1 percent) and 250 MHz
+     - 250 MHz
+     - 100 MHz
+     - 48.70 fF
+   * - h1x80 L241818
+     - 250 and 250 MHz
+     - 200 MHz
+     - none
+     - 43.16 fF
+   * - h1x80 L181324
+     - 250 and 250 MHz
+     - 200 MHz
+     - none
+     - 44.72 fF
+   * - h1x80 L241324
+     - 250 and 250 MHz
+     - 200 MHz
+     - none
+     - 44.94 fF
+   * - h1x80 L242418
+     - 250 and 250 MHz
+     - 200 MHz
+     - none
+     - 45.46 fF
+   * - h1x80 L181824
+     - 250 and 250 MHz
+     - 200 MHz
+     - none
+     - 46.33 fF
+   * - h2x80 L241818
+     - 250 and 250 MHz
+     - 200 MHz
+     - none
+     - 47.03 fF
+   * - h2x80 L181324
+     - 250 and 250 MHz
+     - 200 MHz
+     - none
+     - 48.58 fF
+   * - h2x80 L241324
+     - 250 and 250 MHz
+     - 200 MHz
+     - none
+     - 48.81 fF
+   * - h2x80 L181824
+     - 250 and 250 MHz
+     - 200 MHz
+     - none
+     - 50.16 fF
+
+Every failure above a limit is a level failure at stage 3 with no wrong bit. The drawn sets lose 50 MHz at the corner's V_C against the study's best latch set (300 and 300 MHz), and only h2x80-f3x80-p2-t1-L242418 keeps 300 MHz there. With the committed inverter's extraction loss taken off, it is the only drawn set that allows an f_PC on the grid (100 MHz), and it does so by a margin of 0.1 percent at 300 MHz (lat-ss-vc370-f0300-h2x80-f3x80-p2-t1-L242418).
+
+Latch candidates
+~~~~~~~~~~~~~~~~
+
+``python3 -m study.candidates --stack lat`` applies the inverter's choice rule to the latch and writes study/lat_candidates.csv (generated and committed). Its pool is the rows of part latch in the study's order, and the candidates are the first four that ibel.layout.latch.cell_sites draws. The sizes table of a set for boost_lat_1 keeps the header, tree, boost pair and lengths, and gives each footer one finger of the set's footer finger width, because boost_lat_1 has a footer for each branch. Where ibel.layout.latch is missing, or with ``--stand-in``, a stand-in filter refuses what breaks the template's limits above and counts no sites.
+
+The template refused the first set, h2x80-f3x80-p2-t1-L242418 ("no arrangement of the fingers can be wired; gate 4 has MF3 poly under MH3 poly"). It draws no two-finger header in the latch yet, so every h2x80 set is refused.
+
+.. list-table:: Latch candidates, in the study's order (rank among the ten drawn sets)
+   :header-rows: 1
+
+   * - rank
+     - set
+     - limits at 0.37 and 0.35 V
+     - allows f_PC, loss taken off
+     - clock load
+     - sites
+   * - 2
+     - h1x80-f3x80-p2-t1-L241818
+     - 250 and 250 MHz
+     - none
+     - 43.16 fF
+     - 58
+   * - 3
+     - h1x80-f3x80-p2-t1-L181324
+     - 250 and 250 MHz
+     - none
+     - 44.72 fF
+     - 58
+   * - 4
+     - h1x80-f3x80-p2-t1-L241324
+     - 250 and 250 MHz
+     - none
+     - 44.94 fF
+     - 58
+   * - 5
+     - h1x80-f3x80-p2-t1-L242418
+     - 250 and 250 MHz
+     - none
+     - 45.46 fF
+     - 58
+
+Each candidate ran lat_evaluate_current on its boost_lat_1 schematic at the typical, slow and fast corners, at 500 MHz and each corner's V_C. The specification's rows bound inv_evaluate_current, and the same 1.5 uA per um is held here on the latch's figures, which are per um of the width whose channel ends on each clock (the mux's boost pair of one type and the buffer's of the other, 6.4 um each).
+
+.. list-table:: Latch evaluate current on schematics, PHI and PHIB in uA per um (rows at most 1.5; the fast corner is reported only)
+   :header-rows: 1
+
+   * - set
+     - typical
+     - slow
+     - fast
+   * - h1x80-f3x80-p2-t1-L241818
+     - 0.157 and 0.100
+     - 0.169 and 0.105
+     - 0.144 and 0.119
+   * - h1x80-f3x80-p2-t1-L181324
+     - 0.115 and 0.116
+     - 0.140 and 0.132
+     - 0.099 and 0.125
+   * - h1x80-f3x80-p2-t1-L241324
+     - 0.119 and 0.130
+     - 0.144 and 0.142
+     - 0.104 and 0.147
+   * - h1x80-f3x80-p2-t1-L242418
+     - 0.146 and 0.110
+     - 0.158 and 0.107
+     - 0.129 and 0.133
+
+.. list-table:: The study's latch chain at the fast corner, V_C 0.39 V and 500 MHz, per latch cell and cycle (positive into the cell)
+   :header-rows: 1
+
+   * - run
+     - verdict
+     - PHI
+     - PHIB
+     - V_C energy
+   * - lat-ff-vc390-f0500-h1x80-f3x80-p2-t1-L241818
+     - pass
+     - -0.401 fC
+     - +0.869 fC
+     - 6.35 fJ
+   * - lat-ff-vc390-f0500-h1x80-f3x80-p2-t1-L181324
+     - pass
+     - +0.079 fC
+     - +1.108 fC
+     - 4.99 fJ
+   * - lat-ff-vc390-f0500-h1x80-f3x80-p2-t1-L241324
+     - pass
+     - +0.331 fC
+     - +1.330 fC
+     - 5.32 fJ
+   * - lat-ff-vc390-f0500-h1x80-f3x80-p2-t1-L242418
+     - pass
+     - -0.365 fC
+     - +1.009 fC
+     - 6.28 fJ
+
+All four meet both rows by a wide margin, and the rule chooses h1x80-f3x80-p2-t1-L241818, which is the provisional [boost_lat_1] of cells/sizes.toml already. It allows no f_PC on the grid once the inverter's extraction loss is taken off (200 MHz on schematics). With the stand-in filter the pool starts at h2x80-f3x80-p2-t1-L242418, which meets the rows as well (0.230 and 0.039 at typical, 0.247 and 0.036 at slow) and would be chosen, so the choice changes when the template draws a two-finger header in the latch. The extraction and the rating of the drawn candidates follow the layout.
+
+The rule is tested with the tests of the inverter's choice, and the latch's pool and stand-in with a set just past each drawn limit (tree finger, header fingers and width, footer finger, boost fingers and lengths), the study's order in both directions, and missing and garbled sizes, which fail rather than count as refused.
+
+Inverter rating with latch inputs as its load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The committed inverter is rated for two inverter gates and 2 fF per rail. A latch input presents more: EN carries two tree gates per rail and D one. ``--part load`` runs the reference rating again with a boost_lat_1 schematic in place of every load inverter of the chain, with EN and D both on the net, so each rail carries the three tree gates of one latch's inputs beside the next stage (stage 4 has two latches). The latch is the circuit of commit 2691a9c at the sizes of cells/sizes.toml (h1x80-f1x80-p2-t1-L241818). The extracted chain takes both inverter masters drawn again by the layout generator into build/ratload/layout/ and extracted by ``signoff extract`` into build/ratload/extracted/, which ``--extracted`` names, and they give the reference run inv-ss-vc370-f0300-h2x80-f3x80-p2-L242418-ext again to the last digit (margin 3.2 percent, 21.08 and 17.63 fF). Such a latch holds one value once it has loaded, because EN and D are the same signal. On the extracted chain the load is run a second way (stack invlatsw), with two latches in place of each load inverter: one with EN on the net and D from an ideal stream, and one with D on the net and EN from another, so that the net carries the same gates and both latches load and hold. The 24 runs are rows of part load, with their decks in build/rating_load/.
+
+.. list-table:: Committed inverter at the slow corner under the benches' conditions with latch inputs as its load, highest grid pass and lowest failure, against the reference rating
+   :header-rows: 1
+
+   * - chain
+     - V_C 0.37 V
+     - V_C 0.35 V
+     - allows f_PC
+     - with load inverters
+   * - schematic
+     - 450 MHz, margin 1.4 percent (invlat-ss-vc370-f0450-h2x80-f3x80-p2-L242418-lat-h1x80-f1x80-p2-t1-L241818), 500 MHz fails
+     - 400 MHz, margin 2.9 percent, 450 MHz fails
+     - 350 MHz
+     - 450 and 400 MHz, 350 MHz
+   * - extracted
+     - 350 MHz, margin 2.1 percent (invlat-ss-vc370-f0350-h2x80-f3x80-p2-L242418-lat-h1x80-f1x80-p2-t1-L241818-ext), 400 MHz fails
+     - 350 MHz, margin 0.7 percent, 400 MHz fails
+     - 250 MHz
+     - 300 and 300 MHz, 250 MHz
+   * - extracted, latches loading and holding
+     - 350 MHz, margin 2.1 percent (invlatsw-ss-vc370-f0350-h2x80-f3x80-p2-L242418-lat-h1x80-f1x80-p2-t1-L241818-ext), 400 MHz fails
+     - 350 MHz, margin 0.8 percent, 400 MHz fails
+     - 250 MHz
+     - 300 and 300 MHz, 250 MHz
+
+The rating of 250 MHz holds with latch inputs as the load. The extracted chain even passes one grid step higher at both points, which the load does not explain. A second simulation with zero-volt sources in the inputs of one load (stage 2's, at 300 MHz and 0.37 V on schematics) measures 1.04 fC per rail and cycle into the latch against 0.70 fC into the load inverter, a ratio of 1.49 where the tree-gate width gives 1.5, so the latch is the heavier load. It adds about 0.35 fF to a net that carries 2 fF of wire, the next stage's gate and the driver's own outputs. With the latches loading and holding, the limits and margins are those of the held latches within 0.1 percent. A copy of the deck of invlatsw-ss-vc370-f0350-h2x80-f3x80-p2-L242418-lat-h1x80-f1x80-p2-t1-L241818-ext with measures on the two latches of stage 2's output shows each of them at both values (about 0.96 V apart) in the troughs of its PHI over the judged cycles.
+
 Checks
 ~~~~~~
 
@@ -1000,3 +1199,100 @@ What was not run
 - Frequencies off the 50 MHz grid, other per-finger widths, and lengths other than 0.13 um.
 - One data seed and 24 judged cycles per run, and a four-stage judged chain.
 - The extracted chain with other loads than two gates and 2 fF per rail.
+
+Latch arrangement
+-----------------
+
+boost_lat_1 differs from the study's latch stack (Rating at the benches' conditions, Stacks and chains) in its footers. In each tree of the mux the load branch (EN over the data rail) and the hold branch (EN_N over the stored rail) stand on a one-finger footer each, where the study's stack joins both branches at one three-finger footer. The feedback buffer's two footers are one finger each as well, and every tree device is one 0.40 um finger. The layout template draws this arrangement and not the shared foot. We rated it on the study's chain beside the shared foot at the specification's V_C.
+
+Bench and sets
+~~~~~~~~~~~~~~
+
+The own-footer stack is benches/study/boost_lat_own.sp (subcircuit study_lat_own), with the ports and parameters of the study's latch and the devices of the library's latch circuit. The chain gives a set's footer as the three-finger total (w_footer over ng_footer = 3 fingers), and every footer of the own-footer cell is one finger of w_footer/ng_footer, the set's footer finger width. With f3x80 each footer is therefore 0.80 um wide, and h1x80-f3x80-p2-t1-L241818 on this bench is exactly the [boost_lat_1] sizes of cells/sizes.toml. study.lat_arrangement adds the stack to the study's chains at run time as latown, a copy of the latch's entry with the own-footer cell, so it keeps the latch's enable stream and logic model. Its run ids begin with latown, and those of the shared foot with lat.
+
+The own-footer sets are the committed sizes and four length variants, the tree, footer and boost NMOS lengths that the rating's drawn latch sets take (L181324, L241324, L242418 and L181824). The shared foot runs at the same five tags and at h1x80-f3x80-p2-L241818, the study's two-finger tree at the committed lengths. Every condition comes from the limits as in the rating study. Each limit is bisected on the 50 MHz grid with the rating's bisection (12 rounds at most), and every set is then run at the lowest limit among the sets, 200 MHz, at the typical corner with V_C 0.38 V and at the slow corner with 0.37 V. The eleven sets took 99 runs.
+
+Limits
+~~~~~~
+
+.. list-table:: Own footers against the shared foot at the slow corner under the benches' conditions. Every set is h1x80-f3x80-p2-t1. The run at each limit is PREFIX-ss-vc370-fFREQ-h1x80-f3x80-p2-t1-LENGTHS or PREFIX-ss-vc350-fFREQ-h1x80-f3x80-p2-t1-LENGTHS, with PREFIX latown or lat.
+   :header-rows: 1
+
+   * - lengths
+     - own footers, limits at 0.37 and 0.35 V
+     - shared foot, limits at 0.37 and 0.35 V
+     - allows f_PC on schematics, own and shared
+   * - L241818 (committed)
+     - 250 and 200 MHz
+     - 250 and 250 MHz
+     - 200 and 200 MHz
+   * - L181324
+     - 200 and 200 MHz
+     - 250 and 250 MHz
+     - 150 and 200 MHz
+   * - L241324
+     - 250 and 200 MHz
+     - 250 and 250 MHz
+     - 200 and 200 MHz
+   * - L242418
+     - 250 and 200 MHz
+     - 250 and 250 MHz
+     - 200 and 200 MHz
+   * - L181824
+     - 250 and 200 MHz
+     - 250 and 250 MHz
+     - 200 and 200 MHz
+
+The two-finger tree of the shared foot (h1x80-f3x80-p2-L241818) also reaches 250 and 250 MHz. The shared-foot limits are those of the rating's drawn latch sets (Rating at the benches' conditions, Drawn latch sets at the specification's V_C), run again here.
+
+The own-footer arrangement is not faster. At every set it loses one grid step at the floor, and at L181324 at the corner's V_C as well. At the committed sizes it fails 250 MHz at 0.35 V by 13.4 percent of VDD (latown-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818), where the shared foot passes with a margin of 4.1 percent (lat-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818). At 0.37 V it passes 250 MHz with half the shared foot's margin (2.0 against 4.3 percent, latown-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818 and lat-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818), and at 300 MHz it stores two wrong bits (latown-ss-vc370-f0300-h1x80-f3x80-p2-t1-L241818), where the shared foot only misses the level by 5.6 percent. Both arrangements still allow 200 MHz on schematics, the own footers with no grid step to spare at the floor. With the committed inverter's extraction loss taken off, neither allows an f_PC on the grid. The footer widths would account for the loss, although no run with wider own footers tests it. The conducting branch of a shared tree has the whole 2.40 um footer to itself, where an own-footer branch has 0.80 um, and the buffer's footers shrink by the same factor.
+
+Clock load and V_C draw
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Per latch cell and cycle at 200 MHz, in runs PREFIX-CORNER-vcVC-f0200-TAG (tt at 0.38 V, ss at 0.37 V). Every run passes.
+   :header-rows: 1
+
+   * - set, arrangement
+     - PHI and PHIB load, tt
+     - net clock energy, tt
+     - V_C draw, tt
+     - V_C draw, ss
+   * - h1x80-f3x80-p2-t1-L241818, own
+     - 21.91 and 19.25 fF
+     - 3.711 fJ
+     - 7.792 fJ
+     - 4.559 fJ
+   * - h1x80-f3x80-p2-t1-L241818, shared
+     - 23.34 and 22.63 fF
+     - 4.567 fJ
+     - 7.835 fJ
+     - 4.445 fJ
+   * - h1x80-f3x80-p2-L241818, shared
+     - 24.31 and 23.01 fF
+     - 4.283 fJ
+     - 9.440 fJ
+     - 5.216 fJ
+
+The own-footer arrangement does not draw materially less from V_C. At the committed sizes it draws 0.5 percent less at the typical corner (latown-tt-vc380-f0200-h1x80-f3x80-p2-t1-L241818 against lat-tt-vc380-f0200-h1x80-f3x80-p2-t1-L241818) and 2.6 percent more at the slow corner (latown-ss-vc370-f0200-h1x80-f3x80-p2-t1-L241818 against lat-ss-vc370-f0200-h1x80-f3x80-p2-t1-L241818). Over the four length variants it draws 0.9 to 5.3 percent less at tt and between 0.7 percent less and 2.2 percent more at ss. What it saves is clock load. Its smaller footers take 1.0 to 1.9 fF less from PHI and 2.7 to 4.2 fF less from PHIB at tt, and its net clock energy is 0.66 to 0.86 fJ lower per cycle. Against the two-finger tree of the shared foot it draws 17 percent less from V_C at tt (7.792 against 9.440 fJ).
+
+Checks
+~~~~~~
+
+- A second simulation with the library's cell. The highest pass and the lowest failure of the committed sizes at 0.37 V and their typical run at 200 MHz were run again with the generated boost_lat_1 schematic in place of the bench (library-RUN_ID in build/lat_arrangement/). Verdicts, margins, clock loads and V_C draw agree to the last printed digit (for example 2.0 percent, 20.69 and 18.36 fF and 3.800 fJ at latown-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818). The check fails on another verdict, margins 0.3 percent of VDD apart or a figure 2 percent apart.
+- A hand check of the clock-load difference. One 0.80 um footer at l = 0.18 um, alone with its drain and source at VSSP, takes 1.40 fC as its gate rises from the clock's trough to its crest at tt, and a footer of three such fingers takes 3.53 fC (footer-tt-h1x80-f3x80-p2-t1-L241818 in build/lat_arrangement/). The shared foot has two three-finger footers on PHI and two on PHIB, and the own footers four and two of one finger, so the shared foot should take 1.20 fF more on PHI and 3.54 fF more on PHIB. The chain shows 1.43 and 3.38 fF (ratios 0.84 and 1.05), within the factor of 1.4 of the study's clock-charge check, which refuses half or double.
+- The per-cell figures come from the chain's own measures, whose second simulations are listed under Rating at the benches' conditions, Checks.
+- tests/test_lat_arrangement.py holds the bench to the library's latch circuit device by device (a swapped gate, a footer of the set's three fingers, a missing device and an extra device each fail), the mapping of the committed sizes to their set, and the results file against a missing file, a missing column, a short row, a garbled number or verdict, missing shared rows, a set given twice and two common frequencies. The picks of the fastest set and of the least draw are tested in both orders, and the two checks above with figures just past each limit.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+- The own-footer cell extracted. The comparison is on schematics, and the extraction loss is the committed inverter's estimate.
+- The hold branch with the stored rail over EN_N, which boost_lat_1 had at commit 1dbcef5. Every run here has EN_N over the stored rail, as the library's circuit has now.
+- Footers of two fingers per branch, the two-finger header and the fast corner.
+- A scan of the grid below each limit, a time-step check and other data seeds.
+
+Runs and commands
+~~~~~~~~~~~~~~~~~
+
+``python3 -m study.lat_arrangement --jobs 2`` runs the limits, the common frequency and both checks, and writes study/lat_arrangement.csv (generated and committed, one row per set). The run rows go to build/lat_arrangement/runs.csv, and each deck and log to build/lat_arrangement/RUN_ID/, none of which is committed. A run made again reuses every row of runs.csv, and it stops if an own-footer run folder holds a copy of another bench. ``--report`` prints the comparison from the CSV and runs nothing, and ``--no-check`` leaves out the two checks. The rows were run on commit 1dbcef5 with the bench and module of this section, which that commit does not hold, on 2 processes.

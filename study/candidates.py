@@ -1,8 +1,10 @@
-"""Drawable size sets of the Boost inverter at the V_C source setting, their evaluate current and fast clock charge."""
+"""Drawable size sets of the Boost inverter or latch at the V_C source setting, their evaluate current and fast clock
+charge."""
 
 import argparse
 import copy
 import csv
+import importlib.util
 import math
 import os
 import re
@@ -31,6 +33,7 @@ STACK = "inv"
 POOL_SIZE = 4
 MAX_JOBS = rating.MAX_JOBS
 PART = "candidates"
+LATCH_PART = "lat_candidates"
 
 # EVALUATE CURRENT
 BENCH = "inv_evaluate_current"
@@ -45,6 +48,31 @@ class CandidateError(RuntimeError):
 
 class NoChoice(CandidateError):
     pass
+
+
+# CELLS
+@dataclass(frozen=True)
+class Target:
+    name: str  # for the report
+    stack: str  # the rating study's stack
+    cell: str  # library cell and its sizes family
+    bench: str  # evaluate-current bench, a function of ibel.benches of the same name
+    results: Path
+    build: Path
+    command: str
+    part: str  # of the fast chain's run
+
+    def bench_text(self, sizes):
+        write = getattr(benches, self.bench, None)
+        if write is None:
+            raise CandidateError(f"ibel.benches has no {self.bench}")
+        return write(sizes)
+
+
+INVERTER = Target("inverter", STACK, CELL, BENCH, RESULTS, BUILD, COMMAND, PART)
+LATCH = Target("latch", "lat", "boost_lat_1", "lat_evaluate_current", ROOT / "study" / "lat_candidates.csv",
+               ROOT / "build" / "lat_candidates", f"{COMMAND} --stack lat", LATCH_PART)
+TARGETS = {"inv": INVERTER, "lat": LATCH}
 
 
 # POOL
@@ -79,6 +107,70 @@ def sweep_limits(rows, conditions):
     return [rating.limits_of(rows, conditions, point, loss) for point in points]
 
 
+def latch_limits(rows, conditions):
+    """Limits of every drawn latch set of the rating's latch part, with the inverter's extraction loss."""
+    points = rating.latch_points(rows, conditions)
+    if not points:
+        raise CandidateError(f"the rating study has no latch part at V_C {conditions.source_vc:.2f} V")
+    try:
+        loss = rating.extraction_loss(rows, conditions)
+    except rating.StudyError as error:
+        raise CandidateError(f"the rating study gives no extraction loss for the inverter in cells/sizes.toml: "
+                             f"{error}") from None
+    return [rating.limits_of(rows, conditions, point, loss) for point in points]
+
+
+# LATCH SIZES AND DRAWING
+LATCH_FOOTER_FINGERS = 1  # in the own footer of each branch of boost_lat_1
+
+
+def latch_table(found):
+    """boost_lat_1 sizes for a set of the study's latch stack, one finger of the set's footer finger width a footer."""
+    table = found.sizes()
+    footer = table["footer"]
+    table["footer"] = {"w": round(LATCH_FOOTER_FINGERS * found.footer_finger, 3), "l": footer["l"],
+                       "fingers": LATCH_FOOTER_FINGERS}
+    circuits.check_lengths(LATCH.cell, table)
+    return table
+
+
+# What the latch template draws while ibel.layout.latch is not there
+STAND_IN = {"tree": (1, 0.40), "header_fingers": (1, 2), "header_finger": 0.80, "footer_finger": 0.80,
+            "boost_fingers": 2}
+
+
+def latch_stand_in(table):
+    """None for a boost_lat_1 sizes table that the latch template can draw, or GeometryError. It counts no sites."""
+    def finger(group):
+        return round(table[group]["w"] / table[group]["fingers"], 3)
+
+    reasons = []
+    if (table["tree"]["fingers"], finger("tree")) != STAND_IN["tree"]:
+        reasons.append("a tree device must be one 0.40 um finger, so that each node between two series gates is "
+                       "one diffusion column")
+    if table["header"]["fingers"] not in STAND_IN["header_fingers"] or finger("header") != STAND_IN["header_finger"]:
+        reasons.append("the header must be one or two fingers of 0.80 um")
+    if finger("footer") > STAND_IN["footer_finger"] + 1e-9:
+        reasons.append("a footer finger must be at most 0.80 um")
+    if table["boost_n"]["fingers"] != STAND_IN["boost_fingers"] or table["boost_p"]["fingers"] != STAND_IN["boost_fingers"]:
+        reasons.append("the boost pair must be two fingers of each type")
+    try:
+        circuits.check_lengths(LATCH.cell, table)
+    except ValueError as error:
+        reasons.append(str(error))
+    if reasons:
+        raise GeometryError(f"{LATCH.cell} (stand-in filter): {'; '.join(reasons)}")
+    return None
+
+
+def latch_sites():
+    """ibel.layout.latch.cell_sites where that module exists, else the stand-in; and whether it counts sites."""
+    if importlib.util.find_spec("ibel.layout.latch") is None:
+        return latch_stand_in, False
+    from ibel.layout import latch
+    return latch.cell_sites, True
+
+
 def ordered(found):
     """The points in the order of study.rating.best, each the best of itself and those after it."""
     remaining, order = list(found), []
@@ -89,18 +181,24 @@ def ordered(found):
     return order
 
 
-def pool(found, cell_sites=inverter.cell_sites, size=POOL_SIZE):
-    """The first `size` sets in the study's order that the layout generator draws, and those it refused before them."""
+def pool(found, cell_sites=inverter.cell_sites, size=POOL_SIZE, table=rating.Set.sizes, counted=True):
+    """The first `size` sets in the study's order that the layout generator draws, and those it refused before them.
+
+    table gives the cell's sizes table for a set. A filter that does not
+    count sites (counted False) must return None for a set it draws.
+    """
     candidates, refused = [], []
     for rank, item in enumerate(ordered(found), start=1):
         if len(candidates) == size:
             break
         try:
-            sites = cell_sites(item.point.set.sizes())
+            sites = cell_sites(table(item.point.set))
         except GeometryError as error:
             refused.append(Entry(rank, item, reason=str(error)))
             continue
-        if isinstance(sites, bool) or not isinstance(sites, int) or sites <= 0:
+        if not counted and sites is None:
+            sites = 0
+        elif isinstance(sites, bool) or not isinstance(sites, int) or sites <= 0:
             raise CandidateError(f"{item.point.set.tag}: the layout generator gives {sites!r} sites")
         candidates.append(Entry(rank, item, sites))
     if not candidates:
@@ -186,32 +284,34 @@ def judged_corners(operating):
 class Evaluation:
     tag: str
     bench: BenchCorner
-    sizes: dict = field(hash=False, compare=False)  # the whole sizes table with the candidate's boost_inv_1
+    sizes: dict = field(hash=False, compare=False)  # the whole sizes table with the candidate's cell
+    target: Target = INVERTER
 
     @property
     def run_id(self):
         return f"{self.tag}/{self.bench.corner.name}"
 
 
-def candidate_sizes(table):
+def candidate_sizes(table, cell=CELL):
     sizes = copy.deepcopy(circuits.load_sizes())
-    sizes[CELL] = copy.deepcopy(table)
+    sizes[cell] = copy.deepcopy(table)
     return sizes
 
 
-def chain_run(entry, conditions):
+def chain_run(entry, conditions, target=INVERTER):
+    """The fast chain of the rating study's stack at the set's own sizes."""
     source = conditions.source_vc
-    return Run(PART, STACK, "ff", conditions.vc_at("ff", source), conditions.fpc_mhz, entry.limits.point.set.sizes(),
-               entry.tag, conditions.swing_pct, conditions.skew_ps)
+    return Run(target.part, target.stack, "ff", conditions.vc_at("ff", source), conditions.fpc_mhz,
+               entry.limits.point.set.sizes(), entry.tag, conditions.swing_pct, conditions.skew_ps)
 
 
-def plan(candidates, operating):
+def plan(candidates, operating, target=INVERTER, table=rating.Set.sizes):
     """Evaluate-current runs at each bench corner and one fast chain per candidate."""
     evaluations, runs = [], []
     for entry in candidates:
-        sizes = candidate_sizes(entry.limits.point.set.sizes())
-        evaluations += [Evaluation(entry.tag, bench, sizes) for bench in operating.corners]
-        runs.append(chain_run(entry, operating.conditions))
+        sizes = candidate_sizes(table(entry.limits.point.set), target.cell)
+        evaluations += [Evaluation(entry.tag, bench, sizes, target) for bench in operating.corners]
+        runs.append(chain_run(entry, operating.conditions, target))
     return evaluations, runs
 
 
@@ -230,13 +330,14 @@ def deck_names(text):
 
 def evaluation_deck(evaluation, model_lines):
     """Models, the corner's parameters, the candidate's cell and the bench, in the order that signoff writes them."""
-    bench = benches.inv_evaluate_current(evaluation.sizes)
+    target = evaluation.target
+    bench = target.bench_text(evaluation.sizes)
     params = dict(evaluation.bench.params)
     missing = sorted(deck_names(bench) - set(params))
     if missing:
         raise CandidateError(f"{evaluation.run_id}: the deck uses {', '.join(missing)}, which the limits do not set")
     corner = evaluation.bench.corner
-    lines = [f"* {BENCH} of {CELL} {evaluation.tag} at {corner.name}", *model_lines]
+    lines = [f"* {target.bench} of {target.cell} {evaluation.tag} at {corner.name}", *model_lines]
     lines += [f".param {name}={value:.10g}" for name, value in params.items()]
     lines += [".include cells.spice", bench]
     return "\n".join(lines)
@@ -249,7 +350,7 @@ def evaluate(evaluation, build, pdk_root):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     try:
-        (folder / "cells.spice").write_text(schematic.netlist(CELL, evaluation.sizes))
+        (folder / "cells.spice").write_text(schematic.netlist(evaluation.target.cell, evaluation.sizes))
         text = evaluation_deck(evaluation, evaluation.bench.corner.model_lines(pdk_root))
         log = ngspice.run(text, folder, pdk_root, name="run")
         return parse_measures(log, ROWS.values())
@@ -310,7 +411,7 @@ def result_rows(found, operating, currents, figures, runs):
         for bench in operating.corners:
             params = dict(bench.params)
             row = dict.fromkeys(COLUMNS, "")
-            row.update(pool_columns(entry), entry="candidate", sites=entry.sites, corner=bench.key,
+            row.update(pool_columns(entry), entry="candidate", sites=entry.sites or "", corner=bench.key,
                        corner_name=bench.corner.name, vdd_v=f"{params['vdd']:g}", vc_v=f"{params['vc']:g}",
                        fpc_mhz=f"{params['fpc'] / 1e6:g}", judged="yes" if bench.judged else "no")
             for name, figure in ROWS.items():
@@ -330,9 +431,9 @@ def result_rows(found, operating, currents, figures, runs):
     return sorted(rows, key=lambda row: (int(row["rank"]), CORNER_ORDER.index(row["corner"]) if row["corner"] else 0))
 
 
-def write_results(rows, path):
+def write_results(rows, path, command=COMMAND):
     with open(path, "w", newline="") as handle:
-        handle.write(f"# Generated by {COMMAND}; do not edit.\n")
+        handle.write(f"# Generated by {command}; do not edit.\n")
         writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
@@ -438,7 +539,7 @@ def check_chain(row):
             raise CandidateError(f"{row['tag']}: the fast chain's {name} is not finite: {row[name]!r}")
 
 
-def report(rows, operating):
+def report(rows, operating, target=INVERTER):
     """Lines that give the pool, the refused sets, each candidate's figures and the choice, and the chosen tag."""
     if any(row["entry"] not in ("candidate", "refused") for row in rows):
         raise CandidateError("a row is neither a candidate nor a refused set")
@@ -449,8 +550,10 @@ def report(rows, operating):
     if any(not row["reason"] for row in refused):
         raise CandidateError("a refused set has no reason")
     bounds = ", ".join(f"{name} {figure} at most {operating.bounds[figure]:g}" for name, figure in ROWS.items())
-    lines = [f"inverter at V_C source {conditions.source_vc:.2f} V, f_PC {conditions.fpc_mhz:g} MHz; {bounds} "
+    lines = [f"{target.name} at V_C source {conditions.source_vc:.2f} V, f_PC {conditions.fpc_mhz:g} MHz; {bounds} "
              f"at {', '.join(judged_corners(operating))}, all from the limits"]
+    if target.bench != BENCH:
+        lines.append(f"the bounds of the rows on {BENCH} are held on {target.bench}")
 
     lines.append("pool, in the rating study's order:")
     seen = set()
@@ -460,7 +563,8 @@ def report(rows, operating):
         seen.add(row["tag"])
         lines.append(f"  {row['rank']} {row['tag']}: allows f_PC {row['rated_mhz']} MHz, limits {row['corner_mhz']} "
                      f"MHz at the corner's V_C and {row['floor_mhz']} MHz at the floor, clock load "
-                     f"{row['clock_load_ff']} fF, {row['sites']} sites")
+                     f"{row['clock_load_ff']} fF, " + (f"{row['sites']} sites" if row["sites"] else
+                                                       "sites not counted (stand-in filter)"))
     lines.append("refused by the layout generator:" if refused else "refused by the layout generator: none")
     lines += [f"  {row['rank']} {row['tag']}: {row['reason']}" for row in refused]
 
@@ -490,34 +594,48 @@ def report(rows, operating):
 # MAIN
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("--stack", choices=sorted(TARGETS), default="inv", help="the inverter or the latch")
     parser.add_argument("--jobs", type=int, default=2, help=f"ngspice processes at once (1 to {MAX_JOBS})")
-    parser.add_argument("--build", default=str(BUILD), help="folder for the run folders")
-    parser.add_argument("--results", default=str(RESULTS), help="CSV file to write, or to read with --report")
+    parser.add_argument("--build", help="folder for the run folders (default build/candidates or build/lat_candidates)")
+    parser.add_argument("--results", help="CSV file to write, or to read with --report (default study/candidates.csv "
+                                          "or study/lat_candidates.csv)")
     parser.add_argument("--rating", default=str(rating.RESULTS), help="the rating study's results")
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--stand-in", action="store_true",
+                        help="the latch: filter by the stand-in even where ibel.layout.latch exists")
     parser.add_argument("--report", action="store_true", help="run nothing, report from the CSV")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
         parser.error(f"--jobs must be 1 to {MAX_JOBS}")
+    if args.stand_in and args.stack != "lat":
+        parser.error("--stand-in is for --stack lat")
+    target = TARGETS[args.stack]
+    build = Path(args.build or target.build)
+    results_path = Path(args.results or target.results)
 
     try:
         found = operating(args.limits)
         if args.report:
-            lines, chosen = report(read_results(args.results), found)
+            lines, chosen = report(read_results(results_path), found, target)
         else:
             pdk_root = os.environ.get("PDK_ROOT", "")
             if not pdk_root:
                 raise CandidateError("PDK_ROOT is not set")
             rows = rating.read_results(args.rating)
-            entries = pool(sweep_limits(rows, found.conditions))
-            evaluations, runs = plan(entries.candidates, found)
-            currents, figures = simulate(evaluations, runs, found.conditions, args.build, pdk_root, args.jobs)
+            if target is LATCH:
+                cell_sites, counted = (latch_stand_in, False) if args.stand_in else latch_sites()
+                entries = pool(latch_limits(rows, found.conditions), cell_sites, table=latch_table, counted=counted)
+                evaluations, runs = plan(entries.candidates, found, target, latch_table)
+            else:
+                entries = pool(sweep_limits(rows, found.conditions))
+                evaluations, runs = plan(entries.candidates, found)
+            currents, figures = simulate(evaluations, runs, found.conditions, build, pdk_root, args.jobs)
             results = result_rows(entries, found, currents, figures, runs)
-            write_results(results, args.results)
-            lines, chosen = report(read_results(args.results), found)
-            Path(args.build).mkdir(parents=True, exist_ok=True)
-            (Path(args.build) / "summary.txt").write_text("\n".join(lines) + "\n")
-    except (CandidateError, rating.StudyError, ChainError, ValueError, OSError) as error:
+            write_results(results, results_path, target.command)
+            lines, chosen = report(read_results(results_path), found, target)
+            build.mkdir(parents=True, exist_ok=True)
+            (build / "summary.txt").write_text("\n".join(lines) + "\n")
+    except (CandidateError, rating.StudyError, ChainError, GeometryError, ValueError, OSError) as error:
         print(f"candidates: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -9,6 +9,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ibel import schematic
 from ibel.char import corners as char_corners
 from study import logic_stage
 from study.judge import HIGH_FRACTION, LOW_FRACTION, MeasureError, Sample, judge, parse_measures
@@ -23,7 +24,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 # The chain's timing, load and step are the full-swing study's, from which
 # the sample times and the stimulus are taken.
 FIRST_STEP_SHARE = 0.1  # of the largest step, and a tenth of that on the one retry
-SEEDS = {"main": 0x2D, "side": 0x4B, "hold": 0x17}  # PRBS7 seeds of the ideal data
+SEEDS = {"main": 0x2D, "side": 0x4B, "hold": 0x17, "load": 0x55}  # PRBS7 seeds of the ideal data
 
 
 class ChainError(RuntimeError):
@@ -125,6 +126,8 @@ class Stack:
     subckt: str
     second: str  # the second input pair's port, fed by the side chain, or "" for the inverter
     dut_stages: tuple  # main-chain stages that hold this stack, the ones judged and measured
+    load: str = ""  # library cell in place of the load inverters, "" for the inverters
+    load_drive: str = "net"  # or ideal, see chain_lines
 
     def cell(self, stage):
         return self.subckt if stage in self.dut_stages else "study_inv"
@@ -134,8 +137,11 @@ STACKS = {
     "inv": Stack("inv", "boost_inv_split.sp", "study_inv", "", (1, 2, 3, 4)),
     "and2": Stack("and2", "boost_and2_split.sp", "study_and2", "B", (1, 3)),
     "lat": Stack("lat", "boost_lat_split.sp", "study_lat", "EN", (1, 3)),
+    "invlat": Stack("invlat", "boost_inv_split.sp", "study_inv", "", (1, 2, 3, 4), "boost_lat_1"),
+    "invlatsw": Stack("invlatsw", "boost_inv_split.sp", "study_inv", "", (1, 2, 3, 4), "boost_lat_1", "ideal"),
 }
 INVERTER_FILE = "boost_inv_split.sp"
+LOAD_FILE = "load.sp"  # the load cell's schematic at the run's sizes
 SIDE_STAGES = (0, 1, 2)  # the side chain feeds the second input of stages 1 and 3 from side stages 0 and 2
 
 
@@ -167,17 +173,31 @@ def expected(stack, main, side):
     side_values[2] = side_values[0]
     for stage in JUDGED_STAGES:
         before = values[stage - 1]
-        if stage not in stack.dut_stages or stack.name == "inv":
+        if stage not in stack.dut_stages or stack.subckt == "study_inv":
             values[stage] = [not bit for bit in before]
         elif stack.name == "and2":
             values[stage] = [first and second for first, second in zip(before, side_values[stage - 1])]
-        else:
+        elif stack.name == "lat":
             stored, found = None, []
             for data, enable in zip(before, side_values[stage - 1]):
                 stored = data if enable else stored
                 found.append(stored)
             values[stage] = found
+        else:
+            raise ChainError(f"no logic model of stack {stack.name}")
     return values
+
+
+def load_streams(run, corner):
+    """Ideal D and EN of the load latches on each phase; phase b's switch half a period after phase a's."""
+    count = bit_count()
+    lines = []
+    for phase, delay in (("a", 0.0), ("b", run.period / 2)):
+        for name, seed in (("ld", SEEDS["load"]), ("le", SEEDS["hold"])):
+            found = dual_rail_pwl(f"{name.upper()}{phase.upper()}", (f"{name}{phase}", f"{name}{phase}n"),
+                                  prbs7(count, seed), run.period, corner.vdd)
+            lines += [f"{line} td={delay:.10e}" if delay else line for line in found]
+    return lines
 
 
 # SAMPLE TIMES
@@ -201,6 +221,7 @@ class Run:
     skew_ps: float = 0.0  # phib late; every rating run gives the limits' skew_ps
     mode: str = "schematic"  # or extracted, the inverter's two extracted masters
     netlists: str = ""
+    load_sizes: dict = field(default=None, hash=False, compare=False)  # sizes table of a stack's load cell
 
     @property
     def run_id(self):
@@ -309,6 +330,12 @@ def chain_lines(run, stack):
 
     # Every driven net carries two gate inputs on the other phase. The next
     # stage is one of them, and inverters on the shared clocks make up the rest.
+    # A stack with a load has a latch in place of each load inverter, its EN
+    # and D both on the net, so that each rail carries the three tree gates of
+    # one latch's inputs. That latch holds one value once loaded. With ideal
+    # drive two latches take its place, one with EN on the net and D from an
+    # ideal stream and one with D on the net and EN from another, so that the
+    # net carries the same gates and both latches load and hold as in a block.
     loads = {net: 1 for net in driven}
     loads["y4"] = 2
     if stack.second:
@@ -319,8 +346,17 @@ def chain_lines(run, stack):
         load_phase = "b" if phase_of(stage) == "a" else "a"
         for index in range(count):
             name = f"L{net}{index}"
-            lines.append(instance(name, (net, f"{net}n"), (f"{name.lower()}", f"{name.lower()}n"),
-                                  clock_pins(load_phase), ("vddp", "vssp"), inverter_name(run, load_phase)))
+            if not stack.load:
+                found = [(name, (net, f"{net}n"), inverter_name(run, load_phase))]
+            elif stack.load_drive == "net":
+                found = [(name, (net, f"{net}n") * 2, stack.load)]
+            else:
+                data, enable = (f"ld{load_phase}", f"ld{load_phase}n"), (f"le{load_phase}", f"le{load_phase}n")
+                found = [(f"{name}E", data + (net, f"{net}n"), stack.load),
+                         (f"{name}D", (net, f"{net}n") + enable, stack.load)]
+            for label, inputs, cell in found:
+                lines.append(instance(label, inputs, (f"{label.lower()}", f"{label.lower()}n"), clock_pins(load_phase),
+                                      ("vddp", "vssp"), cell))
     lines += ["", "* WIRE LOAD"]
     for net in driven:
         lines += [f"CW{net} {net} 0 {{c_wire}}", f"CW{net}N {net}n 0 {{c_wire}}"]
@@ -359,7 +395,7 @@ def measure_lines(run, stack):
 
 def deck(run, corner, retry=False):
     stack = STACKS[run.stack]
-    if run.mode == "extracted" and run.stack != "inv":
+    if run.mode == "extracted" and stack.subckt != "study_inv":
         raise ChainError(f"{run.run_id}: only the inverter has extracted masters")
     main, side = streams(stack)
     title = f"* {stack.name} rating chain, {run.mode}" + (", run again with a finer first step" if retry else "")
@@ -370,10 +406,14 @@ def deck(run, corner, retry=False):
         lines.append(f".include {INVERTER_FILE}")
         if stack.cell_file != INVERTER_FILE:
             lines.append(f".include {stack.cell_file}")
+    if stack.load:
+        lines.append(f".include {LOAD_FILE}")
     lines += ["", "* DATA"]
     lines += dual_rail_pwl("A0", ("a0", "a0n"), main, run.period, corner.vdd)
     if stack.second:
         lines += dual_rail_pwl("B0", ("b0", "b0n"), side, run.period, corner.vdd)
+    if stack.load_drive == "ideal":
+        lines += load_streams(run, corner)
     lines += ["", *chain_lines(run, stack), "", *measure_lines(run, stack), "",
               ".tran {t_step} {t_stop} 0 {t_max}", "", ".control", "set num_threads=1", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -456,6 +496,16 @@ def figures(run, values, corner):
     )
 
 
+def load_cell(run):
+    """The schematic of the stack's load cell at the run's sizes table."""
+    if not run.load_sizes:
+        raise ChainError(f"{run.run_id}: the load cell has no sizes")
+    try:
+        return schematic.netlist(STACKS[run.stack].load, run.load_sizes)
+    except (KeyError, ValueError) as error:
+        raise ChainError(f"{run.run_id}: no schematic of the load cell ({error})") from None
+
+
 def simulate(run, conditions, build):
     """One chain in its own folder, one ngspice thread; the figures or ChainError."""
     if "PDK_ROOT" not in os.environ:
@@ -480,6 +530,8 @@ def simulate(run, conditions, build):
     else:
         for name in {INVERTER_FILE, STACKS[run.stack].cell_file}:
             shutil.copyfile(BENCHES / name, folder / name)
+    if STACKS[run.stack].load:
+        (folder / LOAD_FILE).write_text(load_cell(run))
     # A run that ngspice aborts with "Timestep too small" is run once more
     # with a tenth of the first step, which has cleared every such case seen.
     # Its row records the step, and its first log stays beside the deck.

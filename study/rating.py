@@ -37,8 +37,10 @@ MIN_FPC_MHZ = 100  # lowest f_PC of the energy table, the bottom of the grid
 
 STACK_ORDER = ("inv", "and2", "lat")
 DROOP_CORNERS = ("tt", "ss", "ff")
-PARTS = ("reference", "strengths", "lengths", "retune", "trees", "longer", "energy", "fast", "droop", "committed")
+PARTS = ("reference", "strengths", "lengths", "retune", "trees", "longer", "energy", "fast", "droop", "committed",
+         "latch", "load")
 SWEEP_PARTS = ("strengths", "lengths", "retune", "trees", "longer")
+ALL_PARTS = ("reference", "sweep", "energy", "fast", "droop", "committed", "latch", "load")  # as --part takes them
 
 
 class StudyError(RuntimeError):
@@ -343,12 +345,15 @@ def limits_of(rows, conditions, point, loss):
     return Limits(point, corner_max, floor_max, rated_mhz(corner_max, floor_max, loss), charge)
 
 
+def study_order(item):
+    return -item.rated_mhz, -item.corner_mhz, -item.floor_mhz, item.charge_ff, item.point.set.tag
+
+
 def best(found):
     """The fastest point once the extraction loss is taken off, then the lighter clock load, then the tag."""
     if not found:
         raise StudyError("no points to choose from")
-    return min(found, key=lambda item: (-item.rated_mhz, -item.corner_mhz, -item.floor_mhz, item.charge_ff,
-                                        item.point.set.tag))
+    return min(found, key=study_order)
 
 
 # PARTS
@@ -514,6 +519,129 @@ def droop(runner):
     raise StudyError(f"droop: limits not bracketed within {MAX_ROUNDS} rounds")
 
 
+# DRAWABLE LATCH SETS
+# The latch's layout template draws one 0.40 um tree finger (each node between
+# two series gates on one diffusion column), footer fingers of 0.80 um, a
+# two-finger boost pair and a header of one or two 0.80 um fingers.
+DRAWN_HEADERS = ((1, 0.80), (2, 0.80))
+DRAWN_FOOTER_FINGER = 0.80
+DRAWN_BOOST_P = 2
+DRAWN_TREE = 1
+LATCH_LENGTH_SETS = 5  # distinct tree, footer and boost_n lengths taken from the study's best latch points
+
+
+def drawn_sets(lengths):
+    return [Set(header, DRAWN_FOOTER_FINGER, DRAWN_BOOST_P, lengths, DRAWN_TREE) for header in DRAWN_HEADERS]
+
+
+def latch_sets(rows, conditions, loss, count=LATCH_LENGTH_SETS):
+    """Both drawn headers at the lengths of the study's best latch points at the limits' V_C, in the study's order."""
+    points = sweep_points(rows, conditions, "lat", conditions.source_vc)
+    if not points:
+        raise StudyError(f"latch: the sweep has no latch points at V_C {conditions.source_vc:.2f} V")
+    ranked = sorted((limits_of(rows, conditions, point, loss) for point in points), key=study_order)
+    lengths = []
+    for item in ranked:
+        if item.point.set.lengths not in lengths:
+            lengths.append(item.point.set.lengths)
+    if len(lengths) < count:
+        raise StudyError(f"latch: the sweep has {len(lengths)} length sets, {count} are asked for")
+    return [found for value in lengths[:count] for found in drawn_sets(value)]
+
+
+def latch_points(rows, conditions):
+    """Every drawn latch point that the latch part has rows of, at the limits' V_C."""
+    tags = sorted({row["tag"] for row in rows if row["part"] == "latch" and row["stack"] == "lat"
+                   and row["source_vc_v"] == f"{conditions.source_vc:.2f}"})
+    return [Point("lat", conditions.source_vc, set_of(tag)) for tag in tags]
+
+
+def latch(runner, loss):
+    """f_slow_max of the drawable latch sets at the limits' V_C, bisected as in the sweep."""
+    conditions = runner.conditions
+    sets = latch_sets(list(runner.rows.values()), conditions, loss)
+    points = [Point("lat", conditions.source_vc, found) for found in sets]
+    bisect(runner, points, "latch")
+    return points
+
+
+# INVERTER WITH LATCH INPUTS AS ITS LOAD
+def table_tag(table):
+    """A tag for one cell's sizes table: fingers and finger width of header and footer, boost PMOS and tree
+    fingers, and the tree, footer and boost NMOS lengths (h1x80-f1x80-p2-t1-L241818)."""
+    def finger(group):
+        return round(100 * table[group]["w"] / table[group]["fingers"])
+
+    lengths = "".join(f"{round(100 * table[group]['l'])}" for group in ("tree", "footer", "boost_n"))
+    return (f"h{table['header']['fingers']}x{finger('header')}-f{table['footer']['fingers']}x{finger('footer')}"
+            f"-p{table['boost_p']['fingers']}-t{table['tree']['fingers']}-L{lengths}")
+
+
+def latch_load(path=circuits.SIZES):
+    """The sizes table with the latch of cells/sizes.toml, and its tag."""
+    sizes = circuits.load_sizes(path)
+    table = sizes.get("boost_lat_1")
+    if not isinstance(table, dict):
+        raise StudyError(f"{path} has no boost_lat_1 sizes")
+    try:
+        circuits.check_lengths("boost_lat_1", table)
+        return sizes, table_tag(table)
+    except (ValueError, KeyError, TypeError, ZeroDivisionError) as error:
+        raise StudyError(f"{path}: boost_lat_1 sizes: {error!r}") from None
+
+
+def load_tag(base, load):
+    return f"{base.tag}-lat-{load}"
+
+
+# The latches that hold one value (invlat) on schematics and extracted, and the
+# latches that load and hold from ideal streams (invlatsw) on the extracted
+# chain, which the rating is taken from
+LOAD_POINTS = (("invlat", "schematic"), ("invlat", "extracted"), ("invlatsw", "extracted"))
+
+
+def load_run(conditions, mode, which, freq, extracted=chains.EXTRACTED, stack="invlat"):
+    base = committed_set()
+    sizes, load = latch_load()
+    slow, floor = conditions.points(conditions.source_vc)
+    netlists = str(extracted) if mode == "extracted" else ""
+    run = Run("load", stack, "ss", slow if which == "corner" else floor, freq, base.sizes(), load_tag(base, load),
+              conditions.swing_pct, conditions.skew_ps, mode, netlists, sizes)
+    return run, "load", conditions.source_vc, which
+
+
+def load_rating(runner, points=LOAD_POINTS, extracted=chains.EXTRACTED):
+    """The committed inverter's limits with latch inputs in place of its load inverters, bisected as the reference."""
+    conditions = runner.conditions
+    tag = load_tag(committed_set(), latch_load()[1])
+    for _ in range(MAX_ROUNDS):
+        requests = []
+        rows = list(runner.rows.values())
+        for stack, mode in points:
+            for which, vc in zip(("corner", "floor"), conditions.points(conditions.source_vc)):
+                probe = next_probe(verdicts(rows, stack, tag, mode, vc), START_MHZ[which])
+                if probe is not None:
+                    requests.append(load_run(conditions, mode, which, probe, extracted, stack))
+        if not requests:
+            return
+        runner.run(requests)
+    raise StudyError(f"load: limits not bracketed within {MAX_ROUNDS} rounds")
+
+
+def load_limits(rows, conditions, mode, stack="invlat"):
+    """Highest pass below the lowest failure at the slow corner's V_C and at the floor, with the allowed f_PC."""
+    tag = load_tag(committed_set(), latch_load()[1])
+    found = []
+    for vc in conditions.points(conditions.source_vc):
+        verdict = {freq: "pass" if passed else "fail" for freq, passed in
+                   verdicts(rows, stack, tag, mode, vc).items()}
+        try:
+            found.append(slow_limit(verdict, GRID_MHZ).f_max or 0.0)
+        except LimitError as error:
+            raise StudyError(f"load {stack} {tag} {mode} at V_C={vc:.2f}: {error}") from None
+    return found[0], found[1], rated_mhz(*found)
+
+
 # COMMITTED INVERTER AT THE SPECIFICATION'S V_C
 def committed_rating(rows, conditions):
     """f_PC that the committed inverter allows: the lower of its schematic and extracted ratings, no loss taken off."""
@@ -587,11 +715,12 @@ def committed_energy(rows, conditions, loss):
 
 
 # REPORT
-def runs_at(rows, point, vc):
+def runs_at(rows, point, vc, tag=None):
     """Run ids of the highest pass and the lowest failure of a point at one V_C."""
     passes, fails = [], []
+    tag = tag or point.set.tag
     for row in rows:
-        if row["stack"] == point.stack and row["tag"] == point.set.tag and row["mode"] == point.mode \
+        if row["stack"] == point.stack and row["tag"] == tag and row["mode"] == point.mode \
                 and row["corner"] == "ss" and row["vc_v"] == f"{vc:.2f}" and row["point"] in ("corner", "floor"):
             (passes if row["passed"] == "pass" else fails).append((float(row["freq_mhz"]), row))
     fails.sort(key=lambda item: item[0])
@@ -614,6 +743,41 @@ def describe(rows, item, conditions):
             text += f" (fails {low['run_id']})"
         parts.append(text)
     return ", ".join(parts)
+
+
+def latch_report(rows, conditions, loss):
+    points = latch_points(rows, conditions)
+    if not points:
+        return []
+    found = sorted((limits_of(rows, conditions, point, loss) for point in points), key=study_order)
+    lines = [f"latch part, drawn sets of the study's latch stack at V_C {conditions.source_vc:.2f}, in the study's "
+             f"order:"]
+    lines += [f"  {item.point.set.tag}: {describe(rows, item, conditions)}, allows f_PC {item.rated_mhz:g} MHz "
+              f"after the extraction loss, {rated_mhz(item.corner_mhz, item.floor_mhz):g} MHz on schematics, clock "
+              f"load {item.charge_ff:.2f} fF" for item in found]
+    return lines
+
+
+def load_report(rows, conditions):
+    if not any(row["part"] == "load" for row in rows):
+        return []
+    base, (_, load) = committed_set(), latch_load()
+    lines = [f"committed inverter {base.tag} with latch inputs ({load}) in place of its load inverters:"]
+    for stack, mode in LOAD_POINTS:
+        if not any(row["part"] == "load" and row["stack"] == stack and row["mode"] == mode for row in rows):
+            continue
+        corner_max, floor_max, rated = load_limits(rows, conditions, mode, stack)
+        reference = limits_of(rows, conditions, Point("inv", conditions.source_vc, base, mode), (0.0, 0.0))
+        parts = []
+        for vc, value in zip(conditions.points(conditions.source_vc), (corner_max, floor_max)):
+            high, low = runs_at(rows, Point(stack, conditions.source_vc, base, mode), vc, load_tag(base, load))
+            parts.append(f"{value:g} MHz at V_C={vc:.2f} ({high['run_id'] if high else 'no pass'}; fails "
+                         f"{low['run_id'] if low else 'nowhere'})")
+        drive = "held" if chains.STACKS[stack].load_drive == "net" else "loading from ideal streams"
+        lines.append(f"  {mode}, latches {drive}: {', '.join(parts)}, allows f_PC {rated:g} MHz, against "
+                     f"{reference.corner_mhz:g} and {reference.floor_mhz:g} MHz and {reference.rated_mhz:g} MHz with "
+                     f"the load inverters")
+    return lines
 
 
 def report(rows, conditions, stacks, source_vcs):
@@ -651,6 +815,9 @@ def report(rows, conditions, stacks, source_vcs):
         lines.append(f"{stack} V_C={source_vc:.2f}: {len(found)} points, f_slow_max {fastest.corner_mhz:g} MHz "
                      f"({fastest.point.set.tag}); best rated {top.point.set.tag}: {describe(rows, top, conditions)}, "
                      f"allows f_PC {top.rated_mhz:g} MHz after the extraction loss{charge}")
+
+    lines += latch_report(rows, conditions, loss)
+    lines += load_report(rows, conditions)
 
     records = energy_records(rows, conditions, loss)
     if records:
@@ -693,11 +860,13 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help=f"ngspice processes at once (1 to {MAX_JOBS})")
     parser.add_argument("--build", default=str(BUILD), help="folder for the run folders")
     parser.add_argument("--results", default=str(RESULTS), help="CSV file to read and extend")
-    parser.add_argument("--part", action="append", choices=("reference", "sweep", "energy", "fast", "droop", "committed"),
+    parser.add_argument("--part", action="append", choices=ALL_PARTS,
                         help="run this part (repeatable); all parts in order by default")
     parser.add_argument("--stacks", default=",".join(STACK_ORDER))
     parser.add_argument("--vc", default=",".join(f"{value:.2f}" for value in SOURCE_VC),
                         help="V_C source settings to sweep")
+    parser.add_argument("--extracted", default=str(chains.EXTRACTED),
+                        help="folder of the extracted inverter masters for the load part")
     parser.add_argument("--report", action="store_true", help="run nothing, report from the CSV")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
@@ -709,7 +878,7 @@ def main(argv=None):
         source_vcs = [float(value) for value in args.vc.split(",") if value]
     except ValueError:
         parser.error("--vc takes numbers such as 0.38,0.42")
-    parts = [] if args.report else (args.part or ["reference", "sweep", "energy", "fast", "droop", "committed"])
+    parts = [] if args.report else (args.part or list(ALL_PARTS))
 
     try:
         conditions = chains.load_conditions()
@@ -729,6 +898,10 @@ def main(argv=None):
                                            extraction_loss(current, conditions)))
             elif part == "committed":
                 runner.run(committed_requests(list(runner.rows.values()), conditions))
+            elif part == "latch":
+                latch(runner, extraction_loss(list(runner.rows.values()), conditions))
+            elif part == "load":
+                load_rating(runner, extracted=args.extracted)
             elif part == "fast":
                 current = list(runner.rows.values())
                 table = trade(energy_records(current, conditions, extraction_loss(current, conditions)), conditions)

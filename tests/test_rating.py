@@ -650,3 +650,176 @@ def test_committed_rating_is_the_lower_of_schematic_and_extracted(monkeypatch, f
         for vc in (0.37, 0.35):
             rows += [row(freq=top, vc=vc, mode=mode), row(freq=top + 50, vc=vc, mode=mode, passed="fail")]
     assert rating.committed_rating(rows, conditions()) == 250
+
+
+# DRAWN LATCH SETS
+CASES = os.path.join(os.path.dirname(__file__), "cases", "lat_candidates")
+
+
+def lat_rows(tag, corner_mhz, floor_mhz, charge=40.0, part="lengths"):
+    """Sweep rows of one latch point that bisect to the given limits."""
+    found = []
+    for vc, top in ((0.37, corner_mhz), (0.35, floor_mhz)):
+        for freq, passed in ((top, "pass"), (top + 50, "fail")):
+            found.append(row("lat", tag, vc, freq, passed, "corner" if vc == 0.37 else "floor")
+                         | {"part": part, "source_vc_v": "0.38", "c_phi_ff": f"{charge / 2:g}",
+                            "c_phib_ff": f"{charge / 2:g}"})
+    return found
+
+
+def sweep_rows(swap=False):
+    rows = lat_rows("h2x80-f3x100-p3-L241818", 300, 300, 50.0)
+    rows += lat_rows("h1x80-f3x100-p2-L241818", 300, 250, 46.0)
+    rows += lat_rows("h1x80-f3x100-p2-L181324", 300, 250, 45.0 if swap else 47.0)
+    rows += lat_rows("h1x40-f3x80-p2-L242418", 250, 250, 30.0)
+    return rows
+
+
+LOSS = (150.0, 100.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_latch_sets_take_both_drawn_headers_at_the_lengths_in_the_study_order(reverse):
+    rows = sweep_rows()
+    found = rating.latch_sets(rows[::-1] if reverse else rows, conditions(), LOSS, count=2)
+    assert [item.tag for item in found] == ["h1x80-f3x80-p2-t1-L241818", "h2x80-f3x80-p2-t1-L241818",
+                                            "h1x80-f3x80-p2-t1-L181324", "h2x80-f3x80-p2-t1-L181324"]
+    assert found[0].sizes()["tree"] == {"w": 0.4, "l": 0.24, "fingers": 1}
+    assert found[1].sizes()["footer"] == {"w": 2.4, "l": 0.18, "fingers": 3}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_lighter_clock_load_puts_its_lengths_first(reverse):
+    rows = sweep_rows(swap=True)
+    found = rating.latch_sets(rows[::-1] if reverse else rows, conditions(), LOSS, count=2)
+    assert [item.lengths for item in found[::2]] == [(0.24, 0.18, 0.18), (0.18, 0.13, 0.24)]
+    # h2x80-f3x100-p3-L241818 allows the most and keeps L241818 ahead of the rest
+    assert found[0].tag == "h1x80-f3x80-p2-t1-L241818"
+
+
+def test_latch_sets_stop_where_the_sweep_has_too_few_lengths():
+    assert len(rating.latch_sets(sweep_rows(), conditions(), LOSS, count=3)) == 6
+    with pytest.raises(StudyError, match="3 length sets, 4 are asked for"):
+        rating.latch_sets(sweep_rows(), conditions(), LOSS, count=4)
+
+
+def test_latch_sets_without_latch_points_fail():
+    rows = [item | {"stack": "and2"} for item in sweep_rows()]
+    with pytest.raises(StudyError, match="no latch points"):
+        rating.latch_sets(rows, conditions(), LOSS)
+
+
+def test_latch_points_are_those_of_the_latch_part():
+    rows = lat_rows("h1x80-f3x80-p2-t1-L241818", 250, 250, part="latch") + sweep_rows()
+    rows += lat_rows("h1x80-f3x80-p2-t1-L181324", 250, 250, part="latch")
+    found = rating.latch_points(rows, conditions())
+    assert [point.set.tag for point in found] == ["h1x80-f3x80-p2-t1-L181324", "h1x80-f3x80-p2-t1-L241818"]
+    assert all(point.stack == "lat" and point.source_vc == 0.38 for point in found)
+
+
+# LATCH INPUTS AS THE INVERTER'S LOAD
+def test_the_latch_load_is_tagged_from_its_sizes():
+    sizes, tag = rating.latch_load(os.path.join(CASES, "sizes.toml"))
+    assert tag == "h1x80-f1x80-p2-t1-L241818"
+    assert sizes["boost_lat_1"]["footer"]["fingers"] == 1
+    assert rating.latch_load(os.path.join(CASES, "sizes_longest.toml"))[1] == "h1x80-f1x80-p2-t1-L301818"
+
+
+@pytest.mark.parametrize("name, message", [("sizes_too_long.toml", "above the longest length"),
+                                           ("sizes_no_footer_length.toml", "no length"),
+                                           ("sizes_garbled.toml", "TypeError"),
+                                           ("sizes_no_latch.toml", "no boost_lat_1")])
+def test_latch_load_sizes_past_a_limit_missing_or_garbled_fail(name, message):
+    with pytest.raises(StudyError, match=message):
+        rating.latch_load(os.path.join(CASES, name))
+
+
+def load_rows(mode, corner_pass, floor_pass, tag=None):
+    tag = tag or rating.load_tag(rating.committed_set(), rating.latch_load()[1])
+    found = []
+    for vc, top, point in ((0.37, corner_pass, "corner"), (0.35, floor_pass, "floor")):
+        found += [row("invlat", tag, vc, top, "pass", point, mode), row("invlat", tag, vc, top + 50, "fail", point, mode)]
+    return [item | {"part": "load"} for item in found]
+
+
+def test_load_limits_of_each_mode_are_kept_apart():
+    rows = load_rows("schematic", 450, 400) + load_rows("extracted", 350, 300)
+    assert rating.load_limits(rows, conditions(), "schematic") == (450, 400, 350)
+    assert rating.load_limits(rows, conditions(), "extracted") == (350, 300, 250)
+
+
+def test_load_rows_of_another_latch_are_not_taken():
+    rows = load_rows("schematic", 450, 400, tag="h2x80-f3x80-p2-L242418-lat-h2x80-f1x80-p2-t1-L241818")
+    with pytest.raises(StudyError, match="no runs"):
+        rating.load_limits(rows, conditions(), "schematic")
+
+
+def test_load_limits_with_a_gap_below_the_failure_fail():
+    rows = [item for item in load_rows("schematic", 450, 400) if item["freq_mhz"] != "400"]
+    with pytest.raises(StudyError, match="grid step below"):
+        rating.load_limits(rows, conditions(), "schematic")
+
+
+def load_chain(mode="schematic"):
+    found = conditions()
+    run, *_ = rating.load_run(found, mode, "corner", 300, "/none")
+    return run, chains.deck(run, found.corners["ss"])
+
+
+def test_the_load_chain_puts_a_latch_on_each_net_in_place_of_each_load_inverter():
+    run, text = load_chain()
+    assert run.run_id == "invlat-ss-vc370-f0300-h2x80-f3x80-p2-L242418-lat-" + rating.latch_load()[1]
+    loads = [line for line in text.splitlines() if line.startswith("XL")]
+    assert len(loads) == 6 and all(line.endswith(" boost_lat_1") for line in loads)
+    assert "XLy20 y2 y2n y2 y2n ly20 ly20n phb pha vddp vssp vdd 0 boost_lat_1" in loads
+    assert ".include load.sp" in text and "XS2 y1 y1n y2 y2n phi2 phib2 vddp2 vssp2 vdd 0 study_inv" in text
+
+
+def test_the_extracted_load_chain_takes_the_masters_and_the_latch_schematic():
+    run, text = load_chain("extracted")
+    assert run.netlists == "/none" and run.run_id.endswith("-ext")
+    assert "XS1 y0 y0n y1 y1n phi1 phib1 vddp1 vssp1 vdd 0 boost_inv_1_r" in text
+    assert ".include cells.sp" in text and ".include load.sp" in text
+    cell = chains.load_cell(run)
+    assert ".subckt boost_lat_1 D D_N EN EN_N Y Y_N PHI PHIB VDDP VSSP VDD VSS" in cell
+    assert "XMT0 Y EN load0 VSS sg13_lv_nmos w=" in cell  # the sizes are those of cells/sizes.toml
+
+
+def test_a_load_chain_without_latch_sizes_fails():
+    run, _ = load_chain()
+    bare = Run(run.part, run.stack, run.corner, run.vc, run.freq_mhz, run.sizes, run.tag, run.swing_pct, run.skew_ps)
+    with pytest.raises(ChainError, match="load cell has no sizes"):
+        chains.load_cell(bare)
+
+
+def test_the_load_chain_expects_the_inverters_logic():
+    main, side = chains.streams(chains.STACKS["inv"])
+    assert chains.expected(chains.STACKS["invlat"], main, side) == chains.expected(chains.STACKS["inv"], main, side)
+
+
+def test_a_stack_without_a_logic_model_fails():
+    stack = chains.Stack("xor2", "boost_inv_split.sp", "study_xor2", "B", (1, 3))
+    with pytest.raises(ChainError, match="no logic model"):
+        chains.expected(stack, *chains.streams(stack))
+
+
+def test_latches_that_load_and_hold_take_the_net_on_en_of_one_and_d_of_the_other():
+    found = conditions()
+    run, *_ = rating.load_run(found, "extracted", "corner", 300, "/none", "invlatsw")
+    assert run.run_id.startswith("invlatsw-ss-vc370-f0300-") and run.run_id.endswith("-ext")
+    text = chains.deck(run, found.corners["ss"])
+    loads = [line for line in text.splitlines() if line.startswith("XL")]
+    assert len(loads) == 12
+    assert "XLy20E ldb ldbn y2 y2n ly20e ly20en phb pha vddp vssp vdd 0 boost_lat_1" in loads
+    assert "XLy20D y2 y2n leb lebn ly20d ly20dn phb pha vddp vssp vdd 0 boost_lat_1" in loads
+    assert "XLy10E lda ldan y1 y1n ly10e ly10en pha phb vddp vssp vdd 0 boost_lat_1" in loads
+    streams = {line.split()[0]: line for line in text.splitlines() if line.startswith(("VLD", "VLE"))}
+    assert sorted(streams) == ["VLDA", "VLDAN", "VLDB", "VLDBN", "VLEA", "VLEAN", "VLEB", "VLEBN"]
+    assert streams["VLDB"].endswith(f" td={run.period / 2:.10e}") and "td=" not in streams["VLDA"]
+
+
+def test_load_limits_keep_the_two_load_stacks_apart():
+    rows = load_rows("extracted", 350, 350) + [item | {"stack": "invlatsw"} for item in load_rows("extracted", 300, 250)]
+    assert rating.load_limits(rows, conditions(), "extracted") == (350, 350, 250)
+    assert rating.load_limits(rows, conditions(), "extracted", "invlatsw") == (300, 250, 250)
+    assert rating.load_limits(rows[::-1], conditions(), "extracted", "invlatsw") == (300, 250, 250)
