@@ -285,8 +285,8 @@ Row 51 was found while the searches of the inverter benches were put under test,
    * - 54
      - The study's latch stack shares one three-finger footer between the load and hold branches of each tree. Drawn in a row, that foot falls on three columns, and with four tree inputs a side, two of them crossing to the other side and two more to the feedback buffer, no Metal3 is left between the clock tracks to join them. Two-finger series trees put each node between them on two columns as well.
      - serious
-     - Each branch has a one-finger footer of its own (each tree device one finger), so that every node below an output is one diffusion column. The tree inputs leave on routes over two lanes above row C and four Metal3 channels. The arrangement is rated against the study's stack on the study's chain.
-     - Cell layout, Latch; tests/test_latch_layout.py; Logic-stage study, Latch arrangement.
+     - Each branch has a one-finger footer of its own (each tree device one finger), so that every node below an output is one diffusion column. The tree inputs leave on routes over two lanes above row C and four Metal3 channels. On the study's chain this arrangement is no faster and draws about as much from V_C (4.56 against 4.45 fJ per cycle at the slow corner, 200 MHz), and it holds 50 MHz less at the floor (200 against 250 MHz at 0.35 V for h1x80-f3x80-p2-t1-L241818), because a conducting branch has 0.80 um of footer instead of 2.40 um. It carries 6 to 15 percent less clock load. It is taken because the shared foot cannot be drawn, and the loss stays on release:study:f_pc.
+     - Cell layout, Latch; tests/test_latch_layout.py; Logic-stage study, Latch arrangement (latown-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818 fails, lat-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818 passes).
    * - 55
      - In the latch, Y and Q_N cross the whole cell on Metal3 to reach the far side of the buffer and the mux, while Y_N and Q reach the stage next door on Metal1. Extracted, Y carries 12.1 fF against Y_N's 5.8 fF, and 5.9 against 2.2 fF of it to the clocks, well outside the 20 percent that make coupling holds the inverter to. A probe of the extracted latch at the slow corner (V_C 0.37 V, 90 percent swing, ideal inputs) holds and loads at 100 MHz and fails to load a 0 over a stored 1 at 150 and 200 MHz, where the schematic passes 250 MHz. Loading Y_N with 7 fF more changed nothing, so the margin is lost on Y's own load.
      - serious
