@@ -67,7 +67,7 @@ views: cells
 	for cell in $(CELLS); do cp build/lef/$$cell.lef lef/ ; done
 	for cell in $(MASTERS); do cp build/cells/$$cell/$$cell.v cells/$$cell/ ; done
 	cp build/lib/*.lib lib/
-	cp build/benches/inv_*.sp benches/
+	cp build/benches/inv_*.sp build/benches/lat_*.sp benches/
 
 signoff:
 	$(SIGNOFF) run signoff/boost.toml

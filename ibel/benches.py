@@ -1,7 +1,8 @@
-"""Write the inverter benches that signoff runs (benches/inv_*.sp) from their templates and cells/sizes.toml."""
+"""Write the inverter and latch benches that signoff runs (benches/inv_*.sp, lat_*.sp) from their templates and cells/sizes.toml."""
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from ibel.circuits import ROOT, circuit, load_sizes, sizes_of
@@ -165,6 +166,276 @@ meas tran phib_mean avg i(vphib) from = $&start to = $&stop
 let phi_ua_per_um = 1e6 * abs(phi_mean) / nmos_um
 let phib_ua_per_um = 1e6 * abs(phib_mean) / pmos_um
 print phi_ua_per_um phib_ua_per_um
+.endc
+.end
+"""
+
+
+# LATCH INPUTS
+LAT_CELL = "boost_lat_1"
+EDGE = 50e-12
+
+
+def clocked_widths(sizes, cell):
+    """Total width of the devices whose channel ends on PHI and of those on PHIB, in um.
+
+    In the inverter these are its boost NMOS and PMOS; in the latch each clock
+    also feeds the other stage's pair, of the opposite type.
+    """
+    table = sizes_of(cell, sizes)
+    found = {"PHI": 0.0, "PHIB": 0.0}
+    for device in circuit(cell).devices:
+        for pin in found:
+            if pin in (device.drain, device.source):
+                found[pin] += table[device.name]["w"]
+    return found["PHI"], found["PHIB"]
+
+
+def dual_rail(name, node, values, offset):
+    """PWL sources of node and node_n, rail to rail, that take values[k] at (k + offset) periods with EDGE-long ramps.
+
+    A change that falls at or before t = 0 sets the starting level.
+    """
+    def level(value, sense):
+        return "{vdd}" if value == sense else "0"
+
+    start = [value for crest, value in enumerate(values) if crest + offset <= 0][-1:] or [0]
+    changes, now = [], start[0]
+    for crest, value in enumerate(values):
+        if crest + offset > 0 and value != now:
+            changes.append((f"{crest + offset:g} / fpc", now, value))
+            now = value
+    lines = []
+    for suffix, sense in (("", 1), ("_n", 0)):
+        points = [f"0 {level(start[0], sense)}"]
+        points += [f"{{{at}}} {level(before, sense)} {{{at} + {EDGE * 1e12:g}p}} {level(after, sense)}"
+                   for at, before, after in changes]
+        rows = [" ".join(points[at:at + 3]) for at in range(0, len(points), 3)]
+        lines.append(f"v{name}{suffix} {node}{suffix} 0 pwl(" + "\n+ ".join(rows) + ")")
+    return "\n".join(lines)
+
+
+# LATCH EVALUATE CURRENT
+# EN and D at each PHI crest: load 1, hold it while D toggles, load 0, hold it
+LAT_CURRENT_PATTERN = ((1, 1), (0, 0), (0, 1), (0, 0), (1, 0), (0, 1), (0, 0), (0, 1))
+
+
+def lat_evaluate_current(sizes):
+    phi_width, phib_width = clocked_widths(sizes, LAT_CELL)
+    first, stop = JUDGED_CYCLES
+    schedule = [LAT_CURRENT_PATTERN[crest % len(LAT_CURRENT_PATTERN)] for crest in range(stop + 1)]
+    enable = dual_rail("en", "en", [en for en, _ in schedule], -0.5)
+    data = dual_rail("d", "d", [d for _, d in schedule], -0.5)
+    return f"""* Clock current of the latch that does not return to PHI and PHIB, per um of the width clocked from each
+{HEADER}
+
+* One latch on full-swing sinusoidal clocks at fpc with 4 fF on each output,
+* as inv_evaluate_current holds the inverter. Ideal dual-rail EN and D change
+* at the troughs of PHI: in every {len(LAT_CURRENT_PATTERN)} cycles the latch loads 1, holds it while D
+* toggles, loads 0 and holds that. Each clock feeds the channels of two boost
+* pairs, the mux's and the feedback buffer's, of opposite types (PHI the
+* mux's NMOS and the buffer's PMOS), so each current is taken per um of both.
+.param phi_width = {phi_width:g}
+.param phib_width = {phib_width:g}
+
+vphi phi 0 sin({{vdd / 2}} {{vdd / 2}} {{fpc}} 0 0 90)
+vphib phib 0 sin({{vdd / 2}} {{vdd / 2}} {{fpc}} 0 0 -90)
+{enable}
+{data}
+vvdd vdd 0 {{vdd}}
+vvddp vddp 0 {{vdd / 2 + vc / 2}}
+vvssp vssp 0 {{vdd / 2 - vc / 2}}
+xdut d d_n en en_n y y_n phi phib vddp vssp vdd 0 {LAT_CELL}
+cy y 0 {LOAD * 1e15:g}f
+cy_n y_n 0 {LOAD * 1e15:g}f
+
+.option method=gear
+.tran {{0.005 / fpc}} {{{stop} / fpc}} 0 {{0.005 / fpc}}
+.csparam period = {{1 / fpc}}
+.csparam phi_um = {{phi_width}}
+.csparam phib_um = {{phib_width}}
+.control
+run
+let start = {first} * period
+let stop = {stop} * period
+meas tran phi_mean avg i(vphi) from = $&start to = $&stop
+meas tran phib_mean avg i(vphib) from = $&start to = $&stop
+let phi_ua_per_um = 1e6 * abs(phi_mean) / phi_um
+let phib_ua_per_um = 1e6 * abs(phib_mean) / phib_um
+print phi_ua_per_um phib_ua_per_um
+.endc
+.end
+"""
+
+
+# LATCH HOLD AND LOAD
+# Each lane is a latch on one phase with its D and EN driven by inverters
+# boosted on the other phase and its outputs loaded as the rating's load. Lane
+# a holds boost_lat_1 on pha, lane b boost_lat_1_r on phb. offset is where the
+# drivers' ideal input for the latch's crest k changes (k + offset periods, the
+# middle of the drivers' boost), and sample where Y is judged (k + sample
+# periods, the middle of the latch's boost, before phb's skew).
+@dataclass(frozen=True)
+class Lane:
+    name: str
+    latch: str
+    driver: str
+    clocks: tuple  # the latch's PHI and PHIB
+    offset: float
+    sample: float
+
+
+LANES = (Lane("a", "boost_lat_1", "boost_inv_1_r", ("pha", "phb"), -1.0, 0.5),
+         Lane("b", "boost_lat_1_r", "boost_inv_1", ("phb", "pha"), -0.5, 1.0))
+WIRE = 2e-15
+WARM_CRESTS, LOAD_CRESTS, HELD = 4, 4, 16
+HOLD_FIGURES = tuple(f"{kind}_{level}{suffix}_pct" for _, suffix in CHAINS for kind in ("hold", "load")
+                     for level in ("high", "low")) + tuple(f"wrong_bits{suffix}" for _, suffix in CHAINS)
+
+
+def hold_schedule(warm=WARM_CRESTS, load=LOAD_CRESTS, held=HELD):
+    """(EN, D, kind) at each crest: warm-up loads, then load and hold a 1, load and hold a 0, and load again.
+
+    D toggles at every crest. The first load phase ends on a 1 and the second,
+    one crest longer, on a 0. kind is "" for the warm-up, "load" or "hold".
+    """
+    kinds = [""] * warm + ["load"] * load + ["hold"] * held
+    kinds += ["load"] * (load + 1) + ["hold"] * held + ["load"] * (load - 1)
+    return [(int(kind != "hold"), crest % 2, kind) for crest, kind in enumerate(kinds)]
+
+
+def stored_values(schedule):
+    """The value that Y holds after each crest; before the first load it is taken as 0."""
+    values, now = [], 0
+    for enable, data, _ in schedule:
+        now = data if enable else now
+        values.append(now)
+    return values
+
+
+def lane_subckt(lane):
+    phi, phib = lane.clocks
+    loads = "\n".join(f"XL{index} y y_n l{index} l{index}_n {phib} {phi} vddp vssp vdd vss {lane.driver}" for index in (0, 1))
+    wires = "\n".join(f"CW{net} {net} vss {WIRE * 1e15:g}f" for net in ("y", "y_n", "dr", "dr_n", "enr", "enr_n"))
+    return f""".subckt lat_lane_{lane.name} d d_n en en_n pha phb vddp vssp vdd vss y y_n
+XD d d_n dr_n dr {phib} {phi} vddp vssp vdd vss {lane.driver}
+XEN en en_n enr_n enr {phib} {phi} vddp vssp vdd vss {lane.driver}
+XLAT dr dr_n enr enr_n y y_n {phi} {phib} vddp vssp vdd vss {lane.latch}
+{loads}
+{wires}
+.ends lat_lane_{lane.name}"""
+
+
+def hold_sample(chain, lane, suffix):
+    """Control lines that judge one latch at one crest. A sample that cannot be read stays at half the rail."""
+    node = f"{chain}{lane.name}"
+    skew = " + late" if lane.clocks[0] == "phb" else ""
+    return f"""  let at = (cycle + {lane.sample:g}) * period{skew}
+  let y = rail / 2
+  let y_n = rail / 2
+  meas tran y find v({node}) at = $&at
+  meas tran y_n find v({node}_n) at = $&at
+  let level_high = stored[cycle] * y + (1 - stored[cycle]) * y_n
+  let level_low = stored[cycle] * y_n + (1 - stored[cycle]) * y
+  if loading[cycle]
+    if level_high < load_high{suffix}
+      let load_high{suffix} = level_high
+    end
+    if level_low > load_low{suffix}
+      let load_low{suffix} = level_low
+    end
+  end
+  if holding[cycle]
+    if level_high < hold_high{suffix}
+      let hold_high{suffix} = level_high
+    end
+    if level_low > hold_low{suffix}
+      let hold_low{suffix} = level_low
+    end
+  end
+  if level_high <= level_low
+    let wrong_bits{suffix} = wrong_bits{suffix} + 1
+  end"""
+
+
+def lat_hold(sizes):
+    schedule = hold_schedule()
+    stored = stored_values(schedule)
+    first = next(crest for crest, (_, _, kind) in enumerate(schedule) if kind)
+    stop = len(schedule)
+
+    def vector(name, values):
+        return f"compose {name} values {' '.join(str(value) for value in values)}"
+
+    sources = "\n".join(dual_rail(f"{port}{lane.name}", f"{port}{lane.name}", [row[column] for row in schedule], lane.offset)
+                         for lane in LANES for port, column in (("en", 0), ("d", 1)))
+    lanes = "\n".join(f"x{chain}{lane.name} d{lane.name} d{lane.name}_n en{lane.name} en{lane.name}_n pha phb "
+                       f"{supply} vdd 0 {chain}{lane.name} {chain}{lane.name}_n lat_lane_{lane.name}"
+                       for chain, supply in (("c", "vddp vssp"), ("f", "vddp_floor vssp_floor")) for lane in LANES)
+    starts = "\n".join(f"let {kind}_high{suffix} = rail\nlet {kind}_low{suffix} = 0" for _, suffix in CHAINS
+                        for kind in ("hold", "load"))
+    starts += "\n" + "\n".join(f"let wrong_bits{suffix} = 0" for _, suffix in CHAINS)
+    samples = "\n".join(hold_sample(chain, lane, suffix) for chain, suffix in CHAINS for lane in LANES)
+    figures = "\n".join(f"let {name} = 100 * {name[:-4]} / rail" for name in HOLD_FIGURES if name.endswith("_pct"))
+    return f"""* Boost latch holding a 1 and a 0 and loading new data at fpc with the tank's smallest swing, at V_C and at vc_floor
+{HEADER}
+
+* POWER-CLOCKS
+* Sinusoids of phi_swing_min_pct of VDD peak to peak about VDD/2, pha with
+* its crest at t = 0 and phb late by skew_ps.
+.param swing = {{phi_swing_min_pct / 100 * vdd / 2}}
+vpha pha 0 sin({{vdd / 2}} {{swing}} {{fpc}} 0 0 90)
+vphb phb 0 sin({{vdd / 2}} {{swing}} {{fpc}} 0 0 {{-90 - 360 * fpc * skew_ps * 1e-12}})
+
+* DATA
+* Ideal dual-rail inputs of the drivers, changing in the middle of their
+* boost. Crests 0 to {first - 1} load for warm-up, then each lane loads for {LOAD_CRESTS}
+* crests, holds for {HELD} with EN low, loads {LOAD_CRESTS + 1} and holds again, and loads
+* {LOAD_CRESTS - 1} more. D toggles at every crest.
+{sources}
+
+* SUPPLIES
+vvdd vdd 0 {{vdd}}
+vvddp vddp 0 {{vdd / 2 + vc / 2}}
+vvssp vssp 0 {{vdd / 2 - vc / 2}}
+vvddp_floor vddp_floor 0 {{vdd / 2 + vc_floor / 2}}
+vvssp_floor vssp_floor 0 {{vdd / 2 - vc_floor / 2}}
+
+* LANES
+* Each latch is driven by two inverters boosted on its PHIB, as a latch in a
+* pipeline is, and loaded by two inverter inputs on its PHIB and {WIRE * 1e15:g} fF of wire
+* a rail. Every driver output carries {WIRE * 1e15:g} fF of wire too.
+{lane_subckt(LANES[0])}
+
+{lane_subckt(LANES[1])}
+
+{lanes}
+
+.option method=gear
+.tran {{0.005 / fpc}} {{{stop + 1.5} / fpc}} 0 {{0.005 / fpc}}
+
+* JUDGING
+* Crests {first} to {stop - 1} of each latch are judged in the middle of its boost,
+* where the lane b latch's trough comes skew_ps late. stored is the value that
+* Y must hold after each crest, loading and holding mark the crests that
+* load and those that hold, and a sample whose level is not found counts as
+* a wrong bit at half the rail.
+.csparam period = {{1 / fpc}}
+.csparam rail = {{vdd}}
+.csparam late = {{skew_ps * 1e-12}}
+.control
+run
+{vector("stored", stored)}
+{vector("loading", [int(kind == "load") for _, _, kind in schedule])}
+{vector("holding", [int(kind == "hold") for _, _, kind in schedule])}
+{starts}
+let cycle = {first}
+while cycle < {stop}
+{samples}
+  let cycle = cycle + 1
+end
+{figures}
+print {' '.join(HOLD_FIGURES)}
 .endc
 .end
 """
@@ -437,7 +708,8 @@ end
 
 
 DECKS = {"inv_swing.sp": inv_swing, "inv_evaluate_current.sp": inv_evaluate_current, "inv_setup_hold.sp": inv_setup_hold,
-         "inv_hold_race.sp": inv_hold_race}
+         "inv_hold_race.sp": inv_hold_race, "lat_evaluate_current.sp": lat_evaluate_current,
+         "lat_hold.sp": lat_hold}
 
 
 def main(argv=None):
