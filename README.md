@@ -2,7 +2,7 @@
 
 IBEL is a charge-recovery cell library for IHP SG13G2 on the Boost Logic scheme of "A 1.1GHz Charge-Recovery Logic" (Sathé, Chueh and Papaefthymiou, ISSCC, paper 21.5). Each gate evaluates on a small DC logic supply V_C = VDDP - VSSP centred at VDD/2, and a cross-coupled boost pair on the resonant power-clocks PHI and PHIB then swings its dual-rail outputs to full rail. The charge that a boost puts on an output returns to the clock tank when the outputs recover. The cells are row cells of the kit's CoreSite and abut sg13g2_stdcell cells in 3.78 um rows.
 
-The cells so far are the Boost inverter in its two masters, boost_inv_1 (PHI on clock track 1) and boost_inv_1_r (PHI on clock track 2), and the V_C tap boost_vctap_1, which lands the V_C straps on the rails and decouples them. OpenROAD places and routes a test ring of them with kit cells on every run. The rest of the release (XOR2, AND2, latch, sense and termination cells, the PRBS7 block and the energy study) is listed in signoff/pending until it is built.
+The cells so far are the Boost inverter and the Boost latch, each in two masters (boost_inv_1 and boost_lat_1 with PHI on clock track 1, boost_inv_1_r and boost_lat_1_r with PHI on clock track 2), and the V_C tap boost_vctap_1, which lands the V_C straps on the rails and decouples them. The latch stores Y = EN ? D : Y at each boost edge in a mux on PHI with a feedback buffer on PHIB. OpenROAD places and routes a test ring of them with kit cells on every run. The rest of the release (XOR2, AND2, sense and termination cells, the PRBS7 block and the energy study) is listed in signoff/pending until it is built.
 
 ## Commands
 
@@ -13,7 +13,7 @@ The cells so far are the Boost inverter in its two masters, boost_inv_1 (PHI on 
 
 Both set up what they need: the first run makes a venv in build/venv over `$PYTHON_EXE` (or python3) with the pinned packages of requirements.txt. `bash .ci/run` adds the Debian packages it uses, runs `make check` and prints signoff/pending.
 
-Other targets: `make cells`, `make extract`, `make coupling`, `make char`, `make crosscheck`, `make signoff` and `make benchcheck` run the steps of the main job one at a time, each on what the step before it built (notes Timing views of the Boost masters, and Inverter benches and planted faults), `make views` copies freshly built schematics, LEF, Liberty and Verilog over the committed ones, `make study` reruns the logic-stage study (note Logic-stage study of the Boost inverter; the rating's clock-charge check is `python3 -m study.clock_charge`), `make rating` runs the rating and energy study of the inverter, AND2 and latch stacks into study/rating.csv (same note, hours of ngspice, reusing the rows already there), `make candidates` runs the choice of the inverter's sizes at the specification's V_C into study/candidates.csv (same note, Choice at the specification's V_C), and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout template, on which every Boost gate is a short description, and its rules for later cells are in the note Cell layout.
+Other targets: `make cells`, `make extract`, `make coupling`, `make char`, `make crosscheck`, `make signoff` and `make benchcheck` run the steps of the main job one at a time, each on what the step before it built (notes Timing views of the Boost masters, Inverter benches and planted faults, and Latch benches), `make views` copies freshly built schematics, LEF, Liberty and Verilog over the committed ones, `make study` reruns the logic-stage study (note Logic-stage study of the Boost inverter; the rating's clock-charge check is `python3 -m study.clock_charge`), `make rating` runs the rating and energy study of the inverter, AND2 and latch stacks into study/rating.csv (same note, hours of ngspice, reusing the rows already there), `make candidates` runs the choice of the inverter's sizes at the specification's V_C into study/candidates.csv (same note, Choice at the specification's V_C), `make lat-candidates` the latch's into study/lat_candidates.csv (same note, Latch candidates), and `make route-probe` routes a few inverters in every orientation beside a kit cell with OpenROAD (not part of CI). The layout template, on which every Boost gate is a short description, and its rules for later cells are in the note Cell layout.
 
 ## Tools
 
@@ -30,7 +30,7 @@ The project needs these on PATH, with `PDK_ROOT` pointing at a tree that holds i
 | ibel/ | topology of each cell, the schematic writer, the layout generator (ibel/layout) and the characteriser (ibel/char) |
 | lef/ | committed LEF views, equal to a rebuild |
 | lib/ | committed Liberty, one file per corner, equal to a rebuild |
-| benches/ | SPICE testbenches: inv_*.sp are written by `python3 -m ibel.benches` from cells/sizes.toml and signoff runs them; benches/char holds the second simulations |
+| benches/ | SPICE testbenches: inv_*.sp and lat_*.sp are written by `python3 -m ibel.benches` from cells/sizes.toml and signoff runs them; benches/char holds the second simulations |
 | flow/ | OpenROAD scripts (flow/block for the routed test block, flow/route_probe for `make route-probe`) and flow/budget, which times the steps of CI |
 | study/ | study drivers and their committed results |
 | signoff/ | the specification's limits, the sign-off configuration and the pending list |
