@@ -50,13 +50,13 @@ coupling: $(SETUP)
 # One ngspice process per master and corner on signoff's extracted netlists.
 char: $(SETUP)
 	$(PYTHON) -m ibel.char.characterise --jobs $(JOBS) $(MASTERS)
-	$(PYTHON) -m ibel.char.liberty --out build/lib
-	$(PYTHON) -m ibel.char.verilog --lib build/lib/$(TYPICAL_LIB) --out build/cells
+	$(PYTHON) -m ibel.char.liberty --out build/lib $(MASTERS)
+	$(PYTHON) -m ibel.char.verilog --lib build/lib/$(TYPICAL_LIB) --out build/cells $(MASTERS)
 
 # signoff's arcs check cannot simulate the boost edge of these cells (see
 # signoff/pending), so a second simulation of the committed Liberty stands in.
 crosscheck: $(SETUP)
-	$(PYTHON) -m ibel.char.crosscheck --jobs $(JOBS)
+	$(PYTHON) -m ibel.char.crosscheck --jobs $(JOBS) --cells $(MASTERS)
 
 # Refresh the committed views from a build. The schematics go first, because
 # signoff extract holds the layout to the committed schematic.

@@ -1,7 +1,7 @@
 Timing views of the Boost masters
 =================================
 
-Each Boost gate is described to Liberty and OpenSTA as a flip-flop clocked on the falling edge of PHI (the boost edge), with next_state its function. Y and Y_N are the flip-flop's outputs and PHIB is a second clock pin that carries no arc. A pipeline of gates on alternating masters then times as a two-phase register chain with half a period per stage. Every figure in the Liberty files comes from our own ngspice runs on the netlist that ``signoff extract`` writes, so the views follow the layout as it is now drawn.
+Each Boost gate is described to Liberty and OpenSTA as a flip-flop clocked on the falling edge of PHI (the boost edge), with next_state its function. Y and Y_N are the flip-flop's outputs and PHIB is a second clock pin that carries no arc. A pipeline of gates on alternating masters then times as a two-phase register chain with half a period per stage. The latch boost_lat_1 is the same flip-flop with an enable, next_state "(D & EN) | (!EN & IQ)", so it loads D at an edge with EN high and holds its value at any number of edges with EN low. Every figure in the Liberty files comes from our own ngspice runs on the netlist that ``signoff extract`` writes, so the views follow the layout as it is now drawn.
 
 .. list-table:: Views and the commands that write them
    :header-rows: 1
@@ -13,10 +13,10 @@ Each Boost gate is described to Liberty and OpenSTA as a flip-flop clocked on th
      - lib/ibel_boost_typ_1p20V_25C.lib, lib/ibel_boost_slow_1p08V_125C.lib, lib/ibel_boost_fast_1p32V_m40C.lib
      - ``python3 -m ibel.char.characterise``, then ``python3 -m ibel.char.liberty``
    * - Verilog with specify delays
-     - cells/boost_inv_1/boost_inv_1.v, cells/boost_inv_1_r/boost_inv_1_r.v
+     - cells/CELL/CELL.v for boost_inv_1, boost_inv_1_r, boost_lat_1 and boost_lat_1_r
      - ``python3 -m ibel.char.verilog``, from the typical Liberty file
 
-``make char`` runs all three on a fresh extraction, and ``make views`` copies the results over the committed files. The Liberty and Verilog files say in their first lines that they are generated. signoff's rebuilt check compares the committed files with the ones that CI has just built, so a view that no longer matches the layout fails CI. The fast corner is written and rebuilt too, but signoff does not judge it yet.
+Each command takes the masters to write as arguments, all four by default, and the Makefile passes its MASTERS list. ``make char`` runs all three on a fresh extraction, and ``make views`` copies the results over the committed files. The Liberty and Verilog files say in their first lines that they are generated. signoff's rebuilt check compares the committed files with the ones that CI has just built, so a view that no longer matches the layout fails CI. The fast corner is written and rebuilt too, but signoff does not judge it yet.
 
 Characterisation
 ----------------
@@ -76,6 +76,58 @@ These follow the definitions that signoff compares.
 
 The energy that matters for a charge-recovery library, drawn from and returned to the tank, is not a Liberty figure. The block benches measure it.
 
+The latch
+---------
+
+The latch (ibel/char/latch.py) is characterised by the same rules, thresholds, table axes and corners as the inverter, with one difference in how its runs are built. Its stored value lives in the feedback buffer on PHIB, so a run that only stores one value and measures the next edge would never show that the latch holds. Each transient is therefore a chain of boost edges, one every 4 ns with PHI rising 2 ns before each, and D and EN move as PHI rises unless a constraint moves them elsewhere. Every run starts with the same twelve edges, which meet every pairing of D and EN with either stored value and hold a 0 for four cycles with EN low while D toggles. Every edge that measures nothing must store its value at full rail, or the run stops the build. The runs of one master and corner are:
+
+.. list-table:: Runs of the latch
+   :header-rows: 1
+
+   * - run
+     - edges after the lead-in
+     - maximum step
+   * - arc, one per load
+     - at each table slew: load a 0, hold it with D = 1, load a 1, hold it with D = 0; then a 1 and a 0 each loaded over itself at the rated edge
+     - 2 ps
+   * - setup_d, setup_en
+     - per offset a preset of the opposite value and the measured edge, for both levels of the pin
+     - 10 ps
+   * - hold_d, hold_en
+     - as setup, with the pin leaving its level after the edge
+     - 10 ps
+   * - input
+     - D and then EN move while the latch evaluates for five steps and again while it stands in boost for five
+     - 2 ps
+
+Each run is a circuit of its own that the control block sources, because ngspice ignored an ``alter`` of a PWL source whose points filled a line of 270,000 characters and simulated the run before's points instead. The point lists are written on continuation lines.
+
+Arcs
+~~~~
+
+An edge of the latch takes one of two branches of its mux. With EN high it loads D through the load branch, and with EN low the hold branch keeps the value that the feedback buffer carries. Each output therefore has two falling_edge arcs from PHI, ``when : "EN & !EN_N"`` from the loading edges and ``when : "!EN & EN_N"`` from the holding ones, each with its own delay, transition and internal power tables. A loading edge switches both outputs, as the inverter's do. A holding edge stores the value that the latch already holds, and its outputs start from VDDP and VSSP like any other boost edge, so its delay is measured by the same thresholds. OpenSTA takes the worse of the two where no case analysis picks one. The Verilog model's specify delay of each output is the slower of the two arcs at the rated clock edge and the second load.
+
+Constraints
+~~~~~~~~~~~
+
+Setup and hold of D and EN are searched on the inverter's grid of offsets, with the same pass rule and the same refusal of a search that fails at its largest offset or passes at its smallest. Each measured edge follows a preset edge that stores the opposite of what the measured edge should leave.
+
+- D's edges load, so the settled delay is that of a loading edge of the same value.
+- EN rising (load) is tried with D apart from the stored value, and EN falling (hold) with D apart from the stored 1 that must stay. EN held high at the edge must still load, and EN held low must still hold.
+- A constraint's rise_constraint is the figure for the pin at 1 at the clock edge, as A's is on the inverter. D_N and EN_N take D's and EN's with the edges exchanged.
+
+Capacitance, energy and leakage of the latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- D and D_N are taken with EN high, and EN and EN_N with D low, each while the latch evaluates and while it stands in boost.
+- PHI and PHIB are taken at the loading edges at the rated clock edge and the lightest load. PHI's fall_power is the mean over the edges that store no new value (both held values and both repeated loads).
+- Leakage is taken in all eight pairings of D and EN with the stored value. With the clocks stopped in boost, the feedback buffer evaluates, so its header draws against its tree for as long as the clocks stand. That standing current sets the latch's leakage, which is about four orders above the inverter's (Results), and it is a real draw of a latch whose clocks stop.
+
+Function and Verilog model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_char.py simulates the latch's Verilog model in Icarus through every level of D, D_N, EN and EN_N from each stored value, 32 cases, and compares each complementary case with the ff group's next_state and the outputs' functions as read from the Liberty text. A case whose EN pair is not complementary, or whose D pair is not while EN is high, must read unknown, and with EN low the model keeps its value whatever D is. The test runs on the writer's own output and on a case file. A garbled or missing function, a clock other than PHI falling, a wrong function and a model that ignores EN each fail it.
+
 Results
 -------
 
@@ -127,6 +179,57 @@ The figures below are read from the committed Liberty files, which ``make char``
 
 The two masters agree within 1 ps in every delay and have the same constraints, because the balanced layout gives both masters the same coupling of Y, Y_N and the foot nets to the clocks within 2 percent (Cell layout, Clock coupling). Only the clock pins of _r read 0.1 to 0.2 fF higher. Against the earlier 0.13 um cell the delays are 35 to 58 ps shorter, A carries 2.48 against 2.02 fF at the typical corner, from the tree's 0.24 um gates, and the clock pins 2.3 to 4.7 fF more, from the longer footer and boost gates and the wider cell. The leakage is 1.75 to 1.8 times the earlier cell's, and which device carries the difference was not looked into. At the slow corner the slowest delay at the rated edge (376 ps) plus the setup time (520 ps) leaves 104 ps of the 1 ns half-period at 0.5 GHz, with the clocks from rail to rail. The stage_budget row measures the same at the tank's smallest swing and finds it 58 ps short (Inverter benches and planted faults, Results). The cell rates 250 MHz (Logic-stage study, Reference rating), where the half-period is 2 ns.
 
+The latch on its schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No latch Liberty is written from an extracted netlist yet, so these figures come from a run of ``python3 -m ibel.char.characterise`` on its schematic netlist placed where the extracted one is read (build/char_lat_scratch, circuit of ibel/circuits.py with the hold branch EN_N over the stored rail, each branch on a footer of its own, and the provisional sizes of cells/sizes.toml). They will move with extraction, as the inverter's did. The delays are at the rated clock edge (90.5 ps) and 4 fF. Y_N's figures are Y's with the edges exchanged, and the two masters read the same, since they share the schematic.
+
+.. list-table:: boost_lat_1 on its schematic
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - fast
+   * - PHI to Y rise / fall, loading (ps)
+     - 362 / 345
+     - 424 / 405
+     - 311 / 297
+   * - PHI to Y rise / fall, holding (ps)
+     - 340 / 321
+     - 394 / 372
+     - 294 / 278
+   * - setup of D rising / falling (ps)
+     - 480 / 480
+     - 580 / 580
+     - 400 / 400
+   * - setup of EN rising / falling (ps)
+     - 440 / 380
+     - 540 / 460
+     - 380 / 300
+   * - hold of D rising / falling (ps)
+     - -180 / -180
+     - -180 / -180
+     - -160 / -160
+   * - hold of EN rising / falling (ps)
+     - -40 / -40
+     - 20 / -20
+     - -60 / -40
+   * - capacitance of D / EN (fF)
+     - 0.79 / 1.15
+     - 0.75 / 1.11
+     - 0.84 / 1.23
+   * - PHI, boost edge / recovery edge (fF)
+     - 26.6 / 25.1
+     - 26.2 / 24.0
+     - 27.6 / 26.6
+   * - leakage, mean of eight states (nW)
+     - 6087
+     - 3173
+     - 11119
+
+In these tables a loading edge switches the stored value and a holding edge repeats it, and the loading edge is 20 to 30 ps slower. At the slow corner the slower loading delay (424 ps) plus the setup of D (580 ps) is 1004 ps, so a latch fed by a latch does not fit the 1 ns half-period at 0.5 GHz even with rail-to-rail clocks. The leakage is the feedback buffer's standing draw described above, not a device leakage.
+
 Sign-off of the views
 ---------------------
 
@@ -162,6 +265,33 @@ A second simulation stands in for it. ``make crosscheck`` (``python3 -m ibel.cha
      - factor 1.5
 
 The last row is the hand calculation. Its sum takes each device at two bias points only, so its bound is looser, but it still refuses a figure off by a factor of two.
+
+The latch's deck is written by ibel/char/crosscheck.py itself, in the same way: B-sources on the analytic cosine and ngspice's ``.meas``. One transient holds a short lead-in that holds a 1 for five cycles with EN low, then four measured edges at the grid point. A second transient holds a preset 0 and a measured edge for each constraint offset. There the outputs are read at 10 percent past the settled delay after the clock edge, so that a disturbed latch reads as a finding rather than as a crossing that ngspice cannot find.
+
+.. list-table:: What the second simulation holds for the latch
+   :header-rows: 1
+
+   * - entry
+     - run
+     - bound
+   * - delay and transition of Y and Y_N in both arcs, both edges
+     - rated clock edge, 4 fF: load a 0, hold it, load a 1, hold it
+     - 5 percent or 2 ps
+   * - internal energy of each of those edges, from the arc's own power group
+     - the same runs, the supplies' power integrated less what they still draw at the window's end
+     - factor 1.35
+   * - PHI fall_capacitance and PHIB rise_capacitance
+     - the loading edges of the same runs
+     - factor 1.35
+   * - setup and hold of D and of EN, each for a stored 1
+     - the latch stores just past the stated value and is disturbed 30 percent, a tenth of the delay or one search step short of it
+     - both outcomes
+   * - leakage with D, EN and Y at 1
+     - a 100 us transient standing in boost
+     - factor 1.35
+   * - capacitance of D and of EN
+     - hand sum of the model's gate capacitance of every device on the pin at the pin low and high, with EN high for D and D low for EN, plus the extracted wiring on the pin
+     - factor 1.5
 
 In the run of ``make crosscheck`` on the views of commit fb979c6 (decks and logs in build/crosscheck/) all 64 comparisons pass.
 
@@ -207,6 +337,46 @@ In the run of ``make crosscheck`` on the views of commit fb979c6 (decks and logs
 
 On the single-finger cell a transient of 100 us with a 1 us step let the latch drift by 50 mV and read 58 uW, so the standing bench holds a 10 ns step and a tight tolerance.
 
+On the latch's schematic views (The latch on its schematic), ``python3 -m ibel.char.crosscheck --cells boost_lat_1 boost_lat_1_r`` passes all 116 comparisons for both masters at both corners (decks and logs in build/char_lat_scratch/crosscheck_final). Examples for boost_lat_1:
+
+.. list-table:: Examples from that run, boost_lat_1 on its schematic
+   :header-rows: 1
+
+   * - entry
+     - corner
+     - Liberty
+     - second simulation
+   * - Y rise, loading
+     - slow
+     - 424.4 ps
+     - 423.8 ps
+   * - Y rise, holding
+     - typical
+     - 339.9 ps
+     - 339.5 ps
+   * - energy of loading a 1
+     - typical
+     - -3.64 fJ
+     - -3.63 fJ
+   * - PHI fall_capacitance
+     - typical
+     - 26.56 fF
+     - 27.16 fF
+   * - setup of EN rising
+     - typical
+     - 440 ps
+     - stores at 462 ps, disturbed at 308 ps
+   * - hold of EN rising
+     - slow
+     - 20 ps
+     - stores at 32.5 ps, disturbed at -21.7 ps
+   * - capacitance of EN
+     - typical
+     - 1.16 fF
+     - 1.53 fF by the hand sum
+
+The leakage row agrees to four digits (6087 nW at typical), because both runs see the same standing current of the feedback buffer. It confirms the measurement, not the definition.
+
 Not done
 --------
 
@@ -214,3 +384,6 @@ Not done
 - The Verilog model is the flip-flop view only. Y and Y_N are not made unknown while PHI is high, so two gates of one phase in series still pass a gate-level simulation (release:case:same_phase_series).
 - The fast corner is characterised and rebuilt in CI, but no signoff check judges it.
 - No mismatch and no skewed (sf, fs) corners.
+- The latch's holding arc is measured with D apart from the stored value only, and its loading arc from the opposite stored value only. Neither is searched over its other side states.
+- The latch's figures in this note come from its schematic netlist. No latch Liberty or Verilog is committed, and ``make char`` takes the latch once the Makefile's MASTERS names it, from the netlist that ``signoff extract`` writes.
+- One latch master at one corner took 5.3 to 5.6 minutes of one core on its schematic (build/char_lat_scratch), four fifths of it in the four constraint searches, against 40 s for the inverter's schematic. Both latch masters at three corners add about 16 minutes to CI on two cores before extraction slows them. A coarse search on a 100 ps grid followed by a fine one around the passing offset would run about a third of the edges, but it is not written.

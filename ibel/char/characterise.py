@@ -15,7 +15,9 @@ from ibel.char.ngspice import SpiceError
 from ibel.char.waveform import mirrored, slew_of_tank, span_per_slew, waveform
 from ibel.circuits import ROOT, circuit
 
-MASTERS = ("boost_inv_1", "boost_inv_1_r")
+INVERTERS = ("boost_inv_1", "boost_inv_1_r")
+LATCHES = ("boost_lat_1", "boost_lat_1_r")
+MASTERS = INVERTERS + LATCHES
 
 # SEQUENCE
 # Each trial starts in evaluate, boosts the opposite value once, evaluates the
@@ -351,7 +353,13 @@ def job(cell, corner, netlists, out, pdk_root):
     netlist = Path(netlists) / f"{cell}.spice"
     if not netlist.is_file():
         raise CharacterisationError(f"no extracted netlist {netlist}; run signoff extract first")
-    result = characterise(cell, corner, netlist, Path(out) / "runs" / corner.name / cell, pdk_root)
+    folder = Path(out) / "runs" / corner.name / cell
+    if cell in LATCHES:
+        # the latch's module reads this one's constants, so it is loaded here
+        from ibel.char import latch
+        result = latch.characterise(cell, corner, netlist, folder, pdk_root)
+    else:
+        result = characterise(cell, corner, netlist, folder, pdk_root)
     path = Path(out) / corner.name / f"{cell}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1) + "\n")

@@ -8,12 +8,17 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ibel.char import corners as corner_table
-from ibel.char.characterise import MASTERS
+from ibel.char.characterise import LATCHES, MASTERS
 from ibel.char.waveform import INPUT, OUTPUT, SLEW
 from ibel.circuits import ROOT
 
 LIBRARY = "ibel_boost"
 COMMAND = "python3 -m ibel.char.liberty"
+
+
+class LibertyError(ValueError):
+    pass
+
 
 # LIBRARY UNITS
 NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
@@ -132,6 +137,94 @@ def cell(result, lef):
     return lines + ["  }"]
 
 
+# LATCH
+# The latch is a flip-flop whose enable picks D or the stored value. Each
+# output has one arc for edges that load D and one for edges that hold, told
+# apart by the enable, because the two take different branches of the mux.
+LATCH_CASES = (("load", "EN & !EN_N"), ("hold", "!EN & EN_N"))
+LATCH_NEXT_STATE = "(D & EN) | (!EN & IQ)"
+
+
+def latch_output_pin(name, function, result):
+    """Y rises at edges that store a 1, Y_N at edges that store a 0."""
+    node = name.lower()
+    rise, fall = ("v1", "v0") if name == "Y" else ("v0", "v1")
+    lines = [f"    pin ({name}) {{", "      direction : output;", f'      function : "{function}";',
+             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+             f"      max_capacitance : {number(result['loads'][-1], PF)};"]
+    for case, when in LATCH_CASES:
+        arcs = result["arcs"][case]
+        lines += ["      timing () {", '        related_pin : "PHI";', "        timing_type : falling_edge;", f'        when : "{when}";']
+        lines += table("cell_rise", arcs[rise][node]["delay"], NS, "        ")
+        lines += table("rise_transition", arcs[rise][node]["slew"], NS, "        ")
+        lines += table("cell_fall", arcs[fall][node]["delay"], NS, "        ")
+        lines += table("fall_transition", arcs[fall][node]["slew"], NS, "        ")
+        lines += ["      }"]
+    # Both outputs switch at every boost edge, so each carries half of its energy.
+    for case, when in LATCH_CASES:
+        energies = result["edge_energy"][case]
+        lines += ["      internal_power () {", '        related_pin : "PHI";', f'        when : "{when}";']
+        lines += table("rise_power", half(energies[rise]), PJ, "        ")
+        lines += table("fall_power", half(energies[fall]), PJ, "        ")
+        lines += ["      }"]
+    return lines + ["    }"]
+
+
+def latch_input_pin(name, result):
+    """D, D_N, EN or EN_N: charge over swing while the latch evaluates, and setup and hold to the boost edge.
+
+    A constraint's rise entry is the one for the pin at 1 at the clock edge, as for A of the inverter, and the
+    complement of each pair takes its partner's with the edges exchanged.
+    """
+    vdd, pair, key = result["vdd"], name.split("_")[0].lower(), name.lower()
+    charges = {edge: abs(result["input_charge"][pair][edge][key]) / vdd for edge in ("rise", "fall")}
+    rising, falling = ("1", "0") if name in ("D", "EN") else ("0", "1")
+    lines = [f"    pin ({name}) {{", "      direction : input;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+             f"      capacitance : {number((charges['rise'] + charges['fall']) / 2, PF)};",
+             f"      rise_capacitance : {number(charges['rise'], PF)};", f"      fall_capacitance : {number(charges['fall'], PF)};"]
+    for kind in ("setup", "hold"):
+        lines += ["      timing () {", '        related_pin : "PHI";', f"        timing_type : {kind}_falling;"]
+        lines += scalar("rise_constraint", result["constraints"][f"{kind}_{pair}{rising}"], NS, "        ")
+        lines += scalar("fall_constraint", result["constraints"][f"{kind}_{pair}{falling}"], NS, "        ")
+        lines += ["      }"]
+    # A pair switches together, so each pin carries half of the energy.
+    for when, key in (("PHI & !PHIB", "input_charge"), ("!PHI & PHIB", "boost_input_charge")):
+        energies = {edge: result[key][pair][edge]["energy"] / 2 for edge in ("rise", "fall")}
+        if name.endswith("_N"):
+            energies = {"rise": energies["fall"], "fall": energies["rise"]}
+        lines += ["      internal_power () {", f'        when : "{when}";']
+        lines += scalar("rise_power", energies["rise"], PJ, "        ") + scalar("fall_power", energies["fall"], PJ, "        ")
+        lines += ["      }"]
+    return lines + ["    }"]
+
+
+def levels(pins, values):
+    return " & ".join(f"{'' if value else '!'}{pin} & {'!' if value else ''}{pin}_N" for pin, value in zip(pins, values))
+
+
+def latch_cell(result, lef):
+    name = result["cell"]
+    leakage = result["leakage"]
+    lines = [f"  cell ({name}) {{", f"    area : {area(lef):.6g};",
+             f"    cell_leakage_power : {number(sum(leakage.values()) / len(leakage), NW)};"]
+    for state, watts in sorted(leakage.items()):
+        match = re.fullmatch(r"D([01])E([01])Y([01])", state)
+        if not match:
+            raise LibertyError(f"{name}: leakage state {state!r} is not D?E?Y?")
+        when = f"!PHI & PHIB & {levels(('D', 'EN', 'Y'), [int(value) for value in match.groups()])}"
+        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(watts, NW)};", "    }"]
+    lines += ['    pg_pin (VDD) { voltage_name : VDD; pg_type : primary_power; }',
+              '    pg_pin (VSS) { voltage_name : VSS; pg_type : primary_ground; }',
+              '    pg_pin (VDDP) { voltage_name : VDDP; pg_type : primary_power; }',
+              '    pg_pin (VSSP) { voltage_name : VSSP; pg_type : primary_ground; }',
+              '    ff (IQ, IQN) {', '      clocked_on : "!PHI";', f'      next_state : "{LATCH_NEXT_STATE}";', '    }']
+    for pin in ("D", "D_N", "EN", "EN_N"):
+        lines += latch_input_pin(pin, result)
+    lines += clock_pin("PHI", result) + clock_pin("PHIB", result)
+    lines += latch_output_pin("Y", "IQ", result) + latch_output_pin("Y_N", "IQN", result)
+    return lines + ["  }"]
+
+
 def library(corner, results, lefs):
     first = results[0]
     for result in results[1:]:
@@ -157,12 +250,8 @@ def library(corner, results, lefs):
              "  power_lut_template (boost_edge_load) {", "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");', f'    index_2 ("{loads}");', "  }"]
     for result in results:
-        lines += cell(result, lefs[result["cell"]])
+        lines += (latch_cell if result["cell"] in LATCHES else cell)(result, lefs[result["cell"]])
     return "\n".join(lines + ["}", ""])
-
-
-class LibertyError(ValueError):
-    pass
 
 
 # READER
@@ -173,6 +262,7 @@ class Group:
     name: str
     attributes: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    names: list = field(default_factory=list)  # every name in the group's parentheses
 
     def all(self, kind):
         return [group for group in self.groups if group.kind == kind]
@@ -229,7 +319,7 @@ def parse(text):
         take("mark", ")")
         if position < len(stream) and stream[position] == ("mark", "{"):
             take("mark", "{")
-            found = Group(kind, words[0] if words else "")
+            found = Group(kind, words[0] if words else "", names=words)
             while stream[position] != ("mark", "}"):
                 name = take("word")[1]
                 if stream[position] == ("mark", ":"):
@@ -269,6 +359,84 @@ def index(library, template, at):
     return [float(value) for value in text[0].split(",")]
 
 
+# FUNCTIONS
+# Liberty's Boolean expressions: ! and ' for not, & or * or a space for and,
+# | or + for or, ^ for exclusive or, 0, 1 and parentheses.
+EXPRESSION = re.compile(r"\s*(?:([A-Za-z_]\w*|[01])|([!'&*|+^()]))")
+
+
+def evaluate(text, levels):
+    """0 or 1 of a Liberty expression with every name given in levels; anything else is a LibertyError."""
+    if not isinstance(text, str) or not text.strip():
+        raise LibertyError("the expression is empty")
+    stream, at = [], 0
+    while at < len(text.rstrip()):
+        match = EXPRESSION.match(text, at)
+        if not match:
+            raise LibertyError(f"cannot read the expression {text!r} at {text[at:at + 10]!r}")
+        stream.append(match.group(1) or match.group(2))
+        at = match.end()
+    position = 0
+
+    def peek():
+        return stream[position] if position < len(stream) else ""
+
+    def take():
+        nonlocal position
+        if position >= len(stream):
+            raise LibertyError(f"the expression {text!r} ends early")
+        position += 1
+        return stream[position - 1]
+
+    def atom():
+        token = take()
+        if token == "!":
+            return 1 - atom()
+        if token == "(":
+            value = either()
+            if take() != ")":
+                raise LibertyError(f"unbalanced parentheses in {text!r}")
+        elif token in ("0", "1"):
+            value = int(token)
+        elif re.fullmatch(r"[A-Za-z_]\w*", token):
+            if token not in levels:
+                raise LibertyError(f"the expression {text!r} names {token}, which has no level")
+            value = levels[token]
+        else:
+            raise LibertyError(f"unexpected {token!r} in {text!r}")
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def unequal():
+        value = atom()
+        while peek() == "^":
+            take()
+            value ^= atom()
+        return value
+
+    def both():
+        value = unequal()
+        while peek() not in ("", ")", "|", "+"):
+            if peek() in ("&", "*"):
+                take()
+            value &= unequal()
+        return value
+
+    def either():
+        value = both()
+        while peek() in ("|", "+"):
+            take()
+            value |= both()
+        return value
+
+    found = either()
+    if position != len(stream):
+        raise LibertyError(f"cannot read the expression {text!r} past {stream[position]!r}")
+    return found
+
+
 def file_name(corner_name):
     return f"{LIBRARY}_{corner_name}.lib"
 
@@ -279,6 +447,7 @@ def main(argv=None):
     parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--corners", nargs="*")
+    parser.add_argument("cells", nargs="*", default=list(MASTERS))
     args = parser.parse_args(argv)
     table = corner_table.load()
     out = Path(args.out)
@@ -287,8 +456,8 @@ def main(argv=None):
         if name not in table:
             parser.exit(2, f"error: unknown corner '{name}'\n")
         try:
-            results = [json.loads((Path(args.results) / name / f"{cell}.json").read_text()) for cell in MASTERS]
-            lefs = {cell: Path(args.lef) / f"{cell}.lef" for cell in MASTERS}
+            results = [json.loads((Path(args.results) / name / f"{cell}.json").read_text()) for cell in args.cells]
+            lefs = {cell: Path(args.lef) / f"{cell}.lef" for cell in args.cells}
             text = library(table[name], results, lefs)
         except (OSError, KeyError, ValueError) as error:
             parser.exit(1, f"error: {name}: {error}\n")
