@@ -443,7 +443,33 @@ Energy at the specification's V_C
 
 Extraction adds half again to the clock load and 25 to 29 percent to the net clock energy, and leaves the V_C draw as it is. The draw per cycle falls as f_PC rises, at about 1.7 uW, because the headers fight the tree for the whole evaluate window, and the two 0.80 um headers of this set draw nearly four times what the 0.40 um header of the energy table's 100 MHz inverter draws (17.1 against 4.6 fJ per cycle).
 
-The block estimate at 0.38 V takes this inverter extracted, and for AND2 and the latch the least-energy schematic points of the energy table (h1x40-f3x100-p2-L241818 and h1x80-f3x100-p2-L181324) with their clock load and net clock energy scaled by the inverter's load ratio, since neither is drawn. Their V_C draw is taken as measured. Only 100 MHz has a latch set rated at 0.38 V. There the block costs 1.163 pJ per bit with Q = 4 and 0.864 pJ with Q = 10, on 0.882 pF per phase, against 0.750 and 0.558 pJ for the schematic row of the table above. As a hand check at Q = 4, the extracted inverter costs 3.16 + 17.13 + (pi/2) x 20.33 fF x (1.2 V)^2 / 4 = 31.78 fJ per cycle, the scaled AND2 5.05 + 4.39 + 10.51 = 19.95 fJ and the scaled latch 7.50 + 17.39 + 21.93 = 46.82 fJ, and 16 x 31.78 + 7 x 19.95 + 11 x 46.82 fJ is 1.163 pJ. That is three times the kit-cell block's 0.39 pJ at Q = 4 and more than twice at Q = 10, so with these cells the block does not break even at the specification's V_C. The V_C draw alone is 0.50 pJ of the 1.16 pJ.
+The block estimate at 0.38 V takes this inverter extracted. AND2 is not drawn, so it takes the least-energy schematic point of the energy table (h1x40-f3x100-p2-L241818) with its clock load and net clock energy scaled by the inverter's load ratio and its V_C draw as measured. The latch takes the figures of the drawn boost_lat_1 from its extracted chain at tt (Extracted latch, below), unscaled. That chain does not load at any f_PC, so no row below is rated. The figures are still those of a latch that evaluates and boosts every cycle, and on the masters' schematics the same chain passes at tt with the same V_C draw within 3.2 percent.
+
+.. list-table:: Block energy per bit at 0.38 V with the committed inverter and the latch extracted, AND2 scaled (``--report``, rows of parts committed and latch_ext)
+   :header-rows: 1
+
+   * - f_PC
+     - latch per cycle, extracted
+     - block, Q = 4
+     - block, Q = 10
+     - C_ph
+   * - 100 MHz
+     - 40.76 and 37.04 fF, 5.55 fJ, 15.17 fJ (latlib-tt-vc380-f0100-h1x80-f3x80-p2-t1-L241818-ext)
+     - 1.118 pJ
+     - 0.818 pJ
+     - 0.883 pF
+   * - 150 MHz
+     - 40.46 and 36.69 fF, 6.40 fJ, 10.49 fJ
+     - 0.989 pJ
+     - 0.692 pJ
+     - 0.876 pF
+   * - 200 MHz
+     - 40.41 and 36.49 fF, 7.38 fJ, 8.09 fJ
+     - 0.939 pJ
+     - 0.639 pJ
+     - 0.886 pF
+
+At 250 MHz no AND2 point is rated at 0.38 V. Before the latch was drawn only 100 MHz had a latch set rated at 0.38 V, and the block there was estimated at 1.163 pJ per bit with Q = 4 and 0.864 pJ with Q = 10 from the schematic point h1x80-f3x100-p2-L181324 scaled by 1.50. The extracted latch loads the clocks by 1.80 and 1.88 times its schematic figures (22.62 and 19.67 fF, latlib-tt-vc380-f0100-h1x80-f3x80-p2-t1-L241818-sch), more than the inverter's 1.50, but it draws less from V_C than that point (15.17 against 17.39 fJ), so the block at 100 MHz comes out 4 percent lower. As a hand check at Q = 4 and 100 MHz, the extracted inverter costs 3.16 + 17.13 + (pi/2) x 20.33 fF x (1.2 V)^2 / 4 = 31.78 fJ per cycle, the scaled AND2 19.94 fJ as before, and the extracted latch 5.55 + 15.17 + (pi/2) x 38.90 fF x (1.2 V)^2 / 4 = 42.72 fJ, and 16 x 31.78 + 7 x 19.94 + 11 x 42.72 fJ is 1.118 pJ. That is nearly three times the kit-cell block's 0.39 pJ at Q = 4 and twice at Q = 10, so with these cells the block does not break even at the specification's V_C. The V_C draw alone is 0.47 pJ of the 1.12 pJ.
 
 Drawn latch sets at the specification's V_C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -511,50 +537,50 @@ These are sets of the study's latch stack, whose load and hold branches share on
      - none
      - 50.16 fF
 
-Every failure above a limit is a level failure at stage 3 with no wrong bit. The drawn sets lose 50 MHz at the corner's V_C against the study's best latch set (300 and 300 MHz), and only h2x80-f3x80-p2-t1-L242418 keeps 300 MHz there. With the committed inverter's extraction loss taken off, it is the only drawn set that allows an f_PC on the grid (100 MHz), and it does so by a margin of 0.1 percent at 300 MHz (lat-ss-vc370-f0300-h2x80-f3x80-p2-t1-L242418).
+Every failure above a limit is a level failure at stage 3 with no wrong bit. The drawn sets lose 50 MHz at the corner's V_C against the study's best latch set (300 and 300 MHz), and only h2x80-f3x80-p2-t1-L242418 keeps 300 MHz there. With the committed inverter's extraction loss taken off, it is the only drawn set that allows an f_PC on the grid (100 MHz), and it does so by a margin of 0.1 percent at 300 MHz (lat-ss-vc370-f0300-h2x80-f3x80-p2-t1-L242418). The template draws these sets only with a footer for each branch, and with those footers it loses two grid steps at the corner's V_C (Latch arrangement, Limits).
 
 Latch candidates
 ~~~~~~~~~~~~~~~~
 
-``python3 -m study.candidates --stack lat`` applies the inverter's choice rule to the latch and writes study/lat_candidates.csv (generated and committed). Its pool is the rows of part latch in the study's order, and the candidates are the first four that ibel.layout.latch.cell_sites draws. The sizes table of a set for boost_lat_1 keeps the header, tree, boost pair and lengths, and gives each footer one finger of the set's footer finger width, because boost_lat_1 has a footer for each branch. Where ibel.layout.latch is missing, or with ``--stand-in``, a stand-in filter refuses what breaks the template's limits above and counts no sites.
+``python3 -m study.candidates --stack lat`` (``make lat-candidates``) applies the inverter's choice rule to the latch and writes study/lat_candidates.csv (generated and committed, run on commit 8b17671 with the module of this section, which that commit does not hold). Its pool is the own-footer sets of the arrangement study (Latch arrangement, below), read from study/lat_arrangement.csv, because boost_lat_1 has a footer for each branch and the template cannot draw the shared foot of the rating's latch stack. The sets are taken in the study's order with the committed inverter's extraction loss taken off, and the candidates are the first four that ibel.layout.latch.cell_sites draws. There is no stand-in filter. The pool stops with a message where the file is missing or garbled, has no own-footer rows, or was run at another V_C than the limits give.
 
-The template refused the first set, h2x80-f3x80-p2-t1-L242418 ("no arrangement of the fingers can be wired; gate 4 has MF3 poly under MH3 poly"). It draws no two-finger header in the latch yet, so every h2x80 set is refused.
+The sizes table of a set for boost_lat_1 keeps the header, tree, boost pair and lengths, and gives each footer one finger of the set's footer finger width. The template draws all ten own-footer sets, the h1x80 sets in 56 sites and the h2x80 sets in 58. With the loss taken off none of them allows an f_PC on the grid, so the order falls to the limits and then to the clock load. The four h1x80 sets that pass 250 MHz at the corner's V_C come first. The h1x80 set at L181324 and every two-finger header lose one or two grid steps there, and they come after them.
 
-.. list-table:: Latch candidates, in the study's order (rank among the ten drawn sets)
+.. list-table:: Latch candidates, in the study's order (rank among the ten own-footer sets). Every set is f3x80-p2-t1 and allows no f_PC once the loss is taken off.
    :header-rows: 1
 
    * - rank
      - set
      - limits at 0.37 and 0.35 V
-     - allows f_PC, loss taken off
-     - clock load
+     - allows f_PC on schematics
+     - clock load at the corner limit
      - sites
+   * - 1
+     - h1x80 L241818
+     - 250 and 200 MHz
+     - 200 MHz
+     - 39.05 fF
+     - 56
    * - 2
-     - h1x80-f3x80-p2-t1-L241818
-     - 250 and 250 MHz
-     - none
-     - 43.16 fF
-     - 58
+     - h1x80 L242418
+     - 250 and 200 MHz
+     - 200 MHz
+     - 40.19 fF
+     - 56
    * - 3
-     - h1x80-f3x80-p2-t1-L181324
-     - 250 and 250 MHz
-     - none
-     - 44.72 fF
-     - 58
+     - h1x80 L241324
+     - 250 and 200 MHz
+     - 200 MHz
+     - 41.67 fF
+     - 56
    * - 4
-     - h1x80-f3x80-p2-t1-L241324
-     - 250 and 250 MHz
-     - none
-     - 44.94 fF
-     - 58
-   * - 5
-     - h1x80-f3x80-p2-t1-L242418
-     - 250 and 250 MHz
-     - none
-     - 45.46 fF
-     - 58
+     - h1x80 L181824
+     - 250 and 200 MHz
+     - 200 MHz
+     - 42.27 fF
+     - 56
 
-Each candidate ran lat_evaluate_current on its boost_lat_1 schematic at the typical, slow and fast corners, at 500 MHz and each corner's V_C. The specification's rows bound inv_evaluate_current, and the same 1.5 uA per um is held here on the latch's figures, which are per um of the width whose channel ends on each clock (the mux's boost pair of one type and the buffer's of the other, 6.4 um each).
+Each candidate ran lat_evaluate_current on its boost_lat_1 schematic at the typical, slow and fast corners, at 500 MHz and each corner's V_C. The specification's rows bound inv_evaluate_current, and the same 1.5 uA per um is held here on the latch's figures, which are per um of the width whose channel ends on each clock (the mux's boost pair of one type and the buffer's of the other, 6.4 um each). The bench takes the library cell, so a tag gives the same figures as in the earlier pool from the shared-foot rows.
 
 .. list-table:: Latch evaluate current on schematics, PHI and PHIB in uA per um (rows at most 1.5; the fast corner is reported only)
    :header-rows: 1
@@ -567,20 +593,22 @@ Each candidate ran lat_evaluate_current on its boost_lat_1 schematic at the typi
      - 0.157 and 0.100
      - 0.169 and 0.105
      - 0.144 and 0.119
-   * - h1x80-f3x80-p2-t1-L181324
-     - 0.115 and 0.116
-     - 0.140 and 0.132
-     - 0.099 and 0.125
-   * - h1x80-f3x80-p2-t1-L241324
-     - 0.119 and 0.130
-     - 0.144 and 0.142
-     - 0.104 and 0.147
    * - h1x80-f3x80-p2-t1-L242418
      - 0.146 and 0.110
      - 0.158 and 0.107
      - 0.129 and 0.133
+   * - h1x80-f3x80-p2-t1-L241324
+     - 0.119 and 0.130
+     - 0.144 and 0.142
+     - 0.104 and 0.147
+   * - h1x80-f3x80-p2-t1-L181824
+     - 0.099 and 0.131
+     - 0.123 and 0.133
+     - 0.078 and 0.146
 
-.. list-table:: The study's latch chain at the fast corner, V_C 0.39 V and 500 MHz, per latch cell and cycle (positive into the cell)
+The fast chain is the arrangement study's own-footer chain (stack latown), so its run ids begin with latown.
+
+.. list-table:: The own-footer latch chain at the fast corner, V_C 0.39 V and 500 MHz, per latch cell and cycle (positive into the cell)
    :header-rows: 1
 
    * - run
@@ -588,30 +616,30 @@ Each candidate ran lat_evaluate_current on its boost_lat_1 schematic at the typi
      - PHI
      - PHIB
      - V_C energy
-   * - lat-ff-vc390-f0500-h1x80-f3x80-p2-t1-L241818
+   * - latown-ff-vc390-f0500-h1x80-f3x80-p2-t1-L241818
      - pass
-     - -0.401 fC
-     - +0.869 fC
-     - 6.35 fJ
-   * - lat-ff-vc390-f0500-h1x80-f3x80-p2-t1-L181324
+     - -1.342 fC
+     - -0.054 fC
+     - 6.61 fJ
+   * - latown-ff-vc390-f0500-h1x80-f3x80-p2-t1-L242418
      - pass
-     - +0.079 fC
-     - +1.108 fC
-     - 4.99 fJ
-   * - lat-ff-vc390-f0500-h1x80-f3x80-p2-t1-L241324
+     - -1.271 fC
+     - +0.166 fC
+     - 6.52 fJ
+   * - latown-ff-vc390-f0500-h1x80-f3x80-p2-t1-L241324
      - pass
-     - +0.331 fC
-     - +1.330 fC
-     - 5.32 fJ
-   * - lat-ff-vc390-f0500-h1x80-f3x80-p2-t1-L242418
+     - -0.695 fC
+     - +0.252 fC
+     - 5.50 fJ
+   * - latown-ff-vc390-f0500-h1x80-f3x80-p2-t1-L181824
      - pass
-     - -0.365 fC
-     - +1.009 fC
-     - 6.28 fJ
+     - -0.731 fC
+     - +0.541 fC
+     - 5.06 fJ
 
-All four meet both rows by a wide margin, and the rule chooses h1x80-f3x80-p2-t1-L241818, which is the provisional [boost_lat_1] of cells/sizes.toml already. It allows no f_PC on the grid once the inverter's extraction loss is taken off (200 MHz on schematics). With the stand-in filter the pool starts at h2x80-f3x80-p2-t1-L242418, which meets the rows as well (0.230 and 0.039 at typical, 0.247 and 0.036 at slow) and would be chosen, so the choice changes when the template draws a two-finger header in the latch. The extraction and the rating of the drawn candidates follow the layout.
+All four meet both rows by a wide margin, and the rule chooses h1x80-f3x80-p2-t1-L241818, which is the [boost_lat_1] of cells/sizes.toml already, so the committed sizes stay. It allows 200 MHz on schematics and no f_PC on the grid once the inverter's extraction loss is taken off. The chosen set's fast chain was run again with the library generator's boost_lat_1 in place of the own-footer bench (build/lat_candidates/library/library-latown-ff-vc390-f0500-h1x80-f3x80-p2-t1-L241818), and it gives the same verdict, net charges and V_C draw to the last printed digit. The evaluate current of the committed cell is simulated again by signoff's lat_evaluate_current rows.
 
-The rule is tested with the tests of the inverter's choice, and the latch's pool and stand-in with a set just past each drawn limit (tree finger, header fingers and width, footer finger, boost fingers and lengths), the study's order in both directions, and missing and garbled sizes, which fail rather than count as refused.
+The rule is tested with the tests of the inverter's choice. The latch's pool is tested on a case file of own-footer rows with the template itself. A three-finger header and a two-finger tree are refused with the template's messages, the shared rows are left out, the study's order holds in both directions, equal limits go to the lighter clock load in both orders and the pool stops at four. Rows run 1 mV away from the limits' V_C, a file without own-footer rows, a missing extraction loss and a missing or garbled file each stop the pool.
 
 Inverter rating with latch inputs as its load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1210,12 +1238,14 @@ Bench and sets
 
 The own-footer stack is benches/study/boost_lat_own.sp (subcircuit study_lat_own), with the ports and parameters of the study's latch and the devices of the library's latch circuit. The chain gives a set's footer as the three-finger total (w_footer over ng_footer = 3 fingers), and every footer of the own-footer cell is one finger of w_footer/ng_footer, the set's footer finger width. With f3x80 each footer is therefore 0.80 um wide, and h1x80-f3x80-p2-t1-L241818 on this bench is exactly the [boost_lat_1] sizes of cells/sizes.toml. study.lat_arrangement adds the stack to the study's chains at run time as latown, a copy of the latch's entry with the own-footer cell, so it keeps the latch's enable stream and logic model. Its run ids begin with latown, and those of the shared foot with lat.
 
-The own-footer sets are the committed sizes and four length variants, the tree, footer and boost NMOS lengths that the rating's drawn latch sets take (L181324, L241324, L242418 and L181824). The shared foot runs at the same five tags and at h1x80-f3x80-p2-L241818, the study's two-finger tree at the committed lengths. Every condition comes from the limits as in the rating study. Each limit is bisected on the 50 MHz grid with the rating's bisection (12 rounds at most), and every set is then run at the lowest limit among the sets, 200 MHz, at the typical corner with V_C 0.38 V and at the slow corner with 0.37 V. The eleven sets took 99 runs.
+The own-footer sets are the committed sizes and four length variants, the tree, footer and boost NMOS lengths that the rating's drawn latch sets take (L181324, L241324, L242418 and L181824), each with the committed one-finger header and with a header of two 0.80 um fingers. The template draws the two-finger header as well (Cell layout, Latch), and the rating's fastest drawn latch set has one (h2x80-f3x80-p2-t1-L242418, Drawn latch sets at the specification's V_C). ibel.layout.latch.cell_sites draws all ten sets. A set that it refuses is left out of the runs and listed with the template's message. The shared foot runs at the five one-finger-header tags and at h1x80-f3x80-p2-L241818, the study's two-finger tree at the committed lengths. Its two-finger-header limits are the rating's, and they were not run again here.
+
+Every condition comes from the limits as in the rating study. Each limit is bisected on the 50 MHz grid with the rating's bisection (12 rounds at most), and every set is then run at the lowest limit among the sets, 150 MHz (h2x80 at L181324 and L241324), at the typical corner with V_C 0.38 V and at the slow corner with 0.37 V. The sixteen sets take 158 runs: 128 at their limits and 30 at 150 MHz. The 88 limit runs of the one-finger headers and the shared foot were made first and are reused, and the other 70 are new.
 
 Limits
 ~~~~~~
 
-.. list-table:: Own footers against the shared foot at the slow corner under the benches' conditions. Every set is h1x80-f3x80-p2-t1. The run at each limit is PREFIX-ss-vc370-fFREQ-h1x80-f3x80-p2-t1-LENGTHS or PREFIX-ss-vc350-fFREQ-h1x80-f3x80-p2-t1-LENGTHS, with PREFIX latown or lat.
+.. list-table:: Own footers against the shared foot at the slow corner under the benches' conditions, one-finger header. Every set is h1x80-f3x80-p2-t1. The run at each limit is PREFIX-ss-vc370-fFREQ-h1x80-f3x80-p2-t1-LENGTHS or PREFIX-ss-vc350-fFREQ-h1x80-f3x80-p2-t1-LENGTHS, with PREFIX latown or lat.
    :header-rows: 1
 
    * - lengths
@@ -1245,12 +1275,42 @@ Limits
 
 The two-finger tree of the shared foot (h1x80-f3x80-p2-L241818) also reaches 250 and 250 MHz. The shared-foot limits are those of the rating's drawn latch sets (Rating at the benches' conditions, Drawn latch sets at the specification's V_C), run again here.
 
-The own-footer arrangement is not faster. At every set it loses one grid step at the floor, and at L181324 at the corner's V_C as well. At the committed sizes it fails 250 MHz at 0.35 V by 13.4 percent of VDD (latown-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818), where the shared foot passes with a margin of 4.1 percent (lat-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818). At 0.37 V it passes 250 MHz with half the shared foot's margin (2.0 against 4.3 percent, latown-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818 and lat-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818), and at 300 MHz it stores two wrong bits (latown-ss-vc370-f0300-h1x80-f3x80-p2-t1-L241818), where the shared foot only misses the level by 5.6 percent. Both arrangements still allow 200 MHz on schematics, the own footers with no grid step to spare at the floor. With the committed inverter's extraction loss taken off, neither allows an f_PC on the grid. The footer widths would account for the loss, although no run with wider own footers tests it. The conducting branch of a shared tree has the whole 2.40 um footer to itself, where an own-footer branch has 0.80 um, and the buffer's footers shrink by the same factor.
+The own-footer arrangement is not faster. At every set it loses one grid step at the floor, and at L181324 at the corner's V_C as well. At the committed sizes it fails 250 MHz at 0.35 V by 13.4 percent of VDD (latown-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818), where the shared foot passes with a margin of 4.1 percent (lat-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818). At 0.37 V it passes 250 MHz with half the shared foot's margin (2.0 against 4.3 percent, latown-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818 and lat-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818), and at 300 MHz it stores two wrong bits (latown-ss-vc370-f0300-h1x80-f3x80-p2-t1-L241818), where the shared foot only misses the level by 5.6 percent. Both arrangements still allow 200 MHz on schematics at the committed sizes, the own footers with no grid step to spare at the floor. With the committed inverter's extraction loss taken off, neither allows an f_PC on the grid. The footer widths would account for the loss, although no run with wider own footers tests it. The conducting branch of a shared tree has the whole 2.40 um footer to itself, where an own-footer branch has 0.80 um, and the buffer's footers shrink by the same factor.
+
+.. list-table:: Own footers with a two-finger header at the slow corner, against the rating's shared foot with the same header. Every set is h2x80-f3x80-p2-t1. The own-footer runs are latown-ss-vc370-fFREQ-h2x80-f3x80-p2-t1-LENGTHS and latown-ss-vc350-fFREQ-h2x80-f3x80-p2-t1-LENGTHS, and the shared-foot runs, rows of study/rating.csv, lat-ss-vc370-fFREQ-h2x80-f3x80-p2-t1-LENGTHS and lat-ss-vc350-fFREQ-h2x80-f3x80-p2-t1-LENGTHS.
+   :header-rows: 1
+
+   * - lengths
+     - own footers, limits at 0.37 and 0.35 V
+     - shared foot, limits at 0.37 and 0.35 V
+     - allows f_PC on schematics, own and shared
+   * - L242418
+     - 200 and 200 MHz
+     - 300 and 250 MHz
+     - 150 and 250 MHz
+   * - L241818 (committed lengths)
+     - 200 and 200 MHz
+     - 250 and 250 MHz
+     - 150 and 200 MHz
+   * - L181324
+     - 150 and 150 MHz
+     - 250 and 250 MHz
+     - 100 and 200 MHz
+   * - L241324
+     - 150 and 150 MHz
+     - 250 and 250 MHz
+     - 100 and 200 MHz
+   * - L181824
+     - 200 and 200 MHz
+     - 250 and 250 MHz
+     - 150 and 200 MHz
+
+With own footers the second header finger makes the latch slower. Every h2x80 set loses one or two grid steps at the corner's V_C against the h1x80 set of the same lengths, and it gains nothing at the floor, where L181324 and L241324 lose a step as well. Against the shared foot with the same header it loses one or two steps at both points. The fastest set of the rating's drawn latch, h2x80-f3x80-p2-t1-L242418, passes 300 MHz at 0.37 V on the shared foot (margin 0.1 percent, lat-ss-vc370-f0300-h2x80-f3x80-p2-t1-L242418), and with own footers it fails 250 MHz there by 4.3 percent of VDD (latown-ss-vc370-f0250-h2x80-f3x80-p2-t1-L242418). Every failure above an h2x80 limit is a level failure at stage 3 with no wrong bit, in which the high level falls short by more than the low level rises (85.7 and 9.4 percent of VDD in that run). The likely cause is that each branch pulls down through a 0.80 um footer of its own against twice the header width, where the shared foot gives the conducting branch 2.40 um, and no run tests it. The two-finger header does not help the drawn latch, and the committed one-finger header stays the fastest own-footer choice.
 
 Clock load and V_C draw
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Per latch cell and cycle at 200 MHz, in runs PREFIX-CORNER-vcVC-f0200-TAG (tt at 0.38 V, ss at 0.37 V). Every run passes.
+.. list-table:: Per latch cell and cycle at 150 MHz, in runs PREFIX-CORNER-vcVC-f0150-TAG (tt at 0.38 V, ss at 0.37 V). Every run passes.
    :header-rows: 1
 
    * - set, arrangement
@@ -1259,40 +1319,176 @@ Clock load and V_C draw
      - V_C draw, tt
      - V_C draw, ss
    * - h1x80-f3x80-p2-t1-L241818, own
-     - 21.91 and 19.25 fF
-     - 3.711 fJ
-     - 7.792 fJ
-     - 4.559 fJ
+     - 21.99 and 19.48 fF
+     - 3.365 fJ
+     - 10.058 fJ
+     - 5.740 fJ
    * - h1x80-f3x80-p2-t1-L241818, shared
-     - 23.34 and 22.63 fF
-     - 4.567 fJ
-     - 7.835 fJ
-     - 4.445 fJ
+     - 23.52 and 22.79 fF
+     - 4.264 fJ
+     - 10.381 fJ
+     - 5.754 fJ
    * - h1x80-f3x80-p2-L241818, shared
-     - 24.31 and 23.01 fF
-     - 4.283 fJ
-     - 9.440 fJ
-     - 5.216 fJ
+     - 24.61 and 23.16 fF
+     - 4.077 fJ
+     - 12.601 fJ
+     - 6.863 fJ
+   * - h2x80-f3x80-p2-t1-L241818, own
+     - 24.39 and 21.11 fF
+     - 3.774 fJ
+     - 12.101 fJ
+     - 7.069 fJ
 
-The own-footer arrangement does not draw materially less from V_C. At the committed sizes it draws 0.5 percent less at the typical corner (latown-tt-vc380-f0200-h1x80-f3x80-p2-t1-L241818 against lat-tt-vc380-f0200-h1x80-f3x80-p2-t1-L241818) and 2.6 percent more at the slow corner (latown-ss-vc370-f0200-h1x80-f3x80-p2-t1-L241818 against lat-ss-vc370-f0200-h1x80-f3x80-p2-t1-L241818). Over the four length variants it draws 0.9 to 5.3 percent less at tt and between 0.7 percent less and 2.2 percent more at ss. What it saves is clock load. Its smaller footers take 1.0 to 1.9 fF less from PHI and 2.7 to 4.2 fF less from PHIB at tt, and its net clock energy is 0.66 to 0.86 fJ lower per cycle. Against the two-finger tree of the shared foot it draws 17 percent less from V_C at tt (7.792 against 9.440 fJ).
+The own-footer arrangement does not draw materially less from V_C. At the committed sizes it draws 3.1 percent less at the typical corner (latown-tt-vc380-f0150-h1x80-f3x80-p2-t1-L241818 against lat-tt-vc380-f0150-h1x80-f3x80-p2-t1-L241818) and 0.2 percent less at the slow corner (latown-ss-vc370-f0150-h1x80-f3x80-p2-t1-L241818 against lat-ss-vc370-f0150-h1x80-f3x80-p2-t1-L241818). Over the four length variants it draws 3.1 to 8.3 percent less at tt and 0.6 to 4.8 percent less at ss. What it saves is clock load. Its smaller footers take 1.07 to 1.96 fF less from PHI and 2.65 to 4.11 fF less from PHIB at tt, and its net clock energy is 0.68 to 0.94 fJ lower per cycle. Against the two-finger tree of the shared foot it draws 20 percent less from V_C at tt (10.058 against 12.601 fJ). The two-finger header draws a fifth more than the one-finger header at the same lengths (12.101 against 10.058 fJ at tt, 7.069 against 5.740 fJ at ss), because the headers fight the tree for the whole evaluate window (Energy at the specification's V_C), and its clock load at the corner limit is 43.32 against 39.05 fF.
+
+The draw per cycle rises as the frequency falls. The committed sizes drew 7.792 fJ per cycle at 200 MHz in the first runs of this study (latown-tt-vc380-f0200-h1x80-f3x80-p2-t1-L241818, build/lat_arrangement/runs.csv), which is 1.56 uW against 1.51 uW at 150 MHz, so the draw is close to a constant power as in the inverter.
 
 Checks
 ~~~~~~
 
-- A second simulation with the library's cell. The highest pass and the lowest failure of the committed sizes at 0.37 V and their typical run at 200 MHz were run again with the generated boost_lat_1 schematic in place of the bench (library-RUN_ID in build/lat_arrangement/). Verdicts, margins, clock loads and V_C draw agree to the last printed digit (for example 2.0 percent, 20.69 and 18.36 fF and 3.800 fJ at latown-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818). The check fails on another verdict, margins 0.3 percent of VDD apart or a figure 2 percent apart.
-- A hand check of the clock-load difference. One 0.80 um footer at l = 0.18 um, alone with its drain and source at VSSP, takes 1.40 fC as its gate rises from the clock's trough to its crest at tt, and a footer of three such fingers takes 3.53 fC (footer-tt-h1x80-f3x80-p2-t1-L241818 in build/lat_arrangement/). The shared foot has two three-finger footers on PHI and two on PHIB, and the own footers four and two of one finger, so the shared foot should take 1.20 fF more on PHI and 3.54 fF more on PHIB. The chain shows 1.43 and 3.38 fF (ratios 0.84 and 1.05), within the factor of 1.4 of the study's clock-charge check, which refuses half or double.
+- A second simulation with the library's cell. The highest pass and the lowest failure at 0.37 V and the typical run at 150 MHz of the committed sizes and of h2x80-f3x80-p2-t1-L241818 were run again with the library generator's boost_lat_1 schematic at each set's sizes in place of the bench (library-RUN_ID in build/lat_arrangement/). Verdicts, margins, clock loads and V_C draw agree to the last printed digit, for example 2.0 percent, 20.69 and 18.36 fF and 3.800 fJ at latown-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818, and 4.0 percent, 23.04 and 20.28 fF and 5.844 fJ at latown-ss-vc370-f0200-h2x80-f3x80-p2-t1-L241818. The check fails on another verdict, margins 0.3 percent of VDD apart or a figure 2 percent apart.
+- A hand check of the clock-load difference. One 0.80 um footer at l = 0.18 um, alone with its drain and source at VSSP, takes 1.40 fC as its gate rises from the clock's trough to its crest at tt, and a footer of three such fingers takes 3.53 fC (footer-tt-h1x80-f3x80-p2-t1-L241818 in build/lat_arrangement/). The shared foot has two three-finger footers on PHI and two on PHIB, and the own footers four and two of one finger, so the shared foot should take 1.20 fF more on PHI and 3.54 fF more on PHIB. The chain shows 1.53 and 3.31 fF at 150 MHz (lat-tt-vc380-f0150-h1x80-f3x80-p2-t1-L241818 less latown-tt-vc380-f0150-h1x80-f3x80-p2-t1-L241818, ratios 0.78 and 1.07), within the factor of 1.4 of the study's clock-charge check, which refuses half or double.
 - The per-cell figures come from the chain's own measures, whose second simulations are listed under Rating at the benches' conditions, Checks.
-- tests/test_lat_arrangement.py holds the bench to the library's latch circuit device by device (a swapped gate, a footer of the set's three fingers, a missing device and an extra device each fail), the mapping of the committed sizes to their set, and the results file against a missing file, a missing column, a short row, a garbled number or verdict, missing shared rows, a set given twice and two common frequencies. The picks of the fastest set and of the least draw are tested in both orders, and the two checks above with figures just past each limit.
+- tests/test_lat_arrangement.py holds the bench to the library's latch circuit device by device (a swapped gate, a footer of the set's three fingers, a missing device and an extra device each fail), the mapping of the committed sizes to their set, and the results file against a missing file, a missing column, a short row, a garbled number, clock load or verdict, missing shared rows, a set given twice and two common frequencies. It checks that every length set runs with both headers within the count of ten, that a set the template refuses is left out with its message, that the template is given one-finger footers, that a template giving no site count or drawing no set stops the study, and that a set with no pass at the corner's V_C has no clock load. The picks of the fastest set and of the least draw, and of the runs at the common frequency for the footer check, are tested in both orders, and the two checks above with figures just past each limit.
 
 What was not run
 ~~~~~~~~~~~~~~~~
 
 - The own-footer cell extracted. The comparison is on schematics, and the extraction loss is the committed inverter's estimate.
 - The hold branch with the stored rail over EN_N, which boost_lat_1 had at commit 1dbcef5. Every run here has EN_N over the stored rail, as the library's circuit has now.
-- Footers of two fingers per branch, the two-finger header and the fast corner.
+- Footers of two fingers per branch, and the shared foot with two-finger headers on this study's runs (its limits are the rating's, and it has no runs at 150 MHz).
+- The fast corner, apart from the candidates' fast chains (Latch candidates).
 - A scan of the grid below each limit, a time-step check and other data seeds.
 
 Runs and commands
 ~~~~~~~~~~~~~~~~~
 
-``python3 -m study.lat_arrangement --jobs 2`` runs the limits, the common frequency and both checks, and writes study/lat_arrangement.csv (generated and committed, one row per set). The run rows go to build/lat_arrangement/runs.csv, and each deck and log to build/lat_arrangement/RUN_ID/, none of which is committed. A run made again reuses every row of runs.csv, and it stops if an own-footer run folder holds a copy of another bench. ``--report`` prints the comparison from the CSV and runs nothing, and ``--no-check`` leaves out the two checks. The rows were run on commit 1dbcef5 with the bench and module of this section, which that commit does not hold, on 2 processes.
+``python3 -m study.lat_arrangement --jobs 2`` runs the limits, the common frequency and both checks, and writes study/lat_arrangement.csv (generated and committed, one row per set, with the clock load at the corner limit that the latch candidates are ordered by). The run rows go to build/lat_arrangement/runs.csv, and each deck and log to build/lat_arrangement/RUN_ID/, none of which is committed. A run made again reuses every row of runs.csv, and it stops if an own-footer run folder holds a copy of another bench. ``--report`` prints the comparison from the CSV and runs nothing, and ``--no-check`` leaves out the two checks. The one-finger headers and the shared foot were run at their limits on commit 1dbcef5, and the two-finger headers and every run at 150 MHz on commit c75d77b, each with the bench and module of this section, which neither commit holds, on 2 processes. runs.csv also keeps the first study's 22 runs at 200 MHz, which no figure above takes except the draw at 200 MHz that is named.
+
+Extracted latch
+---------------
+
+boost_lat_1 and boost_lat_1_r are drawn by the layout generator at the sizes of [boost_lat_1] in cells/sizes.toml, which are the set h1x80-f3x80-p2-t1-L241818 with one 0.80 um finger in every footer (Latch arrangement, Bench and sets). We rated both masters extracted on the study's latch chain under the limits' conditions, beside the same chain on their schematics. Neither extracted master loads. Each holds the value it takes at the start of the run for every judged cycle, at every frequency tried from 50 to 400 MHz, so the drawn latch allows no f_PC.
+
+Chain
+~~~~~
+
+``--part latch_ext`` of the rating study runs the chain of the latch stack (Rating at the benches' conditions, Stacks and chains), with its enable stream, its logic model, its loads and its wire, as stack latlib. Stage 1 is boost_lat_1_r, the master that a block places on its phase, and stage 3 is boost_lat_1, so every run judges both masters. Each judged stage has its own clock sources, so either master's PHI pin sees its own stage's phase. The inverters around them are the committed inverter's masters by phase, as in the extracted inverter chain (Reference rating). Two chains are run from the same deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - cells.sp
+     - run ids end in
+   * - extracted
+     - the four masters drawn into build/rating_latext/cells/TAG/layout/ and extracted by ``signoff extract`` into build/rating_latext/cells/TAG/extracted/
+     - -ext
+   * - masters
+     - the four masters' schematics at the same sizes (ibel.schematic), which signoff extract holds each layout to
+     - -sch
+
+The masters' chain differs from the arrangement study's own-footer chain only in the inverters around the latch. There every cell takes the latch's set, so the inverters have one 0.40 um tree finger and one 0.80 um header, where the committed inverter has two of each. Every condition comes from the limits, and each limit is bisected on the 50 MHz grid as in the sweep. The 22 runs are rows of part latch_ext in study/rating.csv, run on commit c75d77b with the layout generator of the working tree at that commit, and their decks are in build/rating_latext/RUN_ID/.
+
+Limits and loss
+~~~~~~~~~~~~~~~
+
+.. list-table:: boost_lat_1 at h1x80-f3x80-p2-t1-L241818, slow corner under the benches' conditions. The run at each limit is PREFIX-ss-vc370-fFREQ-h1x80-f3x80-p2-t1-L241818 or PREFIX-ss-vc350-fFREQ-h1x80-f3x80-p2-t1-L241818.
+   :header-rows: 1
+
+   * - chain
+     - V_C 0.37 V
+     - V_C 0.35 V
+     - allows f_PC
+   * - own-footer bench, inverters at the latch's set (latown, Latch arrangement)
+     - 250 MHz
+     - 200 MHz
+     - 200 MHz
+   * - masters' schematics between the committed inverter's masters (latlib, -sch)
+     - 150 MHz, margin 4.7 percent, 200 MHz fails with 28 wrong bits
+     - 150 MHz, margin 4.5 percent, 200 MHz fails with 28 wrong bits
+     - 100 MHz
+   * - extracted masters (latlib, -ext)
+     - 100 MHz fails with 28 wrong bits
+     - 100 MHz fails with 28 wrong bits
+     - none
+
+The measured extraction loss of the latch is therefore more than 150 MHz at the corner's V_C and more than 100 MHz at the floor, against the own-footer limits of the arrangement study. The study's estimate was the committed inverter's 150 and 100 MHz. Taken in its place as a bound, it allows at most 100 MHz to the fastest drawn set of the rating (h2x80-f3x80-p2-t1-L242418) and nothing to the others, and the drawn latch itself, which fails down to 50 MHz, allows none. Within the latlib chain alone the loss is more than 50 MHz at both V_C.
+
+The rest of the difference comes from the committed inverters around the latch and not from the layout. The masters' chain with the inverters' schematics at the latch's set in place of the committed ones passes 250 MHz at 0.37 V with a margin of 2.0 percent and 20.69 and 18.36 fF, and stores two wrong bits at 300 MHz, exactly as latown-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818 and latown-ss-vc370-f0300-h1x80-f3x80-p2-t1-L241818 do (latlib-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818-setinv-sch and the run at 300 MHz in build/rating_latext/diag/, not rows of the CSV). Driving and loading the latch with the committed inverter, whose tree gates are twice as wide, costs it 100 MHz at the corner's V_C and 50 MHz at the floor on schematics, against the own-footer limits, and its failure above the limit is then a latch that does not load rather than a level failure.
+
+Why the extracted latch does not load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In latlib-ss-vc370-f0100-h1x80-f3x80-p2-t1-L241818-ext stage 1 holds 0 and stage 3 holds 1 through every judged cycle while EN is asserted in seven of them, and both stages sit at full level (5.1 and 94.9 percent of VDD). The masters were then run alone in both stages, and each again held its first value. The same chain at 50 MHz stores 28 wrong bits as well (latlib-ss-vc370-f0050-h1x80-f3x80-p2-t1-L241818-ext in build/rating_latext/diag/), and an earlier extraction (build/extracted/, written from the working tree between commits 75a7c57 and 568dcbb) stores 20. Copies of the 100 MHz deck with some of the latch's extracted capacitors removed (build/rating_latext/diag/) show which of them stop the load:
+
+.. list-table:: The deck of latlib-ss-vc370-f0100-h1x80-f3x80-p2-t1-L241818-ext with the latch's extracted capacitors cut down, both masters alike (counts over both)
+   :header-rows: 1
+
+   * - capacitors kept in both latch masters
+     - both stages load and hold
+   * - all (the run above)
+     - no
+   * - none, devices as extracted
+     - yes
+   * - all but the 64 on PHI or PHIB
+     - yes
+   * - all but the 16 between a clock and Y, Y_N, Q or Q_N
+     - yes
+   * - only the 16 between a clock and Y, Y_N, Q or Q_N
+     - no
+   * - only the 8 between a clock and Y or Y_N
+     - no
+   * - only the 8 between a clock and Q or Q_N
+     - yes
+
+The coupling of the mux's outputs to the clocks is what stops the load. It is unequal between the two outputs. boost_lat_1_r couples Y to PHI by 4.95 fF and Y_N by 1.54 fF, and boost_lat_1 couples Y to PHIB by 3.94 fF and Y_N by 0.64 fF, so Y appears to run beside one clock track in both masters. With the four capacitors between Y and the clocks removed, boost_lat_1_r loads, and boost_lat_1 still does not. We take the unequal coupling as the likely mechanism, since each clock swings by 1.08 V across a pair whose one-finger trees must turn the boost pair, but no run separated the imbalance from the total. The fix belongs to the layout, and tests/test_rating.py keeps the failing case as an expected failure.
+
+Clock load and V_C draw
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Per latch cell and cycle at tt and V_C 0.38 V, the mean of both masters. Every extracted run fails, every schematic run passes.
+   :header-rows: 1
+
+   * - f_PC
+     - extracted, PHI and PHIB load, net clock energy, V_C draw
+     - masters' schematics
+     - load ratio
+   * - 100 MHz
+     - 40.76 and 37.04 fF, 5.55 fJ, 15.17 fJ
+     - 22.62 and 19.67 fF, 2.75 fJ, 14.85 fJ
+     - 1.84
+   * - 150 MHz
+     - 40.46 and 36.69 fF, 6.40 fJ, 10.49 fJ
+     - 22.33 and 19.53 fF, 3.11 fJ, 10.33 fJ
+     - 1.84
+   * - 200 MHz
+     - 40.41 and 36.49 fF, 7.38 fJ, 8.09 fJ
+     - 22.24 and 19.45 fF, 3.65 fJ, 8.09 fJ
+     - 1.84
+   * - 250 MHz
+     - 40.19 and 36.29 fF, 8.00 fJ, 6.55 fJ
+     - 22.13 and 19.27 fF, 3.97 fJ, 6.76 fJ
+     - 1.85
+
+Extraction adds 17 to 18 fF to each clock's load of the latch, against 6.5 and 7.1 fF for the inverter, and doubles its net clock energy. It leaves the V_C draw within 3.2 percent. The energy rows at 0.38 V take the extracted figures (Rating at the benches' conditions, Energy at the specification's V_C).
+
+Checks
+~~~~~~
+
+- A hand check of the clock load that extraction adds. Every extracted capacitor on a clock, taken over the clock's swing of 90 percent of VDD, with the capacitor between PHI and PHIB counted twice and the other ends held still, comes to 15.49 fF on PHI and 14.99 fF on PHIB as the mean over the two masters. The extracted chain less the masters' chain at tt and 100 MHz is 18.14 and 17.37 fF (latlib-tt-vc380-f0100-h1x80-f3x80-p2-t1-L241818-ext less the -sch run), ratios of 0.85 and 0.86. ``--part latch_ext`` fails where either ratio is outside a factor of 1.4, which refuses half or double. The rest of the difference is the extracted junctions and the outputs' wiring, which the hand figure leaves out.
+- A second simulation of the chain. The masters' chain with the inverters at the latch's set gives the arrangement study's own-footer run to the last printed digit (Limits and loss, above).
+- tests/test_rating.py holds the chain's cells by stage, the latch's logic model, the refusal of study cells, missing and garbled master netlists (a missing file, swapped ports, a wrong name, no .ends), the mapping of the sizes to their set and a footer of two fingers, the scratch configuration with a missing and a doubled line, the loss with limits just past the floor and both orders of the rows, a chain that fails at the grid's bottom, missing extracted rows, missing, doubled, shared-only and other-V_C arrangement rows, garbled arrangement files, the hand check's weights and its factor just inside and just past either way, and the energy rows in both orders with a failing, missing, garbled and doubled latch run. Two ngspice tests run the case netlists of tests/cases/lat_extracted/ at 100 MHz: the latch loading and holding is a listed expected failure, and without its 16 clock-to-output capacitors it passes.
+
+What was not run
+~~~~~~~~~~~~~~~~
+
+- Any latch set but the committed one into study/rating.csv. ``--latch-set TAG`` draws and rates another set, and ``--latch-netlists DIR`` takes the four extracted masters from a folder in place of drawing them.
+- The fast corner, other data seeds and a scan below the grid's bottom other than the one run at 50 MHz.
+- A layout with the clock-to-output coupling balanced or removed, and so the loss of a latch that loads.
+- The latch extracted with inverters at its own set around it. The extracted inverter masters exist only at the committed sizes.
+
+Runs and commands
+~~~~~~~~~~~~~~~~~
+
+``python3 -m study.rating --jobs 2 --part latch_ext`` writes the sizes table, the four schematics, the layout and signoff's scratch configuration (signoff/boost.toml with the layout and schematic paths moved) into build/rating_latext/cells/TAG/, extracts the four masters there, bisects both chains, runs them at tt at each f_PC that the committed inverter allows, and runs the hand check. A run made again reuses the rows of study/rating.csv, draws the masters again, and appends no row it has. ``--latch-build`` moves the folder. The rows were run on 2 processes.

@@ -4,7 +4,6 @@ charge."""
 import argparse
 import copy
 import csv
-import importlib.util
 import math
 import os
 import re
@@ -18,9 +17,9 @@ from ibel import benches, circuits, schematic
 from ibel.char import corners as char_corners
 from ibel.char import ngspice
 from ibel.char.measure import MeasureError, parse_measures
-from ibel.layout import inverter
+from ibel.layout import inverter, latch
 from ibel.layout.shapes import GeometryError
-from study import chains, rating
+from study import chains, lat_arrangement, rating
 from study.chains import ChainError, Run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,6 +60,7 @@ class Target:
     build: Path
     command: str
     part: str  # of the fast chain's run
+    pool: str  # where the pool's limits come from, for the report
 
     def bench_text(self, sizes):
         write = getattr(benches, self.bench, None)
@@ -69,9 +69,11 @@ class Target:
         return write(sizes)
 
 
-INVERTER = Target("inverter", STACK, CELL, BENCH, RESULTS, BUILD, COMMAND, PART)
-LATCH = Target("latch", "lat", "boost_lat_1", "lat_evaluate_current", ROOT / "study" / "lat_candidates.csv",
-               ROOT / "build" / "lat_candidates", f"{COMMAND} --stack lat", LATCH_PART)
+INVERTER = Target("inverter", STACK, CELL, BENCH, RESULTS, BUILD, COMMAND, PART, "the sweep's points")
+LATCH = Target("latch", lat_arrangement.OWN, "boost_lat_1", "lat_evaluate_current",
+               ROOT / "study" / "lat_candidates.csv", ROOT / "build" / "lat_candidates", f"{COMMAND} --stack lat",
+               LATCH_PART,
+               "the own-footer sets of the latch arrangement study")
 TARGETS = {"inv": INVERTER, "lat": LATCH}
 
 
@@ -107,68 +109,42 @@ def sweep_limits(rows, conditions):
     return [rating.limits_of(rows, conditions, point, loss) for point in points]
 
 
-def latch_limits(rows, conditions):
-    """Limits of every drawn latch set of the rating's latch part, with the inverter's extraction loss."""
-    points = rating.latch_points(rows, conditions)
-    if not points:
-        raise CandidateError(f"the rating study has no latch part at V_C {conditions.source_vc:.2f} V")
+def latch_limits(records, rows, conditions):
+    """Limits of the own-footer sets of the arrangement study, with the inverter's extraction loss.
+
+    records: rows of study/lat_arrangement.csv as lat_arrangement.read_records
+    gives them; rows: the rating study's rows, for the loss.
+    """
+    own = [record for record in records if record["arrangement"] == lat_arrangement.ARRANGEMENTS[LATCH.stack]]
+    if not own:
+        raise CandidateError("the arrangement study has no own-footer sets")
+    slow, floor = conditions.points(conditions.source_vc)
+    wanted = {"source_vc_v": conditions.source_vc, "corner_vc_v": slow, "floor_vc_v": floor}
+    for record in own:
+        for name, value in wanted.items():
+            if abs(record[name] - value) > 1e-6:
+                raise CandidateError(f"{record['tag']}: the arrangement study ran at {name} {record[name]:g} V, the "
+                                     f"limits give {value:g} V; run python3 -m study.lat_arrangement again")
     try:
         loss = rating.extraction_loss(rows, conditions)
     except rating.StudyError as error:
         raise CandidateError(f"the rating study gives no extraction loss for the inverter in cells/sizes.toml: "
                              f"{error}") from None
-    return [rating.limits_of(rows, conditions, point, loss) for point in points]
+    found = []
+    for record in own:
+        point = rating.Point(LATCH.stack, conditions.source_vc, rating.set_of(record["tag"]))
+        corner, floor_mhz = record["f_corner_mhz"], record["f_floor_mhz"]
+        found.append(rating.Limits(point, corner, floor_mhz, rating.rated_mhz(corner, floor_mhz, loss),
+                                   record["clock_load_ff"]))
+    return found
 
 
-# LATCH SIZES AND DRAWING
-LATCH_FOOTER_FINGERS = 1  # in the own footer of each branch of boost_lat_1
-
-
+# LATCH SIZES
 def latch_table(found):
     """boost_lat_1 sizes for a set of the study's latch stack, one finger of the set's footer finger width a footer."""
-    table = found.sizes()
-    footer = table["footer"]
-    table["footer"] = {"w": round(LATCH_FOOTER_FINGERS * found.footer_finger, 3), "l": footer["l"],
-                       "fingers": LATCH_FOOTER_FINGERS}
+    table = lat_arrangement.own_sizes(found)
     circuits.check_lengths(LATCH.cell, table)
     return table
-
-
-# What the latch template draws while ibel.layout.latch is not there
-STAND_IN = {"tree": (1, 0.40), "header_fingers": (1, 2), "header_finger": 0.80, "footer_finger": 0.80,
-            "boost_fingers": 2}
-
-
-def latch_stand_in(table):
-    """None for a boost_lat_1 sizes table that the latch template can draw, or GeometryError. It counts no sites."""
-    def finger(group):
-        return round(table[group]["w"] / table[group]["fingers"], 3)
-
-    reasons = []
-    if (table["tree"]["fingers"], finger("tree")) != STAND_IN["tree"]:
-        reasons.append("a tree device must be one 0.40 um finger, so that each node between two series gates is "
-                       "one diffusion column")
-    if table["header"]["fingers"] not in STAND_IN["header_fingers"] or finger("header") != STAND_IN["header_finger"]:
-        reasons.append("the header must be one or two fingers of 0.80 um")
-    if finger("footer") > STAND_IN["footer_finger"] + 1e-9:
-        reasons.append("a footer finger must be at most 0.80 um")
-    if table["boost_n"]["fingers"] != STAND_IN["boost_fingers"] or table["boost_p"]["fingers"] != STAND_IN["boost_fingers"]:
-        reasons.append("the boost pair must be two fingers of each type")
-    try:
-        circuits.check_lengths(LATCH.cell, table)
-    except ValueError as error:
-        reasons.append(str(error))
-    if reasons:
-        raise GeometryError(f"{LATCH.cell} (stand-in filter): {'; '.join(reasons)}")
-    return None
-
-
-def latch_sites():
-    """ibel.layout.latch.cell_sites where that module exists, else the stand-in; and whether it counts sites."""
-    if importlib.util.find_spec("ibel.layout.latch") is None:
-        return latch_stand_in, False
-    from ibel.layout import latch
-    return latch.cell_sites, True
 
 
 def ordered(found):
@@ -181,11 +157,10 @@ def ordered(found):
     return order
 
 
-def pool(found, cell_sites=inverter.cell_sites, size=POOL_SIZE, table=rating.Set.sizes, counted=True):
+def pool(found, cell_sites=inverter.cell_sites, size=POOL_SIZE, table=rating.Set.sizes):
     """The first `size` sets in the study's order that the layout generator draws, and those it refused before them.
 
-    table gives the cell's sizes table for a set. A filter that does not
-    count sites (counted False) must return None for a set it draws.
+    table gives the cell's sizes table for a set.
     """
     candidates, refused = [], []
     for rank, item in enumerate(ordered(found), start=1):
@@ -196,9 +171,7 @@ def pool(found, cell_sites=inverter.cell_sites, size=POOL_SIZE, table=rating.Set
         except GeometryError as error:
             refused.append(Entry(rank, item, reason=str(error)))
             continue
-        if not counted and sites is None:
-            sites = 0
-        elif isinstance(sites, bool) or not isinstance(sites, int) or sites <= 0:
+        if isinstance(sites, bool) or not isinstance(sites, int) or sites <= 0:
             raise CandidateError(f"{item.point.set.tag}: the layout generator gives {sites!r} sites")
         candidates.append(Entry(rank, item, sites))
     if not candidates:
@@ -411,7 +384,7 @@ def result_rows(found, operating, currents, figures, runs):
         for bench in operating.corners:
             params = dict(bench.params)
             row = dict.fromkeys(COLUMNS, "")
-            row.update(pool_columns(entry), entry="candidate", sites=entry.sites or "", corner=bench.key,
+            row.update(pool_columns(entry), entry="candidate", sites=entry.sites, corner=bench.key,
                        corner_name=bench.corner.name, vdd_v=f"{params['vdd']:g}", vc_v=f"{params['vc']:g}",
                        fpc_mhz=f"{params['fpc'] / 1e6:g}", judged="yes" if bench.judged else "no")
             for name, figure in ROWS.items():
@@ -549,22 +522,24 @@ def report(rows, operating, target=INVERTER):
     refused = [row for row in rows if row["entry"] == "refused"]
     if any(not row["reason"] for row in refused):
         raise CandidateError("a refused set has no reason")
+    if any(not str(row["sites"]).isdigit() or int(row["sites"]) <= 0 for row in candidates):
+        raise CandidateError("a candidate has no site count")
     bounds = ", ".join(f"{name} {figure} at most {operating.bounds[figure]:g}" for name, figure in ROWS.items())
     lines = [f"{target.name} at V_C source {conditions.source_vc:.2f} V, f_PC {conditions.fpc_mhz:g} MHz; {bounds} "
              f"at {', '.join(judged_corners(operating))}, all from the limits"]
     if target.bench != BENCH:
         lines.append(f"the bounds of the rows on {BENCH} are held on {target.bench}")
 
-    lines.append("pool, in the rating study's order:")
+    lines.append(f"pool, {target.pool}, in the rating study's order:")
     seen = set()
     for row in candidates:
         if row["tag"] in seen:
             continue
         seen.add(row["tag"])
-        lines.append(f"  {row['rank']} {row['tag']}: allows f_PC {row['rated_mhz']} MHz, limits {row['corner_mhz']} "
+        allows = "no f_PC on the grid" if float(row["rated_mhz"]) == 0 else f"f_PC {row['rated_mhz']} MHz"
+        lines.append(f"  {row['rank']} {row['tag']}: allows {allows}, limits {row['corner_mhz']} "
                      f"MHz at the corner's V_C and {row['floor_mhz']} MHz at the floor, clock load "
-                     f"{row['clock_load_ff']} fF, " + (f"{row['sites']} sites" if row["sites"] else
-                                                       "sites not counted (stand-in filter)"))
+                     f"{row['clock_load_ff']} fF, {row['sites']} sites")
     lines.append("refused by the layout generator:" if refused else "refused by the layout generator: none")
     lines += [f"  {row['rank']} {row['tag']}: {row['reason']}" for row in refused]
 
@@ -600,15 +575,13 @@ def main(argv=None):
     parser.add_argument("--results", help="CSV file to write, or to read with --report (default study/candidates.csv "
                                           "or study/lat_candidates.csv)")
     parser.add_argument("--rating", default=str(rating.RESULTS), help="the rating study's results")
+    parser.add_argument("--arrangement", default=str(lat_arrangement.RESULTS),
+                        help="the latch arrangement study's results, the latch's pool")
     parser.add_argument("--limits", default=str(LIMITS))
-    parser.add_argument("--stand-in", action="store_true",
-                        help="the latch: filter by the stand-in even where ibel.layout.latch exists")
     parser.add_argument("--report", action="store_true", help="run nothing, report from the CSV")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
         parser.error(f"--jobs must be 1 to {MAX_JOBS}")
-    if args.stand_in and args.stack != "lat":
-        parser.error("--stand-in is for --stack lat")
     target = TARGETS[args.stack]
     build = Path(args.build or target.build)
     results_path = Path(args.results or target.results)
@@ -623,8 +596,9 @@ def main(argv=None):
                 raise CandidateError("PDK_ROOT is not set")
             rows = rating.read_results(args.rating)
             if target is LATCH:
-                cell_sites, counted = (latch_stand_in, False) if args.stand_in else latch_sites()
-                entries = pool(latch_limits(rows, found.conditions), cell_sites, table=latch_table, counted=counted)
+                lat_arrangement.register()
+                records = lat_arrangement.read_records(args.arrangement)
+                entries = pool(latch_limits(records, rows, found.conditions), latch.cell_sites, table=latch_table)
                 evaluations, runs = plan(entries.candidates, found, target, latch_table)
             else:
                 entries = pool(sweep_limits(rows, found.conditions))
@@ -635,7 +609,8 @@ def main(argv=None):
             lines, chosen = report(read_results(results_path), found, target)
             build.mkdir(parents=True, exist_ok=True)
             (build / "summary.txt").write_text("\n".join(lines) + "\n")
-    except (CandidateError, rating.StudyError, ChainError, GeometryError, ValueError, OSError) as error:
+    except (CandidateError, lat_arrangement.ArrangementError, rating.StudyError, ChainError, GeometryError, ValueError,
+            OSError) as error:
         print(f"candidates: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ibel import schematic
+from ibel import circuits, schematic
 from ibel.char import corners as char_corners
 from study import logic_stage
 from study.judge import HIGH_FRACTION, LOW_FRACTION, MeasureError, Sample, judge, parse_measures
@@ -128,6 +128,7 @@ class Stack:
     dut_stages: tuple  # main-chain stages that hold this stack, the ones judged and measured
     load: str = ""  # library cell in place of the load inverters, "" for the inverters
     load_drive: str = "net"  # or ideal, see chain_lines
+    masters: tuple = ()  # (stage, cell) of a drawn stack's library masters, which run in master modes only
 
     def cell(self, stage):
         return self.subckt if stage in self.dut_stages else "study_inv"
@@ -139,7 +140,12 @@ STACKS = {
     "lat": Stack("lat", "boost_lat_split.sp", "study_lat", "EN", (1, 3)),
     "invlat": Stack("invlat", "boost_inv_split.sp", "study_inv", "", (1, 2, 3, 4), "boost_lat_1"),
     "invlatsw": Stack("invlatsw", "boost_inv_split.sp", "study_inv", "", (1, 2, 3, 4), "boost_lat_1", "ideal"),
+    # Stage 1 takes the master that a block puts on its phase and stage 3 the
+    # other, so that every run judges both. Each judged stage has clock
+    # sources of its own, so either master's PHI pin sees its stage's phase.
+    "latlib": Stack("lat", "", "boost_lat_1", "EN", (1, 3), masters=((1, "boost_lat_1_r"), (3, "boost_lat_1"))),
 }
+MASTER_MODES = {"extracted": "-ext", "masters": "-sch"}  # library netlists in cells.sp, and the run id's suffix
 INVERTER_FILE = "boost_inv_split.sp"
 LOAD_FILE = "load.sp"  # the load cell's schematic at the run's sizes
 SIDE_STAGES = (0, 1, 2)  # the side chain feeds the second input of stages 1 and 3 from side stages 0 and 2
@@ -219,14 +225,14 @@ class Run:
     tag: str = ""
     swing_pct: float = field(default_factory=logic_stage.limits_swing)
     skew_ps: float = 0.0  # phib late; every rating run gives the limits' skew_ps
-    mode: str = "schematic"  # or extracted, the inverter's two extracted masters
-    netlists: str = ""
+    mode: str = "schematic"  # or extracted (the extracted masters) or masters (the library's schematics)
+    netlists: str = ""  # folder of the masters' netlists in those two modes
     load_sizes: dict = field(default=None, hash=False, compare=False)  # sizes table of a stack's load cell
 
     @property
     def run_id(self):
         name = f"{self.stack}-{self.corner}-vc{round(self.vc * 1000)}-f{self.freq_mhz:04.0f}-{self.tag}"
-        return name + "-ext" if self.mode == "extracted" else name
+        return name + MASTER_MODES.get(self.mode, "")
 
     @property
     def period(self):
@@ -269,14 +275,16 @@ def model_lines(corner):
 
 
 def cell_name(run, stack, stage):
-    """The subcircuit of a main-chain stage. Extracted inverters take the master that the stage's phase implies."""
-    if run.mode == "extracted":
+    """The subcircuit of a main-chain stage. Inverter masters take the master that the stage's phase implies."""
+    if run.mode in MASTER_MODES:
+        if stage in stack.dut_stages and stack.masters:
+            return dict(stack.masters)[stage]
         return inverter_name(run, phase_of(stage))
     return stack.cell(stage)
 
 
 def inverter_name(run, phase):
-    if run.mode == "extracted":
+    if run.mode in MASTER_MODES:
         return MASTERS[0] if phase == "a" else MASTERS[1]
     return "study_inv"
 
@@ -395,12 +403,14 @@ def measure_lines(run, stack):
 
 def deck(run, corner, retry=False):
     stack = STACKS[run.stack]
-    if run.mode == "extracted" and stack.subckt != "study_inv":
-        raise ChainError(f"{run.run_id}: only the inverter has extracted masters")
+    if run.mode in MASTER_MODES and stack.subckt != "study_inv" and not stack.masters:
+        raise ChainError(f"{run.run_id}: stack {run.stack} has no library masters")
+    if run.mode not in MASTER_MODES and stack.masters:
+        raise ChainError(f"{run.run_id}: stack {run.stack} runs on library masters only, not in mode {run.mode}")
     main, side = streams(stack)
     title = f"* {stack.name} rating chain, {run.mode}" + (", run again with a finer first step" if retry else "")
     lines = [title, *model_lines(corner), *param_lines(run, corner, retry), ""]
-    if run.mode == "extracted":
+    if run.mode in MASTER_MODES:
         lines.append(".include cells.sp")
     else:
         lines.append(f".include {INVERTER_FILE}")
@@ -496,6 +506,30 @@ def figures(run, values, corner):
     )
 
 
+def master_names(stack):
+    return tuple(dict.fromkeys(MASTERS + tuple(cell for _, cell in stack.masters)))
+
+
+def master_cells(folder, names):
+    """The named masters' netlists from a folder, each one subcircuit with the schematic's ports."""
+    texts = []
+    for name in names:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise ChainError(f"no netlist {path}")
+        text = path.read_text()
+        heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+        if len(heads) != 1 or heads[0][1] != name:
+            raise ChainError(f"{path} must hold exactly one subcircuit, {name}")
+        ports = circuits.circuit(name).ports
+        if tuple(heads[0][2:]) != ports:
+            raise ChainError(f"{path}: ports {' '.join(heads[0][2:])}, the schematic has {' '.join(ports)}")
+        if not any(line.lower().startswith(".ends") for line in text.splitlines()):
+            raise ChainError(f"{path} has no .ends")
+        texts.append(text)
+    return "\n".join(texts)
+
+
 def load_cell(run):
     """The schematic of the stack's load cell at the run's sizes table."""
     if not run.load_sizes:
@@ -515,6 +549,8 @@ def simulate(run, conditions, build):
     if shutil.which("ngspice") is None:
         raise ChainError(f"{run.run_id}: ngspice is not on the path")
     corner = conditions.corners[run.corner]
+    stack = STACKS[run.stack]
+    deck(run, corner)
     folder = Path(build) / run.run_id
     if folder.exists():
         shutil.rmtree(folder)
@@ -522,7 +558,9 @@ def simulate(run, conditions, build):
 
     # The kit's .spiceinit loads the PSP OSDI models before the deck is read
     shutil.copyfile(kit_models() / ".spiceinit", folder / ".spiceinit")
-    if run.mode == "extracted":
+    if run.mode in MASTER_MODES and stack.masters:
+        (folder / "cells.sp").write_text(master_cells(run.netlists, master_names(stack)))
+    elif run.mode in MASTER_MODES:
         try:
             (folder / "cells.sp").write_text(logic_stage.extracted_cells(run.netlists))
         except RunError as error:

@@ -11,7 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ibel import circuits
+from ibel import circuits, schematic
+from ibel.layout import latch
+from ibel.layout.shapes import GeometryError
 from study import chains, logic_stage, rating
 from study.chains import ChainError, Run
 from study.judge import LimitError, MeasureError, parse_measures
@@ -35,7 +37,11 @@ ARRANGEMENTS = {OWN: "own", SHARED: "shared"}
 # boost NMOS) of the study's next four latch points at V_C 0.38 V, the ones
 # that the drawable latch sets of the rating take.
 LENGTH_VARIANTS = ((0.18, 0.13, 0.24), (0.24, 0.13, 0.24), (0.24, 0.24, 0.18), (0.18, 0.18, 0.24))
-MAX_OWN_SETS = 6
+# The template draws a header of two 0.80 um fingers as well, and the
+# rating's drawn latch sets put two-finger headers first (L242418) and among
+# the next (L241818, L181324). Each length set is run with both headers.
+HEADERS = ((1, 0.80), (2, 0.80))
+MAX_OWN_SETS = 10
 SHARED_EXTRA = ("h1x80-f3x80-p2-L241818",)  # the study's two-finger tree at the committed lengths
 
 # SECOND SIMULATION
@@ -142,16 +148,42 @@ def own_set(table):
     return found
 
 
-def own_sets(table):
+def length_sets(table):
+    """The committed latch and its length variants, at the committed header."""
     base = own_set(table)
     found = [base]
     for lengths in LENGTH_VARIANTS:
         variant = dataclasses.replace(base, lengths=lengths)
         if variant not in found:
             found.append(variant)
+    return found
+
+
+def own_sets(table):
+    """Every length set with each header of HEADERS, the committed header first."""
+    lengths = length_sets(table)
+    found = list(lengths)
+    for header in HEADERS:
+        found += [dataclasses.replace(item, header=header) for item in lengths
+                  if dataclasses.replace(item, header=header) not in found]
     if len(found) > MAX_OWN_SETS:
         raise ArrangementError(f"{len(found)} own-footer sets, at most {MAX_OWN_SETS} are run")
     return found
+
+
+def drawn(sets, cell_sites=latch.cell_sites):
+    """The sets that the latch template draws with one-finger footers, and (set, reason) for those it refuses."""
+    found, refused = [], []
+    for item in sets:
+        try:
+            sites = cell_sites(own_sizes(item))
+        except GeometryError as error:
+            refused.append((item, str(error)))
+            continue
+        if isinstance(sites, bool) or not isinstance(sites, int) or sites <= 0:
+            raise ArrangementError(f"{item.tag}: the latch template gives {sites!r} sites")
+        found.append(item)
+    return found, refused
 
 
 def shared_sets(own):
@@ -163,10 +195,15 @@ def shared_sets(own):
     return found
 
 
-def points(conditions, table):
-    own = own_sets(table)
+def points(conditions, table, cell_sites=latch.cell_sites):
+    """Own-footer points of the drawn sets, shared-foot points of the committed header's length sets, and the sets
+    that the template refuses."""
+    own, refused = drawn(own_sets(table), cell_sites)
+    if not own:
+        raise ArrangementError("the latch template draws none of the own-footer sets")
+    shared = shared_sets(length_sets(table))
     return ([rating.Point(OWN, conditions.source_vc, found) for found in own]
-            + [rating.Point(SHARED, conditions.source_vc, found) for found in shared_sets(own)])
+            + [rating.Point(SHARED, conditions.source_vc, found) for found in shared]), refused
 
 
 # RUNS
@@ -269,17 +306,20 @@ COMMON_CORNERS = ("tt", "ss")  # each at its own V_C for the limits' source sett
 FIGURES = ("c_phi_ff", "c_phib_ff", "q_phi_net_fc", "q_phib_net_fc", "e_clock_fj", "e_vc_fj")
 COLUMNS = (
     "arrangement", "stack", "tag", "source_vc_v", "corner_vc_v", "f_corner_mhz", "corner_pass_run", "corner_fail_run",
-    "floor_vc_v", "f_floor_mhz", "floor_pass_run", "floor_fail_run", "allows_fpc_mhz", "common_mhz",
+    "floor_vc_v", "f_floor_mhz", "floor_pass_run", "floor_fail_run", "allows_fpc_mhz", "clock_load_ff", "common_mhz",
     *(f"{corner}_{name}" for corner in COMMON_CORNERS for name in ("vc_v", "run", "passed") + FIGURES),
     "source",
 )
-NUMBERS = ("source_vc_v", "corner_vc_v", "f_corner_mhz", "floor_vc_v", "f_floor_mhz", "allows_fpc_mhz", "common_mhz",
+NUMBERS = ("source_vc_v", "corner_vc_v", "f_corner_mhz", "floor_vc_v", "f_floor_mhz", "allows_fpc_mhz", "clock_load_ff",
+           "common_mhz",
            *(f"{corner}_{name}" for corner in COMMON_CORNERS for name in ("vc_v",) + FIGURES))
 
 
 def record_of(rows, conditions, point, freq):
     slow, floor = conditions.points(point.source_vc)
     item = rating.limits_of(rows, conditions, point, (0.0, 0.0))
+    if not math.isfinite(item.charge_ff):
+        raise ArrangementError(f"{point.stack} {point.set.tag}: no pass at the corner's V_C to take the clock load of")
     (corner_pass, corner_fail), (floor_pass, floor_fail) = (rating.runs_at(rows, point, vc) for vc in (slow, floor))
     by_id = {row["run_id"]: row for row in rows}
     common = {}
@@ -298,7 +338,8 @@ def record_of(rows, conditions, point, freq):
         "corner_fail_run": corner_fail["run_id"] if corner_fail else "", "floor_vc_v": f"{floor:.2f}",
         "f_floor_mhz": f"{item.floor_mhz:g}", "floor_pass_run": floor_pass["run_id"] if floor_pass else "",
         "floor_fail_run": floor_fail["run_id"] if floor_fail else "", "allows_fpc_mhz": f"{item.rated_mhz:g}",
-        "common_mhz": f"{freq:g}", **common, "source": by_id[common["tt_run"]]["source"],
+        "clock_load_ff": f"{item.charge_ff:.2f}", "common_mhz": f"{freq:g}", **common,
+        "source": by_id[common["tt_run"]]["source"],
     }
 
 
@@ -436,8 +477,15 @@ def library_deck(run, corner):
     return text.replace(f" {OWN_SUBCKT}\n", " boost_lat_1\n")
 
 
-def library_check(run, conditions, build):
-    """The own-footer run again with the library's cell; the figures of both, or ArrangementError."""
+def library_cell(found):
+    """The library generator's boost_lat_1 netlist at a set's own-footer sizes."""
+    sizes = circuits.load_sizes()
+    sizes["boost_lat_1"] = own_sizes(found)
+    return schematic.netlist("boost_lat_1", sizes)
+
+
+def library_check(run, conditions, build, found):
+    """The own-footer run again with the library's cell at the set's sizes; its figures, or ArrangementError."""
     setup = kit_setup()
     corner = conditions.corners[run.corner]
     folder = Path(build) / f"library-{run.run_id}"
@@ -446,7 +494,7 @@ def library_check(run, conditions, build):
     folder.mkdir(parents=True)
     shutil.copyfile(setup, folder / ".spiceinit")
     shutil.copyfile(logic_stage.BENCHES / chains.INVERTER_FILE, folder / chains.INVERTER_FILE)
-    shutil.copyfile(LIBRARY_CELL, folder / LIBRARY_CELL.name)
+    (folder / LIBRARY_CELL.name).write_text(library_cell(found))
     (folder / "chain.cir").write_text(library_deck(run, corner))
     log = folder / "ngspice.log"
     environment = dict(os.environ, PDK=logic_stage.KIT, OMP_NUM_THREADS="1")
@@ -475,21 +523,43 @@ def agreement(bench, library):
     return found
 
 
-def check_runs(rows, conditions, base, freq):
-    """The own-footer runs of the committed sizes that the library cell repeats: the highest pass and the lowest
-    failure at the corner's V_C, and the common frequency."""
-    point = rating.Point(OWN, conditions.source_vc, base)
+def check_sets(table, planned):
+    """The committed set and, where it was run, the same set with a two-finger header."""
+    base = own_set(table)
+    found = [base]
+    wider = dataclasses.replace(base, header=HEADERS[1])
+    if any(point.stack == OWN and point.set == wider for point in planned):
+        found.append(wider)
+    return found
+
+
+def check_runs(rows, conditions, found, freq):
+    """The own-footer runs of a set that the library cell repeats: the highest pass and the lowest failure at the
+    corner's V_C, and the common frequency."""
+    point = rating.Point(OWN, conditions.source_vc, found)
     slow = conditions.points(conditions.source_vc)[0]
     wanted = [row for row in rating.runs_at(rows, point, slow) if row]
     wanted.append({row["run_id"]: row for row in rows}[common_run(conditions, point, freq, "tt")[0].run_id])
-    found = []
+    runs = []
     for row in wanted:
-        run = Run(row["part"], OWN, row["corner"], float(row["vc_v"]), float(row["freq_mhz"]), base.sizes(), base.tag,
-                  conditions.swing_pct, conditions.skew_ps)
+        run = Run(row["part"], OWN, row["corner"], float(row["vc_v"]), float(row["freq_mhz"]), found.sizes(),
+                  found.tag, conditions.swing_pct, conditions.skew_ps)
         if run.run_id != row["run_id"]:
             raise ArrangementError(f"{row['run_id']}: cannot rebuild the run")
-        found.append((row, run))
-    return found
+        runs.append((row, run))
+    return runs
+
+
+def common_pair(rows, conditions, found, freq):
+    """{stack: row} of the own-footer and shared-foot runs of one set at the common frequency and tt."""
+    by_id = {row["run_id"]: row for row in rows}
+    pair = {}
+    for stack in (OWN, SHARED):
+        run = common_run(conditions, rating.Point(stack, conditions.source_vc, found), freq, "tt")[0]
+        if run.run_id not in by_id:
+            raise ArrangementError(f"no common run {run.run_id}")
+        pair[stack] = by_id[run.run_id]
+    return pair
 
 
 def footer_deck(conditions, corner_name, found):
@@ -562,7 +632,8 @@ def describe(record):
     text = (f"{record['arrangement']} {record['tag']}: {record['f_corner_mhz']:g} MHz at {record['corner_vc_v']:.2f} "
             f"V ({record['corner_pass_run'] or 'no pass'}; fails {record['corner_fail_run'] or 'nowhere'}), "
             f"{record['f_floor_mhz']:g} MHz at {record['floor_vc_v']:.2f} V ({record['floor_pass_run'] or 'no pass'}; "
-            f"fails {record['floor_fail_run'] or 'nowhere'}), allows f_PC {record['allows_fpc_mhz']:g} MHz")
+            f"fails {record['floor_fail_run'] or 'nowhere'}), allows f_PC {record['allows_fpc_mhz']:g} MHz, clock load "
+            f"{record['clock_load_ff']:.2f} fF at the corner limit")
     for corner in COMMON_CORNERS:
         text += (f"; at {record['common_mhz']:g} MHz and {corner} {record[f'{corner}_vc_v']:.2f} V "
                  f"{record[f'{corner}_passed']}, {record[f'{corner}_c_phi_ff']:.2f}/{record[f'{corner}_c_phib_ff']:.2f}"
@@ -602,7 +673,7 @@ def main(argv=None):
         check_bench()
         register()
         table = circuits.load_sizes()["boost_lat_1"]
-        planned = points(conditions, table)
+        planned, refused = points(conditions, table)
         build = Path(args.build)
         earlier = read_runs(build / "runs.csv")
         stale = stale_runs(earlier, build)
@@ -618,10 +689,13 @@ def main(argv=None):
         records = [record_of(rows, conditions, point, freq) for point in planned]
         write_records(records, args.results)
         lines = report(read_records(args.results))
+        lines += [f"refused by the latch template: {item.tag}: {reason}" for item, reason in refused]
 
         if not args.no_check:
-            for row, run in check_runs(rows, conditions, own_set(table), freq):
-                library = library_check(run, conditions, build)
+            checks = [(found, item) for found in check_sets(table, planned)
+                      for item in check_runs(rows, conditions, found, freq)]
+            for found, (row, run) in checks:
+                library = library_check(run, conditions, build, found)
                 problems = agreement(row, library)
                 lines.append(f"library cell against the bench at {row['run_id']}: {row['passed']}, margin "
                              f"{row['level_margin_pct']} against {library.margin_pct:.1f} percent, PHI "
@@ -633,10 +707,7 @@ def main(argv=None):
                     raise ArrangementError(f"library-{row['run_id']}: {', '.join(problems)}")
 
             base = own_set(table)
-            pair = {row["stack"]: row for row in rows
-                    if row["part"] == "common" and row["corner"] == "tt" and row["tag"] == base.tag}
-            if set(pair) != {OWN, SHARED}:
-                raise ArrangementError(f"no common runs of both latches at {base.tag}")
+            pair = common_pair(rows, conditions, base, freq)
             one, full = footer_charge(conditions, "tt", base, build)
             hand = footer_difference(one, full, conditions.corners["tt"].vdd)
             problems = footer_problems(hand, pair[OWN], pair[SHARED])

@@ -3,12 +3,16 @@
 import argparse
 import csv
 import itertools
+import math
+import os
+import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from ibel import circuits
+from ibel import circuits, schematic
 from study import chains, energy, logic_stage
 from study.chains import ChainError, Run
 from study.judge import LimitError, slow_limit
@@ -38,9 +42,10 @@ MIN_FPC_MHZ = 100  # lowest f_PC of the energy table, the bottom of the grid
 STACK_ORDER = ("inv", "and2", "lat")
 DROOP_CORNERS = ("tt", "ss", "ff")
 PARTS = ("reference", "strengths", "lengths", "retune", "trees", "longer", "energy", "fast", "droop", "committed",
-         "latch", "load")
+         "latch", "load", "latch_ext")
 SWEEP_PARTS = ("strengths", "lengths", "retune", "trees", "longer")
-ALL_PARTS = ("reference", "sweep", "energy", "fast", "droop", "committed", "latch", "load")  # as --part takes them
+ALL_PARTS = ("reference", "sweep", "energy", "fast", "droop", "committed", "latch", "load",
+             "latch_ext")  # as --part takes them
 
 
 class StudyError(RuntimeError):
@@ -269,12 +274,13 @@ class Point:
     source_vc: float
     set: Set
     mode: str = "schematic"
+    netlists: str = field(default="", compare=False)  # the masters' folder, where not the committed extraction
 
 
 def rating_run(conditions, point, which, freq, part):
     slow, floor = conditions.points(point.source_vc)
     vc = slow if which == "corner" else floor
-    netlists = str(chains.EXTRACTED) if point.mode == "extracted" else ""
+    netlists = point.netlists or (str(chains.EXTRACTED) if point.mode == "extracted" else "")
     run = Run(part, point.stack, "ss", vc, freq, point.set.sizes(), point.set.tag, conditions.swing_pct,
               conditions.skew_ps, point.mode, netlists)
     return run, part, point.source_vc, which
@@ -671,14 +677,28 @@ class CommittedEnergy:
     extracted: dict
     load_ratio: float  # extracted over schematic clock load of the committed inverter
     block: energy.BlockChoice | None  # None where a stack has no point rated at f_PC at the limits' V_C
+    latch: dict | None = None  # energy record of the extracted latch where it stands in for the scaled point
+    latch_rated: bool = False  # whether the extracted latch's chain passes at f_PC, at tt and at the slow corner
 
 
-def committed_energy(rows, conditions, loss):
+def latch_record(row, source):
+    """The extracted latch's tt run as an energy record. It is rated at its own frequency, because the block
+    row is an estimate at every f_PC, and latch_rated of the row says whether it passes there."""
+    record = {"stack": "lat", "source_vc": source, "tag": row["tag"], "run_id": row["run_id"],
+              "freq_mhz": row["freq_mhz"], "rated_mhz": row["freq_mhz"], "e_clock_fj": row["e_clock_fj"],
+              "e_vc_fj": row["e_vc_fj"], "c_phi_ff": row["c_phi_ff"], "c_phib_ff": row["c_phib_ff"]}
+    energy.energy_record(record)
+    return record
+
+
+def committed_energy(rows, conditions, loss, latch=None):
     """The block's energy per bit at the limits' V_C with the committed inverter extracted.
 
-    The two-high stacks are not drawn, so each takes its least-energy schematic
-    point with its clock load and net clock energy scaled by the inverter's
-    measured ratio of extracted to schematic clock load.
+    AND2 is not drawn, so it takes its least-energy schematic point with its
+    clock load and net clock energy scaled by the inverter's measured ratio of
+    extracted to schematic clock load. So does the latch, unless its
+    extraction loss is given (latch), in which case its figures are those of
+    its extracted chain at tt, unscaled, at every f_PC.
     """
     base = committed_set()
     rated = committed_rating(rows, conditions)
@@ -690,7 +710,9 @@ def committed_energy(rows, conditions, loss):
                 and row["vc_v"] == f"{conditions.vc_at('tt', conditions.source_vc):.2f}" and row["passed"] == "pass":
             found[(float(row["freq_mhz"]), row["mode"])] = row
     others = [record for record in energy_records(rows, conditions, loss)
-              if record["source_vc"] == source and record["stack"] != "inv"]
+              if record["source_vc"] == source and record["stack"] != "inv"
+              and (latch is None or record["stack"] != "lat")]
+    latch_rows = {} if latch is None else latch_tt_rows(rows, conditions, latch.tag)
     table = []
     for fpc in (freq for freq in GRID_MHZ if MIN_FPC_MHZ <= freq <= rated):
         pair = [found.get((float(fpc), mode)) for mode in ("schematic", "extracted")]
@@ -706,12 +728,307 @@ def committed_energy(rows, conditions, loss):
         scaled = [dict(record, c_phi_ff=f"{float(record['c_phi_ff']) * ratio:.4f}",
                        c_phib_ff=f"{float(record['c_phib_ff']) * ratio:.4f}",
                        e_clock_fj=f"{float(record['e_clock_fj']) * ratio:.4f}") for record in others]
+        drawn, passed = None, False
+        if latch is not None:
+            row = latch_rows.get(float(fpc))
+            if row is None:
+                raise StudyError(f"committed: no extracted tt run of the latch {latch.tag} at {fpc:g} MHz and V_C "
+                                 f"{source} V (part latch_ext)")
+            drawn = latch_record(row, source)
+            passed = row["passed"] == "pass" and latch.rated_mhz >= fpc
         try:
-            block = energy.least_energy([extracted] + scaled, fpc, energy.Q_VALUES[0], vdd=conditions.corners["tt"].vdd)
+            block = energy.least_energy([extracted] + scaled + ([drawn] if drawn else []), fpc, energy.Q_VALUES[0],
+                                        vdd=conditions.corners["tt"].vdd)
         except energy.NoChoice:
             block = None
-        table.append(CommittedEnergy(fpc, schematic, extracted, ratio, block))
+        table.append(CommittedEnergy(fpc, schematic, extracted, ratio, block, drawn, passed))
     return table
+
+
+# EXTRACTED LATCH
+# The library latch drawn at a set's sizes and extracted with signoff, on the
+# study's latch chain between the committed inverter's masters, and the same
+# chain on the masters' schematics, which takes the extraction apart from the
+# change of inverters around the latch.
+LATCH_STACK = "latlib"
+LATCH_BUILD = ROOT / "build" / "rating_latext"
+LATCH_MASTERS = ("boost_inv_1", "boost_inv_1_r", "boost_lat_1", "boost_lat_1_r")
+LATCH_MODES = ("extracted", "masters")
+CONFIG = ROOT / "signoff" / "boost.toml"
+ARRANGEMENT = ROOT / "study" / "lat_arrangement.csv"
+
+
+def latch_set(table):
+    """The study set that a boost_lat_1 sizes table draws, every footer one finger of the set's footer finger."""
+    from study import lat_arrangement  # it imports this module
+
+    try:
+        return set_of(lat_arrangement.own_set(table).tag)
+    except lat_arrangement.ArrangementError as error:
+        raise StudyError(str(error)) from None
+
+
+def latch_table(found):
+    """The boost_lat_1 sizes table of a study set."""
+    from study import lat_arrangement
+
+    table = lat_arrangement.own_sizes(found)
+    if latch_set(table) != found:
+        raise StudyError(f"{found.tag} is not a set that boost_lat_1 draws")
+    return table
+
+
+def sizes_text(sizes):
+    lines = ["# Written by python3 -m study.rating for the extracted latch. Widths in um, totals over all fingers."]
+    for name, table in sizes.items():
+        lines += ["", f"[{name}]"] + [f"{key} = {logic_stage.toml_value(value)}" for key, value in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+def extract_config(text, layout, schematics):
+    """signoff's configuration with the library's layout and schematic files in a scratch folder."""
+    lines, moved = [], []
+    for line in text.splitlines():
+        if line.startswith("layout = "):
+            line = f'layout = "{layout}/{{cell}}.gds"'
+            moved.append("layout")
+        elif line.startswith("schematic = "):
+            line = f'schematic = "{schematics}/{{cell}}.spice"'
+            moved.append("schematic")
+        lines.append(line)
+    if sorted(moved) != ["layout", "schematic"]:
+        raise StudyError(f"{CONFIG.name} has not exactly one layout and one schematic line "
+                         f"({', '.join(moved) or 'none'})")
+    return "\n".join(lines) + "\n"
+
+
+def run_logged(command, log, what):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    with open(log, "w") as handle:
+        status = subprocess.run(command, cwd=ROOT, env=environment, stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL).returncode
+    if status != 0:
+        raise StudyError(f"{what} failed with {status}, see {log}")
+
+
+def latch_netlists(table, folder, extracted=None):
+    """The schematics of the masters at the latch's sizes and the committed inverter's, and their extraction.
+
+    Without a folder of extracted netlists the masters are drawn by the
+    layout generator and extracted by signoff extract, which holds each
+    layout to these schematics. Returns the extracted and schematic folders.
+    """
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    schematics = folder / "schematic"
+    schematics.mkdir(parents=True)
+    sizes = circuits.load_sizes()
+    sizes["boost_lat_1"] = table
+    (folder / "sizes.toml").write_text(sizes_text(sizes))
+    try:
+        for cell in LATCH_MASTERS:
+            (schematics / f"{cell}.spice").write_text(schematic.netlist(cell, sizes))
+    except (KeyError, ValueError) as error:
+        raise StudyError(f"no schematic at these sizes: {error}") from None
+    if extracted is not None:
+        return Path(extracted), schematics
+
+    layout = folder / "layout"
+    run_logged([sys.executable, "-m", "ibel.layout.build", "--out", str(layout), "--sizes", str(folder / "sizes.toml"),
+                *LATCH_MASTERS], folder / "layout.log", "the layout generator")
+    config = folder / "extract.toml"
+    config.write_text(extract_config(CONFIG.read_text(), (layout / "gds").resolve(), schematics.resolve()))
+    found = folder / "extracted"
+    run_logged(["signoff", "extract", str(config), *LATCH_MASTERS, "-j", "1", "--to", str(found), "--out",
+                str(folder / "signoff")], folder / "extract.log", "signoff extract")
+    missing = [cell for cell in LATCH_MASTERS if not (found / f"{cell}.spice").is_file()]
+    if missing:
+        raise StudyError(f"signoff extract wrote no {', '.join(missing)} in {found}")
+    return found, schematics
+
+
+def latch_ext_points(conditions, found, extracted, schematics):
+    return [Point(LATCH_STACK, conditions.source_vc, found, "extracted", str(extracted)),
+            Point(LATCH_STACK, conditions.source_vc, found, "masters", str(schematics))]
+
+
+def latch_ext_requests(rows, conditions, points):
+    """tt runs of both chains at the limits' V_C, at each f_PC that the committed inverter allows."""
+    rated = committed_rating(rows, conditions)
+    requests = []
+    for fpc in (freq for freq in GRID_MHZ if MIN_FPC_MHZ <= freq <= rated):
+        for point in points:
+            run = Run("latch_ext", point.stack, "tt", conditions.vc_at("tt", point.source_vc), fpc, point.set.sizes(),
+                      point.set.tag, conditions.swing_pct, conditions.skew_ps, point.mode, point.netlists)
+            requests.append((run, "latch_ext", point.source_vc, "tt"))
+    return requests
+
+
+def latch_ext(runner, points):
+    """Both chains bisected at the slow corner, then run at tt for the energy."""
+    bisect(runner, points, "latch_ext")
+    runner.run(latch_ext_requests(list(runner.rows.values()), runner.conditions, points))
+    return points
+
+
+def lost(first, second):
+    """Schematic limit less the extracted one, and whether that is only a lower bound. An extracted chain that
+    fails at the grid's bottom loses more than the schematic limit less that frequency. Where the schematic
+    chain fails there too the loss is unknown (None)."""
+    if not first:
+        return None, True
+    return first - (second or GRID_MHZ[0]), not second
+
+
+@dataclass(frozen=True)
+class LatchLoss:
+    tag: str
+    schematic: tuple  # own-footer limits of the arrangement study at the corner's V_C and the floor, MHz
+    masters: tuple  # this chain on the masters' schematics; 0 where it fails at the grid's bottom
+    extracted: tuple
+
+    @property
+    def loss(self):
+        """The measured extraction loss against the arrangement study's schematic chain, each with whether it is
+        only a lower bound."""
+        return tuple(lost(first, second) for first, second in zip(self.schematic, self.extracted))
+
+    @property
+    def chain_loss(self):
+        """The loss in this chain alone, with the committed inverter's masters around the latch either way."""
+        return tuple(lost(first, second) for first, second in zip(self.masters, self.extracted))
+
+    @property
+    def rated_mhz(self):
+        return rated_mhz(*self.extracted)
+
+
+def arrangement_limits(records, tag, conditions):
+    """Own-footer limits of one set from the arrangement study's records, at the limits' V_C."""
+    found = [record for record in records if record["arrangement"] == "own" and record["tag"] == tag]
+    if len(found) != 1:
+        raise StudyError(f"the arrangement study has {len(found)} own-footer rows of {tag}, one is needed")
+    record = found[0]
+    wanted = (conditions.source_vc, *conditions.points(conditions.source_vc))
+    held = (record["source_vc_v"], record["corner_vc_v"], record["floor_vc_v"])
+    if any(abs(first - second) > 1e-6 for first, second in zip(wanted, held)):
+        raise StudyError(f"the arrangement study rated {tag} at V_C {held}, not {wanted}")
+    return record["f_corner_mhz"], record["f_floor_mhz"]
+
+
+def read_arrangement(path=ARRANGEMENT):
+    from study import lat_arrangement
+
+    try:
+        return lat_arrangement.read_records(path)
+    except lat_arrangement.ArrangementError as error:
+        raise StudyError(str(error)) from None
+
+
+def latch_ext_tags(rows):
+    return sorted({row["tag"] for row in rows if row["part"] == "latch_ext" and row["stack"] == LATCH_STACK})
+
+
+def latch_extraction_loss(rows, conditions, tag, records):
+    """Schematic, masters' and extracted limits of one drawn latch set."""
+    found = set_of(tag)
+    limits = {}
+    for mode in LATCH_MODES:
+        item = limits_of(rows, conditions, Point(LATCH_STACK, conditions.source_vc, found, mode), (0.0, 0.0))
+        limits[mode] = (item.corner_mhz, item.floor_mhz)
+    return LatchLoss(tag, arrangement_limits(records, tag, conditions), limits["masters"], limits["extracted"])
+
+
+def latch_tt_rows(rows, conditions, tag, mode="extracted"):
+    """{f_PC: row} of the latch chain's tt runs at the limits' V_C."""
+    vc = f"{conditions.vc_at('tt', conditions.source_vc):.2f}"
+    found = {}
+    for row in rows:
+        if row["part"] == "latch_ext" and row["stack"] == LATCH_STACK and row["mode"] == mode \
+                and row["corner"] == "tt" and row["tag"] == tag and row["vc_v"] == vc:
+            fpc = float(row["freq_mhz"])
+            if fpc in found:
+                raise StudyError(f"latch_ext: two tt runs of {tag} {mode} at {fpc:g} MHz")
+            found[fpc] = row
+    return found
+
+
+# CLOCK COUPLING OF THE EXTRACTED LATCH
+# Extraction adds the wiring capacitance of each clock net to the clock load.
+# The hand figure takes every capacitor on the clock over the clock's swing,
+# the one between PHI and PHIB twice because the other end falls as the clock
+# rises, and the other ends as still, which the outputs are on average over a
+# pair. It must account for the extracted less the schematic chain's load
+# within the clock-charge check's factor of 1.4, which refuses half or double.
+COUPLING_FACTOR = 1.4
+CLOCK_PINS = ("PHI", "PHIB")
+
+
+def clock_capacitance(text, clock, where="netlist"):
+    """Capacitance in fF on one clock net of an extracted netlist, weighted as above."""
+    other = CLOCK_PINS[1 - CLOCK_PINS.index(clock)]
+    total, found = 0.0, 0
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line[:1].upper() == "C":
+            continue
+        words = line.split()
+        if len(words) != 4:
+            raise StudyError(f"{where} line {number}: not a capacitor of two nets and a value: {line}")
+        try:
+            value = float(words[3])
+        except ValueError:
+            raise StudyError(f"{where} line {number}: capacitance {words[3]!r} is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise StudyError(f"{where} line {number}: capacitance {words[3]!r} is not a positive number")
+        if clock in words[1:3]:
+            total += value * (2 if other in words[1:3] else 1)
+            found += 1
+    if not found:
+        raise StudyError(f"{where} has no capacitor on {clock}")
+    return 1e15 * total
+
+
+def coupling_hand(texts, conditions, corner="tt"):
+    """Clock load per latch cell that the clocks' wiring adds, in fF, as the mean over the chain's masters."""
+    swing = conditions.swing_pct / 100
+    return {clock: swing * sum(clock_capacitance(text, clock, name) for name, text in texts.items()) / len(texts)
+            for clock in CLOCK_PINS}
+
+
+def coupling_check(rows, conditions, tag, extracted):
+    """The hand figure against the chains' tt runs at the lowest f_PC: a report line and the problems."""
+    texts = {}
+    for _, cell in chains.STACKS[LATCH_STACK].masters:
+        path = Path(extracted) / f"{cell}.spice"
+        try:
+            texts[cell] = path.read_text()
+        except OSError as error:
+            raise StudyError(f"cannot read {path}: {error}") from None
+    hand = coupling_hand(texts, conditions)
+    pair = [latch_tt_rows(rows, conditions, tag, mode).get(float(MIN_FPC_MHZ)) for mode in LATCH_MODES]
+    if None in pair:
+        raise StudyError(f"latch_ext: no tt runs of {tag} at {MIN_FPC_MHZ} MHz on both chains")
+    problems = coupling_problems(hand, *pair)
+    parts = [f"{clock} hand {hand[clock]:.2f} fF against chain "
+             f"{float(pair[0][column]) - float(pair[1][column]):.2f} fF"
+             for clock, column in zip(CLOCK_PINS, ("c_phi_ff", "c_phib_ff"))]
+    line = (f"clock wiring of the extracted latch {tag}: {', '.join(parts)} ({pair[0]['run_id']} less "
+            f"{pair[1]['run_id']})" + (f"; DISAGREE: {', '.join(problems)}" if problems else
+                                       f", within x{COUPLING_FACTOR}"))
+    return line, problems
+
+
+def coupling_problems(hand, extracted, masters):
+    """Clocks whose extracted less schematic load is not within COUPLING_FACTOR of the hand figure."""
+    found = []
+    for clock, column in zip(CLOCK_PINS, ("c_phi_ff", "c_phib_ff")):
+        simulated = float(extracted[column]) - float(masters[column])
+        if hand[clock] <= 0 or simulated <= 0:
+            found.append(f"{clock} hand {hand[clock]:.2f} fF and chain {simulated:.2f} fF are not both positive")
+        elif not 1 / COUPLING_FACTOR <= hand[clock] / simulated <= COUPLING_FACTOR:
+            found.append(f"{clock} hand {hand[clock]:.2f} fF against chain {simulated:.2f} fF")
+    return found
 
 
 # REPORT
@@ -755,6 +1072,60 @@ def latch_report(rows, conditions, loss):
     lines += [f"  {item.point.set.tag}: {describe(rows, item, conditions)}, allows f_PC {item.rated_mhz:g} MHz "
               f"after the extraction loss, {rated_mhz(item.corner_mhz, item.floor_mhz):g} MHz on schematics, clock "
               f"load {item.charge_ff:.2f} fF" for item in found]
+    return lines
+
+
+def bound_text(value):
+    amount, bounded = value
+    if amount is None:
+        return "unknown"
+    return f"more than {amount:g} MHz" if bounded else f"{amount:g} MHz"
+
+
+def latch_ext_report(rows, conditions, loss):
+    tags = latch_ext_tags(rows)
+    if not tags:
+        return []
+    lines = []
+    records = read_arrangement()
+    for tag in tags:
+        item = latch_extraction_loss(rows, conditions, tag, records)
+        found = set_of(tag)
+        parts = []
+        for mode in LATCH_MODES:
+            point = Point(LATCH_STACK, conditions.source_vc, found, mode)
+            texts = []
+            for vc in conditions.points(conditions.source_vc):
+                high, low = runs_at(rows, point, vc)
+                texts.append(f"V_C={vc:.2f} {high['run_id'] if high else 'no pass'} (fails "
+                             f"{low['run_id'] if low else 'nowhere'})")
+            parts.append(f"{mode} {', '.join(texts)}")
+        lines.append(f"latch_ext {tag} between the committed inverter's masters: {'; '.join(parts)}")
+        lines.append(f"  limits at the corner's V_C and the floor: own-footer schematic chain of the arrangement study "
+                     f"{item.schematic[0]:g} and {item.schematic[1]:g} MHz, masters' schematics {item.masters[0]:g} and "
+                     f"{item.masters[1]:g} MHz, extracted {item.extracted[0]:g} and {item.extracted[1]:g} MHz (0 where "
+                     f"{GRID_MHZ[0]} MHz fails); allows f_PC {item.rated_mhz:g} MHz extracted")
+        lines.append(f"  measured extraction loss {bound_text(item.loss[0])} and {bound_text(item.loss[1])}, "
+                     f"{bound_text(item.chain_loss[0])} and {bound_text(item.chain_loss[1])} in this chain alone, "
+                     f"against the inverter's {loss[0]:g} and {loss[1]:g} MHz")
+        for fpc, row in sorted(latch_tt_rows(rows, conditions, tag).items()):
+            other = latch_tt_rows(rows, conditions, tag, "masters").get(fpc)
+            text = (f"  tt {fpc:g} MHz extracted {row['passed']}, load {row['c_phi_ff']}/{row['c_phib_ff']} fF, clock "
+                    f"{row['e_clock_fj']} fJ, V_C {row['e_vc_fj']} fJ ({row['run_id']})")
+            if other:
+                text += (f"; masters {other['passed']}, load {other['c_phi_ff']}/{other['c_phib_ff']} fF, clock "
+                         f"{other['e_clock_fj']} fJ, V_C {other['e_vc_fj']} fJ")
+            lines.append(text)
+        for energy_row in committed_energy(rows, conditions, loss, item):
+            if energy_row.block is None:
+                lines.append(f"  block at f_PC {energy_row.fpc_mhz:g} MHz: no AND2 point rated here")
+                continue
+            block = energy_row.block
+            lines.append(f"  block at f_PC {energy_row.fpc_mhz:g} MHz with the extracted latch: "
+                         f"{block.total_pj[4]:.3f} pJ at Q=4, {block.total_pj[10]:.3f} pJ at Q=10, C_ph "
+                         f"{block.c_ph_pf:.3f} pF; per cell at Q=4 "
+                         + ", ".join(f"{stack} {block.cell_fj[stack]:.2f} fJ" for stack in block.cells)
+                         + ("" if energy_row.latch_rated else "; the latch's extracted chain fails here"))
     return lines
 
 
@@ -818,6 +1189,7 @@ def report(rows, conditions, stacks, source_vcs):
 
     lines += latch_report(rows, conditions, loss)
     lines += load_report(rows, conditions)
+    lines += latch_ext_report(rows, conditions, loss)
 
     records = energy_records(rows, conditions, loss)
     if records:
@@ -867,6 +1239,11 @@ def main(argv=None):
                         help="V_C source settings to sweep")
     parser.add_argument("--extracted", default=str(chains.EXTRACTED),
                         help="folder of the extracted inverter masters for the load part")
+    parser.add_argument("--latch-set", help="set tag of the latch for latch_ext (default: the sizes of "
+                        "cells/sizes.toml)")
+    parser.add_argument("--latch-netlists", help="folder of the four extracted masters for latch_ext, in place of "
+                        "drawing and extracting them")
+    parser.add_argument("--latch-build", default=str(LATCH_BUILD), help="folder for latch_ext's cells and runs")
     parser.add_argument("--report", action="store_true", help="run nothing, report from the CSV")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
@@ -887,6 +1264,7 @@ def main(argv=None):
         if args.report and not rows:
             raise StudyError(f"{results} has no rows to report")
         runner = Runner(conditions, rows, args.jobs, args.build, results, logic_stage.head_commit())
+        checks = []
         for part in parts:
             if part == "reference":
                 reference(runner)
@@ -902,13 +1280,25 @@ def main(argv=None):
                 latch(runner, extraction_loss(list(runner.rows.values()), conditions))
             elif part == "load":
                 load_rating(runner, extracted=args.extracted)
+            elif part == "latch_ext":
+                table = latch_table(set_of(args.latch_set)) if args.latch_set else circuits.load_sizes()["boost_lat_1"]
+                found = latch_set(table)
+                build = Path(args.latch_build)
+                extracted, schematics = latch_netlists(table, build / "cells" / found.tag, args.latch_netlists)
+                latch_runner = Runner(conditions, list(runner.rows.values()), args.jobs, build, results, runner.source)
+                latch_ext(latch_runner, latch_ext_points(conditions, found, extracted, schematics))
+                runner.rows.update(latch_runner.rows)
+                line, problems = coupling_check(list(runner.rows.values()), conditions, found.tag, extracted)
+                checks.append(line)
+                if problems:
+                    raise StudyError(f"latch_ext: {line}")
             elif part == "fast":
                 current = list(runner.rows.values())
                 table = trade(energy_records(current, conditions, extraction_loss(current, conditions)), conditions)
                 runner.run(fast_requests(table, conditions))
             else:
                 droop(runner)
-        text = "\n".join(report(list(runner.rows.values()), conditions, stacks, source_vcs))
+        text = "\n".join(report(list(runner.rows.values()), conditions, stacks, source_vcs) + checks)
     except (StudyError, ChainError, logic_stage.RunError, LimitError, energy.RankError, ValueError, OSError) as error:
         print(f"rating: {error}", file=sys.stderr)
         return 1

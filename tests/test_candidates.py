@@ -340,21 +340,8 @@ def test_the_report_option_runs_nothing(tmp_path, monkeypatch, capsys):
 
 
 # LATCH
-def latch_limits(tag, rated, corner, floor, charge):
-    return Limits(Point("lat", 0.38, rating.set_of(tag)), corner, floor, rated, charge)
-
-
-LATCH_ORDER = [
-    latch_limits("h2x80-f3x80-p2-t1-L242418", 100, 300, 250, 48.7),
-    latch_limits("h2x80-f3x100-p2-t1-L241818", 100, 300, 250, 49.0),
-    latch_limits("h1x80-f3x80-p2-t1-L241818", 0, 250, 250, 43.2),
-    latch_limits("h1x80-f3x80-p2-L181324", 0, 250, 250, 44.0),
-    latch_limits("h1x80-f3x80-p2-t1-L181324", 0, 250, 250, 44.7),
-    latch_limits("h1x80-f3x80-p3-t1-L241324", 0, 250, 250, 44.8),
-    latch_limits("h1x80-f3x80-p2-t1-L241324", 0, 250, 250, 44.9),
-    latch_limits("h1x80-f3x80-p2-t1-L242418", 0, 250, 250, 45.5),
-    latch_limits("h2x80-f3x80-p2-t1-L181824", 0, 250, 250, 50.2),
-]
+LATCH_CASES = Path(__file__).parent / "cases" / "lat_candidates"
+LOSS = (150.0, 100.0)  # the committed inverter's extraction loss at the corner's V_C and at the floor
 
 
 def latch_table(tag):
@@ -368,143 +355,160 @@ def test_a_latch_set_takes_one_footer_finger_a_branch():
     assert table["header"] == {"w": 1.6, "l": 0.13, "fingers": 2}
 
 
-def test_the_stand_in_pool_takes_four_drawable_latch_sets_in_the_study_order():
-    found = candidates.pool(shuffled(LATCH_ORDER), candidates.latch_stand_in, table=candidates.latch_table,
-                            counted=False)
-    assert [(entry.rank, entry.tag, entry.sites) for entry in found.candidates] == [
-        (1, "h2x80-f3x80-p2-t1-L242418", 0), (3, "h1x80-f3x80-p2-t1-L241818", 0),
-        (5, "h1x80-f3x80-p2-t1-L181324", 0), (7, "h1x80-f3x80-p2-t1-L241324", 0)]
+def arrangement(path=LATCH_CASES / "arrangement.csv"):
+    return candidates.lat_arrangement.read_records(path)
+
+
+def own_limits(monkeypatch, records=None):
+    monkeypatch.setattr(rating, "extraction_loss", lambda rows, conditions: LOSS)
+    conditions = candidates.operating(CASES / "limits.toml").conditions
+    return candidates.latch_limits(arrangement() if records is None else records, [], conditions)
+
+
+# In the case file's study order: h3x80 allows 150 MHz with the loss taken
+# off, the two-finger tree and h2x80 L242418 100 MHz (the tree's floor limit
+# is higher), and the rest none, h2x80 L241818 first by its floor limit and
+# then the lighter clock load.
+OWN_ORDER = ["h3x80-f3x80-p2-t1-L241818", "h1x80-f3x80-p2-L241818", "h2x80-f3x80-p2-t1-L242418",
+             "h2x80-f3x80-p2-t1-L241818", "h1x80-f3x80-p2-t1-L241818", "h1x80-f3x80-p2-t1-L181324"]
+
+
+def test_the_latch_pool_comes_from_the_own_footer_rows(monkeypatch):
+    found = own_limits(monkeypatch)
+    assert {item.point.stack for item in found} == {"latown"}
+    assert len(found) == 6  # the shared row, fastest of all, is left out
+    by_tag = {item.point.set.tag: item for item in found}
+    assert (by_tag["h2x80-f3x80-p2-t1-L242418"].rated_mhz, by_tag["h2x80-f3x80-p2-t1-L242418"].charge_ff) == (100, 48.0)
+    assert by_tag["h3x80-f3x80-p2-t1-L241818"].rated_mhz == 150
+
+
+def test_the_own_footer_rows_are_taken_in_the_study_order_either_way(monkeypatch):
+    found = own_limits(monkeypatch)
+    assert [item.point.set.tag for item in candidates.ordered(found)] == OWN_ORDER
+    assert [item.point.set.tag for item in candidates.ordered(found[::-1])] == OWN_ORDER
+
+
+def test_equal_limits_take_the_lighter_clock_load_first_either_way(monkeypatch):
+    found = {item.point.set.tag: item for item in own_limits(monkeypatch)}
+    light, heavy = found["h1x80-f3x80-p2-t1-L241818"], found["h1x80-f3x80-p2-t1-L181324"]
+    assert candidates.ordered([heavy, light]) == candidates.ordered([light, heavy]) == [light, heavy]
+
+
+def test_the_latch_template_refuses_what_it_cannot_draw(monkeypatch):
+    found = candidates.pool(own_limits(monkeypatch), candidates.latch.cell_sites, table=candidates.latch_table)
+    assert [(entry.rank, entry.tag) for entry in found.candidates] == [
+        (3, "h2x80-f3x80-p2-t1-L242418"), (4, "h2x80-f3x80-p2-t1-L241818"), (5, "h1x80-f3x80-p2-t1-L241818"),
+        (6, "h1x80-f3x80-p2-t1-L181324")]
+    assert all(entry.sites > 0 for entry in found.candidates)
     reasons = {entry.rank: entry.reason for entry in found.refused}
-    assert "footer finger must be at most 0.80 um" in reasons[2]
-    assert "one 0.40 um finger" in reasons[4]
-    assert "boost pair must be two fingers" in reasons[6]
-    assert all("(stand-in filter)" in reason for reason in reasons.values())
+    assert set(reasons) == {1, 2}
+    assert "MH" in reasons[1] and "columns" in reasons[2]
 
 
-def test_a_filter_that_counts_sites_may_not_give_none():
-    with pytest.raises(CandidateError, match="gives None sites"):
-        candidates.pool(LATCH_ORDER, candidates.latch_stand_in, table=candidates.latch_table)
+def test_the_pool_takes_at_most_four(monkeypatch):
+    found = own_limits(monkeypatch)
+    extra = rating.Limits(rating.Point("latown", 0.38, rating.set_of("h1x80-f3x80-p2-t1-L241324")), 250, 200, 0,
+                          45.0)
+    pool = candidates.pool(found + [extra], candidates.latch.cell_sites, table=candidates.latch_table)
+    assert len(pool.candidates) == candidates.POOL_SIZE
+    assert "h1x80-f3x80-p2-t1-L241324" not in {entry.tag for entry in pool.candidates}
 
 
-BASE_LATCH = {"header": {"w": 0.8, "l": 0.13, "fingers": 1}, "tree": {"w": 0.4, "l": 0.24, "fingers": 1},
-              "footer": {"w": 0.8, "l": 0.18, "fingers": 1}, "boost_n": {"w": 1.6, "l": 0.18, "fingers": 2},
-              "boost_p": {"w": 1.6, "l": 0.13, "fingers": 2}}
+@pytest.mark.parametrize("name, value", [("corner_vc_v", 0.36), ("floor_vc_v", 0.34), ("source_vc_v", 0.39),
+                                         ("corner_vc_v", 0.371)])
+def test_rows_run_at_other_conditions_than_the_limits_fail(monkeypatch, name, value):
+    records = arrangement()
+    records[2][name] = value
+    with pytest.raises(CandidateError, match=f"ran at {name}"):
+        own_limits(monkeypatch, records)
 
 
-def latch_with(**groups):
-    table = {name: dict(size) for name, size in BASE_LATCH.items()}
-    for name, size in groups.items():
-        table[name].update(size)
-    return table
+def test_no_own_footer_rows_stop_the_latch_pool(monkeypatch):
+    records = [record for record in arrangement() if record["arrangement"] == "shared"]
+    with pytest.raises(CandidateError, match="no own-footer sets"):
+        own_limits(monkeypatch, records)
 
 
-@pytest.mark.parametrize("groups", [{}, {"header": {"w": 1.6, "fingers": 2}}, {"footer": {"w": 0.8}},
-                                    {"footer": {"w": 1.6, "fingers": 2}}, {"tree": {"l": 0.30}},
-                                    {"footer": {"l": 0.13}}, {"footer": {"w": 0.6}}])
-def test_the_stand_in_draws_what_is_inside_every_limit(groups):
-    assert candidates.latch_stand_in(latch_with(**groups)) is None
+def test_no_extraction_loss_stops_the_latch_pool():
+    conditions = candidates.operating(CASES / "limits.toml").conditions
+    with pytest.raises(CandidateError, match="no extraction loss"):
+        candidates.latch_limits(arrangement(), [], conditions)
 
 
-@pytest.mark.parametrize("groups, reason", [
-    ({"tree": {"w": 0.8, "fingers": 2}}, "one 0.40 um finger"),
-    ({"tree": {"w": 0.45}}, "one 0.40 um finger"),
-    ({"header": {"w": 2.4, "fingers": 3}}, "one or two fingers"),
-    ({"header": {"w": 0.4}}, "one or two fingers"),
-    ({"footer": {"w": 0.805}}, "at most 0.80 um"),
-    ({"footer": {"w": 2.43, "fingers": 3}}, "at most 0.80 um"),
-    ({"boost_p": {"w": 2.4, "fingers": 3}}, "two fingers of each type"),
-    ({"boost_n": {"w": 2.4, "fingers": 3}}, "two fingers of each type"),
-    ({"tree": {"l": 0.305}}, "above the longest length"),
-    ({"boost_n": {"l": 0.125}}, "below the shortest length"),
+@pytest.mark.parametrize("path, message", [
+    (LATCH_CASES / "absent.csv", "cannot read"),
+    (Path(__file__).parent / "cases" / "lat_arrangement" / "garbled_number.csv", "not a number"),
+    (Path(__file__).parent / "cases" / "lat_arrangement" / "missing_column.csv", "columns differ"),
 ])
-def test_the_stand_in_refuses_a_set_just_past_a_limit(groups, reason):
-    with pytest.raises(GeometryError, match=reason):
-        candidates.latch_stand_in(latch_with(**groups))
+def test_a_missing_or_garbled_arrangement_file_stops_the_latch_study(monkeypatch, capsys, path, message):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    monkeypatch.setattr(candidates, "simulate", None)
+    assert candidates.main(["--stack", "lat", "--arrangement", str(path), "--limits", str(CASES / "limits.toml")]) == 1
+    assert message in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("table", [{name: size for name, size in BASE_LATCH.items() if name != "footer"},
-                                   latch_with(tree={"fingers": "one"}), latch_with(header={"w": None})])
-def test_a_missing_or_garbled_latch_table_is_not_a_refusal(table):
-    with pytest.raises((KeyError, TypeError)):
-        candidates.latch_stand_in(table)
-    with pytest.raises((KeyError, TypeError)):
-        candidates.pool(LATCH_ORDER[:1], candidates.latch_stand_in, table=lambda found: table, counted=False)
-
-
-def test_the_stand_in_stands_in_only_while_the_latch_generator_is_missing(monkeypatch):
-    monkeypatch.setattr(candidates.importlib.util, "find_spec", lambda name: None)
-    assert candidates.latch_sites() == (candidates.latch_stand_in, False)
-
-
-def latch_rows(tag, part="latch", corner=250, floor=250):
-    found = []
-    for vc, top, point in ((0.37, corner, "corner"), (0.35, floor, "floor")):
-        for freq, passed in ((top, "pass"), (top + 50, "fail")):
-            found.append({"stack": "lat", "tag": tag, "mode": "schematic", "corner": "ss", "vc_v": f"{vc:.2f}",
-                          "freq_mhz": f"{freq:g}", "passed": passed, "point": point, "c_phi_ff": "20",
-                          "c_phib_ff": "21", "part": part, "source_vc_v": "0.38"})
-    return found
-
-
-def test_latch_limits_come_from_the_latch_part(monkeypatch):
-    monkeypatch.setattr(rating, "extraction_loss", lambda rows, conditions: (150.0, 100.0))
-    rows = latch_rows("h1x80-f3x80-p2-t1-L241818") + latch_rows("h2x80-f3x80-p2-t1-L242418", corner=300)
-    rows += latch_rows("h2x80-f3x100-p3-L241818", part="lengths", corner=300, floor=300)
-    found = candidates.latch_limits(rows, candidates.operating(CASES / "limits.toml").conditions)
-    assert {(item.point.set.tag, item.rated_mhz, item.corner_mhz) for item in found} == {
-        ("h1x80-f3x80-p2-t1-L241818", 0, 250), ("h2x80-f3x80-p2-t1-L242418", 100, 300)}
-    assert candidates.ordered(found)[0].point.set.tag == "h2x80-f3x80-p2-t1-L242418"
-    assert candidates.ordered(found[::-1])[0].point.set.tag == "h2x80-f3x80-p2-t1-L242418"
-
-
-def test_no_latch_part_stops_the_latch_pool():
-    rows = latch_rows("h2x80-f3x100-p3-L241818", part="lengths")
-    with pytest.raises(CandidateError, match="no latch part"):
-        candidates.latch_limits(rows, candidates.operating(CASES / "limits.toml").conditions)
-
-
-def latch_plan():
-    found = candidates.pool(LATCH_ORDER, candidates.latch_stand_in, 2, candidates.latch_table, counted=False)
+def latch_plan(monkeypatch, count=2):
+    monkeypatch.setitem(chains.STACKS, "latown", candidates.lat_arrangement.own_stack())
+    found = candidates.pool(own_limits(monkeypatch), candidates.latch.cell_sites, count, candidates.latch_table)
     return found, candidates.plan(found.candidates, candidates.operating(CASES / "limits.toml"), candidates.LATCH,
                                   candidates.latch_table)
 
 
-def test_the_latch_plan_runs_the_latch_bench_and_the_study_stack():
-    _, (evaluations, runs) = latch_plan()
+def test_the_latch_plan_runs_the_latch_bench_and_the_own_footer_chain(monkeypatch):
+    _, (evaluations, runs) = latch_plan(monkeypatch)
     assert evaluations[0].sizes["boost_lat_1"] == latch_table("h2x80-f3x80-p2-t1-L242418")
     assert evaluations[0].sizes["boost_inv_1"] == candidates.circuits.load_sizes()["boost_inv_1"]
-    assert runs[0].run_id == "lat-ff-vc390-f0500-h2x80-f3x80-p2-t1-L242418"
+    assert runs[0].run_id == "latown-ff-vc390-f0500-h2x80-f3x80-p2-t1-L242418"
     assert runs[0].part == "lat_candidates" and runs[0].sizes["footer"]["fingers"] == 3
+    deck = chains.deck(runs[0], candidates.operating(CASES / "limits.toml").conditions.corners["ff"])
+    assert ".include boost_lat_own.sp" in deck and "study_lat_own" in deck
     text = candidates.evaluation_deck(evaluations[1], ["* models"])
     assert text.startswith("* lat_evaluate_current of boost_lat_1 h2x80-f3x80-p2-t1-L242418 at slow_1p08V_125C")
     assert "xdut d d_n en en_n y y_n phi phib vddp vssp vdd 0 boost_lat_1" in text
 
 
 def test_a_bench_that_ibel_benches_lacks_fails(monkeypatch):
-    _, (evaluations, _) = latch_plan()
+    _, (evaluations, _) = latch_plan(monkeypatch)
     monkeypatch.delattr(candidates.benches, "lat_evaluate_current")
     with pytest.raises(CandidateError, match="no lat_evaluate_current"):
         candidates.evaluation_deck(evaluations[0], [])
 
 
-def test_the_latch_results_file_and_report(tmp_path):
-    found, (evaluations, runs) = latch_plan()
+def latch_outcome(monkeypatch, tmp_path, phi=1.5001):
+    found, (evaluations, runs) = latch_plan(monkeypatch)
     operating = candidates.operating(CASES / "limits.toml")
     currents = {(item.tag, item.bench.key): {"phi_ua_per_um": 0.2, "phib_ua_per_um": 0.1} for item in evaluations}
-    currents[("h2x80-f3x80-p2-t1-L242418", "tt")] = {"phi_ua_per_um": 1.5001, "phib_ua_per_um": 0.1}
+    currents[("h2x80-f3x80-p2-t1-L242418", "tt")] = {"phi_ua_per_um": phi, "phib_ua_per_um": 0.1}
     rows = candidates.result_rows(found, operating, currents, {run.tag: figures() for run in runs}, runs)
     path = tmp_path / "lat_candidates.csv"
     candidates.write_results(rows, path, candidates.LATCH.command)
+    return path, operating
+
+
+@pytest.mark.parametrize("phi, chosen", [(1.5001, "h2x80-f3x80-p2-t1-L241818"), (1.4999, "h2x80-f3x80-p2-t1-L242418")])
+def test_the_latch_results_file_and_report(monkeypatch, tmp_path, phi, chosen):
+    path, operating = latch_outcome(monkeypatch, tmp_path, phi)
     assert path.read_text().startswith("# Generated by python3 -m study.candidates --stack lat; do not edit.\n")
-    lines, chosen = candidates.report(candidates.read_results(path), operating, candidates.LATCH)
-    assert chosen == "h1x80-f3x80-p2-t1-L241818"
+    lines, found = candidates.report(candidates.read_results(path), operating, candidates.LATCH)
+    assert found == chosen
     assert lines[0].startswith("latch at V_C source 0.38 V")
     assert lines[1] == "the bounds of the rows on inv_evaluate_current are held on lat_evaluate_current"
-    assert any(line.endswith("sites not counted (stand-in filter)") for line in lines)
-    assert "  2 h2x80-f3x100-p2-t1-L241818: boost_lat_1 (stand-in filter): a footer finger must be at most 0.80 um" \
-        in lines
+    assert lines[2] == "pool, the own-footer sets of the latch arrangement study, in the rating study's order:"
+    assert any(line.startswith("  3 h2x80-f3x80-p2-t1-L242418: allows f_PC 100 MHz") and line.endswith(" sites")
+               for line in lines)
+    assert any(line.startswith("  1 h3x80-f3x80-p2-t1-L241818: boost_lat_1: no arrangement") for line in lines)
+    assert any(line.startswith("  4 h2x80-f3x80-p2-t1-L241818: allows no f_PC on the grid, limits 250 MHz")
+               for line in lines)
 
 
-def test_the_stand_in_option_is_for_the_latch_alone():
+def test_a_latch_candidate_without_its_sites_fails(monkeypatch, tmp_path):
+    path, operating = latch_outcome(monkeypatch, tmp_path)
+    rows = candidates.read_results(path)
+    rows[[row["entry"] for row in rows].index("candidate")]["sites"] = ""
+    with pytest.raises(CandidateError, match="no site count"):
+        candidates.report(rows, operating, candidates.LATCH)
+
+
+def test_the_stand_in_option_is_gone():
     with pytest.raises(SystemExit):
-        candidates.main(["--stand-in", "--report"])
+        candidates.main(["--stack", "lat", "--stand-in", "--report"])

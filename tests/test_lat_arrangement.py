@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from ibel import circuits
+from ibel.layout.shapes import GeometryError
 from study import chains, lat_arrangement, rating
 from study.chains import Figures, Run
 from study.lat_arrangement import ArrangementError, common_mhz, compare, fastest, least_draw, read_records
@@ -103,8 +104,68 @@ def test_the_sets_start_with_the_committed_one_and_stay_within_the_count():
     own = lat_arrangement.own_sets(COMMITTED)
     assert own[0] == lat_arrangement.own_set(COMMITTED)
     assert len(own) == len(set(own)) <= lat_arrangement.MAX_OWN_SETS
-    shared = [found.tag for found in lat_arrangement.shared_sets(own)]
+    shared = [found.tag for found in lat_arrangement.shared_sets(lat_arrangement.length_sets(COMMITTED))]
     assert {"h1x80-f3x80-p2-t1-L241818", "h1x80-f3x80-p2-L241818"} <= set(shared)
+    assert not any(tag.startswith("h2x80") for tag in shared)
+
+
+def test_every_length_set_runs_with_both_headers():
+    own = lat_arrangement.own_sets(COMMITTED)
+    lengths = {found.lengths for found in lat_arrangement.length_sets(COMMITTED)}
+    assert {(found.header, found.lengths) for found in own} == {
+        (header, value) for header in lat_arrangement.HEADERS for value in lengths}
+    assert {"h2x80-f3x80-p2-t1-L241818", "h2x80-f3x80-p2-t1-L242418", "h2x80-f3x80-p2-t1-L181324"} <= {
+        found.tag for found in own}
+
+
+def test_more_sets_than_the_count_fail(monkeypatch):
+    monkeypatch.setattr(lat_arrangement, "HEADERS", ((1, 0.80), (2, 0.80), (3, 0.80)))
+    with pytest.raises(ArrangementError, match="at most 10"):
+        lat_arrangement.own_sets(COMMITTED)
+
+
+def test_the_latch_template_draws_every_own_footer_set():
+    own = lat_arrangement.own_sets(COMMITTED)
+    assert lat_arrangement.drawn(own) == (own, [])
+
+
+def test_a_set_the_template_refuses_is_left_out_with_its_reason():
+    own = lat_arrangement.own_sets(COMMITTED) + [rating.set_of("h3x80-f3x80-p2-t1-L241818")]
+    found, refused = lat_arrangement.drawn(own)
+    assert found == own[:-1]
+    [(item, reason)] = refused
+    assert item.tag == "h3x80-f3x80-p2-t1-L241818" and reason.startswith("boost_lat_1: no arrangement")
+
+
+def test_the_template_sees_one_finger_footers():
+    asked = []
+    lat_arrangement.drawn(lat_arrangement.own_sets(COMMITTED)[:1], lambda table: asked.append(table) or 56)
+    assert asked == [COMMITTED]
+
+
+@pytest.mark.parametrize("sites", [None, 0, True, 5.0])
+def test_a_template_that_gives_no_sites_fails(sites):
+    with pytest.raises(ArrangementError, match="sites"):
+        lat_arrangement.drawn(lat_arrangement.own_sets(COMMITTED)[:1], lambda table: sites)
+
+
+def one_header(table):
+    if table["header"]["fingers"] != 1:
+        raise GeometryError("boost_lat_1: two header fingers")
+    return 56
+
+
+def refuse_all(table):
+    raise GeometryError("boost_lat_1: nothing fits")
+
+
+def test_the_points_leave_out_refused_sets_and_fail_with_none_left():
+    conditions = chains.load_conditions()
+    planned, refused = lat_arrangement.points(conditions, COMMITTED, one_header)
+    assert {point.set.header for point in planned if point.stack == lat_arrangement.OWN} == {(1, 0.80)}
+    assert len(refused) == 5 and all(reason.endswith("two header fingers") for _, reason in refused)
+    with pytest.raises(ArrangementError, match="draws none"):
+        lat_arrangement.points(conditions, COMMITTED, refuse_all)
 
 
 # COMMON FREQUENCY
@@ -131,12 +192,35 @@ def test_the_case_file_reads():
     found = read_records(CASES / "good.csv")
     assert [record["arrangement"] for record in found] == ["own", "shared"]
     assert (found[0]["tt_e_vc_fj"], found[0]["ss_e_vc_fj"]) == (4.5, 2.6)
+    assert (found[0]["clock_load_ff"], found[1]["clock_load_ff"]) == (43.16, 45.97)
+
+
+def limit_rows(tag, corner_passes):
+    found = []
+    for vc, point, passes in ((0.37, "corner", corner_passes), (0.35, "floor", True)):
+        for freq, passed in ((100, passes), (150, False)):
+            found.append({"stack": lat_arrangement.OWN, "tag": tag, "mode": "schematic", "corner": "ss",
+                          "vc_v": f"{vc:.2f}", "point": point, "freq_mhz": f"{freq}",
+                          "passed": "pass" if passed else "fail", "c_phi_ff": "20.00", "c_phib_ff": "18.00",
+                          "run_id": f"{tag}-{vc}-{freq}"})
+    return found
+
+
+def test_a_set_with_no_pass_at_the_corner_has_no_clock_load():
+    conditions = chains.load_conditions()
+    base = lat_arrangement.own_set(COMMITTED)
+    point = rating.Point(lat_arrangement.OWN, conditions.source_vc, base)
+    with pytest.raises(ArrangementError, match="no pass at the corner"):
+        lat_arrangement.record_of(limit_rows(base.tag, False), conditions, point, 100)
+    with pytest.raises(ArrangementError, match="no run at the common frequency"):
+        lat_arrangement.record_of(limit_rows(base.tag, True), conditions, point, 100)
 
 
 @pytest.mark.parametrize("name, message", [
     ("no_generator_line.csv", "generator line"),
     ("missing_column.csv", "columns differ"),
     ("garbled_number.csv", "f_corner_mhz is not a number"),
+    ("garbled_clock_load.csv", "clock_load_ff is not a number"),
     ("short_row.csv", "does not have the file's columns"),
     ("no_shared_rows.csv", "no shared-footer rows"),
     ("set_twice.csv", "appears twice"),
@@ -325,3 +409,36 @@ def test_a_run_made_with_another_bench_is_stale(tmp_path):
         (tmp_path / name).mkdir()
         (tmp_path / name / lat_arrangement.OWN_FILE).write_text(text)
     assert lat_arrangement.stale_runs(rows, tmp_path, bench) == ["other", "absent"]
+
+
+def test_the_library_cell_is_the_generated_cell_at_the_set_sizes():
+    base = lat_arrangement.own_set(COMMITTED)
+    assert lat_arrangement.library_cell(base) == lat_arrangement.LIBRARY_CELL.read_text()
+    wider = lat_arrangement.library_cell(rating.set_of("h2x80-f3x80-p2-t1-L241818"))
+    assert "XMH0 Y PHIB VDDP VDD sg13_lv_pmos w=1.6u l=0.13u ng=2" in wider
+    assert "XMF4 foot4 PHI VSSP VSS sg13_lv_nmos w=0.8u l=0.18u ng=1" in wider
+
+
+def test_the_checks_take_the_two_finger_header_only_where_it_ran():
+    conditions = chains.load_conditions()
+    planned, _ = lat_arrangement.points(conditions, COMMITTED)
+    assert [found.tag for found in lat_arrangement.check_sets(COMMITTED, planned)] == [
+        "h1x80-f3x80-p2-t1-L241818", "h2x80-f3x80-p2-t1-L241818"]
+    planned, _ = lat_arrangement.points(conditions, COMMITTED, one_header)
+    assert [found.tag for found in lat_arrangement.check_sets(COMMITTED, planned)] == ["h1x80-f3x80-p2-t1-L241818"]
+
+
+def common_row(stack, tag, freq):
+    return {"run_id": f"{stack}-tt-vc380-f{freq:04d}-{tag}", "stack": stack, "tag": tag, "part": "common",
+            "corner": "tt", "freq_mhz": f"{freq}"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_footer_check_takes_the_runs_at_the_common_frequency(order):
+    conditions = chains.load_conditions()
+    base = lat_arrangement.own_set(COMMITTED)
+    rows = [common_row(stack, base.tag, freq) for freq in (150, 200) for stack in ("latown", "lat")][::order]
+    pair = lat_arrangement.common_pair(rows, conditions, base, 150)
+    assert {stack: row["freq_mhz"] for stack, row in pair.items()} == {"latown": "150", "lat": "150"}
+    with pytest.raises(ArrangementError, match="no common run latown-tt-vc380-f0250"):
+        lat_arrangement.common_pair(rows, conditions, base, 250)

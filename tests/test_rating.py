@@ -162,7 +162,7 @@ def test_stacks_are_judged_at_their_own_stages_only():
 def test_only_the_inverter_has_extracted_masters():
     found = conditions()
     run = Run("test", "lat", "ss", 0.37, 400, rating.committed_set().sizes(), "base", mode="extracted")
-    with pytest.raises(ChainError, match="only the inverter"):
+    with pytest.raises(ChainError, match="no library masters"):
         chains.deck(run, found.corners["ss"])
 
 
@@ -823,3 +823,311 @@ def test_load_limits_keep_the_two_load_stacks_apart():
     assert rating.load_limits(rows, conditions(), "extracted") == (350, 350, 250)
     assert rating.load_limits(rows, conditions(), "extracted", "invlatsw") == (300, 250, 250)
     assert rating.load_limits(rows[::-1], conditions(), "extracted", "invlatsw") == (300, 250, 250)
+
+
+# EXTRACTED LATCH
+LATCH_CASES = os.path.join(os.path.dirname(__file__), "cases", "lat_extracted")
+LATCH_NETLISTS = os.path.join(LATCH_CASES, "extracted")
+LATCH_TAG = "h1x80-f3x80-p2-t1-L241818"
+
+
+def latch_run(mode="extracted", freq=100, netlists=LATCH_NETLISTS, corner="ss", vc=0.37):
+    found = conditions()
+    point = Point(rating.LATCH_STACK, 0.38, rating.set_of(LATCH_TAG), mode, netlists)
+    run, *_ = rating.rating_run(found, point, "corner", freq, "latch_ext")
+    if corner != "ss":
+        run = Run(run.part, run.stack, corner, vc, freq, run.sizes, run.tag, run.swing_pct, run.skew_ps, mode, netlists)
+    return run
+
+
+def test_the_latch_chain_takes_both_latch_masters_between_the_inverters_by_phase():
+    run = latch_run()
+    assert run.run_id == f"latlib-ss-vc370-f0100-{LATCH_TAG}-ext" and run.netlists == LATCH_NETLISTS
+    text = chains.deck(run, conditions().corners["ss"])
+    cells = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("X")}
+    assert (cells["XS1"], cells["XS3"]) == ("boost_lat_1_r", "boost_lat_1")
+    assert (cells["XS0"], cells["XS2"], cells["XS4"]) == ("boost_inv_1",) * 3
+    assert cells["XSS1"] == "boost_inv_1_r" and cells["XLy10"] == "boost_inv_1"
+    assert ".include cells.sp" in text and "study_" not in text
+    assert latch_run("masters").run_id.endswith(f"{LATCH_TAG}-sch")
+
+
+def test_the_latch_chain_keeps_the_latch_logic_model():
+    main, side = chains.streams(chains.STACKS[rating.LATCH_STACK])
+    assert (main, side) == chains.streams(chains.STACKS["lat"])
+    assert chains.expected(chains.STACKS[rating.LATCH_STACK], main, side) == \
+        chains.expected(chains.STACKS["lat"], main, side)
+
+
+def test_the_latch_chain_on_study_cells_fails():
+    run = latch_run("schematic", netlists="")
+    with pytest.raises(ChainError, match="library masters only"):
+        chains.deck(run, conditions().corners["ss"])
+
+
+def test_master_netlists_are_read_with_their_ports():
+    text = chains.master_cells(LATCH_NETLISTS, chains.master_names(chains.STACKS[rating.LATCH_STACK]))
+    assert sorted(line.split()[1] for line in text.splitlines() if line.startswith(".subckt")) == \
+        sorted(rating.LATCH_MASTERS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: None, "no netlist"),
+    (lambda text: text.replace(".subckt boost_lat_1 D D_N EN EN_N", ".subckt boost_lat_1 D_N D EN EN_N"), "ports"),
+    (lambda text: text.replace(".subckt boost_lat_1 ", ".subckt boost_lat_2 "), "exactly one subcircuit"),
+    (lambda text: text.replace(".ends", "* end"), "no .ends"),
+])
+def test_a_missing_or_garbled_master_netlist_fails(tmp_path, change, message):
+    for name in rating.LATCH_MASTERS:
+        shutil.copyfile(os.path.join(LATCH_NETLISTS, f"{name}.spice"), tmp_path / f"{name}.spice")
+    path = tmp_path / "boost_lat_1.spice"
+    found = change(path.read_text())
+    if found is None:
+        path.unlink()
+    else:
+        path.write_text(found)
+    with pytest.raises(ChainError, match=message):
+        chains.master_cells(tmp_path, rating.LATCH_MASTERS)
+
+
+def test_the_latch_sizes_map_to_their_set_and_back():
+    table = {"header": {"w": 0.80, "l": 0.13, "fingers": 1}, "tree": {"w": 0.40, "l": 0.24, "fingers": 1},
+             "footer": {"w": 0.80, "l": 0.18, "fingers": 1}, "boost_n": {"w": 1.60, "l": 0.18, "fingers": 2},
+             "boost_p": {"w": 1.60, "l": 0.13, "fingers": 2}}
+    found = rating.latch_set(table)
+    assert found.tag == LATCH_TAG and rating.latch_table(found) == table
+    table["footer"] = {"w": 1.60, "l": 0.18, "fingers": 2}
+    with pytest.raises(StudyError):
+        rating.latch_set(table)
+
+
+def test_the_extraction_config_moves_the_layout_and_the_schematics():
+    text = rating.extract_config(rating.CONFIG.read_text(), "/scratch/gds", "/scratch/schematic")
+    assert 'layout = "/scratch/gds/{cell}.gds"' in text.splitlines()
+    assert 'schematic = "/scratch/schematic/{cell}.spice"' in text.splitlines()
+    assert "build/gds" not in text
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("\nschematic = ", "\n# schematic = "),
+                                    lambda text: text.replace("\nlayout = ", "\nlayout = \"a\"\nlayout = ")])
+def test_a_config_without_exactly_one_layout_and_schematic_line_fails(change):
+    with pytest.raises(StudyError, match="not exactly one"):
+        rating.extract_config(change(rating.CONFIG.read_text()), "/g", "/s")
+
+
+# EXTRACTION LOSS OF THE LATCH
+def latch_row(mode, freq, passed="pass", vc=0.37, corner="ss", point="corner", **figures):
+    suffix = {"extracted": "ext", "masters": "sch"}[mode]
+    return dict.fromkeys(rating.COLUMNS, "") | {
+        "run_id": f"latlib-{corner}-vc{round(vc * 1000)}-f{freq:04d}-{LATCH_TAG}-{suffix}", "part": "latch_ext",
+        "stack": rating.LATCH_STACK, "mode": mode, "tag": LATCH_TAG, "source_vc_v": "0.38", "point": point,
+        "corner": corner, "vc_v": f"{vc:.2f}", "freq_mhz": f"{freq}", "passed": passed, "c_phi_ff": "20.0",
+        "c_phib_ff": "18.0", "e_clock_fj": "3.0", "e_vc_fj": "15.0"} | figures
+
+
+def bracket(mode, top, vc):
+    """Rows whose highest pass is top, or which fail at the bottom of the grid where top is 0."""
+    if not top:
+        return [latch_row(mode, 100, "fail", vc)]
+    return [latch_row(mode, top, "pass", vc), latch_row(mode, top + 50, "fail", vc)]
+
+
+def arrangement(corner=250, floor=200, tag=LATCH_TAG, arrangement_name="own", vcs=(0.38, 0.37, 0.35)):
+    return {"arrangement": arrangement_name, "tag": tag, "source_vc_v": vcs[0], "corner_vc_v": vcs[1],
+            "floor_vc_v": vcs[2], "f_corner_mhz": float(corner), "f_floor_mhz": float(floor)}
+
+
+def loss_rows(extracted=(100, 100), masters=(150, 150)):
+    rows = []
+    for mode, limits in (("extracted", extracted), ("masters", masters)):
+        for top, vc in zip(limits, (0.37, 0.35)):
+            rows += bracket(mode, top, vc)
+    return rows
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_latch_loss_is_the_own_footer_limit_less_the_extracted_one(reverse):
+    rows = loss_rows((150, 100), (200, 150))
+    found = rating.latch_extraction_loss(rows[::-1] if reverse else rows, conditions(), LATCH_TAG, [arrangement()])
+    assert (found.schematic, found.masters, found.extracted) == ((250, 200), (200, 150), (150, 100))
+    assert found.loss == ((100, False), (100, False)) and found.chain_loss == ((50, False), (50, False))
+    assert found.rated_mhz == 100
+
+
+def test_an_extracted_chain_just_short_of_the_floor_rates_nothing():
+    found = rating.latch_extraction_loss(loss_rows((150, 0)), conditions(), LATCH_TAG, [arrangement()])
+    assert found.rated_mhz == 0 and found.loss[1] == (100, True)
+
+
+def test_an_extracted_chain_that_fails_the_grid_bottom_gives_a_lower_bound():
+    found = rating.latch_extraction_loss(loss_rows((0, 0), (0, 150)), conditions(), LATCH_TAG, [arrangement()])
+    assert found.loss == ((150, True), (100, True))
+    assert found.chain_loss == ((None, True), (50, True))
+    assert rating.bound_text(found.loss[0]) == "more than 150 MHz" and rating.bound_text(found.chain_loss[0]) == \
+        "unknown"
+
+
+def test_latch_loss_without_extracted_rows_fails():
+    rows = [row for row in loss_rows() if row["mode"] != "extracted" or row["vc_v"] != "0.35"]
+    with pytest.raises(StudyError):
+        rating.latch_extraction_loss(rows, conditions(), LATCH_TAG, [arrangement()])
+
+
+@pytest.mark.parametrize("records, message", [
+    ([], "0 own-footer rows"),
+    ([arrangement(), arrangement(300)], "2 own-footer rows"),
+    ([arrangement(arrangement_name="shared")], "0 own-footer rows"),
+    ([arrangement(vcs=(0.42, 0.41, 0.39))], "rated"),
+])
+def test_latch_loss_without_one_own_footer_row_at_the_limits_fails(records, message):
+    with pytest.raises(StudyError, match=message):
+        rating.latch_extraction_loss(loss_rows(), conditions(), LATCH_TAG, records)
+
+
+@pytest.mark.parametrize("name", ["garbled_number.csv", "missing_column.csv", "no_generator_line.csv"])
+def test_a_garbled_arrangement_file_fails(name):
+    with pytest.raises(StudyError):
+        rating.read_arrangement(os.path.join(os.path.dirname(__file__), "cases", "lat_arrangement", name))
+
+
+def test_a_missing_arrangement_file_fails(tmp_path):
+    with pytest.raises(StudyError, match="cannot read"):
+        rating.read_arrangement(tmp_path / "none.csv")
+
+
+def test_latch_tt_runs_cover_each_fpc_the_inverter_allows_on_both_chains(monkeypatch):
+    monkeypatch.setattr(rating, "committed_rating", lambda rows, found: 150.0)
+    found = conditions()
+    points = rating.latch_ext_points(found, rating.set_of(LATCH_TAG), "/ext", "/sch")
+    requests = rating.latch_ext_requests([], found, points)
+    assert [(run.freq_mhz, run.mode, run.corner, run.vc, run.netlists) for run, *_ in requests] == [
+        (100, "extracted", "tt", 0.38, "/ext"), (100, "masters", "tt", 0.38, "/sch"),
+        (150, "extracted", "tt", 0.38, "/ext"), (150, "masters", "tt", 0.38, "/sch")]
+
+
+# CLOCK WIRING OF THE EXTRACTED LATCH
+WIRING = """* test
+.subckt boost_lat_1 D D_N EN EN_N Y Y_N PHI PHIB VDDP VSSP VDD VSS
+X0 Y EN load0 VSS sg13_lv_nmos w=0.4u l=0.24u
+C0 PHI VSS 1e-15
+C1 PHIB PHI 2e-15
+C2 Y PHI 0.5e-15
+C3 PHIB VDD 3e-15
+.ends
+"""
+
+
+def test_clock_wiring_counts_the_other_clock_twice():
+    assert rating.clock_capacitance(WIRING, "PHI") == pytest.approx(1.0 + 4.0 + 0.5)
+    assert rating.clock_capacitance(WIRING, "PHIB") == pytest.approx(4.0 + 3.0)
+
+
+@pytest.mark.parametrize("change, message", [("C3 PHIB VDD 3e-15", "C3 PHIB VDD three"),
+                                             ("C3 PHIB VDD 3e-15", "C3 PHIB VDD"),
+                                             ("C3 PHIB VDD 3e-15", "C3 PHIB VDD -3e-15")])
+def test_a_garbled_capacitor_fails(change, message):
+    with pytest.raises(StudyError):
+        rating.clock_capacitance(WIRING.replace(change, message), "PHIB")
+
+
+def test_a_netlist_without_clock_wiring_fails():
+    with pytest.raises(StudyError, match="no capacitor on PHIB"):
+        rating.clock_capacitance("C0 Y VSS 1e-15\n", "PHIB")
+
+
+def test_the_hand_wiring_is_the_mean_over_masters_at_the_limits_swing():
+    found = rating.coupling_hand({"a": WIRING, "b": WIRING.replace("C0 PHI VSS 1e-15", "C0 PHI VSS 3e-15")},
+                                 conditions())
+    assert found["PHI"] == pytest.approx(0.9 * 6.5) and found["PHIB"] == pytest.approx(0.9 * 7.0)
+
+
+@pytest.mark.parametrize("simulated, problems", [(10.0, 0), (10.0 * 1.39, 0), (10.0 * 1.41, 1), (10.0 / 1.39, 0),
+                                                 (10.0 / 1.41, 1), (-1.0, 1)])
+def test_the_wiring_check_refuses_past_its_factor_either_way(simulated, problems):
+    hand = {"PHI": 10.0, "PHIB": 10.0}
+    masters = {"c_phi_ff": "20.0", "c_phib_ff": "20.0"}
+    extracted = {"c_phi_ff": f"{20.0 + simulated}", "c_phib_ff": "30.0"}
+    assert len(rating.coupling_problems(hand, extracted, masters)) == problems
+
+
+# BLOCK ENERGY WITH THE EXTRACTED LATCH
+def latch_loss(extracted=(150, 100)):
+    return rating.LatchLoss(LATCH_TAG, (250, 200), (150, 150), extracted)
+
+
+def energy_rows(latch_passed="pass"):
+    return [committed_row(100, "schematic", "10.0", "10.0"), committed_row(100, "extracted", "16.0", "14.0"),
+            latch_row("extracted", 100, latch_passed, vc=0.38, corner="tt", point="tt", c_phi_ff="40.0",
+                      c_phib_ff="36.0", e_clock_fj="5.5", e_vc_fj="15.0"),
+            latch_row("masters", 100, "pass", vc=0.38, corner="tt", point="tt")]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_committed_energy_takes_the_extracted_latch_unscaled(committed, reverse):
+    rows = energy_rows()
+    found = rating.committed_energy(rows[::-1] if reverse else rows, conditions(), (0.0, 0.0), latch_loss())
+    block = found[0].block
+    assert block.cells["lat"]["run_id"] == f"latlib-tt-vc380-f0100-{LATCH_TAG}-ext"
+    assert (float(block.cells["lat"]["c_phi_ff"]), float(block.cells["lat"]["e_clock_fj"])) == (40.0, 5.5)
+    assert float(block.cells["and2"]["c_phi_ff"]) == pytest.approx(15.0)
+    assert found[0].latch_rated
+    tank = math.pi / 2 * (40.0 + 36.0) / 2 * VDD ** 2 / 4
+    assert block.cell_fj["lat"] == pytest.approx(5.5 + 15.0 + tank)
+
+
+@pytest.mark.parametrize("rows, loss", [(energy_rows("fail"), latch_loss()), (energy_rows(), latch_loss((0, 0))),
+                                        (energy_rows(), latch_loss((100, 100)))])
+def test_a_latch_that_fails_at_fpc_is_marked_unrated(committed, rows, loss):
+    found = rating.committed_energy(rows, conditions(), (0.0, 0.0), loss)
+    assert found[0].block is not None and not found[0].latch_rated
+
+
+def test_committed_energy_without_the_latch_tt_run_fails(committed):
+    rows = [row for row in energy_rows() if row["mode"] != "extracted" or row["stack"] != rating.LATCH_STACK]
+    with pytest.raises(StudyError, match="no extracted tt run of the latch"):
+        rating.committed_energy(rows, conditions(), (0.0, 0.0), latch_loss())
+
+
+def test_committed_energy_with_a_garbled_latch_load_fails(committed):
+    rows = energy_rows()
+    rows[2]["c_phib_ff"] = "lots"
+    with pytest.raises(energy.RankError):
+        rating.committed_energy(rows, conditions(), (0.0, 0.0), latch_loss())
+
+
+def test_two_latch_tt_runs_at_one_fpc_fail(committed):
+    rows = energy_rows() + [dict(energy_rows()[2], run_id="again")]
+    with pytest.raises(StudyError, match="two tt runs"):
+        rating.committed_energy(rows, conditions(), (0.0, 0.0), latch_loss())
+
+
+# EXTRACTED LATCH ON NGSPICE
+def loaded_bits(run, tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is needed for this test"
+    return chains.simulate(run, conditions(), tmp_path)
+
+
+def without_clock_output_wiring(tmp_path):
+    """The case netlists with the capacitors between a clock and Y, Y_N, Q or Q_N of the latch removed."""
+    tmp_path.mkdir(parents=True)
+    for name in rating.LATCH_MASTERS:
+        lines = open(os.path.join(LATCH_NETLISTS, f"{name}.spice")).read().splitlines()
+        if name.startswith("boost_lat"):
+            lines = [line for line in lines if not (line.startswith("C") and set(line.split()[1:3]) & {"PHI", "PHIB"}
+                                                    and set(line.split()[1:3]) & {"Y", "Y_N", "q", "q_n"})]
+        (tmp_path / f"{name}.spice").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+@pytest.mark.xfail(strict=True, reason="the drawn latch never loads: its mux outputs couple unequally to the clocks "
+                   "(PHI to Y 4.95 fF in boost_lat_1_r, PHIB to Y 3.94 fF in boost_lat_1), and each master holds its "
+                   "first value at every frequency tried")
+def test_the_extracted_latch_loads_and_holds_at_the_bottom_of_the_grid(tmp_path):
+    assert loaded_bits(latch_run(), tmp_path).passed
+
+
+def test_the_extracted_latch_without_its_clock_to_output_wiring_loads_and_holds(tmp_path):
+    netlists = without_clock_output_wiring(tmp_path / "netlists")
+    found = loaded_bits(latch_run(netlists=str(netlists)), tmp_path / "runs")
+    assert found.passed and found.logic_errors == 0
