@@ -53,8 +53,10 @@ INV_DEVICES = (
 
 # BOOST LATCH
 # Y = EN ? D : Y at the boost edge, held for any number of cycles. A mux
-# stage on PHI has in each tree a load branch (EN over the data rail) and a
-# hold branch (EN_N over the stored rail), each branch over a clocked footer
+# stage on PHI has in each tree a load branch (EN and the data rail in series,
+# D_N on top on the left and EN on top on the right, where the layout's
+# routes reach them) and a hold branch (EN_N over the stored rail), each
+# branch over a clocked footer
 # of its own. The stored value comes from a feedback buffer on PHIB: an
 # inverter on the swapped clocks whose outputs are taken crossed, so that Q
 # carries Y one half-cycle later and is boosted while the mux evaluates. The
@@ -68,8 +70,8 @@ LAT_DEVICES = (
     # mux stage on PHI
     Device("MH0", PMOS, "Y", "PHIB", "VDDP", "VDD", "header"),
     Device("MH1", PMOS, "Y_N", "PHIB", "VDDP", "VDD", "header"),
-    Device("MT0", NMOS, "Y", "EN", "load0", "VSS", "tree"),
-    Device("MT1", NMOS, "load0", "D_N", "foot0", "VSS", "tree"),
+    Device("MT0", NMOS, "Y", "D_N", "load0", "VSS", "tree"),
+    Device("MT1", NMOS, "load0", "EN", "foot0", "VSS", "tree"),
     Device("MT2", NMOS, "Y", "EN_N", "hold0", "VSS", "tree"),
     Device("MT3", NMOS, "hold0", "Q_N", "foot4", "VSS", "tree"),
     Device("MT4", NMOS, "Y_N", "EN", "load1", "VSS", "tree"),

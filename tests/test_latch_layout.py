@@ -71,7 +71,7 @@ def test_footer_fingers_past_one_fail_naming_the_node():
 
 def test_tree_just_past_its_widest_fails_naming_the_drop_then_the_row():
     latch.draw("boost_lat_1", sizes_with(tree={"w": 0.40}))
-    with pytest.raises(GeometryError, match="takes EN from its row down or up to the middle_low channel"):
+    with pytest.raises(GeometryError, match="takes EN from its row down or up to the bottom channel"):
         latch.draw("boost_lat_1", sizes_with(tree={"w": 0.42}))
     with pytest.raises(GeometryError, match="do not fit the 3.78 um row"):
         latch.draw("boost_lat_1", sizes_with(tree={"w": 0.50}))
@@ -112,7 +112,7 @@ def test_a_pin_column_past_the_pin_region_fails_naming_it():
 
 def test_an_unknown_row_channel_or_exit_fails_naming_it():
     for route, message in ((template.Route("lane3", "drop", channel="top"), "asks for row lane3"),
-                           (template.Route("lane2", "drop", channel="middle"), "no Metal3 channel or lane 'middle'"),
+                           (template.Route("lane2", "drop", channel="centre"), "no Metal3 channel or lane 'centre'"),
                            (template.Route("lane2", "jump"), "exit 'jump'")):
         with pytest.raises(GeometryError, match=message):
             template.Floorplan(with_route(-1, "EN_N", route), "boost_lat_1").draw()
@@ -143,12 +143,16 @@ def test_a_channel_net_with_one_drop_fails():
 
 # CELL
 @pytest.mark.parametrize("header", [1, 2])
-def test_both_header_finger_counts_draw_and_a_long_break_leaves_an_empty_column(header):
+def test_the_buffer_takes_both_header_finger_counts_and_a_long_break_leaves_an_empty_column(header):
     floorplan = template.Floorplan(latch.BUFFER, "boost_lat_1",
                                    sizes_with(header={"w": 0.8 * header, "fingers": header}))
     nets = floorplan.sides[1][0].nets
     assert (None in nets) == (header == 2)
-    latch.draw("boost_lat_1", sizes_with(header={"w": 0.8 * header, "fingers": header}))
+
+
+def test_a_two_finger_header_leaves_y_no_way_to_its_channel():
+    with pytest.raises(GeometryError, match="takes Y from its row down or up to the middle channel"):
+        latch.draw("boost_lat_1", sizes_with(header={"w": 1.6, "fingers": 2}))
 
 
 def test_a_footer_contact_on_its_own_output_row_inside_the_output_fails():

@@ -2,13 +2,14 @@
 .subckt study_lat_own D D_N EN EN_N Y Y_N PHI PHIB VDDP VSSP VDD VSS
 
 * MUX STAGE
-* Load branch EN over the data rail, hold branch EN_N over the stored rail.
+* Load branch D_N over EN on the left and EN over D on the right, hold branch
+* EN_N over the stored rail.
 * Every footer is one finger of the set's footer finger width, which the
 * study's parameters give as the total width over ng_footer fingers.
 XMH0 Y PHIB VDDP VDD sg13_lv_pmos w={w_header} l={l_header} ng={ng_header}
 XMH1 Y_N PHIB VDDP VDD sg13_lv_pmos w={w_header} l={l_header} ng={ng_header}
-XMT0 Y EN load0 VSS sg13_lv_nmos w={w_tree} l={l_tree} ng={ng_tree}
-XMT1 load0 D_N foot0 VSS sg13_lv_nmos w={w_tree} l={l_tree} ng={ng_tree}
+XMT0 Y D_N load0 VSS sg13_lv_nmos w={w_tree} l={l_tree} ng={ng_tree}
+XMT1 load0 EN foot0 VSS sg13_lv_nmos w={w_tree} l={l_tree} ng={ng_tree}
 XMT2 Y EN_N hold0 VSS sg13_lv_nmos w={w_tree} l={l_tree} ng={ng_tree}
 XMT3 hold0 Q_N foot4 VSS sg13_lv_nmos w={w_tree} l={l_tree} ng={ng_tree}
 XMT4 Y_N EN load1 VSS sg13_lv_nmos w={w_tree} l={l_tree} ng={ng_tree}

@@ -2,6 +2,7 @@
 
     mux, each side from the centre outwards
     NMOS  PHI |MBN| out |MBN| PHI  out |EN| load |data| foot |MF| VSSP |MF| foot |stored| hold |EN_N| out
+          (the left side takes D_N on top of its load branch and EN below it)
     PMOS  PHIB |MBP| out |MBP| PHIB  out |MH| VDDP
 
     buffer, each side from the centre outwards
@@ -35,30 +36,39 @@ GROUPS = ("header", "tree", "footer", "boost_n", "boost_p")
 
 # MUX ON PHI
 # The load branch lies under the header and the hold branch beyond the
-# footers, where its gates reach the lanes. EN and EN_N cross the centre on
-# the middle channels, one beside each clock track, so that they load their
-# drivers alike. Q_N comes from the far end of the buffer on the low
-# channel, and Q arrives from the buffer next door along lane 1.
+# footers, where its gates reach the lanes. Y crosses the cell half way
+# between the clock tracks, so that a boost edge pushes it as little as Y_N,
+# which stays on Metal1. EN crosses the centre on the bottom Metal2 lane
+# between the two EN gates and leaves for its pin along the left input row,
+# which is why the left load branch takes D_N on top. EN_N crosses on the low
+# channel, Q_N comes from the far end of the buffer on the top one, and Q
+# arrives from the buffer next door along lane 1.
 def mux_side(number, output, other, data, stored):
     first = 4 * number
     load, hold = f"load{number}", f"hold{number}"
     load_foot, hold_foot = f"foot{number}", f"foot{number + 4}"
-    stored_route = Route("lane1", "drop", channel="low") if number == 0 else Route("lane1", "out")
-    extra = ("EN", 1, "middle_low") if number == 0 else ("EN_N", 1, "middle_high")
+    top_gate, bottom_gate = (data, "EN") if number == 0 else ("EN", data)
+    if number == 0:
+        routes = {"EN": Route("input", "pin"), data: Route("input", "drop", channel="middle"),
+                  stored: Route("lane1", "drop", channel="top")}
+        extra = (data, 1, "middle")
+    else:
+        routes = {"EN": Route("input", "drop", channel="bottom"), data: Route("input", "pin"),
+                  stored: Route("lane1", "out")}
+        extra = ("EN_N", 1, "low")
+    routes["EN_N"] = Route("lane2", "drop", channel="low")
     return Side(
         output=output, foot=None,
         nmos=(Part(f"MBN{number}", "boost_n", ("PHI", output), other),
-              Part(f"MT{first}", "tree", (output, load), "EN"),
-              Part(f"MT{first + 1}", "tree", (load, load_foot), data),
+              Part(f"MT{first}", "tree", (output, load), top_gate),
+              Part(f"MT{first + 1}", "tree", (load, load_foot), bottom_gate),
               Part(f"MF{number}", "footer", (load_foot, "VSSP"), "PHI"),
               Part(f"MF{number + 4}", "footer", ("VSSP", hold_foot), "PHI"),
               Part(f"MT{first + 3}", "tree", (hold_foot, hold), stored),
               Part(f"MT{first + 2}", "tree", (hold, output), "EN_N")),
         pmos=(Part(f"MBP{number}", "boost_p", ("PHIB", output), other),
               Part(f"MH{number}", "header", (output, "VDDP"), "PHIB")),
-        routes={"EN": Route("input", "drop", channel="middle_low"), data: Route("input", "pin"),
-                stored: stored_route, "EN_N": Route("lane2", "drop", channel="middle_high")},
-        clock_row="row_b" if number == 0 else "row_c", extra_pins=(extra,), columns=2,
+        routes=routes, clock_row="row_b" if number == 0 else "row_c", extra_pins=(extra,), columns=2,
     )
 
 
@@ -103,13 +113,19 @@ def draw(cell, sizes=None):
     mux.draw(drawing)
     buffer.draw(drawing)
 
-    # Y up from its row past the PMOS to the top channel, and from the buffer's right connector
-    mux.drop(drawing, "Y", mux.centre - 13 * mux.pitch // 2, mux.row_c, "top", reach=2 * mux.pitch)
-    x, row = buffer.route_ends[1, "Y"]
-    buffer.drop(drawing, "Y", x, row, "top", reach=0)
+    # EN down from its left gate to the bottom lane, which the right gate reaches too
+    x, row = mux.gate_contacts[-1, "EN"]
+    mux.drop(drawing, "EN", x, row, "bottom")
 
-    # Q_N down from row B beside the buffer's right tree to the low channel
-    buffer.drop(drawing, "Q_N", buffer.centre + 3 * buffer.pitch, buffer.row_b, "low", reach=2 * buffer.pitch)
+    # Y along row C past the right side's PMOS, to the middle channel, and up from the buffer's right connector
+    start = mux.centre + 4 * mux.pitch
+    drawing.add("m1", mux.centre, mux.row_c - WIRE_HALF, start, mux.row_c + WIRE_HALF, "Y")
+    mux.drop(drawing, "Y", start, mux.row_c, "middle", reach=mux.pitch)
+    x, row = buffer.route_ends[1, "Y"]
+    buffer.drop(drawing, "Y", x, row, "middle", reach=0)
+
+    # Q_N up from row B beyond the buffer's right PMOS to the top channel
+    buffer.drop(drawing, "Q_N", buffer.centre + 3 * buffer.pitch, buffer.row_b, "top", reach=2 * buffer.pitch)
 
     # Y_N along row B into the buffer's left connector, down to its input row
     x, row = buffer.route_ends[-1, "Y_N"]

@@ -58,9 +58,13 @@ ROW_TOP = 240  # above PMOS_TOP
 # row C, where no PMOS lies over them, and leave the side along them.
 LANES = {"lane1": 2300, "lane2": 2680}
 # Metal3 channels between the rails and the clock tracks, for nets that cross
-# a stage's centre: one below track 1, two between the tracks and one above
-# track 2.
-CHANNELS = {"low": 730, "middle_low": 1680, "middle_high": 2090, "top": 3050}
+# a stage's centre: one below track 1, two between the tracks or one half way
+# between them, and one above track 2. A wire half way between the tracks
+# couples to both clocks alike, so that an output routed there takes no
+# differential from a boost edge. The bottom lane is Metal2 under the VSSP
+# rail, below every riser of a stage's centre, and it sees no clock at all.
+CHANNELS = {"low": 730, "middle_low": 1680, "middle": 1890, "middle_high": 2090, "top": 3050, "bottom": 205}
+BOTTOM = "bottom"
 CHANNEL_HALF = 100
 PIN_BOTTOM = 400  # a pin column of a side with routes runs down to here
 M2_MIN_LENGTH = 720  # a Metal2 stub of one wire width meets the area rule
@@ -258,6 +262,7 @@ class Floorplan:
         self.phib_track = tracks[self.pc]
         self.channel_points = {}  # (net, channel): Metal2 drop positions
         self.route_ends = {}  # (side, net): (x, y) where a route leaves for the cell to join
+        self.gate_contacts = {}  # (side, net): (x, y) of each routed input's gate contact
         self.groups = group_sizes(cell, gate.family, sizes)
         self.devices = {side: self.side_devices(side) for side in (-1, 1)}
 
@@ -841,6 +846,7 @@ class Floorplan:
         for net in description.inputs:
             route = description.routes[net]
             x, row = tree_contact[side, net], self.input_row(side, net)
+            self.gate_contacts[side, net] = (x, row)
             if route.exit == "drop":
                 # a riser to a lane may have to clear a second header finger
                 reach = 2 * self.pitch if route.channel in LANES else self.pitch
@@ -888,6 +894,8 @@ class Floorplan:
     @staticmethod
     def spans(y_via1, y_channel):
         """Metal2 spans from a via to a channel, long enough for the area rule, grown away from the channel first."""
+        if y_channel == CHANNELS[BOTTOM]:
+            return [(EDGE_M2_GAP, max(y_via1 + VIA_M2_END, EDGE_M2_GAP + M2_MIN_LENGTH))]
         low, high = sorted((y_via1, y_channel))
         low, high = low - VIA_M2_END, high + VIA_M2_END
         short = M2_MIN_LENGTH - (high - low)
@@ -904,7 +912,8 @@ class Floorplan:
         if channel in LANES:
             self.via1(drawing, x, y_channel, net)
             return
-        self.via2(drawing, x, y_channel, net)
+        if channel != BOTTOM:
+            self.via2(drawing, x, y_channel, net)
         self.channel_points.setdefault((net, channel), []).append(x)
 
     def drop(self, drawing, net, x, row, channel, reach=None):
@@ -925,7 +934,8 @@ class Floorplan:
                         grow = -(-short // (2 * GRID)) * GRID
                         pad = (pad[0] - grow, pad[1], pad[2] + grow, pad[3])
                     landing = (column - VIA_M1_HALF[0], y - VIA_M1_HALF[1], column + VIA_M1_HALF[0], y + VIA_M1_HALF[1])
-                    cuts = [(column, via, "via1"), (column, y, "via1" if channel in LANES else "via2")]
+                    cuts = [(column, via, "via1")] + ([] if channel == BOTTOM else
+                                                      [(column, y, "via1" if channel in LANES else "via2")])
                     if self.clear(drawing, "m1", pad, M1_SPACE, net) and self.clear(
                             drawing, "m2", (column - VIA_M2_HALF, low, column + VIA_M2_HALF, high), M2_SPACE, net) \
                             and (channel not in LANES or self.clear(drawing, "m1", landing, M1_SPACE, net)) \
@@ -961,11 +971,15 @@ def channel_wires(drawing, floorplans):
     for (net, channel), xs in sorted(points.items()):
         if len(xs) < 2:
             raise GeometryError(f"{drawing.name}: {net} reaches the {channel} channel at one point only")
-        span = (min(xs) - VIA_M2_END, max(xs) + VIA_M2_END)
+        span = (min(xs) - VIA_M2_HALF, max(xs) + VIA_M2_HALF) if channel == BOTTOM else \
+            (min(xs) - VIA_M2_END, max(xs) + VIA_M2_END)
         for other, other_span in taken.get(channel, []):
             if span[0] < other_span[1] + M2_SPACE and other_span[0] < span[1] + M2_SPACE:
                 raise GeometryError(f"{drawing.name}: {net} and {other} both need the {channel} channel")
         taken.setdefault(channel, []).append((net, span))
+        if channel == BOTTOM:
+            drawing.add("m2", span[0], EDGE_M2_GAP, span[1], EDGE_M2_GAP + 2 * VIA_M2_HALF, net)
+            continue
         y = CHANNELS[channel]
         drawing.add("m3", span[0], y - CHANNEL_HALF, span[1], y + CHANNEL_HALF, net)
 
