@@ -77,7 +77,7 @@ A side with more inputs gives each tree input a route instead (``Route`` in the 
 - the row of its gate contact: the input row, or one of two lanes above row C (2.30 and 2.68 um), which only gates with no PMOS above them can reach;
 - how it leaves the contact: to a pin column in the pin region (``pin``), on Metal2 up or down to a Metal3 channel or a lane (``drop``), along its row to a column in the pin region that the cell joins further (``connector``), or not at all, where the cell draws the rest (``out``).
 
-Pin columns of such a side run down from the input row to 0.40 um, so that rows B and C and the lanes pass over the pin region to the next stage. A pin that only a channel reaches (``extra_pins``) is the same low column with a Metal2 stub up to its channel. There are four Metal3 channels, each 0.20 um wide and 0.21 um or more from the rails and clock tracks: 0.73 um (low), 1.68 and 2.09 um (middle) and 3.05 um (top). A drop takes the nearest column within a pitch where its Metal2, its Via1 and Via2 and its Metal1 pad keep their spacing to everything drawn before it, and stops with a message naming the net and the channel when there is none. A side with routes keeps a pitch of at least 0.63 um, because its drops sit between gates.
+Pin columns of such a side run down from the input row to 0.40 um, so that rows B and C and the lanes pass over the pin region to the next stage. A pin that only a channel reaches (``extra_pins``) is the same low column with a Metal2 stub up to its channel. The Metal3 channels are each 0.20 um wide and 0.21 um or more from the rails and clock tracks: 0.73 um (low), 1.68 and 2.09 um (middle_low and middle_high) or 1.89 um alone (middle, half way between the clock tracks, where a wire couples to both clocks alike), and 3.05 um (top). A Metal2 lane (bottom) runs under the VSSP rail, 0.105 to 0.305 um, and can cross a stage's centre below every riser there. A drop takes the nearest column within a pitch where its Metal2, its Via1 and Via2 and its Metal1 pad keep their spacing to everything drawn before it, and stops with a message naming the net and the channel when there is none. A side with routes keeps a pitch of at least 0.63 um, because its drops sit between gates.
 
 A cell may hold several stages side by side (``Floorplan(gate, cell, origin=...)`` draws one stage into a shared drawing), and a stage's ``clocks`` name the clock of its boost NMOS sources and footers and that of its boost PMOS and headers. A stage on PHIB takes its Via2 cuts to the other track from a stage on PHI in the same master. A foot given as None is a single diffusion column and gets no wire. ``clock_row`` puts a side's footer contacts and their clock wire on row B, where its own output's row C would cross them.
 
@@ -226,15 +226,16 @@ Latch
 
 boost_lat_1 is two stages on the template: the mux on PHI (34 sites) and its feedback buffer on PHIB (22 sites) to its right, 26.88 um in all (56 sites) at the sizes of cells/sizes.toml. Each mux tree holds a load branch and a hold branch, each over a one-finger footer of its own, so that every node below an output is one diffusion column and needs no wire. The load branch lies under the header and the hold branch beyond the footers, where no PMOS lies over its gates and they can reach the lanes::
 
-    mux, left side from the centre outwards (the right side mirrors it with Y_N, D and Q)
-    NMOS  PHI |MBN0| Y |MBN0| PHI   Y |EN| load0 |D_N| foot0 |MF0| VSSP |MF4| foot4 |Q_N| hold0 |EN_N| Y
-    PMOS  PHIB |MBP0| Y |MBP0| PHIB   Y |MH0| VDDP
+    mux, right side from the centre outwards (the left side mirrors it with Y, D_N and Q_N,
+    and takes D_N on top of its load branch and EN below it)
+    NMOS  PHI |MBN1| Y_N |MBN1| PHI   Y_N |EN| load1 |D| foot1 |MF1| VSSP |MF5| foot5 |Q| hold1 |EN_N| Y_N
+    PMOS  PHIB |MBP1| Y_N |MBP1| PHIB   Y_N |MH1| VDDP
 
     buffer, left side (the right side mirrors it with Q_N and Y)
     NMOS  PHIB |MBN2| Q |MBN2| PHIB   Q |Y_N| foot2 |MF2| VSSP
     PMOS  PHI |MBP2| Q |MBP2| PHI   Q |MH2| VDDP
 
-With a header of two fingers, the buffer's right side moves its tree and footer two gate positions out (a break of two positions, ``breaks = 2``), so that the footer's contact on row C clears the second header gate, and the cell grows by two sites. Footer contacts on a side's own output row must lie beyond every column of that output, which the generator checks.
+Footer contacts on a side's own output row must lie beyond every column of that output, which the generator checks. The buffer may take a header of two fingers (a break of two gate positions, ``breaks = 2``, moves its right tree and footer clear of the second header gate), but the mux's Y then finds no column to the middle channel past the right side's PMOS, and the generator refuses such a set with a message.
 
 The study's latch stack shares one three-finger footer between the branches of a tree, and its feet then fall on several columns with no free Metal3 to join them (design review row 54).
 
@@ -245,22 +246,26 @@ The study's latch stack shares one three-finger footer between the branches of a
      - from
      - to
      - route
-   * - D, D_N
-     - pin column (low, in the mux's pin region)
-     - outermost tree gate
+   * - D
+     - pin column (low, in the mux's right pin region)
+     - the right load branch's lower gate
      - input row
+   * - D_N
+     - pin column in the mux's left pin region
+     - the left load branch's upper gate
+     - Metal2 up to the balanced middle channel (1.89 um) over the left side only
    * - EN
      - pin column in the mux's left pin region
-     - both sides' EN gates (input row)
-     - middle channel at 1.68 um, beside track 1
+     - both load branches' EN gates (input row)
+     - input row on the left, then the bottom Metal2 lane under the VSSP rail across the centre
    * - EN_N
      - pin column in the mux's right pin region
      - both sides' EN_N gates (lane 2)
-     - middle channel at 2.09 um, beside track 2
+     - low channel
    * - Y
-     - row C of the mux, left side
+     - row C of the mux, extended right past the right side's PMOS
      - the buffer's right tree gate
-     - top channel
+     - middle channel at 1.89 um, half way between the clock tracks
    * - Y_N
      - row B of the mux, right side
      - the buffer's left tree gate
@@ -272,13 +277,13 @@ The study's latch stack shares one three-finger footer between the branches of a
    * - Q_N
      - row B of the buffer, right side
      - the mux's left hold gate (lane 1)
-     - low channel
+     - top channel
 
-EN and EN_N each lie beside one clock track, so that they load their drivers alike. Y and Q_N cross the whole cell, and the outer channels keep them away from the clock tracks, but they still carry more wire than Y_N and Q, which reach the buffer next door on Metal1. On the extracted cell (``signoff extract``, typical capacitance) Y has 12.1 fF and Y_N 5.8 fF, of which 5.9 fF and 2.2 fF are to the clocks, and Q_N has 9.4 fF against Q's 4.5 fF (design review row 55). EN has 5.8 fF and EN_N 7.0 fF, D and D_N 1.5 fF each.
+Y and Q_N cross the whole cell and Y_N and Q reach the buffer next door on Metal1, so the pairs cannot carry the same wire. What the boost needs is that a boost edge, on which PHI and PHIB move in opposite directions, pushes Y no harder than Y_N, and that holds when each output couples to the two clocks about equally. Y therefore crosses the cell half way between the clock tracks. In the first layout Y ran on the top channel beside track 2, and the extracted latch never loaded at any frequency on the study's chain (design review row 55). On the extracted cell (``signoff extract``, typical capacitance) Y now has 9.6 fF, 3.2 fF of it to PHI and 2.4 fF to PHIB, and Y_N 6.4 fF with 1.6 and 0.6 fF, so a full-swing boost edge moves the difference of the two by about 70 mV where it moved about 390 mV before. Q_N has 9.3 fF (0.5 fF to PHI, 3.8 fF to PHIB) against Q's 4.5 fF (0.9 and 1.3 fF), an imbalance that the buffer stood in the first layout. EN has 3.1 fF and EN_N 6.3 fF (2.0 fF of it to PHI), D 1.6 fF and D_N 2.3 fF, so the inputs do not load their drivers alike.
 
-The four channels take the four Metal3 routing tracks that stay free over kit cells and inverters (0.84, 1.68, 2.10 and 2.94 um), so no signal crosses a latch on Metal3. The routed test block (six rows, with both latch masters) routes with no violation, and its Metal3 report shows no free track along the rows that hold a latch.
+The four Metal3 wires (0.73, 1.89 and 3.05 um) and the Metal2 lane take the Metal3 routing tracks that stay free over kit cells and inverters (0.84, 1.68, 2.10 and 2.94 um), so no signal crosses a latch on Metal3. The routed test block (six rows, with both latch masters) routes with no violation.
 
-The latch's own tests (tests/test_latch_layout.py) check that the two stages hold every device of the schematic once with its nets and size group, draw every group at each length from 0.13 to 0.30 um, refuse a length just past each limit, a second tree or footer finger (a node on several columns) and a tree too wide for its drops and rows, each with a message, and give identical Magic Tcl from two runs. They also refuse an input with no route, a pin column past the pin region, an unknown row, channel or exit, a drop with no room, two nets in one channel and a channel net with one drop.
+The latch's own tests (tests/test_latch_layout.py) check that the two stages hold every device of the schematic once with its nets and size group, draw every group at each length from 0.13 to 0.30 um, refuse a length just past each limit, a second tree or footer finger (a node on several columns) and a tree too wide for its drops and rows, each with a message, and give identical Magic Tcl from two runs. They also refuse an input with no route, a pin column past the pin region, an unknown row, channel or exit, a drop with no room, two nets in one channel, a channel net with one drop, a footer contact inside its own output's row and a two-finger header.
 
 V_C tap
 -------

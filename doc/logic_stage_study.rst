@@ -3,7 +3,7 @@ Logic-stage study of the Boost inverter
 
 boost_inv_1 has two clocked PMOS headers (gate PHIB) that pull Y and Y_N towards VDDP, two NMOS tree devices on A and A_N, and a cross-coupled boost pair with its NMOS sources on PHI and its PMOS sources on PHIB. Each tree pulls towards VSSP through its own clocked footer (gate PHI), MF0 under MT0 on foot0 and MF1 under MT1 on foot1 (the split footer). The committed sizes are 2/2/3/2/2 fingers (header, tree, footer, boost_n, boost_p) of 0.80, 0.40, 0.80, 0.80 and 0.80 um per finger, with the tree and footer at l = 0.24 um, the boost NMOS at 0.18 um and the PMOS at 0.13 um (tag h2x80-f3x80-p2-L242418), which the layout template draws in 30 sites. They were chosen at the specification's V_C of 0.38 V (Choice at the specification's V_C, below). The earlier committed set had every length at 0.13 um (h2x80-f3x80-p2-L131313, 25 sites). AND2 and the latch's mux are to be built on the same template of headers, trees, footers and boost pair, with trees two devices high.
 
-The rating needs extracted cells at the slow corner to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor, with phib 20 ps late and the clocks at the tank's smallest swing. Under these conditions no stack meets the specification's 0.5 GHz, and the latch's mux is the slowest at every V_C. On schematics it passes at most 400 MHz at the slow corner, at a V_C source of 0.50 V. With the committed inverter's measured extraction loss taken off, the highest f_PC that all three stacks allow is 200 MHz, at V_C = 0.50 V, where the block is estimated at 0.875 pJ per bit with Q = 4 and 0.701 pJ with Q = 10 on schematics. The study recommended that V_C and f_PC with the sizes of the energy table, and gave beside it the row of least energy, 100 MHz at the specification's 0.38 V, which is 17 percent cheaper (Recommendation, below). The specification keeps 0.38 V and 0.5 GHz, so the inverter was chosen at 0.38 V instead. It rates 250 MHz under these conditions, extracted, against 150 MHz for the earlier 0.13 um cell, and extraction costs it 150 MHz at the corner's V_C and 100 MHz at the floor, as it did the earlier cell. With it drawn and extracted the block's estimate at 0.38 V and 100 MHz is 1.163 pJ per bit with Q = 4 and 0.864 pJ with Q = 10, against the kit-cell block's 0.39 pJ, the specification's core_energy figure (Energy at the specification's V_C, below).
+The rating needs extracted cells at the slow corner to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor, with phib 20 ps late and the clocks at the tank's smallest swing. Under these conditions no stack meets the specification's 0.5 GHz, and the latch's mux is the slowest at every V_C. On schematics it passes at most 400 MHz at the slow corner, at a V_C source of 0.50 V. With the committed inverter's measured extraction loss taken off, the highest f_PC that all three stacks allow is 200 MHz, at V_C = 0.50 V, where the block is estimated at 0.875 pJ per bit with Q = 4 and 0.701 pJ with Q = 10 on schematics. The study recommended that V_C and f_PC with the sizes of the energy table, and gave beside it the row of least energy, 100 MHz at the specification's 0.38 V, which is 17 percent cheaper (Recommendation, below). The specification keeps 0.38 V and 0.5 GHz, so the inverter was chosen at 0.38 V instead. It rates 250 MHz under these conditions, extracted, against 150 MHz for the earlier 0.13 um cell, and extraction costs it 150 MHz at the corner's V_C and 100 MHz at the floor, as it did the earlier cell. With it and the latch drawn and extracted the block's estimate at 0.38 V and 100 MHz is 1.116 pJ per bit with Q = 4 and 0.820 pJ with Q = 10, against the kit-cell block's 0.39 pJ, the specification's core_energy figure (Energy at the specification's V_C, below).
 
 Rating at the benches' conditions
 ---------------------------------
@@ -443,7 +443,7 @@ Energy at the specification's V_C
 
 Extraction adds half again to the clock load and 25 to 29 percent to the net clock energy, and leaves the V_C draw as it is. The draw per cycle falls as f_PC rises, at about 1.7 uW, because the headers fight the tree for the whole evaluate window, and the two 0.80 um headers of this set draw nearly four times what the 0.40 um header of the energy table's 100 MHz inverter draws (17.1 against 4.6 fJ per cycle).
 
-The block estimate at 0.38 V takes this inverter extracted. AND2 is not drawn, so it takes the least-energy schematic point of the energy table (h1x40-f3x100-p2-L241818) with its clock load and net clock energy scaled by the inverter's load ratio and its V_C draw as measured. The latch takes the figures of the drawn boost_lat_1 from its extracted chain at tt (Extracted latch, below), unscaled. That chain does not load at any f_PC, so no row below is rated. The figures are still those of a latch that evaluates and boosts every cycle, and on the masters' schematics the same chain passes at tt with the same V_C draw within 3.2 percent.
+The block estimate at 0.38 V takes this inverter extracted. AND2 is not drawn, so it takes the least-energy schematic point of the energy table (h1x40-f3x100-p2-L241818) with its clock load and net clock energy scaled by the inverter's load ratio and its V_C draw as measured. The latch takes the figures of the drawn boost_lat_1 from its extracted chain at tt (Extracted latch, below), unscaled. That chain passes at tt up to 200 MHz, but the drawn latch allows no f_PC on the grid at the slow corner, so no row below is rated.
 
 .. list-table:: Block energy per bit at 0.38 V with the committed inverter and the latch extracted, AND2 scaled (``--report``, rows of parts committed and latch_ext)
    :header-rows: 1
@@ -454,22 +454,22 @@ The block estimate at 0.38 V takes this inverter extracted. AND2 is not drawn, s
      - block, Q = 10
      - C_ph
    * - 100 MHz
-     - 40.76 and 37.04 fF, 5.55 fJ, 15.17 fJ (latlib-tt-vc380-f0100-h1x80-f3x80-p2-t1-L241818-ext)
-     - 1.118 pJ
-     - 0.818 pJ
-     - 0.883 pF
+     - 39.37 and 36.65 fF, 6.06 fJ, 15.00 fJ (latlib-tt-vc380-f0100-h1x80-f3x80-p2-t1-L241818-ext)
+     - 1.116 pJ
+     - 0.820 pJ
+     - 0.873 pF
    * - 150 MHz
-     - 40.46 and 36.69 fF, 6.40 fJ, 10.49 fJ
-     - 0.989 pJ
-     - 0.692 pJ
-     - 0.876 pF
+     - 39.20 and 36.46 fF, 7.28 fJ, 10.34 fJ
+     - 0.993 pJ
+     - 0.698 pJ
+     - 0.868 pF
    * - 200 MHz
-     - 40.41 and 36.49 fF, 7.38 fJ, 8.09 fJ
-     - 0.939 pJ
-     - 0.639 pJ
-     - 0.886 pF
+     - 39.09 and 36.36 fF, 8.37 fJ, 7.93 fJ
+     - 0.944 pJ
+     - 0.646 pJ
+     - 0.878 pF
 
-At 250 MHz no AND2 point is rated at 0.38 V. Before the latch was drawn only 100 MHz had a latch set rated at 0.38 V, and the block there was estimated at 1.163 pJ per bit with Q = 4 and 0.864 pJ with Q = 10 from the schematic point h1x80-f3x100-p2-L181324 scaled by 1.50. The extracted latch loads the clocks by 1.80 and 1.88 times its schematic figures (22.62 and 19.67 fF, latlib-tt-vc380-f0100-h1x80-f3x80-p2-t1-L241818-sch), more than the inverter's 1.50, but it draws less from V_C than that point (15.17 against 17.39 fJ), so the block at 100 MHz comes out 4 percent lower. As a hand check at Q = 4 and 100 MHz, the extracted inverter costs 3.16 + 17.13 + (pi/2) x 20.33 fF x (1.2 V)^2 / 4 = 31.78 fJ per cycle, the scaled AND2 19.94 fJ as before, and the extracted latch 5.55 + 15.17 + (pi/2) x 38.90 fF x (1.2 V)^2 / 4 = 42.72 fJ, and 16 x 31.78 + 7 x 19.94 + 11 x 42.72 fJ is 1.118 pJ. That is nearly three times the kit-cell block's 0.39 pJ at Q = 4 and twice at Q = 10, so with these cells the block does not break even at the specification's V_C. The V_C draw alone is 0.47 pJ of the 1.12 pJ.
+At 250 MHz no AND2 point is rated at 0.38 V. Before the latch was drawn only 100 MHz had a latch set rated at 0.38 V, and the block there was estimated at 1.163 pJ per bit with Q = 4 and 0.864 pJ with Q = 10 from the schematic point h1x80-f3x100-p2-L181324 scaled by 1.50. The extracted latch loads the clocks by 1.74 and 1.87 times its schematic figures (22.68 and 19.65 fF, latlib-tt-vc380-f0100-h1x80-f3x80-p2-t1-L241818-sch), more than the inverter's 1.50, but it draws less from V_C than that point (15.00 against 17.39 fJ), so the block at 100 MHz comes out 4 percent lower. As a hand check at Q = 4 and 100 MHz, the extracted inverter costs 3.16 + 17.13 + (pi/2) x 20.33 fF x (1.2 V)^2 / 4 = 31.78 fJ per cycle, the scaled AND2 19.94 fJ as before, and the extracted latch 6.06 + 15.00 + (pi/2) x 38.01 fF x (1.2 V)^2 / 4 = 42.55 fJ, and 16 x 31.78 + 7 x 19.94 + 11 x 42.55 fJ is 1.116 pJ. That is nearly three times the kit-cell block's 0.39 pJ at Q = 4 and twice at Q = 10, so with these cells the block does not break even at the specification's V_C. The V_C draw alone is 0.47 pJ of the 1.12 pJ.
 
 Drawn latch sets at the specification's V_C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1368,7 +1368,7 @@ Runs and commands
 Extracted latch
 ---------------
 
-boost_lat_1 and boost_lat_1_r are drawn by the layout generator at the sizes of [boost_lat_1] in cells/sizes.toml, which are the set h1x80-f3x80-p2-t1-L241818 with one 0.80 um finger in every footer (Latch arrangement, Bench and sets). We rated both masters extracted on the study's latch chain under the limits' conditions, beside the same chain on their schematics. Neither extracted master loads. Each holds the value it takes at the start of the run for every judged cycle, at every frequency tried from 50 to 400 MHz, so the drawn latch allows no f_PC.
+boost_lat_1 and boost_lat_1_r are drawn by the layout generator at the sizes of [boost_lat_1] in cells/sizes.toml, which are the set h1x80-f3x80-p2-t1-L241818 with one 0.80 um finger in every footer (Latch arrangement, Bench and sets). We rated both masters extracted on the study's latch chain under the limits' conditions, beside the same chain on their schematics. The extracted latch loads and holds at 100 MHz at the slow corner at both V_C and fails at 150 MHz, so it allows no f_PC on the grid. The first layout did not load at all, for a reason that the layout then removed (Why the first layout did not load, below).
 
 Chain
 ~~~~~
@@ -1388,7 +1388,7 @@ Chain
      - the four masters' schematics at the same sizes (ibel.schematic), which signoff extract holds each layout to
      - -sch
 
-The masters' chain differs from the arrangement study's own-footer chain only in the inverters around the latch. There every cell takes the latch's set, so the inverters have one 0.40 um tree finger and one 0.80 um header, where the committed inverter has two of each. Every condition comes from the limits, and each limit is bisected on the 50 MHz grid as in the sweep. The 22 runs are rows of part latch_ext in study/rating.csv, run on commit c75d77b with the layout generator of the working tree at that commit, and their decks are in build/rating_latext/RUN_ID/.
+The masters' chain differs from the arrangement study's own-footer chain only in the inverters around the latch. There every cell takes the latch's set, so the inverters have one 0.40 um tree finger and one 0.80 um header, where the committed inverter has two of each. Every condition comes from the limits, and each limit is bisected on the 50 MHz grid as in the sweep. The 22 runs are rows of part latch_ext in study/rating.csv, run on the layout of commit 5dc5ff6, and their decks are in build/rating_latext/RUN_ID/. The rows of the first layout were taken out of the file when the layout changed.
 
 Limits and loss
 ~~~~~~~~~~~~~~~
@@ -1405,29 +1405,29 @@ Limits and loss
      - 200 MHz
      - 200 MHz
    * - masters' schematics between the committed inverter's masters (latlib, -sch)
-     - 150 MHz, margin 4.7 percent, 200 MHz fails with 28 wrong bits
-     - 150 MHz, margin 4.5 percent, 200 MHz fails with 28 wrong bits
+     - 150 MHz, 200 MHz fails with 3 wrong bits
+     - 150 MHz, 200 MHz fails with 24 wrong bits
      - 100 MHz
    * - extracted masters (latlib, -ext)
-     - 100 MHz fails with 28 wrong bits
-     - 100 MHz fails with 28 wrong bits
-     - none
+     - 100 MHz (94.8 percent), 150 MHz fails with 24 wrong bits
+     - 100 MHz (94.8 percent), 150 MHz fails with 24 wrong bits
+     - none on the grid
 
-The measured extraction loss of the latch is therefore more than 150 MHz at the corner's V_C and more than 100 MHz at the floor, against the own-footer limits of the arrangement study. The study's estimate was the committed inverter's 150 and 100 MHz. Taken in its place as a bound, it allows at most 100 MHz to the fastest drawn set of the rating (h2x80-f3x80-p2-t1-L242418) and nothing to the others, and the drawn latch itself, which fails down to 50 MHz, allows none. Within the latlib chain alone the loss is more than 50 MHz at both V_C.
+The measured extraction loss of the latch is 50 MHz at both V_C within the latlib chain, against the study's estimate of 150 and 100 MHz, which was the committed inverter's. Against the own-footer limits of the arrangement study it is 150 MHz at the corner's V_C and 100 MHz at the floor, because the committed inverters around the latch cost it 100 and 50 MHz on schematics already. The masters' chain with the inverters' schematics at the latch's set in place of the committed ones passed 250 MHz at 0.37 V with a margin of 2.0 percent and stored two wrong bits at 300 MHz, as the own-footer runs do (a diagnostic run of the first layout's cells in build/rating_latext/diag/, not a row of the CSV). Driving and loading the latch with the committed inverter, whose tree gates are twice as wide, is what costs it those 100 and 50 MHz, and its failure above the limit is then a latch that does not load rather than a level failure. At tt the extracted chain passes 200 MHz and fails 250 MHz (latlib-tt-vc380-f0250-h1x80-f3x80-p2-t1-L241818-ext), where the schematic passes 250 MHz.
 
-The rest of the difference comes from the committed inverters around the latch and not from the layout. The masters' chain with the inverters' schematics at the latch's set in place of the committed ones passes 250 MHz at 0.37 V with a margin of 2.0 percent and 20.69 and 18.36 fF, and stores two wrong bits at 300 MHz, exactly as latown-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818 and latown-ss-vc370-f0300-h1x80-f3x80-p2-t1-L241818 do (latlib-ss-vc370-f0250-h1x80-f3x80-p2-t1-L241818-setinv-sch and the run at 300 MHz in build/rating_latext/diag/, not rows of the CSV). Driving and loading the latch with the committed inverter, whose tree gates are twice as wide, costs it 100 MHz at the corner's V_C and 50 MHz at the floor on schematics, against the own-footer limits, and its failure above the limit is then a latch that does not load rather than a level failure.
+The drawn latch's own highest pass, 100 MHz at the slow corner at the corner's V_C and at the floor, is below 1.2 times the grid's lowest f_PC, so the rating allows it no f_PC. It stands on signoff/pending (release:study:f_pc).
 
-Why the extracted latch does not load
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Why the first layout did not load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In latlib-ss-vc370-f0100-h1x80-f3x80-p2-t1-L241818-ext stage 1 holds 0 and stage 3 holds 1 through every judged cycle while EN is asserted in seven of them, and both stages sit at full level (5.1 and 94.9 percent of VDD). The masters were then run alone in both stages, and each again held its first value. The same chain at 50 MHz stores 28 wrong bits as well (latlib-ss-vc370-f0050-h1x80-f3x80-p2-t1-L241818-ext in build/rating_latext/diag/), and an earlier extraction (build/extracted/, written from the working tree between commits 75a7c57 and 568dcbb) stores 20. Copies of the 100 MHz deck with some of the latch's extracted capacitors removed (build/rating_latext/diag/) show which of them stop the load:
+In the first layout Y crossed the cell on the top channel beside clock track 2. Extracted, boost_lat_1_r coupled Y to PHI by 4.95 fF and Y_N by 1.54 fF, and boost_lat_1 coupled Y to PHIB by 3.94 fF and Y_N by 0.64 fF. Each stage of that chain held the value it started with through every judged cycle at 50 to 400 MHz, and copies of the 100 MHz deck with some of the latch's extracted capacitors removed (build/rating_latext/diag/) showed which of them stopped the load:
 
-.. list-table:: The deck of latlib-ss-vc370-f0100-h1x80-f3x80-p2-t1-L241818-ext with the latch's extracted capacitors cut down, both masters alike (counts over both)
+.. list-table:: The deck of the first layout's latlib-ss-vc370-f0100-h1x80-f3x80-p2-t1-L241818-ext with the latch's extracted capacitors cut down, both masters alike (counts over both)
    :header-rows: 1
 
    * - capacitors kept in both latch masters
      - both stages load and hold
-   * - all (the run above)
+   * - all
      - no
    * - none, devices as extracted
      - yes
@@ -1442,50 +1442,20 @@ In latlib-ss-vc370-f0100-h1x80-f3x80-p2-t1-L241818-ext stage 1 holds 0 and stage
    * - only the 8 between a clock and Q or Q_N
      - yes
 
-The coupling of the mux's outputs to the clocks is what stops the load. It is unequal between the two outputs. boost_lat_1_r couples Y to PHI by 4.95 fF and Y_N by 1.54 fF, and boost_lat_1 couples Y to PHIB by 3.94 fF and Y_N by 0.64 fF, so Y appears to run beside one clock track in both masters. With the four capacitors between Y and the clocks removed, boost_lat_1_r loads, and boost_lat_1 still does not. We take the unequal coupling as the likely mechanism, since each clock swings by 1.08 V across a pair whose one-finger trees must turn the boost pair, but no run separated the imbalance from the total. The fix belongs to the layout, and tests/test_rating.py keeps the failing case as an expected failure.
-
-Clock load and V_C draw
-~~~~~~~~~~~~~~~~~~~~~~~
-
-.. list-table:: Per latch cell and cycle at tt and V_C 0.38 V, the mean of both masters. Every extracted run fails, every schematic run passes.
-   :header-rows: 1
-
-   * - f_PC
-     - extracted, PHI and PHIB load, net clock energy, V_C draw
-     - masters' schematics
-     - load ratio
-   * - 100 MHz
-     - 40.76 and 37.04 fF, 5.55 fJ, 15.17 fJ
-     - 22.62 and 19.67 fF, 2.75 fJ, 14.85 fJ
-     - 1.84
-   * - 150 MHz
-     - 40.46 and 36.69 fF, 6.40 fJ, 10.49 fJ
-     - 22.33 and 19.53 fF, 3.11 fJ, 10.33 fJ
-     - 1.84
-   * - 200 MHz
-     - 40.41 and 36.49 fF, 7.38 fJ, 8.09 fJ
-     - 22.24 and 19.45 fF, 3.65 fJ, 8.09 fJ
-     - 1.84
-   * - 250 MHz
-     - 40.19 and 36.29 fF, 8.00 fJ, 6.55 fJ
-     - 22.13 and 19.27 fF, 3.97 fJ, 6.76 fJ
-     - 1.85
-
-Extraction adds 17 to 18 fF to each clock's load of the latch, against 6.5 and 7.1 fF for the inverter, and doubles its net clock energy. It leaves the V_C draw within 3.2 percent. The energy rows at 0.38 V take the extracted figures (Rating at the benches' conditions, Energy at the specification's V_C).
+On a boost edge PHI and PHIB move in opposite directions, so an output that couples to one clock more than to the other takes a step of charge, and Y took about 0.39 V more than Y_N, more than the evaluated difference it had to overturn. Y now crosses the cell half way between the clock tracks (Cell layout, Latch), where it couples to both clocks alike (3.2 and 2.4 fF against Y_N's 1.6 and 0.6 fF), and the latch loads.
 
 Checks
 ~~~~~~
 
-- A hand check of the clock load that extraction adds. Every extracted capacitor on a clock, taken over the clock's swing of 90 percent of VDD, with the capacitor between PHI and PHIB counted twice and the other ends held still, comes to 15.49 fF on PHI and 14.99 fF on PHIB as the mean over the two masters. The extracted chain less the masters' chain at tt and 100 MHz is 18.14 and 17.37 fF (latlib-tt-vc380-f0100-h1x80-f3x80-p2-t1-L241818-ext less the -sch run), ratios of 0.85 and 0.86. ``--part latch_ext`` fails where either ratio is outside a factor of 1.4, which refuses half or double. The rest of the difference is the extracted junctions and the outputs' wiring, which the hand figure leaves out.
+- A hand check of the clock load that extraction adds. Every extracted capacitor on a clock, taken over the clock's swing of 90 percent of VDD, with the capacitor between PHI and PHIB counted twice and the other ends held still, comes to 14.08 fF on PHI and 13.65 fF on PHIB as the mean over the two masters. The extracted chain less the masters' chain at tt and 100 MHz is 16.69 and 17.00 fF (latlib-tt-vc380-f0100-h1x80-f3x80-p2-t1-L241818-ext less the -sch run), ratios of 0.84 and 0.80. ``--part latch_ext`` fails where either ratio is outside a factor of 1.4, which refuses half or double. The rest of the difference is the extracted junctions and the outputs' wiring, which the hand figure leaves out.
 - A second simulation of the chain. The masters' chain with the inverters at the latch's set gives the arrangement study's own-footer run to the last printed digit (Limits and loss, above).
-- tests/test_rating.py holds the chain's cells by stage, the latch's logic model, the refusal of study cells, missing and garbled master netlists (a missing file, swapped ports, a wrong name, no .ends), the mapping of the sizes to their set and a footer of two fingers, the scratch configuration with a missing and a doubled line, the loss with limits just past the floor and both orders of the rows, a chain that fails at the grid's bottom, missing extracted rows, missing, doubled, shared-only and other-V_C arrangement rows, garbled arrangement files, the hand check's weights and its factor just inside and just past either way, and the energy rows in both orders with a failing, missing, garbled and doubled latch run. Two ngspice tests run the case netlists of tests/cases/lat_extracted/ at 100 MHz: the latch loading and holding is a listed expected failure, and without its 16 clock-to-output capacitors it passes.
+- tests/test_rating.py holds the chain's cells by stage, the latch's logic model, the refusal of study cells, missing and garbled master netlists (a missing file, swapped ports, a wrong name, no .ends), the mapping of the sizes to their set and a footer of two fingers, the scratch configuration with a missing and a doubled line, the loss with limits just past the floor and both orders of the rows, a chain that fails at the grid's bottom, missing extracted rows, missing, doubled, shared-only and other-V_C arrangement rows, garbled arrangement files, the hand check's weights and its factor just inside and just past either way, and the energy rows in both orders with a failing, missing, garbled and doubled latch run. The chain's netlist reader is tested on copies of the committed schematics, which have the subcircuits and ports that signoff extract writes; no extracted netlist is committed.
 
 What was not run
 ~~~~~~~~~~~~~~~~
 
 - Any latch set but the committed one into study/rating.csv. ``--latch-set TAG`` draws and rates another set, and ``--latch-netlists DIR`` takes the four extracted masters from a folder in place of drawing them.
 - The fast corner, other data seeds and a scan below the grid's bottom other than the one run at 50 MHz.
-- A layout with the clock-to-output coupling balanced or removed, and so the loss of a latch that loads.
 - The latch extracted with inverters at its own set around it. The extracted inverter masters exist only at the committed sizes.
 
 Runs and commands

@@ -678,7 +678,7 @@ class CommittedEnergy:
     load_ratio: float  # extracted over schematic clock load of the committed inverter
     block: energy.BlockChoice | None  # None where a stack has no point rated at f_PC at the limits' V_C
     latch: dict | None = None  # energy record of the extracted latch where it stands in for the scaled point
-    latch_rated: bool = False  # whether the extracted latch's chain passes at f_PC, at tt and at the slow corner
+    latch_rated: bool = False  # whether the extracted latch passes at tt and its rating reaches f_PC
 
 
 def latch_record(row, source):
@@ -1125,7 +1125,7 @@ def latch_ext_report(rows, conditions, loss):
                          f"{block.total_pj[4]:.3f} pJ at Q=4, {block.total_pj[10]:.3f} pJ at Q=10, C_ph "
                          f"{block.c_ph_pf:.3f} pF; per cell at Q=4 "
                          + ", ".join(f"{stack} {block.cell_fj[stack]:.2f} fJ" for stack in block.cells)
-                         + ("" if energy_row.latch_rated else "; the latch's extracted chain fails here"))
+                         + ("" if energy_row.latch_rated else "; the drawn latch is not rated at this f_PC"))
     return lines
 
 
