@@ -288,7 +288,7 @@ Row 51 was found while the searches of the inverter benches were put under test,
      - Each branch has a one-finger footer of its own (each tree device one finger), so that every node below an output is one diffusion column. The tree inputs leave on routes over two lanes above row C and four Metal3 channels. On the study's chain this arrangement is no faster and draws about as much from V_C (4.56 against 4.45 fJ per cycle at the slow corner, 200 MHz), and it holds 50 MHz less at the floor (200 against 250 MHz at 0.35 V for h1x80-f3x80-p2-t1-L241818), because a conducting branch has 0.80 um of footer instead of 2.40 um. It carries 6 to 15 percent less clock load. It is taken because the shared foot cannot be drawn, and the loss stays on release:study:f_pc.
      - Cell layout, Latch; tests/test_latch_layout.py; Logic-stage study, Latch arrangement (latown-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818 fails, lat-ss-vc350-f0250-h1x80-f3x80-p2-t1-L241818 passes).
    * - 55
-     - In the latch, Y and Q_N cross the whole cell on Metal3 to reach the far side of the buffer and the mux, while Y_N and Q reach the stage next door on Metal1. Extracted, Y carries 12.1 fF against Y_N's 5.8 fF, and 5.9 against 2.2 fF of it to the clocks, well outside the 20 percent that make coupling holds the inverter to. A probe of the extracted latch at the slow corner (V_C 0.37 V, 90 percent swing, ideal inputs) holds and loads at 100 MHz and fails to load a 0 over a stored 1 at 150 and 200 MHz, where the schematic passes 250 MHz. Loading Y_N with 7 fF more changed nothing, so the margin is lost on Y's own load.
+     - In the first latch layout Y crossed the cell on the top channel beside one clock track, while Y_N reached the buffer next door on Metal1. Extracted, Y coupled 3.9 fF more to one clock than to the other and Y_N 1.0 fF, so every boost edge, on which PHI and PHIB move in opposite directions, pushed Y about 0.39 V against Y_N. The extracted latch then never loaded on the study's chain at any frequency from 50 to 400 MHz, and the characteriser's first edge stored the wrong value; cutting the clock-to-Y capacitors made it load.
      - serious
-     - The outer channels keep Y and Q_N away from the clock tracks (a first layout on the middle channels put 6.4 fF of Y on PHI). Every arrangement of the two stages found leaves two of the four crossing nets long. make coupling is not run on the latch, and the imbalance is listed.
-     - Cell layout, Latch. Listed as release:case:latch_balance.
+     - Y now crosses half way between the clock tracks, where it couples to both clocks alike (3.2 and 2.4 fF against Y_N's 1.6 and 0.6 fF), and EN takes a Metal2 lane under the VSSP rail to free the middle. The extracted latch loads and holds at 100 MHz at the slow corner. Q_N against Q (3.8 against 1.3 fF to PHIB) and the inputs (EN 3.1 against EN_N 6.3 fF) stay unequal, and make coupling is not run on the latch.
+     - Cell layout, Latch; Logic-stage study, Extracted latch (latlib-ss-vc370-f0100-h1x80-f3x80-p2-t1-L241818-ext passes). Listed as release:case:latch_balance.
