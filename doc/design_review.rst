@@ -292,3 +292,8 @@ Row 51 was found while the searches of the inverter benches were put under test,
      - serious
      - Y now crosses half way between the clock tracks, where it couples to both clocks alike (3.2 and 2.4 fF against Y_N's 1.6 and 0.6 fF), and EN takes a Metal2 lane under the VSSP rail to free the middle. The extracted latch loads and holds at 100 MHz at the slow corner. Q_N against Q (3.8 against 1.3 fF to PHIB) and the inputs (EN 3.1 against EN_N 6.3 fF) stay unequal, and make coupling is not run on the latch.
      - Cell layout, Latch; Logic-stage study, Extracted latch (latlib-ss-vc370-f0100-h1x80-f3x80-p2-t1-L241818-ext passes). Listed as release:case:latch_balance.
+   * - 56
+     - The latch's state runs around a loop of the mux on PHI and the buffer on PHIB, which has the hold race of every gate pair. On the committed schematic, lane a of lat_hold at 200 MHz typical and 100 MHz slow (where lat_hold holds) keeps a held value with phb up to 347 ps late and 395 ps early at typical (698 and 776 ps at slow), far past skew_ps, but loads only up to 39 ps late at typical (98 ps at slow), 19 ps past skew_ps. A copy with the buffer on the mux's own clocks also loads and holds, so no run shows that the loop needs its opposite phase.
+     - moderate
+     - The hold race of the loop has room. The late load, which lane a's drivers set, is the tight edge, and the same-phase copy's holding is not explained (Q was not probed). Neither the buffer's phase nor the drivers were changed.
+     - Latch benches, Feedback loop; tests/test_lat_loop.py, whose same-phase case is a listed expected failure.

@@ -194,3 +194,95 @@ Open points
 - Both masters have the same schematic, so the two lanes differ only by their place in the clock cycle until extracted netlists replace them.
 - The clock-current bench sees only the net charge of two pairs of opposite types on each clock.
 - inv_swing applies no skew, while the rating's conditions and this bench put phb 20 ps late.
+
+Feedback loop
+-------------
+
+The latch's state goes around a loop of two Boost stages on opposite phases. The mux (PHI) boosts Y, the feedback buffer (PHIB) samples Y while it is boosted and boosts Q while the mux evaluates, and the mux's hold branch reads Q. Each stage's output starts to recover on the edge at which the other stage's window closes, so the loop has a hold race against clock skew like every gate pair. We measure it on the committed schematic (commit 5dc5ff6) with tests/cases/lat_loop.sp, which is lane a of lat_hold at the corner's V_C (boost_lat_1 on pha behind two boost_inv_1_r drivers on phb, loaded by two inverter inputs and 2 fF a rail) on the same schedule up to crest 44. pha stays put and phb is shifted, late or early. Every run also measures phb's shift on the clocks and fails unless it equals the skew asked for within 1 ps.
+
+The driver in tests/test_lat_loop.py reads V_C, phi_swing_min_pct, skew_ps and the corners from the limits. It runs each corner at the frequency where lat_hold holds it on the schematics (200 MHz typical, 100 MHz slow, from the preview above), because at f_PC the latch stores the wrong value in half of its samples. Each direction is bisected 7 times between skew_ps, which must pass, and a quarter of a period (1250 ps typical, 2500 ps slow), so the passing and failing skews of a bracket are 9.6 ps apart (typical) or 19.4 ps (slow). Three criteria are searched:
+
+- held: every held crest keeps the value that Y carried after its load, above 90 % and below 10 % of VDD, sampled at the trough of the latch's own PHI as in lat_hold;
+- loaded: the same, and both loads end on their own value at those levels;
+- value: no held crest has its outputs the wrong way round, at any level.
+
+Results
+~~~~~~~
+
+The margin is the largest passing skew less skew_ps (20 ps at both corners). The figures come from ``python3 -m tests.test_lat_loop`` (runs in build/lat_loop/search, with margins.json beside them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - criterion
+     - typical, 200 MHz, phb late
+     - typical, phb early
+     - slow, 100 MHz, phb late
+     - slow, phb early
+   * - held: passes, fails (ps)
+     - 346.7, 356.3
+     - 394.8, 404.4
+     - 698.1, 717.5
+     - 775.6, 795.0
+   * - held: margin (ps)
+     - 326.7
+     - 374.8
+     - 678.1
+     - 755.6
+   * - loaded: passes, fails (ps)
+     - 39.2, 48.8
+     - 394.8, 404.4
+     - 97.5, 116.9
+     - 775.6, 795.0
+   * - loaded: margin (ps)
+     - 19.2
+     - 374.8
+     - 77.5
+     - 755.6
+   * - value
+     - no wrong bit to 1250
+     - no wrong bit to 1250
+     - no wrong bit to 2500
+     - no wrong bit to 2500
+
+The held value is never lost inside a quarter of a period of skew. What fails first under the held criterion is the high level, which is 89.8 to 90.0 % of VDD at each failing bound with no wrong bit, while the low level stays at 5.0 to 5.2 %. The boosted high output follows PHIB through the boost PMOS, and the sample is taken at the trough of PHI, so once phb is shifted the sample no longer meets the crest of PHIB. The low output follows PHI, which is not shifted. The held margins are therefore set by where the level is judged rather than by the loop.
+
+With phb late the loads go wrong long before the hold does. Past 48.8 ps (typical) and 116.9 ps (slow) the latch no longer follows D and keeps a value that it never loaded, at full level (a 1 at the first failing skew, runs late_loaded_08). Which value it keeps is not a property of the bench. On the schematic before commit 5dc5ff6, which put D_N on top of the left load branch, the same skews left the value of the crest before in both loads at typical and a 0 throughout at slow, while the hold and the bounds were the same. The drivers on phb boost late against the mux's evaluate window, which points to a setup failure of the mux against its D driver rather than a race in the loop, although the driver outputs were not probed. It leaves only 19.2 ps of margin for the lane at the typical corner at 200 MHz.
+
+Check of the figures
+~~~~~~~~~~~~~~~~~~~~
+
+The held bounds are checked by hand. With phb shifted by s, PHIB at the trough of PHI is VDD/2 + 0.45 VDD cos(2 pi f s) at 90 % swing, which falls to 90 % of VDD at 2 pi f s = 0.476 rad, that is at 379 ps at 200 MHz and 757 ps at 100 MHz in either direction. The bisected bounds lie at 351 and 399 ps (typical) and 708 and 785 ps (slow), within 8 % of it, so a factor of 2 or a swapped edge would show.
+
+Each bracket of the held search was run a second time with half the time step (0.0025 of a period, runs late_half_step_* and early_half_step_* beside the search). All eight points give the same verdict, and the high levels agree within 0.01 % of VDD.
+
+Same-phase loop
+~~~~~~~~~~~~~~~
+
+A loop whose buffer is on the same phase as the mux would resolve within the mux's own half-cycle. The test writes a copy of the committed schematic with PHI and PHIB swapped in the buffer's devices only (MH2, MH3, MT8, MT9, MF2, MF3, MBN2, MBN3, MBP2 and MBP3, of which MT8 and MT9 have no clock terminal) and runs it on the same stimulus with phb skew_ps late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical, 200 MHz
+     - slow, 100 MHz
+   * - loads right
+     - yes
+     - yes
+   * - lowest held high level (% of VDD)
+     - 94.8
+     - 94.9
+   * - highest held low level (% of VDD)
+     - 5.2
+     - 5.2
+   * - wrong bits
+     - 0
+     - 0
+
+These come from the runs build/lat_loop/search/typ_1p20V_25C/same_phase and build/lat_loop/search/slow_1p08V_125C/same_phase. Contrary to the expectation, the same-phase latch loads and holds both values for 16 cycles at full level at both corners. With both stages evaluating in the same window, the mux's hold tree and the buffer's tree act as a cross-coupled pair during evaluate, which most likely regenerates the state from the recovered differential. Q was not probed, so that reading is not confirmed. The test that expects the same-phase loop to fail is kept as an expected failure with this finding as its reason.
+
+Tests
+~~~~~
+
+tests/test_lat_loop.py runs ngspice with one thread in build/lat_loop/test. It asserts that the committed loop loads and holds at skew_ps, late and early, at both corners, and that it holds at twice skew_ps in both directions, which puts each held margin above zero. It expects the same-phase copy to fail, as an expected failure (above). The judge fails a held level 0.1 % of VDD past the 90 or 10 % row and passes 0.1 % inside it, picks the lowest high level with unequal values in both orders, counts a lost value as a wrong bit, tells a wrong load from a lost value, and fails a missing, non-numeric, non-finite or repeated measure and a clock shift that is not the one asked for. The bisection is tested at two thresholds in both directions, for its count of runs and for a start that does not pass. The simulations take about 100 s on one core.
