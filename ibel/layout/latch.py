@@ -10,6 +10,7 @@
     PMOS  PHI |MBP| out |MBP| PHI  out |MH| VDDP
 """
 
+from ibel.layout import inverter
 from ibel.layout.rules import ROW_HEIGHT, SITE_WIDTH
 from ibel.layout.shapes import Drawing, Pin
 from ibel.layout.template import (
@@ -21,14 +22,7 @@ PINS = (
     Pin("D_N", "INPUT", "SIGNAL"),
     Pin("EN", "INPUT", "SIGNAL"),
     Pin("EN_N", "INPUT", "SIGNAL"),
-    Pin("Y", "OUTPUT", "SIGNAL"),
-    Pin("Y_N", "OUTPUT", "SIGNAL"),
-    Pin("PHI", "INPUT", "CLOCK"),
-    Pin("PHIB", "INPUT", "CLOCK"),
-    Pin("VDDP", "INOUT", "POWER"),
-    Pin("VSSP", "INOUT", "GROUND"),
-    Pin("VDD", "INOUT", "POWER", "ABUTMENT"),
-    Pin("VSS", "INOUT", "GROUND", "ABUTMENT"),
+    *inverter.PINS[2:],  # outputs, clocks and supplies as the inverter's
 )
 MASTERS = {"boost_lat_1": 1, "boost_lat_1_r": 2}  # the clock track that PHI taps
 GROUPS = ("header", "tree", "footer", "boost_n", "boost_p")
