@@ -151,7 +151,7 @@ With the skew, the failures near the edge come from lane a. At 300 MHz (typical)
 Second simulation and hand check
 --------------------------------
 
-The levels are checked by hand at the passing points. While a latch boosts, its high output follows PHIB through the boost PMOS to the crest of PHIB and its low output follows PHI to its trough. At 90 percent swing these are 95 and 5 percent of VDD. The bench gives 94.9 and 5.1 percent at 150 MHz (typical) and 100 MHz (slow), so a wrong sense, a sample taken at the crest (outputs near VDDP and VSSP, about 66 and 34 percent) or a factor of 2 would show.
+The levels are compared with a hand calculation at the passing points. While a latch boosts, its high output follows PHIB through the boost PMOS to the crest of PHIB and its low output follows PHI to its trough. At 90 percent swing these are 95 and 5 percent of VDD. The bench gives 94.9 and 5.1 percent at 150 MHz (typical) and 100 MHz (slow), so a wrong sense, a sample taken at the crest (outputs near VDDP and VSSP, about 66 and 34 percent) or a factor of 2 would show.
 
 The clock currents were simulated a second time on the schematic at both corners (build/lat_bench_scratch/second). That run drives the clocks from B-sources on the analytic cosine and integrates the charge of each source over cycles 4 to 19, with a step of a 400th of a period and reltol 1e-4, on a copy of the latch in which the mux's boost NMOS, the buffer's boost PMOS and the clocked gates each have a source of their own on PHI, and the same for PHIB.
 
@@ -252,7 +252,7 @@ With phb late the loads go wrong long before the hold does. Past 48.8 ps (typica
 Check of the figures
 ~~~~~~~~~~~~~~~~~~~~
 
-The held bounds are checked by hand. With phb shifted by s, PHIB at the trough of PHI is VDD/2 + 0.45 VDD cos(2 pi f s) at 90 % swing, which falls to 90 % of VDD at 2 pi f s = 0.476 rad, that is at 379 ps at 200 MHz and 757 ps at 100 MHz in either direction. The bisected bounds lie at 351 and 399 ps (typical) and 708 and 785 ps (slow), within 8 % of it, so a factor of 2 or a swapped edge would show.
+The held bounds are compared with a hand calculation. With phb shifted by s, PHIB at the trough of PHI is VDD/2 + 0.45 VDD cos(2 pi f s) at 90 % swing, which falls to 90 % of VDD at 2 pi f s = 0.476 rad, that is at 379 ps at 200 MHz and 757 ps at 100 MHz in either direction. The bisected bounds lie at 351 and 399 ps (typical) and 708 and 785 ps (slow), within 8 % of it, so a factor of 2 or a swapped edge would show.
 
 Each bracket of the held search was run a second time with half the time step (0.0025 of a period, runs late_half_step_* and early_half_step_* beside the search). All eight points give the same verdict, and the high levels agree within 0.01 % of VDD.
 

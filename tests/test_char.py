@@ -726,7 +726,7 @@ def test_a_missing_simulator_fails(tmp_path, monkeypatch):
         verilog.simulate_latch(LATCH_CASES / "ignores_enable.v", "boost_lat_1", tmp_path)
 
 
-@pytest.mark.xfail(strict=False, reason="the latch's Liberty and Verilog are committed only once its extracted netlist exists")
+@pytest.mark.xfail(strict=False, reason="the latch's Liberty and Verilog are not committed yet; signoff/pending lists boost:logic:boost_lat_1*")
 @pytest.mark.parametrize("cell", characterise.LATCHES)
 def test_committed_latch_views_agree(tmp_path, cell):
     library = liberty.parse((ROOT / "lib" / "ibel_boost_typ_1p20V_25C.lib").read_text())
