@@ -62,7 +62,8 @@ LANES = {"lane1": 2300, "lane2": 2680}
 # between them, and one above track 2. A wire half way between the tracks
 # couples to both clocks alike, so that an output routed there takes no
 # differential from a boost edge. The bottom lane is Metal2 under the VSSP
-# rail, below every riser of a stage's centre, and it sees no clock at all.
+# rail, below every riser of a stage's centre, where the rail shields it from the
+# clock tracks.
 CHANNELS = {"low": 730, "middle_low": 1680, "middle": 1890, "middle_high": 2090, "top": 3050, "bottom": 205}
 BOTTOM = "bottom"
 CHANNEL_HALF = 100
