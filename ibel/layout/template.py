@@ -60,7 +60,7 @@ LANES = {"lane1": 2300, "lane2": 2680}
 # Metal3 channels between the rails and the clock tracks, for nets that cross
 # a stage's centre: one below track 1, two between the tracks or one half way
 # between them, and one above track 2. A wire half way between the tracks
-# couples to both clocks alike, so that an output routed there takes no
+# couples to both clocks alike, so that an output routed there takes little
 # differential from a boost edge. The bottom lane is Metal2 under the VSSP
 # rail, below every riser of a stage's centre, where the rail shields it from the
 # clock tracks.
