@@ -142,3 +142,5 @@ The inverter was then drawn at its chosen lengths (30 sites), the unit tests gai
      - 730.5 (12.2 min)
 
 The unit tests now take 65 s, of which about 25 s are the searches' ngspice runs, and the bench cross-check 48 s against 11 s before, the difference being its ten edge runs at each corner. The longer gates did not slow the characterisation. The clean-clone ``bash .ci/run`` at commit 32a5223, held to the same cores, took 702 s in all, and at commit 9aae455, with the two-input template and the budget note, 816 s. Two runs sharing the cores were not measured.
+
+The latch adds its layout, extraction, abutment, routing in a block of six rows and its two benches to every run, but not its characterisation, which stays out of CI (Timing views of the Boost masters). The clean-clone ``bash .ci/run`` at commit 17cd108, held to cores 0 and 1 with an empty HOME, took about 19 minutes in all, with 103 s of unit tests, and was not split by step. The latch's characterisation at three corners would add about 40 minutes on two cores at today's search.
