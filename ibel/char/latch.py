@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ibel.char import measure, ngspice
-from ibel.char.characterise import (HOLD_OFFSETS, PUSH_OUT, QUICK, SETUP_OFFSETS, STEP, CharacterisationError, energy,
+from ibel.char.characterise import (GRID, PUSH_OUT, QUICK, SETUP_OFFSETS, STEP, CharacterisationError, energy,
                                     supplies, table_axes)
 from ibel.char.measure import MeasureError
 from ibel.char.waveform import mirrored, span_per_slew, waveform
@@ -29,6 +29,10 @@ HELD_CYCLES = 4
 # An enable that returns low after a loading edge does so this long after it,
 # beyond the longest hold offset searched.
 EN_RETURN = 0.8e-9
+
+# The extracted latch at the slow corner still held D = 1 at the inverter's
+# earliest hold offset, -0.3 ns, so its hold searches start further back.
+LATCH_HOLD_OFFSETS = tuple(round(-0.7e-9 + at * GRID, 15) for at in range(61))
 
 
 @dataclass(frozen=True)
@@ -83,7 +87,7 @@ def setup_d_run(slew, load, offsets=SETUP_OFFSETS):
     return Run("setup_d", load, tuple(edges))
 
 
-def hold_d_run(slew, load, offsets=HOLD_OFFSETS):
+def hold_d_run(slew, load, offsets=LATCH_HOLD_OFFSETS):
     """D settled at the edge moves away offset after it, and the next edge stores that opposite value."""
     edges = lead_in()
     for value in (1, 0):
@@ -105,7 +109,7 @@ def setup_en_run(slew, load, offsets=SETUP_OFFSETS):
     return Run("setup_en", load, tuple(edges))
 
 
-def hold_en_run(slew, load, offsets=HOLD_OFFSETS):
+def hold_en_run(slew, load, offsets=LATCH_HOLD_OFFSETS):
     """EN settled at the edge moves offset after it, with D apart from the stored value."""
     edges = lead_in()
     for at, offset in enumerate(offsets):
