@@ -386,6 +386,6 @@ Not done
 - No mismatch and no skewed (sf, fs) corners.
 - The latch's holding arc is measured with D apart from the stored value only, and its loading arc from the opposite stored value only. Neither is searched over its other side states.
 - The latch's figures in this note come from its schematic netlist. No latch Liberty or Verilog is committed, and ``make char`` takes the latch once the Makefile's MASTERS names it, from the netlist that ``signoff extract`` writes.
-- On the extracted netlists of the layout at commit 5dc5ff6 (build/char_try, not committed), the characteriser completes both latch masters at the typical corner, about 14 minutes of one core each. At the slow corner it stops on both: the hold search of D = 1 still passes at its earliest offset, -0.3 ns, so the bracket must reach further before that corner can be written. The first layout's extracted latch stopped at typical on its first edge (design review row 55).
-- At about 14 core-minutes a master and corner the latch's six runs would add some 40 minutes to CI on two cores, which the budget does not hold, so the latch stays out of MASTERS until the searches are cheaper. signoff's logic and liberty checks of the latch stand on signoff/pending.
+- On the extracted netlists of the layout at commit 5dc5ff6 (build/char_try, not committed), the characteriser completes both latch masters at the typical corner, about 14 minutes of one core each. At the slow corner it first stopped on both, because the hold search of D = 1 still passed at the inverter's earliest offset, -0.3 ns. The latch's hold searches now start at -0.7 ns, and both masters complete at slow (build/char_slow, about 10 minutes of one core each), with hold of D = 1 at -0.30 ns and setup of D = 0 at 0.86 ns for boost_lat_1. At typical boost_lat_1 gives setup of D at 0.54 and 0.62 ns and hold at -0.26 ns. These are not committed views. The first layout's extracted latch stopped at typical on its first edge (design review row 55).
+- At 10 to 14 core-minutes a master and corner the latch's six runs would add some 35 to 40 minutes to CI on two cores, which the budget does not hold, so the latch stays out of MASTERS until the searches are cheaper. signoff's logic and liberty checks of the latch stand on signoff/pending.
 - One latch master at one corner took 5.3 to 5.6 minutes of one core on its schematic (build/char_lat_scratch), four fifths of it in the four constraint searches, against 40 s for the inverter's schematic. Both latch masters at three corners add about 16 minutes to CI on two cores before extraction slows them. A coarse search on a 100 ps grid followed by a fine one around the passing offset would run about a third of the edges, but it is not written.
