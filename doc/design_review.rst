@@ -297,3 +297,8 @@ Row 51 was found while the searches of the inverter benches were put under test,
      - moderate
      - The hold race of the loop has room. The late load, which lane a's drivers set, is the tight edge, and the same-phase copy's holding is not explained (Q was not probed). Neither the buffer's phase nor the drivers were changed.
      - Latch benches, Feedback loop; tests/test_lat_loop.py, whose same-phase case is a listed expected failure.
+   * - 57
+     - Both ratings, 250 MHz inverter and 100 MHz latch, hold at 125 C and fail at -40 C; no supply or temperature range was stated.
+     - serious
+     - Documents state 125 C and the corners' span; no cold rating run.
+     - release:study:f_pc; README.

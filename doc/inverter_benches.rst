@@ -72,7 +72,7 @@ From the signoff run of the main job in a clean-clone ``bash .ci/run`` on commit
      - 0.384
      - 0.392
 
-The benches run at fpc = 0.5 GHz, and the committed cells rate 250 MHz under the benches' conditions (Logic-stage study, Reference rating), so the swing rows are expected to fail at the slow corner. The study's extracted chain of the committed set passes only up to 300 MHz at V_C = 0.37 V and at 0.35 V there. At the typical corner both chains keep every bit, and every swing row is met there, at the corner's V_C and at vc_floor. The earlier 0.13 um cell reached only 85.5 and 73.0 percent high at typical.
+The benches run at fpc = 0.5 GHz, and the committed cells rate 250 MHz at 125 C under the benches' conditions, and fail it cold (release:study:f_pc; Logic-stage study, Reference rating), so the swing rows are expected to fail at the slow corner. The study's extracted chain of the committed set passes only up to 300 MHz at V_C = 0.37 V and at 0.35 V there. At the typical corner both chains keep every bit, and every swing row is met there, at the corner's V_C and at vc_floor. The earlier 0.13 um cell reached only 85.5 and 73.0 percent high at typical.
 
 The setup, hold and race decks ran their clocks from rail to rail until commit b08dcbe. There the 0.13 um cell's stage_budget gave 178.9 and 88.1 ps and its hold_race 249.5 and 87.8 ps, and both passed at the slow corner only on the larger swing (design review, row 51). At the tank's smallest swing the boost edge is slower, the budget at the slow corner is 58 ps short with the chosen cell, and the race chain at the slow corner stores wrong bits before any skew is applied, as the swing chain does. Both rows stand on signoff/pending with the rating.
 

@@ -198,7 +198,7 @@ Open points
 Extracted cells
 ---------------
 
-signoff's spec check runs both benches on the extracted masters in every CI run. ``signoff sim signoff/boost.toml lat_hold`` on the extracted masters of the layout at commit 5dc5ff6 stores 44 wrong bits at f_PC at V_C and at the floor at both corners, with the held high level at 5.3 percent of VDD at typical and 7.0 percent at slow, so every lat_hold row stands on signoff/pending. The same command for lat_evaluate_current gives 0.052 and 0.230 uA per um at typical and 0.075 and 0.195 at slow from PHI and PHIB, within the 1.5 of both rows. On the study's chain the extracted latch holds and loads at 100 MHz at the slow corner (Logic-stage study, Extracted latch).
+signoff's spec check runs both benches on the extracted masters in every CI run. ``signoff sim signoff/boost.toml lat_hold`` on the extracted masters of the layout at commit 5dc5ff6 stores 44 wrong bits at f_PC at V_C and at the floor at both corners, with the held high level at 5.3 percent of VDD at typical and 7.0 percent at slow, so every lat_hold row stands on signoff/pending. The same command for lat_evaluate_current gives 0.052 and 0.230 uA per um at typical and 0.075 and 0.195 at slow from PHI and PHIB, within the 1.5 of both rows. On the study's chain the extracted latch holds and loads at 100 MHz at the slow corner at 125 C, and fails it cold (release:study:f_pc; Logic-stage study, Extracted latch).
 
 Feedback loop
 -------------

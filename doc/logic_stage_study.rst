@@ -3,7 +3,7 @@ Logic-stage study of the Boost inverter
 
 boost_inv_1 has two clocked PMOS headers (gate PHIB) that pull Y and Y_N towards VDDP, two NMOS tree devices on A and A_N, and a cross-coupled boost pair with its NMOS sources on PHI and its PMOS sources on PHIB. Each tree pulls towards VSSP through its own clocked footer (gate PHI), MF0 under MT0 on foot0 and MF1 under MT1 on foot1 (the split footer). The committed sizes are 2/2/3/2/2 fingers (header, tree, footer, boost_n, boost_p) of 0.80, 0.40, 0.80, 0.80 and 0.80 um per finger, with the tree and footer at l = 0.24 um, the boost NMOS at 0.18 um and the PMOS at 0.13 um (tag h2x80-f3x80-p2-L242418), which the layout template draws in 30 sites. They were chosen at the specification's V_C of 0.38 V (Choice at the specification's V_C, below). The earlier committed set had every length at 0.13 um (h2x80-f3x80-p2-L131313, 25 sites). AND2 and the latch's mux are to be built on the same template of headers, trees, footers and boost pair, with trees two devices high.
 
-The rating needs extracted cells at the slow corner to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor, with phib 20 ps late and the clocks at the tank's smallest swing. Under these conditions no stack meets the specification's 0.5 GHz, and the latch's mux is the slowest at every V_C. On schematics it passes at most 400 MHz at the slow corner, at a V_C source of 0.50 V. With the committed inverter's measured extraction loss taken off, the highest f_PC that all three stacks allow is 200 MHz, at V_C = 0.50 V, where the block is estimated at 0.875 pJ per bit with Q = 4 and 0.701 pJ with Q = 10 on schematics. The study recommended that V_C and f_PC with the sizes of the energy table, and gave beside it the row of least energy, 100 MHz at the specification's 0.38 V, which is 17 percent cheaper (Recommendation, below). The specification keeps 0.38 V and 0.5 GHz, so the inverter was chosen at 0.38 V instead. It rates 250 MHz under these conditions, extracted, against 150 MHz for the earlier 0.13 um cell, and extraction costs it 150 MHz at the corner's V_C and 100 MHz at the floor, as it did the earlier cell. With it and the latch drawn and extracted the block's estimate at 0.38 V and 100 MHz is 1.116 pJ per bit with Q = 4 and 0.820 pJ with Q = 10, against the kit-cell block's 0.39 pJ, the specification's core_energy figure (Energy at the specification's V_C, below).
+The rating needs extracted cells at the slow corner to pass 1.2 f_PC at the corner's V_C and f_PC at vc_floor, with phib 20 ps late and the clocks at the tank's smallest swing. Under these conditions no stack meets the specification's 0.5 GHz, and the latch's mux is the slowest at every V_C. On schematics it passes at most 400 MHz at the slow corner, at a V_C source of 0.50 V. With the committed inverter's measured extraction loss taken off, the highest f_PC that all three stacks allow is 200 MHz, at V_C = 0.50 V, where the block is estimated at 0.875 pJ per bit with Q = 4 and 0.701 pJ with Q = 10 on schematics. The study recommended that V_C and f_PC with the sizes of the energy table, and gave beside it the row of least energy, 100 MHz at the specification's 0.38 V, which is 17 percent cheaper (Recommendation, below). The specification keeps 0.38 V and 0.5 GHz, so the inverter was chosen at 0.38 V instead. It rates 250 MHz under these conditions at 125 C, extracted, against 150 MHz for the earlier 0.13 um cell, and extraction costs it 150 MHz at the corner's V_C and 100 MHz at the floor, as it did the earlier cell. It fails that rating cold (release:study:f_pc). With it and the latch drawn and extracted the block's estimate at 0.38 V and 100 MHz is 1.116 pJ per bit with Q = 4 and 0.820 pJ with Q = 10, against the kit-cell block's 0.39 pJ, the specification's core_energy figure (Energy at the specification's V_C, below).
 
 Rating at the benches' conditions
 ---------------------------------
@@ -104,7 +104,7 @@ At full swing the same extracted chain passed 400 and 350 MHz and allowed 300 MH
      - 300 MHz, margin 2.8 percent (inv-ss-vc350-f0300-h2x80-f3x80-p2-L242418-ext), 350 MHz fails
      - 250 MHz
 
-The chosen cell rates 250 MHz, the lower of the two. Extraction costs it 150 MHz at the corner's V_C and 100 MHz at the floor, the same as the earlier cell on the 50 MHz grid, although its 30 sites are wider than 25. In proportion that is a third of its schematic limit, not 0.43. The study now takes this measured loss off every schematic limit (study.rating.extraction_loss reads the committed set's rows), which leaves every allowed f_PC of the sweep as it was.
+The chosen cell rates 250 MHz at 125 C, the lower of the two, and fails it cold (release:study:f_pc). Extraction costs it 150 MHz at the corner's V_C and 100 MHz at the floor, the same as the earlier cell on the 50 MHz grid, although its 30 sites are wider than 25. In proportion that is a third of its schematic limit, not 0.43. The study now takes this measured loss off every schematic limit (study.rating.extraction_loss reads the committed set's rows), which leaves every allowed f_PC of the sweep as it was.
 
 Sweep
 ~~~~~
@@ -1368,7 +1368,7 @@ Runs and commands
 Extracted latch
 ---------------
 
-boost_lat_1 and boost_lat_1_r are drawn by the layout generator at the sizes of [boost_lat_1] in cells/sizes.toml, which are the set h1x80-f3x80-p2-t1-L241818 with one 0.80 um finger in every footer (Latch arrangement, Bench and sets). We rated both masters extracted on the study's latch chain under the limits' conditions, beside the same chain on their schematics. The extracted latch loads and holds at 100 MHz at the slow corner at both V_C and fails at 150 MHz, so it allows no f_PC on the grid. The first layout did not load at all, for a reason that the layout then removed (Why the first layout did not load, below).
+boost_lat_1 and boost_lat_1_r are drawn by the layout generator at the sizes of [boost_lat_1] in cells/sizes.toml, which are the set h1x80-f3x80-p2-t1-L241818 with one 0.80 um finger in every footer (Latch arrangement, Bench and sets). Both masters were rated extracted on the study's latch chain under the limits' conditions, beside the same chain on their schematics. The extracted latch loads and holds at 100 MHz at the slow corner at 125 C, and fails it cold (release:study:f_pc). At 125 C it loads and holds at both V_C and fails at 150 MHz, so it allows no f_PC on the grid. The first layout did not load at all, for a reason that the layout then removed (Why the first layout did not load, below).
 
 Chain
 ~~~~~
@@ -1415,7 +1415,7 @@ Limits and loss
 
 The measured extraction loss of the latch is 50 MHz at both V_C within the latlib chain, against the study's estimate of 150 and 100 MHz, which was the committed inverter's. Against the own-footer limits of the arrangement study it is 150 MHz at the corner's V_C and 100 MHz at the floor, because the committed inverters around the latch cost it 100 and 50 MHz on schematics already. The masters' chain with the inverters' schematics at the latch's set in place of the committed ones passed 250 MHz at 0.37 V with a margin of 2.0 percent and stored two wrong bits at 300 MHz, as the own-footer runs do (a diagnostic run of the first layout's cells in build/rating_latext/diag/, not a row of the CSV). Driving and loading the latch with the committed inverter, whose tree gates are twice as wide, is what costs it those 100 and 50 MHz, and its failure above the limit is then a latch that does not load rather than a level failure. At tt the extracted chain passes 200 MHz and fails 250 MHz (latlib-tt-vc380-f0250-h1x80-f3x80-p2-t1-L241818-ext), where the schematic passes 250 MHz.
 
-The drawn latch's own highest pass, 100 MHz at the slow corner at the corner's V_C and at the floor, is below 1.2 times the grid's lowest f_PC, so the rating allows it no f_PC. It stands on signoff/pending (release:study:f_pc).
+The drawn latch's own highest pass, 100 MHz at the slow corner (125 C) at the corner's V_C and at the floor, is below 1.2 times the grid's lowest f_PC, so the rating allows it no f_PC. It stands on signoff/pending (release:study:f_pc).
 
 Why the first layout did not load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

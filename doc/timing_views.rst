@@ -56,7 +56,7 @@ A boosted output starts from VDDP or VSSP, so the 50 percent point and a 20 to 8
 Tables
 ~~~~~~
 
-The delay and transition tables (template boost_edge_load) are indexed by the clock's slew and the load on each output. The three slews are the edges of tanks at 2, 4/3 and 1 times f_PC (45.2, 67.8 and 90.5 ps at f_PC = 0.5 GHz). The three loads are one, two and four gate inputs plus 2 fF of wire (3, 4 and 6 fF), taking a gate input as 1.0 fF, a round figure above A of the single-finger cell (0.87 fF). A of the 2/2/3/2/2 cell measures 2.02 fF at the typical corner (Results), so the 6 fF point is two of today's gate inputs plus the wire, the load per output of the rating study's chain (Logic-stage study, Load per output). The 4 fF point is one such input plus the wire, and the 3 fF point is lighter than any real fanout. Y and Y_N carry the same load in every run. max_capacitance is the heaviest load, which is the most that a rated output may drive.
+The delay and transition tables (template boost_edge_load) are indexed by the clock's slew and the load on each output. The three slews are the edges of tanks at 2, 4/3 and 1 times f_PC (45.2, 67.8 and 90.5 ps at f_PC = 0.5 GHz). The three loads are one, two and four gate inputs plus 2 fF of wire (3, 4 and 6 fF), taking a gate input as 1.0 fF, a round figure above A of the single-finger cell (0.87 fF). A of the 2/2/3/2/2 cell is 2.48 fF at the typical corner (Results), so two of today's gate inputs and the wire, the load per output of the rating study's chain (Logic-stage study, Load per output), come to about 7 fF, above the 6 fF point. The 4 fF point is one such input plus the wire, and the 3 fF point is lighter than any real fanout. Y and Y_N carry the same load in every run. max_capacitance is the heaviest load, which is the most that a rated output may drive.
 
 Delays run from PHI's 50 percent crossing to the output's 80 or 20 percent crossing. Each output's table holds one arc, because the only side state is the data.
 
@@ -177,7 +177,7 @@ The figures below are read from the committed Liberty files, which ``make char``
      - 2318
      - 2318
 
-The two masters agree within 1 ps in every delay and have the same constraints, because the balanced layout gives both masters the same coupling of Y, Y_N and the foot nets to the clocks within 2 percent (Cell layout, Clock coupling). Only the clock pins of _r read 0.1 to 0.2 fF higher. Against the earlier 0.13 um cell the delays are 35 to 58 ps shorter, A carries 2.48 against 2.02 fF at the typical corner, from the tree's 0.24 um gates, and the clock pins 2.3 to 4.7 fF more, from the longer footer and boost gates and the wider cell. The leakage is 1.75 to 1.8 times the earlier cell's, and which device carries the difference was not looked into. At the slow corner the slowest delay at the rated edge (376 ps) plus the setup time (520 ps) leaves 104 ps of the 1 ns half-period at 0.5 GHz, with the clocks from rail to rail. The stage_budget row measures the same at the tank's smallest swing and finds it 58 ps short (Inverter benches and planted faults, Results). The cell rates 250 MHz (Logic-stage study, Reference rating), where the half-period is 2 ns.
+The two masters agree within 1 ps in every delay and have the same constraints, because the balanced layout gives both masters the same coupling of Y, Y_N and the foot nets to the clocks within 2 percent (Cell layout, Clock coupling). Only the clock pins of _r read 0.1 to 0.2 fF higher. Against the earlier 0.13 um cell the delays are 35 to 58 ps shorter, A carries 2.48 against 2.02 fF at the typical corner, from the tree's 0.24 um gates, and the clock pins 2.3 to 4.7 fF more, from the longer footer and boost gates and the wider cell. The leakage is 1.75 to 1.8 times the earlier cell's, and which device carries the difference was not looked into. At the slow corner the slowest delay at the rated edge (376 ps) plus the setup time (520 ps) leaves 104 ps of the 1 ns half-period at 0.5 GHz, with the clocks from rail to rail. The stage_budget row measures the same at the tank's smallest swing and finds it 58 ps short (Inverter benches and planted faults, Results). The cell rates 250 MHz at 125 C, and fails it cold (release:study:f_pc; Logic-stage study, Reference rating), where the half-period is 2 ns.
 
 The latch on its schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -33,7 +33,7 @@ MAX_STEP = {"arc": 2e-12, "repeat": 2e-12, "input": 2e-12, "input_boost": 2e-12,
 # output that the rating holds for.
 TANK_MULTIPLES = (2.0, 4 / 3, 1.0)
 WIRE = 2.0e-15
-GATE_INPUT = 1.0e-15  # load step; A of the single-finger cell was 0.87 fF, of the current one 2.02 fF
+GATE_INPUT = 1.0e-15  # load step; A of the single-finger cell was 0.87 fF, of the current one 2.48 fF
 FANOUTS = (1, 2, 4)
 PUSH_OUT = 0.10  # setup and hold: clock-to-output delay grows by at most this share
 

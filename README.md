@@ -4,6 +4,8 @@ IBEL is a charge-recovery cell library for IHP SG13G2 on the Boost Logic scheme 
 
 The cells so far are the Boost inverter and the Boost latch, each in two masters (boost_inv_1 and boost_lat_1 with PHI on clock track 1, boost_inv_1_r and boost_lat_1_r with PHI on clock track 2), and the V_C tap boost_vctap_1, which lands the V_C straps on the rails and decouples them. The latch stores Y = EN ? D : Y at each boost edge in a mux on PHI with a feedback buffer on PHIB. OpenROAD places and routes a test ring of them with kit cells on every run. The rest of the release (XOR2, AND2, sense and termination cells, the PRBS7 block and the energy study) is listed in signoff/pending until it is built.
 
+The corners span VDD 1.08 to 1.32 V and -40 to 125 C. The ratings are measured at the slow corner, 125 C, and do not hold cold (release:study:f_pc).
+
 ## Commands
 
 | command | what it does |
