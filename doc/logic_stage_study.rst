@@ -1368,7 +1368,7 @@ Runs and commands
 Extracted latch
 ---------------
 
-boost_lat_1 and boost_lat_1_r are drawn by the layout generator at the sizes of [boost_lat_1] in cells/sizes.toml, which are the set h1x80-f3x80-p2-t1-L241818 with one 0.80 um finger in every footer (Latch arrangement, Bench and sets). Both masters were rated extracted on the study's latch chain under the limits' conditions, beside the same chain on their schematics. The extracted latch loads and holds at 100 MHz at the slow corner at 125 C, and fails it cold (release:study:f_pc). At 125 C it loads and holds at both V_C and fails at 150 MHz, so it allows no f_PC on the grid. The first layout did not load at all, for a reason that the layout then removed (Why the first layout did not load, below).
+boost_lat_1 and boost_lat_1_r are drawn by the layout generator at the sizes of [boost_lat_1] in cells/sizes.toml, which are the set h1x80-f3x80-p2-t1-L241818 with one 0.80 um finger in every footer (Latch arrangement, Bench and sets). Both masters were rated extracted on the study's latch chain under the limits' conditions, beside the same chain on their schematics. The extracted latch loads and holds at 100 MHz at the slow corner at 125 C at both V_C, and fails it cold (release:study:f_pc). At 125 C it fails at 150 MHz, so it allows no f_PC on the grid. The first layout did not load at all, for a reason that the layout then removed (Why the first layout did not load, below).
 
 Chain
 ~~~~~
